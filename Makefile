@@ -1,0 +1,39 @@
+# Huenull build and checks
+
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl main test measures logic signoff clean
+
+all: rtl
+
+rtl: rtl/calibration.vvp
+
+rtl/calibration.vvp: rtl/calibration.sv
+	iverilog -g2012 -o $@ $<
+
+# the whole circuit at typical: gain, then calibration with the logic in the loop
+main: rtl
+	$(SIGNOFF) sim signoff/huenull.toml gain --corner tt
+	$(SIGNOFF) sim signoff/huenull.toml calibration --corner tt
+
+# the project's own tests, then sign-off on every configuration
+test: rtl measures logic signoff
+
+measures:
+	tclsh tests/run.tcl
+
+logic:
+	tclsh tb/run_test.tcl
+	tclsh tb/run.tcl
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	    echo "== pending rows"; cat signoff/pending; \
+	done
+
+clean:
+	rm -rf build rtl/*.vvp

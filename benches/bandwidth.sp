@@ -1,0 +1,21 @@
+Huenull baseband bandwidth: .ac from the RF pins with static LO
+
+VSUP VDD 0 {vdd}
+VRFD RFD 0 dc 0 ac 1
+.include include/drive.sp
+.include include/idle.sp
+.include ../cells/mixer.spice
+.include ../cells/huenull.spice
+XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
+
+.control
+set num_threads=1
+ac dec 50 10e3 1e9
+let out = mag(v(bbp) - v(bbn))
+let out_rel = out/out[0]
+meas ac static_gain_db find vdb(bbp,bbn) at=10e3
+meas ac f3db when out_rel=0.70710678 fall=1
+let f3db_mhz = f3db/1e6
+print f3db_mhz
+.endc
+.end

@@ -1,0 +1,129 @@
+* Huenull trim array for the P top segment
+.subckt trim_array VDD VSS TOPP TOPN T0 T1 T2 T3 T4 T5
+
+* bit inverters
+* minimum-size, because each drives only its own switch gate
+XIN0 G0 T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP0 G0 T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN1 G1 T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP1 G1 T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN2 G2 T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP2 G2 T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN3 G3 T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP3 G3 T3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN4 G4 T4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP4 G4 T4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN5 G5 T5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP5 G5 T5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bit switches
+* one 12 um finger a unit keeps Ron near 1 % of the 19.2 kohm unit (171 ohm at tt, 214 ohm at ss_cold)
+XSW0 S0 G0 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=12.7u pd=12.7u
+XSW1 S1 G1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=2 as=6.36p ad=6.36p ps=13.1u pd=13.1u
+XSW2 S2 G2 VDD VDD sg13_lv_pmos w=48u l=0.13u ng=4 as=10.9p ad=10.9p ps=13.8u pd=13.8u
+XSW3 S3 G3 VDD VDD sg13_lv_pmos w=96u l=0.13u ng=8 as=20p ad=20p ps=15.3u pd=15.3u
+XSW4 S4 G4 VDD VDD sg13_lv_pmos w=192u l=0.13u ng=16 as=38.3p ad=38.3p ps=18.4u pd=18.4u
+XSW5 S5 G5 VDD VDD sg13_lv_pmos w=384u l=0.13u ng=32 as=74.8p ad=74.8p ps=24.5u pd=24.5u
+
+* bit shunts
+* 19.2 kohm units, 2^k in parallel for bit k, so 32 units make the 400 ohm segment 240 ohm
+XR0_0 S0 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR1_0 S1 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR1_1 S1 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR2_0 S2 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR2_1 S2 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR2_2 S2 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR2_3 S2 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR3_0 S3 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR3_1 S3 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR3_2 S3 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR3_3 S3 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR3_4 S3 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR3_5 S3 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR3_6 S3 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR3_7 S3 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_0 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_1 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_2 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_3 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_4 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_5 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_6 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_7 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_8 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_9 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_10 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_11 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_12 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_13 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_14 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR4_15 S4 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_0 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_1 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_2 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_3 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_4 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_5 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_6 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_7 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_8 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_9 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_10 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_11 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_12 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_13 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_14 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_15 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_16 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_17 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_18 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_19 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_20 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_21 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_22 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_23 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_24 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_25 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_26 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_27 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_28 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_29 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_30 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+XR5_31 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
+
+* fixed N shunt
+* an always-on copy of the bit 5 switch, so that both sides carry the same switch resistance
+XSWN SN VSS VDD VDD sg13_lv_pmos w=384u l=0.13u ng=32 as=74.8p ad=74.8p ps=24.5u pd=24.5u
+XRN_0 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_1 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_2 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_3 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_4 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_5 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_6 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_7 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_8 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_9 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_10 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_11 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_12 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_13 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_14 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_15 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_16 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_17 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_18 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_19 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_20 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_21 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_22 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_23 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_24 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_25 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_26 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_27 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_28 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_29 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_30 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN_31 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+.ends trim_array

@@ -1,0 +1,124 @@
+// Start-up trim of the load imbalance by successive approximation over the 6-bit code.
+// A rising start (or start held high through reset release) raises CAL and PARK, and
+// each bit from the MSB is then tried with four cycles of AZ, three of TEST and one
+// of STROBE, and kept when the comparator says the P load is the larger. After the
+// LSB the analog returns to normal operation and DONE rises, 53 cycles after start.
+
+`timescale 1ns / 1ps
+
+module calibration (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    output logic [5:0] trim,
+    output logic       test,
+    output logic       az,
+    output logic       strobe,
+    output logic       cal,
+    output logic       park,
+    output logic       done
+);
+
+    localparam logic [5:0] RESET_CODE = 6'd32;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        SETTLE,
+        ZERO,
+        MEASURE,
+        FINISH
+    } state_t;
+
+    state_t     state;
+    logic [1:0] count;
+    logic [2:0] index;
+    logic       start_previous;
+
+    wire start_rise = start && !start_previous;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= IDLE;
+            count          <= 2'd0;
+            index          <= 3'd5;
+            start_previous <= 1'b0;
+            trim           <= RESET_CODE;
+            test           <= 1'b0;
+            az             <= 1'b0;
+            strobe         <= 1'b0;
+            cal            <= 1'b0;
+            park           <= 1'b0;
+            done           <= 1'b0;
+        end else begin
+            start_previous <= start;
+
+            case (state)
+                IDLE:
+                    if (start_rise) begin
+                        state <= SETTLE;
+                        count <= 2'd3;
+                        index <= 3'd5;
+                        trim  <= RESET_CODE;
+                        cal   <= 1'b1;
+                        park  <= 1'b1;
+                        done  <= 1'b0;
+                    end
+
+                // loads and bias settle at park
+                SETTLE:
+                    if (count == 2'd0) begin
+                        state <= ZERO;
+                        count <= 2'd3;
+                        az    <= 1'b1;
+                    end else begin
+                        count <= count - 2'd1;
+                    end
+
+                // trial code applied, preamp auto-zero
+                ZERO:
+                    if (count == 2'd0) begin
+                        state <= MEASURE;
+                        count <= 2'd3;
+                        az    <= 1'b0;
+                        test  <= 1'b1;
+                    end else begin
+                        count <= count - 2'd1;
+                    end
+
+                // test current on, strobe in the last cycle
+                MEASURE:
+                    if (count == 2'd0) begin
+                        // The latch fired at the rising STROBE, so cmp has had the whole
+                        // strobe cycle to settle when it is sampled here.
+                        trim[index] <= cmp;
+                        strobe      <= 1'b0;
+                        test        <= 1'b0;
+
+                        if (index == 3'd0) begin
+                            state <= FINISH;
+                            cal   <= 1'b0;
+                            park  <= 1'b0;
+                        end else begin
+                            state           <= ZERO;
+                            count           <= 2'd3;
+                            index           <= index - 3'd1;
+                            trim[index - 1] <= 1'b1;
+                            az              <= 1'b1;
+                        end
+                    end else begin
+                        count  <= count - 2'd1;
+                        strobe <= (count == 2'd1);
+                    end
+
+                FINISH: begin
+                    state <= IDLE;
+                    done  <= 1'b1;
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
