@@ -12,10 +12,8 @@ XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROB
 set num_threads=1
 ac dec 50 10e3 1e9
 let out = mag(v(bbp) - v(bbn))
-let out_rel = out/out[0]
-meas ac static_gain_db find vdb(bbp,bbn) at=10e3
-meas ac f3db when out_rel=0.70710678 fall=1
-let f3db_mhz = f3db/1e6
-print f3db_mhz
+let outdb = db(out)
+meas ac static_gain_db find outdb at=10e3
+.include include/f3db.sp
 .endc
 .end

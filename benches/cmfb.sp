@@ -57,42 +57,19 @@ print v(xvs.sp) v(xvs.pg) v(xvs.bbp) v(xvp.sp) v(xvp.pg) v(xvp.bbp)
 
 ac dec 40 1e3 1e10
 
-* Middlebrook's double injection, exact at one break
-let tvs = -v(xvs.pga)/v(xvs.pg)
-let iys = i(v.xis.vinj)
-let tis = iys/(1 - iys)
-let ts = (tvs*tis - 1)/(tvs + tis + 2)
-let tvp = -v(xvp.pga)/v(xvp.pg)
-let iyp = i(v.xip.vinj)
-let tip = iyp/(1 - iyp)
-let tp = (tvp*tip - 1)/(tvp + tip + 2)
-let ts_mag = mag(ts)
-let tp_mag = mag(tp)
-let ts_ph = 180/pi*cph(ts)
-let tp_ph = 180/pi*cph(tp)
+let vret_static = v(xvs.pga)
+let vfwd_static = v(xvs.pg)
+let iret_static = i(v.xis.vinj)
+let vret_park = v(xvp.pga)
+let vfwd_park = v(xvp.pg)
+let iret_park = i(v.xip.vinj)
+.include include/double_injection.sp
 let atts = 20*log10(2/mag(i(v.xcs.vswp) + i(v.xcs.vswn)))
 let attp = 20*log10(2/mag(i(v.xcp.vswp) + i(v.xcp.vswn)))
-
-meas ac t0_static_db find vdb(ts) at=1e3
-meas ac t0_park_db find vdb(tp) at=1e3
-meas ac fu_static when ts_mag=1 fall=1
-meas ac fu_park when tp_mag=1 fall=1
-meas ac ph_static find ts_ph at=fu_static
-meas ac ph_park find tp_ph at=fu_park
+meas ac t0_static_db find vdb(t_static) at=1e3
+meas ac t0_park_db find vdb(t_park) at=1e3
 meas ac att_static find atts at=1e6
 meas ac att_park find attp at=1e6
-
-let pm_static = 180 + ph_static
-let pm_park = 180 + ph_park
-print pm_static pm_park
-let phase_margin_deg = vecmin(pm_static) 
-if pm_park < pm_static
-  let phase_margin_deg = pm_park
-end
-let attenuation_db = att_static
-if att_park < att_static
-  let attenuation_db = att_park
-end
-print phase_margin_deg attenuation_db
+.include include/loop_margin.sp
 .endc
 .end

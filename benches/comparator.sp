@@ -17,15 +17,14 @@ CBP bbp 0 16p
 CBN bbn 0 16p
 
 * differential step
-* -3 mV sets CMP low, then +0.3 mV and -0.3 mV, then a ramp of +-1.5 mV for the offset
-VVD vd 0 PWL(0 -3m 710n -3m 711n 0.3m 1110n 0.3m 1111n -0.3m 1510n -0.3m 1511n -1.5m
-+ 1850n -1.5m 4850n 1.5m 7850n -1.5m)
+* -3 mV sets CMP low, then vtrial (+0.3 mV) and -0.3 mV. The offset search reruns the first
+* two bits with other values of vtrial.
+.param vtrial=0.3m
+VVD vd 0 PWL(0 -3m 710n -3m 711n {vtrial} 1110n {vtrial} 1111n -0.3m)
 
 * test step
-* three bits of 3 cycles each, then one long step under the ramp
 VTB tsa 0 PULSE(0 1 500n 1n 1n 194n 400n 3)
-VTR tsb tsa PULSE(0 1 1700n 1n 1n 10u 20u 1)
-RTS tsb tst 100
+RTS tsa tst 100
 CTS tst 0 1p
 
 * calibration controls
@@ -33,9 +32,8 @@ CTS tst 0 1p
 * with CAL, 4 cycles early, because the preamp's reference starts from 0 V.
 VCAL cals 0 PULSE(0 {vdd} 100n 1n 1n 10u 20u 1)
 VAZF aza 0 PULSE(0 {vdd} 100n 1n 1n 399n 20u 1)
-VAZ azs aza PULSE(0 {vdd} 700n 1n 1n 199n 400n 3)
-VSTB stba 0 PULSE(0 {vdd} 650n 1n 1n 24n 400n 3)
-VSTR stbs stba PULSE(0 {vdd} 1850n 1n 1n 24n 50n 120)
+VAZ azs aza PULSE(0 {vdd} 700n 1n 1n 199n 400n 2)
+VSTB stbs 0 PULSE(0 {vdd} 650n 1n 1n 24n 400n 3)
 RCAL cals cal 100
 RAZ azs az 100
 RSTB stbs strobe 100
@@ -57,7 +55,7 @@ ACMP [cmp] [cmpd] adc_cmp
 .control
 set num_threads=1
 save v(vdd) v(bbp) v(bbn) v(outp) v(outn) v(cmp) v(strobe) i(vmp)
-tran 0.1n 7900n 0 1n
+tran 0.1n 1850n 0 1n
 
 let half = 0.5*v(vdd)[0]
 
@@ -86,26 +84,35 @@ end
 print latch_delay_ns
 
 * preamp gain
-* taken on the ramp 1 ns before strobes, with the latch in reset
+* from the +0.3 mV and -0.3 mV bits, 1 ns before their strobes
 let vin = v(bbp) - v(bbn)
 let vout = v(outp) - v(outn)
-meas tran vin_1 find vin at=2349n
-meas tran vin_2 find vin at=4349n
-meas tran vout_1 find vout at=2349n
-meas tran vout_2 find vout at=4349n
-let preamp_gain = (vout_2 - vout_1)/(vin_2 - vin_1)
+meas tran vin_pos find vin at=1049n
+meas tran vin_neg find vin at=1449n
+meas tran vout_pos find vout at=1049n
+meas tran vout_neg find vout at=1449n
+let preamp_gain = (vout_neg - vout_pos)/(vin_neg - vin_pos)
 print preamp_gain
 
-* offset
-* The flips on the rising and the falling ramp are averaged, which cancels the lag of the
-* input RC.
-let vd_in = v(bbn) - v(bbp)
-meas tran t_up when v(cmp)=$&half td=1850n rise=1
-meas tran t_down when v(cmp)=$&half td=4850n fall=1
-meas tran vd_up find vd_in at=t_up
-meas tran vd_down find vd_in at=t_down
-let offset_mv = 1e3*(vd_up + vd_down)/2
-let hysteresis_mv = 1e3*(vd_up - vd_down)
-print offset_mv hysteresis_mv
+* offset search
+* Seven single-shot decisions of the second bit, each after its own AZ, bisect +-1.6 mV.
+* The bounds are kept as shell variables because every tran opens a new plot.
+set lower = -1.6e-3
+set upper = 1.6e-3
+repeat 7
+  let middle = ($lower + $upper)/2
+  set trial = $&middle
+  alterparam vtrial = $trial
+  reset
+  tran 0.1n 1100n 0 1n
+  meas tran cmp_trial find v(cmp) at=1090n
+  if cmp_trial > 0.5*v(vdd)[0]
+    set upper = $trial
+  else
+    set lower = $trial
+  end
+end
+let offset_mv = 1e3*($lower + $upper)/2
+print offset_mv
 .endc
 .end

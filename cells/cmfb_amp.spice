@@ -23,8 +23,8 @@ XMLD SENSE SENSE VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u 
 XMLO PG SENSE VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * compensation
-* 1 pF to VDD sets the dominant pole; 500 ohm in series puts a zero near 300 MHz for margin at park,
+* 0.7 pF to VDD sets the dominant pole; 500 ohm in series puts a zero near 450 MHz for margin at park,
 * where the switches are off and the loop gain is highest
-XCC VDD CZ cap_cmim w=25.8u l=25.8u
+XCC VDD CZ cap_cmim w=21.6u l=21.6u
 XRZ CZ PG VSS rppd w=1u l=1.6u b=0
 .ends cmfb_amp

@@ -1,0 +1,27 @@
+* bench drivers with the LO running: RF tone at the LO frequency in phase at the pins and flipped
+* at 200 ns, LO 0.3 V peak per side around VBLO with 40 ps 10-90 % edges, 50 ohm per side
+.param flo=2.14e9 tlo={1/flo} tedge=50p vlo=0.3 arf=10m rs=50 rnoisy=1
+* centre of the LO's high phase, where the tone peaks
+.param tpeak={tedge/2 + tlo/4}
+VTONE TONE 0 SIN(0 1 {flo} 0 0 {90 - 360*flo*tpeak})
+VPOL POL 0 PWL(0 1 199.5n 1 200.5n -1)
+BRF RFT 0 V = {arf}*v(POL)*v(TONE)
+* zero-volt input reference for .noise
+VNZ RFD RFT dc 0 ac 1
+ERFP RFPS 0 VBGM 0 1
+ERFN RFNS 0 VBGM 0 1
+ERFPD RFPX RFPS RFD 0 0.5
+ERFND RFNX RFNS RFD 0 -0.5
+RRFP RFPX RFP {rs} noisy={rnoisy}
+RRFN RFNX RFN {rs} noisy={rnoisy}
+ELOP LOPS 0 VBLO 0 1
+ELON LONS 0 VBLO 0 1
+* Before the first edge LOP sits low and LON high, which is the static LO of .op and .noise.
+VLOP LOPX LOPS PULSE({-vlo} {vlo} 0 {tedge} {tedge} {tlo/2 - tedge} {tlo})
+VLON LONX LONS PULSE({vlo} {-vlo} 0 {tedge} {tedge} {tlo/2 - tedge} {tlo})
+RLOP LOPX LOP {rs}
+RLON LONX LON {rs}
+
+* differential probes
+EOUT OUTD 0 BBP BBN 1
+EPIN PIND 0 RFP RFN 1

@@ -1,0 +1,57 @@
+* phase margin and common-mode attenuation of the static-LO and park loops
+* in: vectors t_static and t_park (loop gain, Middlebrook's double injection) and att_static and att_park
+* (dB, injected common-mode current over that reaching the switches, at 1 MHz)
+* out: phase_margin_deg and attenuation_db, the worse of the two states. A state's attenuation is the
+* smaller of |1 + T| and the injected ratio at 1 MHz, because a loop that has latched to a rail starves
+* the switches and shows a large injected ratio. A state whose loop is positive at low frequency, or
+* never crosses unity, gives no margin and says so.
+let worst_pm = 1e9
+foreach state static park
+  let tl = t_$state
+  let tmag = mag(tl)
+  let tph = 180/pi*cph(tl)
+  let n = length(tmag)
+  if real(tl[0]) < 0
+    echo "loop_$state: positive at low frequency"
+  else
+    let k = 0
+    let found = 0
+    while k < n - 1
+      if tmag[k] >= 1
+        if tmag[k+1] < 1
+          let frac = (tmag[k] - 1)/(tmag[k] - tmag[k+1])
+          let pm_$state = 180 + tph[k] + frac*(tph[k+1] - tph[k])
+          let found = 1
+          break
+        end
+      end
+      let k = k + 1
+    end
+    if found > 0
+      print pm_$state
+      if pm_$state < worst_pm
+        let worst_pm = pm_$state
+      end
+    else
+      echo "loop_$state: never crosses unity"
+    end
+  end
+end
+if worst_pm < 1e9
+  let phase_margin_deg = worst_pm
+  print phase_margin_deg
+end
+let attenuation_db = 1e9
+foreach state static park
+  let one_plus_t = mag(1 + t_$state)
+  meas ac loop_att_$state find one_plus_t at=1e6
+  let att_loop = 20*log10(loop_att_$state)
+  let att_both = att_$state
+  if att_loop < att_both
+    let att_both = att_loop
+  end
+  if att_both < attenuation_db
+    let attenuation_db = att_both
+  end
+end
+print attenuation_db

@@ -1,0 +1,87 @@
+Huenull operating point: current split and switch headroom with static LO, running LO, and park with TEST on
+
+* One rig a state, so that one run holds all three.
+.subckt rig VDD park=0 run=0 test=0
+.param rs=50 vlo=0.3 flo=2.14e9 tlo={1/flo} tedge=50p
+ERFP RFP_S 0 VBGM 0 1
+ERFN RFN_S 0 VBGM 0 1
+RRFP RFP_S RFP {rs}
+RRFN RFN_S RFN {rs}
+ELOP LOPS 0 VBLO 0 1
+ELON LONS 0 VBLO 0 1
+VLOP LOPX LOPS PULSE({vlo*(1-park)*(1-2*run)} {vlo*(1-park)} 0 {tedge} {tedge} {tlo/2 - tedge} {tlo})
+VLON LONX LONS PULSE({-vlo*(1-park)*(1-2*run)} {-vlo*(1-park)} 0 {tedge} {tedge} {tlo/2 - tedge} {tlo})
+RLOP LOPX LOP {rs}
+RLON LONX LON {rs}
+RT0 T0 0 1k
+RT1 T1 0 1k
+RT2 T2 0 1k
+RT3 T3 0 1k
+RT4 T4 0 1k
+RT5 T5 VDD 1k
+VCAL CALS 0 {park*vdd}
+RCAL CALS CAL 1k
+VTEST TESTS 0 {test*vdd}
+RTEST TESTS TEST 1k
+RAZ AZ 0 1k
+RSTROBE STROBE 0 1k
+CFP BBP 0 0.5p
+CFN BBN 0 0.5p
+CCMP CMP 0 5f
+XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
+.ends rig
+
+.include ../cells/mixer.spice
+.include ../cells/huenull.spice
+
+VSUP VDD 0 {vdd}
+XSTATIC VDD rig
+XRUN VDD rig run=1
+XPARK VDD rig park=1 test=1
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+op
+
+* gate levels with static LO and at park
+print v(xstatic.lop) v(xstatic.lon) v(xpark.lop) v(xpark.lon)
+
+let n_static = @n.xstatic.xdut.xmix.xgm.xmnp.nsg13_lv_nmos[ids]
+let p_static = @n.xstatic.xdut.xmix.xgm.xmpp.nsg13_lv_pmos[ids]
+let share_static = 100*abs(p_static/n_static)
+let vds_static = v(xstatic.bbp) - v(xstatic.xdut.xmix.sp)
+let vdsat_static = @n.xstatic.xdut.xmix.xsw.xmspp.nsg13_lv_nmos[vdss]
+let headroom_static = 1000*(vds_static - vdsat_static)
+
+let n_park = @n.xpark.xdut.xmix.xgm.xmnp.nsg13_lv_nmos[ids]
+let p_park = @n.xpark.xdut.xmix.xgm.xmpp.nsg13_lv_pmos[ids]
+let share_park = 100*abs(p_park/n_park)
+let park_switch_ua = 1e6*abs(@n.xpark.xdut.xmix.xsw.xmspp.nsg13_lv_nmos[ids])
+print share_static headroom_static share_park park_switch_ua
+
+* running LO, averaged over whole LO periods after 10 ns
+save @n.xrun.xdut.xmix.xgm.xmnp.nsg13_lv_nmos[ids] @n.xrun.xdut.xmix.xgm.xmpp.nsg13_lv_pmos[ids]
+save v(xrun.bbp) v(xrun.xdut.xmix.sp)
+tran 1p 20n 0 2p
+meas tran n_run avg @n.xrun.xdut.xmix.xgm.xmnp.nsg13_lv_nmos[ids] from=10.28n to=19.626n
+meas tran p_run avg @n.xrun.xdut.xmix.xgm.xmpp.nsg13_lv_pmos[ids] from=10.28n to=19.626n
+meas tran bb_run avg v(xrun.bbp) from=10.28n to=19.626n
+meas tran sp_run avg v(xrun.xdut.xmix.sp) from=10.28n to=19.626n
+let share_run = 100*abs(p_run/n_run)
+* The running switch is judged against its static VDSAT, since its peak gate level is the static one.
+let headroom_run = 1000*(bb_run - sp_run - op1.vdsat_static)
+print share_run headroom_run
+
+let pmos_share_pct = op1.share_static
+if share_run < pmos_share_pct
+  let pmos_share_pct = share_run
+end
+let switch_vds_mv = op1.headroom_static
+if headroom_run < switch_vds_mv
+  let switch_vds_mv = headroom_run
+end
+print pmos_share_pct switch_vds_mv
+.endc
+.end

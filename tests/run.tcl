@@ -1,0 +1,129 @@
+#!/usr/bin/env tclsh
+# Known-answer tests of the benches' own measurements, on ideal circuits in plain ngspice
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set passed 0
+set failed 0
+
+proc simulate {deck} {
+    set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
+    return [list $status $output]
+}
+
+proc figures {output} {
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+proc check {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "pass $name"
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc near {found name expected tolerance} {
+    if {![dict exists $found $name]} {
+        return [list 0 "no figure $name"]
+    }
+    set value [dict get $found $name]
+    return [list [expr {abs($value - $expected) <= $tolerance}] "$name = $value, expected $expected"]
+}
+
+# loop gain of the ideal two-pole loop: gm1 R1/(1 + s R1 C1) gm2 (Z2 || RL)
+proc loop_gain {parameters frequency} {
+    dict with parameters {}
+    set w [expr {2 * acos(-1) * $frequency}]
+    set a1re [expr {$gm1 * $r1 / (1 + ($w * $r1 * $c1) ** 2)}]
+    set a1im [expr {-$gm1 * $r1 * $w * $r1 * $c1 / (1 + ($w * $r1 * $c1) ** 2)}]
+    set r [expr {$r2 * $rl / ($r2 + $rl)}]
+    set a2re [expr {$gm2 * $r / (1 + ($w * $r * $c2) ** 2)}]
+    set a2im [expr {-$gm2 * $r * $w * $r * $c2 / (1 + ($w * $r * $c2) ** 2)}]
+    return [list [expr {$a1re * $a2re - $a1im * $a2im}] [expr {$a1re * $a2im + $a1im * $a2re}]]
+}
+
+proc margin {parameters} {
+    set low 1e3
+    set high 1e10
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [loop_gain $parameters $middle] re im
+        if {hypot($re, $im) > 1} { set low $middle } else { set high $middle }
+    }
+    lassign [loop_gain $parameters $low] re im
+    return [expr {180 + atan2($im, $re) * 180 / acos(-1)}]
+}
+
+proc attenuation {parameters} {
+    lassign [loop_gain $parameters 1e6] re im
+    return [expr {20 * log10(hypot(1 + $re, $im))}]
+}
+
+proc state_parameters {deck prefix} {
+    set text [read [set channel [open $deck]]][close $channel]
+    set parameters [dict create]
+    foreach key {gm1 r1 c1 gm2 r2 c2 rl} {
+        regexp "${prefix}_$key=(\\S+)" $text -> value
+        set value [string map {m e-3 k e3 n e-9 p e-12} $value]
+        dict set parameters $key [expr {$value}]
+    }
+    return $parameters
+}
+
+cd $cases
+
+# gain
+lassign [simulate gain_known.sp] status output
+check gain_known {*}[near [figures $output] gain_db [expr {20 * log10(6)}] 0.01]
+lassign [simulate gain_swapped.sp] status output
+check gain_swapped {*}[near [figures $output] gain_db [expr {20 * log10(12)}] 0.01]
+lassign [simulate gain_missing.sp] status output
+check gain_missing_fails [expr {![dict exists [figures $output] gain_db] || [regexp {(?i)error} $output]}] "a gain was given without an output"
+
+# bandwidth
+lassign [simulate f3db_rc.sp] status output
+check f3db_rc {*}[near [figures $output] f3db_mhz [expr {1 / (2 * acos(-1) * 1e3 * 1e-9) / 1e6}] 2e-4]
+
+# imbalance
+lassign [simulate imbalance_known.sp] status output
+check imbalance_known {*}[near [figures $output] imbalance -40.0 0.05]
+lassign [simulate imbalance_double.sp] status output
+check imbalance_double {*}[near [figures $output] imbalance [expr {20 * log10(0.02)}] 0.05]
+lassign [simulate imbalance_window.sp] status output
+check imbalance_window_fails [expr {![dict exists [figures $output] imbalance] && [regexp {Error: imbalance window} $output]}] "a window past the run gave a figure"
+
+# settling
+lassign [simulate settle_known.sp] status output
+check settle_known {*}[near [figures $output] settle_us [expr {log(100)}] 0.01]
+
+# loop margin and attenuation, with the worse state on either side
+foreach deck {loop_static_better loop_park_better} {
+    lassign [simulate $deck.sp] status output
+    set found [figures $output]
+    set static [state_parameters $deck.sp s]
+    set park [state_parameters $deck.sp p]
+    set margin_static [margin $static]
+    set margin_park [margin $park]
+    check ${deck}_pm_static {*}[near $found pm_static $margin_static 0.2]
+    check ${deck}_pm_park {*}[near $found pm_park $margin_park 0.2]
+    check ${deck}_worst {*}[near $found phase_margin_deg [expr {min($margin_static, $margin_park)}] 0.2]
+    set text [read [set channel [open $deck.sp]]][close $channel]
+    regexp {let att_park = (\S+)} $text -> injected_park
+    set expected [expr {min([attenuation $static], [attenuation $park], 100, $injected_park)}]
+    check ${deck}_attenuation {*}[near $found attenuation_db $expected 0.05]
+}
+lassign [simulate loop_positive.sp] status output
+check loop_positive_no_margin [expr {![dict exists [figures $output] phase_margin_deg] && [regexp {positive at low frequency} $output]}] "a positive loop was given a margin"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
