@@ -1,5 +1,6 @@
 Huenull baseband bandwidth: .ac from the RF pins with static LO
 
+.param park=0
 VSUP VDD 0 {vdd}
 VRFD RFD 0 dc 0 ac 1
 .include include/drive.sp

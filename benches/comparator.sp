@@ -50,6 +50,9 @@ CWIRE cmp 0 5f
 ACMP [cmp] [cmpd] adc_cmp
 .model adc_cmp adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
 
+* The hold latch starts with CMP high. Left alone, the operating point leaves it metastable.
+.ic v(xlat.q)={vdd} v(xlat.qb)=0
+
 .options method=gear reltol=1e-4
 
 .control
@@ -75,11 +78,18 @@ let decision_neg = cmp_neg gt half
 print decision_start decision_pos decision_neg
 
 * latch delay
-meas tran delay_rise trig v(strobe) val=$&half td=1040n rise=1 targ v(cmp) val=$&half td=1040n rise=1
-meas tran delay_fall trig v(strobe) val=$&half td=1440n rise=1 targ v(cmp) val=$&half td=1440n fall=1
-let latch_delay_ns = 1e9*delay_rise
-if delay_fall > delay_rise
-  let latch_delay_ns = 1e9*delay_fall
+* from the strobe of the first bit that changes CMP (normally the -3 mV bit, which the
+* initial condition below sets up)
+meas tran strobe_0 when v(strobe)=$&half rise=1
+meas tran strobe_1 when v(strobe)=$&half rise=2
+meas tran strobe_2 when v(strobe)=$&half rise=3
+meas tran cmp_edge when v(cmp)=$&half td=600n cross=1
+let latch_delay_ns = 1e9*(cmp_edge - strobe_0)
+if cmp_edge > strobe_1
+  let latch_delay_ns = 1e9*(cmp_edge - strobe_1)
+end
+if cmp_edge > strobe_2
+  let latch_delay_ns = 1e9*(cmp_edge - strobe_2)
 end
 print latch_delay_ns
 

@@ -1,5 +1,6 @@
 Huenull start-up: bias and common-mode loop after a 1 us supply ramp
 
+.param park=0
 VSUP VDD 0 PWL(0 0 1u {vdd})
 VRFD RFD 0 dc 0
 .include include/drive.sp

@@ -18,9 +18,10 @@ XMCP DP VCAS CP VSS sg13_lv_nmos w=32u l=0.3u ng=8 ad=6.08p as=7.28p pd=35.04u p
 XMCN DN VCAS CN VSS sg13_lv_nmos w=32u l=0.3u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 
 * loads
-* 31 kohm with 20 uA drops 0.5 V, the most that ss_cold with wcs leaves above the cascode
-XRLP VDD DP VSS rppd w=0.5u l=60.06u b=0
-XRLN VDD DN VSS rppd w=0.5u l=60.06u b=0
+* 26 kohm keeps the drains about 0.2 V above the cascode sources at ss_cold, where 31 kohm
+* left the cascode at the edge of triode and mismatch pushed one side over it
+XRLP VDD DP VSS rppd w=0.5u l=50.33u b=0
+XRLN VDD DN VSS rppd w=0.5u l=50.33u b=0
 
 * current bleed
 * Half of each side's 40 uA comes from a long PMOS, so the load resistor can be twice as
@@ -29,15 +30,15 @@ XMBP DP PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.
 XMBN DN PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * kickback caps
-* 0.4 pF on each output holds the latch's kickback to a few mV. Without them the latch's
-* evaluation current reversed a 3 mV input through its gate-drain capacitance.
+* 0.4 pF on each output gives the latch's kickback a real capacitance to work against.
+* Without them the kickback through the latch's gate-drain capacitance reversed a 3 mV input.
 XCDP DP VSS cap_cmim w=16.3u l=16.3u
 XCDN DN VSS cap_cmim w=16.3u l=16.3u
 
 * output offset storage
 * OUTP is taken from the INN side, so that OUTP follows INP
 * 0.6 pF against the latch input (about 60 fF); with the kickback caps the outputs settle
-* in 24 ns during AZ
+* with about 33 ns during AZ
 XCOP OUTP DN cap_cmim w=20u l=20u
 XCON OUTN DP cap_cmim w=20u l=20u
 
@@ -66,19 +67,21 @@ XMR VB VB NS VSS sg13_lv_nmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u p
 XRS NS VSS VSS rppd w=0.5u l=11.9u b=0
 
 * input-side reset
-* Equal transmission gates on both sides, so the injected charge is common mode. The PMOS
-* does most of the work near 0.6 V at ss_cold and settles the 2 pF in about 10 ns.
-XSGPN GP AZ VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSGPP GP AZB VB VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSGNN GN AZ VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSGNP GN AZB VB VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Equal transmission gates on both sides, so the injected charge is common mode. At ss_cold
+* VB (0.64 V) leaves the NMOS off and the PMOS with about 0.1 V of overdrive, so the PMOS is
+* wide. With 2 um the 2 pF gates kept a mismatch-dependent part of the previous bit.
+XSGPN GP AZ VB VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSGPP GP AZB VB VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XSGNN GN AZ VB VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSGNP GN AZB VB VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * latch-side reset
-* The same gates as the input side, driven from the delayed AZD/AZDB so they open last
+* half the input side's width for a third of its capacitance, driven from the delayed
+* AZD/AZDB so they open last
 XSOPN OUTP AZD VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSOPP OUTP AZDB VB VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSOPP OUTP AZDB VB VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XSONN OUTN AZD VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSONP OUTN AZDB VB VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSONP OUTN AZDB VB VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * AZ phases
 * standard-cell inverter sizes throughout

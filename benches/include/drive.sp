@@ -1,5 +1,5 @@
 * bench drivers: RF from 50 ohm per side at VBGM, LO static or parked from 50 ohm per side around VBLO
-.param rs=50 vlo=0.3 park=0
+.param rs=50 vlo=0.3
 ERFP RFPS 0 VBGM 0 1
 ERFN RFNS 0 VBGM 0 1
 ERFPD RFPX RFPS RFD 0 0.5

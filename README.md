@@ -1,0 +1,74 @@
+# Huenull
+
+Huenull is the I-channel downconverter of a zero-IF cellular FDD receiver on IHP SG13G2. It is a 2.14 GHz active mixer built from sg13_lv devices, for 1.08 to 1.32 V and -40 to 85 C, whose IIP2 is to reach 60 dBm after a start-up calibration, so that transmitter leakage needs no external SAW filter.
+
+A pseudo-differential common-source transconductor drives a double-balanced NMOS quad into rppd and cap_cmim loads. Its common-mode current is returned by shunt-shunt feedback: a PMOS pair at the transconductor drains, driven by a single-stage error amplifier, sinks the baseband common-mode products before they reach the switches, and carries about 80 % of the DC current so that the loads drop little. At start-up a successive-approximation search in SystemVerilog trims the P load against the N load with a six-bit rppd array, sensing the step that two matched 100 uA test currents make through an auto-zeroed preamplifier and a StrongARM latch.
+
+```
+            VDD --+--------------+--------------+---------------+
+                  | load (R0||CL)| trim_array   | bias: test    |
+                  |              | (P side)     | legs 2x100 uA |
+ BBP/BBN  <-------+-- switch_quad +-------------+---------------+
+  (to preamp)          |   |   LOP/LON (DC-coupled around VBLO)
+                       SP  SN  <-- PMOS pair (gate PG) <-- cmfb_amp <-- VREFS
+                       |   |         senses the SP/SN common mode
+                    transconductor (pseudo-differential CS NMOS) <-- RFP/RFN (DC-coupled at VBGM)
+
+ BBP/BBN --> preamp (auto-zeroed) --> latch (StrongARM) --> CMP --> calibration (SAR)
+ calibration --> TRIM[5:0], TEST, AZ, STROBE, CAL, PARK (to the LO)
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from `signoff run signoff/huenull.toml` of the commit that holds this table. The specification's limits are locked in signoff/huenull.limits.toml.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
+
+## Set-up and use
+
+The project needs the sign-off command `signoff`, installed on the machine, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stand in signoff/pending, it ends with SIGNOFF OPEN.
+
+On a fresh machine these two commands do all the set-up and the work:
+
+| Command | What it does |
+|---|---|
+| `make main` | builds the logic and runs the whole circuit at typical: the conversion gain transient, then the calibration with the logic in the loop (8 mismatch samples), printing their figures |
+| `make test` | the tests: known-answer tests of the benches' measurements, the logic benches, then `signoff run` on every configuration in signoff/ |
+
+`bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys) and calls `make test`. To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block: the eight leaves, and the parents mixer and huenull |
+| rtl/ | the calibration logic |
+| tb/ | its Icarus testbenches and their runner |
+| benches/ | the ngspice benches, with shared drivers and measures in benches/include/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | known-answer cases of the measures (tests/cases/) and planted faults (tests/faults/) |
+| doc/ | the design review, the calibration logic, and notes on design failures (doc/notes/) |
+
+## Blocks
+
+| Block | Ports | Contents |
+|---|---|---|
+| transconductor | VDD VSS RFP RFN SP SN PG | 72/0.2 NMOS pair, 64/0.2 PMOS pair on PG |
+| cmfb_amp | VDD VSS SP SN VREFS PG IBIAS | PMOS-input error amplifier, 40 uA, 0.7 pF and 500 ohm on PG |
+| switch_quad | SP SN LOP LON BBP BBN VSS | four 16/0.13 NMOS switches |
+| load | VDD TOPP TOPN BBP BBN VSS | R0 = 1.5 kohm (400 ohm top segment, 1260 ohm lower), CL = 12.5 pF per side |
+| trim_array | VDD VSS TOPP TOPN T0..T5 | six binary-weighted 19.2 kohm rppd shunts on the P top segment, a fixed 32-unit shunt on the N side |
+| bias | VDD VSS CAL TEST BBP BBN VBGM VREFS VBLO IBCM IBPRE | constant-gm and threshold references with start-up, VBGM, VREFS and VBLO replicas, test legs |
+| preamp | VDD VSS INP INN OUTP OUTN AZ CAL IBPRE | auto-zeroed, resistor-loaded cascoded NMOS pair |
+| latch | VDD VSS INP INN STROBE CMP | StrongARM latch with SR output |
+| mixer | VDD VSS RFP RFN LOP LON BBP BBN T0..T5 VREFS IBCM | transconductor, cmfb_amp, switch_quad, load, trim_array |
+| huenull | VDD VSS RFP RFN LOP LON BBP BBN VBGM VBLO T0..T5 CAL TEST AZ STROBE CMP | mixer, bias, preamp, latch |
+| calibration (RTL) | clk rst_n start cmp trim[5:0] test az strobe cal park done | successive-approximation search, 53 cycles |
+
+The RF and LO inputs are DC-coupled. The driving stage holds RFP/RFN at VBGM, and the LO buffer sits on VBLO, swinging 0.30 V peak per side, and holds both outputs at VBLO while PARK is high. The benches model both drivers with 50 ohm per side.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate: a .noise with the LO static, without LO noise folding, divided by the conversion gain from the gain transient.
