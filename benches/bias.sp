@@ -27,8 +27,8 @@ xmtn dtn gn 0 0 sg13_lv_nmos w=72u l=0.2u ng=24 as=13.97p ad=13.97p ps=12.9u pd=
 elo lo 0 vblo 0 1
 vlo lohigh lo 0.3
 vsw sws dr 0
-vswd swd 0 {vdd - 0.36}
-xmsw swd lohigh sws 0 sg13_lv_nmos w=24u l=0.13u ng=8 as=4.41p ad=4.41p ps=6.94u pd=6.94u
+vswd swd 0 {vdd - 0.45}
+xmsw swd lohigh sws 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * error amplifier diode on IBCM
 vcm vdd cms 0
@@ -38,11 +38,11 @@ xmcm ibcm ibcm cms vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.72p ad=0.72p ps=3.44u pd
 vpre pres 0 0
 xmpre ibpre ibpre pres 0 sg13_lv_nmos w=4u l=1u ng=2 as=0.72p ad=0.72p ps=3.44u pd=3.44u
 
-* load resistors, 1.2 kohm each
+* load resistors, 1.5 kohm each
 vlp vdd lpt 0
 vln vdd lnt 0
-xrlp lpt bbp 0 rppd w=4u l=18.46u b=0
-xrln lnt bbn 0 rppd w=4u l=18.46u b=0
+xrlp lpt bbp 0 rppd w=4u l=22.8u b=0
+xrln lnt bbn 0 rppd w=4u l=22.8u b=0
 
 .control
 set num_threads=1

@@ -1,6 +1,8 @@
 Huenull start-up calibration with the logic in the loop, load imbalance before and after trim
 
-VSUP VDD 0 {vdd}
+* The supply ramps up from zero, as at power-up, which also spares the operating point that
+* the bias cell's start-up circuits make hard to find at ss_cold.
+VSUP VDD 0 PWL(0 0 0.2u {vdd})
 .include include/logic.sp
 
 * RF driver at VBGM, 50 ohm per side
@@ -37,7 +39,7 @@ CWCMP CMP 0 5f
 .control
 set num_threads=1
 save v(VDD) v(bbp) v(bbn) v(START) v(DONE) v(CLK) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5)
-tran 100p 9.2u 0 1n
+tran 100p 9.2u 0 1n uic
 
 * imbalance at 1 MHz over one period: static LO before and after the calibration, then parked
 let vd = v(bbp) - v(bbn)
@@ -58,7 +60,7 @@ let imbalance_loads_db = imbalance
 print imbalance_untrimmed_db imbalance_db imbalance_loads_db
 
 * cycles from the clock edge that takes START to the one that raises DONE
-let threshold = v(VDD)[0]/2
+let threshold = v(VDD)[length(time) - 1]/2
 meas tran t_start when v(START)=$&threshold rise=1
 meas tran t_take when v(CLK)=$&threshold rise=1 td=$&t_start
 meas tran t_done when v(DONE)=$&threshold rise=1

@@ -75,7 +75,8 @@ meas tran cmp_neg find v(cmp) at=1840n
 let decision_start = cmp_start gt half
 let decision_pos = cmp_pos gt half
 let decision_neg = cmp_neg gt half
-print decision_start decision_pos decision_neg
+let decision_errors = (1 - decision_pos) + decision_neg
+print decision_start decision_pos decision_neg decision_errors
 
 * latch delay
 * from the strobe of the first bit that changes CMP (normally the -3 mV bit, which the

@@ -8,8 +8,12 @@ VSUP VDD 0 {vdd}
 XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
 
 .options method=gear reltol=1e-4
-.save v(outd) v(pind) i(vsup)
-.tran 1p 400n 0 2p
+
+.control
+set num_threads=1
+save v(outd) v(pind) i(vsup)
+tran 1p 400n 0 2p
 .include include/gain_measure.sp
-.meas tran supply_ma avg i(vsup) from=100n to=190n
+meas tran supply_a avg i(vsup) from=100n to=190n
+.endc
 .end

@@ -63,6 +63,13 @@ let rp_drop_bit3 = rp[0] - rp[8]
 let rp_drop_bit4 = rp[0] - rp[16]
 let rp_drop_bit5 = rp[0] - rp[32]
 print rp_drop_bit0 rp_drop_bit1 rp_drop_bit2 rp_drop_bit3 rp_drop_bit4 rp_drop_bit5
+let rp_drop_min_ohm = rp_drop_bit0
+foreach bit 1 2 3 4 5
+  if rp_drop_bit$bit < rp_drop_min_ohm
+    let rp_drop_min_ohm = rp_drop_bit$bit
+  end
+end
+print rp_drop_min_ohm
 
 * step and range, against R_N as R0
 let step_code32_pct = 100 * (rp[32] - rp[33]) / rn[32]

@@ -1,7 +1,8 @@
-* Huenull comparator StrongARM latch with NAND hold latch
+* Huenull comparator StrongARM latch with NOR hold latch
 .subckt latch VDD VSS INP INN STROBE CMP
 
 * tail
+* minimum length for a fast turn-on at the strobe edge
 XM0 TAIL STROBE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 * input pair

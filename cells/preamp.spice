@@ -18,10 +18,9 @@ XMCP DP VCAS CP VSS sg13_lv_nmos w=32u l=0.3u ng=8 ad=6.08p as=7.28p pd=35.04u p
 XMCN DN VCAS CN VSS sg13_lv_nmos w=32u l=0.3u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 
 * loads
-* 26 kohm keeps the drains about 0.2 V above the cascode sources at ss_cold, where 31 kohm
-* left the cascode at the edge of triode and mismatch pushed one side over it
-XRLP VDD DP VSS rppd w=0.5u l=50.33u b=0
-XRLN VDD DN VSS rppd w=0.5u l=50.33u b=0
+* 31 kohm drops 0.53 V at tt and 0.58 V at ss_cold, which leaves the cascode 0.13 V there
+XRLP VDD DP VSS rppd w=0.5u l=60.06u b=0
+XRLN VDD DN VSS rppd w=0.5u l=60.06u b=0
 
 * current bleed
 * Half of each side's 40 uA comes from a long PMOS, so the load resistor can be twice as

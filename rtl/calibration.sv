@@ -1,7 +1,7 @@
 // Start-up trim of the load imbalance by successive approximation over the 6-bit code.
-// A rising start (or start held high through reset release) raises CAL and PARK, and
-// each bit from the MSB is then tried with four cycles of AZ, three of TEST and one
-// of STROBE, and kept when the comparator says the P load is the larger. After the
+// A rising start (or start held high through reset release) raises CAL, PARK and AZ, and
+// each bit from the MSB is then tried with four cycles of AZ (eight for the first), three of
+// TEST and one of STROBE, and kept when the comparator says the P load is the larger. After the
 // LSB the analog returns to normal operation and DONE rises, 53 cycles after start.
 
 `timescale 1ns / 1ps
@@ -62,10 +62,12 @@ module calibration (
                         trim  <= RESET_CODE;
                         cal   <= 1'b1;
                         park  <= 1'b1;
+                        az    <= 1'b1;
                         done  <= 1'b0;
                     end
 
-                // loads and bias settle at park
+                // Loads and bias settle at park. AZ is already high here, because the preamp's
+                // reference starts from 0 V with CAL and needs the whole first bit to settle.
                 SETTLE:
                     if (count == 2'd0) begin
                         state <= ZERO;

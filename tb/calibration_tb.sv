@@ -42,11 +42,11 @@ module calibration_tb;
     endfunction
 
     function automatic real load_p(input int code);
-        return (top_segment(code) + 960.0) * (1.0 + imbalance_percent / 100.0);
+        return (top_segment(code) + 1260.0) * (1.0 + imbalance_percent / 100.0);
     endfunction
 
     function automatic real load_n();
-        return 240.0 + 960.0;
+        return 240.0 + 1260.0;
     endfunction
 
     // The search can only balance what the comparator sees, so its offset is part of the target.
@@ -163,8 +163,8 @@ module calibration_tb;
             foreach (offsets[k]) calibrate(step / 10.0, offsets[k]);
 
         // imbalances that code 0 and code 63 exactly balance
-        range_ends[0] = (load_n() / (top_segment(0) + 960.0) - 1.0) * 100.0;
-        range_ends[1] = (load_n() / (top_segment(63) + 960.0) - 1.0) * 100.0;
+        range_ends[0] = (load_n() / (top_segment(0) + 1260.0) - 1.0) * 100.0;
+        range_ends[1] = (load_n() / (top_segment(63) + 1260.0) - 1.0) * 100.0;
         foreach (range_ends[k]) foreach (offsets[j]) calibrate(range_ends[k], offsets[j]);
 
         // start pulses during a run

@@ -4,7 +4,7 @@
 vclk clk_src 0 PULSE(0 {vdd} 25n 1n 1n {period/2 - 1n} {period})
 rclk clk_src CLK 100
 cclk CLK 0 20f
-vrst rst_src 0 PWL(0 0 100n 0 101n {vdd})
+vrst rst_src 0 PWL(0 0 300n 0 301n {vdd})
 rrst rst_src RST_N 100
 crst RST_N 0 20f
 vstart start_src 0 PWL(0 0 {tstart} 0 {tstart + 1n} {vdd})

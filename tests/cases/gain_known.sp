@@ -4,6 +4,8 @@ VPIN PIND 0 SIN(0 10m 2.14e9)
 VOUT OUTD 0 PWL(0 60m 199.5n 60m 200.5n -60m)
 RP PIND 0 1k
 RO OUTD 0 1k
-.tran 10p 400n
+.control
+tran 10p 400n
 .include ../../benches/include/gain_measure.sp
+.endc
 .end

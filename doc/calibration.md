@@ -26,8 +26,8 @@ Cycle numbers count clock edges from the edge that sees the rising `start` (edge
 
 | Edge | Action |
 |---|---|
-| 0 | CAL and PARK rise, code set to 32 |
-| 4 | AZ rises with the MSB trial code (32) applied |
+| 0 | CAL, PARK and AZ rise, with the MSB trial code (32) |
+| 4 | AZ stays high, so the first bit auto-zeroes for 8 cycles while the preamp reference settles from 0 V |
 | 8 | AZ falls and TEST rises |
 | 11 | STROBE rises |
 | 12 | cmp sampled, MSB kept if cmp is 1, STROBE and TEST fall, AZ rises with the next trial code |
@@ -37,7 +37,7 @@ Cycle numbers count clock edges from the edge that sees the rising `start` (edge
 
 A bit takes 8 cycles, so DONE rises 53 cycles after start against the specification's 64. The comparator is read at the edge that ends the strobe cycle, 50 ns after the latch fired, so the latch delay of a few ns is of no concern. Note that AZ falls and TEST rises on the same edge. If AZ opens a little late, the preamp auto-zeroes the first part of the test step, but the step rises with the load time constant (about 23 ns), so only a small part of it is lost and the sign of the decision is kept.
 
-For example, with the P load 3 % low the MSB trial (32) leaves R_P below R_N, so cmp is 0 and bit 5 is cleared. The search then ends at code 21 (010101), where R_P is 1.1 ohm above R_N and code 22 would leave it 2.7 ohm below.
+For example, with the P load 3 % low the MSB trial (32) leaves R_P below R_N, so cmp is 0 and bit 5 is cleared. The search then ends at code 19 (010011), where R_P is 0.2 ohm above R_N and code 20 would leave it 3.9 ohm below.
 
 ## Build
 
@@ -53,7 +53,7 @@ ngspice's `ivlng` library and its VPI module are found in ngspice's own library 
 
 tb/run.tcl builds and runs both Icarus benches from the project root and prints `failures` and `reset_unknowns`. It exits non-zero when a build or a run fails or a figure line is missing. tb/run_test.tcl tests its figure reader.
 
-The self-checking testbench (tb/calibration_tb.sv) wraps the logic in a behavioural load and comparator. The P load is (1 + eps)(960 ohm + 400 ohm in parallel with 19.2 kohm/code), the N load is 1200 ohm, and the comparator sees 100 uA times R_P - R_N plus an offset, with a 3 ns latch delay. eps is swept from -15 % to +8 % in 0.1 % steps, together with the two values that code 0 and code 63 balance exactly (-11.76 % and +5.92 %), each with offsets of -0.1, 0 and +0.1 mV. A run passes when the final code is within one code of the one that minimises |R_P - R_N + offset / 100 uA|, because the search can only balance what the comparator sees. The testbench also checks the sequence on every cycle (AZ never high with TEST, STROBE only after three cycles of TEST, the code held for 8 cycles before a strobe, six strobes a run, AZ, TEST and STROBE only under CAL and PARK, DONE within 64 cycles), a start pulse during a run, an asynchronous reset in mid-run, and `start` held high through reset release.
+The self-checking testbench (tb/calibration_tb.sv) wraps the logic in a behavioural load and comparator. The P load is (1 + eps)(1260 ohm + 400 ohm in parallel with 19.2 kohm/code), the N load is 1500 ohm, and the comparator sees 100 uA times R_P - R_N plus an offset, with a 3 ns latch delay. eps is swept from -15 % to +8 % in 0.1 % steps, together with the two values that code 0 and code 63 balance exactly (-9.64 % and +4.68 %), each with offsets of -0.1, 0 and +0.1 mV. A run passes when the final code is within one code of the one that minimises |R_P - R_N + offset / 100 uA|, because the search can only balance what the comparator sees. The testbench also checks the sequence on every cycle (AZ never high with TEST, STROBE only after three cycles of TEST, the code held for 8 cycles before a strobe, six strobes a run, AZ, TEST and STROBE only under CAL and PARK, DONE within 64 cycles), a start pulse during a run, an asynchronous reset in mid-run, and `start` held high through reset release.
 
 The reset test (tb/reset_tb.sv) holds rst_n low with X on `start` and `cmp`, samples every output bit before the first clock edge and after several, and counts the bits that are X or Z.
 

@@ -11,7 +11,7 @@ The first cut (24/0.13 switches, R0 = 1.2 kohm) gave 14.8 dB in the gain transie
 
 Wider switches (40/0.13 and 80/0.13 were tried) raise the switch gm but add SP/SN capacitance and widen the dead zone, so the DC output did not grow. 16/0.13 was the best of 10, 16, 20, 24, 40 and 80 um at 0.3 mA. Longer transconductor devices (0.3 and 0.5 um at the same gm/Id) lost more at 2.14 GHz through their capacitance than they gained in output resistance.
 
-Fix: 16/0.13 switches, and R0 raised from 1.2 to 1.5 kohm (lower segment 1260 ohm) with CL cut from 16 to 12.5 pF to hold the bandwidth. The trim step is the same 3 ohm, now 0.20 % of R0. The gain bench then gives 15.96 dB at tt. The price is headroom: the on switch keeps 136 mV above VDSAT with static LO at tt, under the plan's 150 mV (row `switch_headroom`, pending).
+Fix: 16/0.13 switches, and R0 raised from 1.2 to 1.5 kohm (lower segment 1260 ohm) with CL cut from 16 to 12.5 pF to hold the bandwidth. The trim step is the same 3 ohm, now 0.20 % of R0. The gain bench then gives 15.96 dB at tt. The price is headroom: the on switch keeps 136 mV above VDSAT with static LO at tt, under the 150 mV budget (row `switch_headroom`, pending).
 
 ## Loop margin at park
 
