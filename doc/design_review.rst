@@ -75,9 +75,12 @@ Second reading
        common-mode current that the loop supplies from the PMOS pair, so it reaches the loads
        unattenuated. An a2 taken from a .dc sweep with the drains held cannot see it.
      - high
-     - Not built yet. The model must take its second-order coefficient from the load common-mode
-       current of the closed-loop core with two RF tones and the LO running.
-     - pending (``iip2`` and the key ``model_a2_closed_loop``)
+     - The case holds. With one RF tone 10 MHz from the LO, 50 mV peak at the pins, the loads'
+       common mode shifts by the equivalent of an a2 of 20.9 mA/V2 per side (``rectification`` bench
+       at tt), against 0.45 mA/V2 for the budget's 25 mA/V2 over an attenuation of 56. Not fixed yet.
+       The model must take its coefficient from the closed-loop core with the LO running, and the
+       loop's sensing must be revised until IIP2 meets 60 dBm.
+     - row ``rectification_cm``, pending; the key ``model_a2_closed_loop``
    * - 11. Rows that the specification judges on extracted transistors are planned on schematics,
        while layout adds capacitance at SP/SN, which the gain is sensitive to.
      - high

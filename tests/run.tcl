@@ -106,6 +106,12 @@ check imbalance_window_fails [expr {![dict exists [figures $output] imbalance] &
 lassign [simulate settle_known.sp] status output
 check settle_known {*}[near [figures $output] settle_us [expr {log(100)}] 0.01]
 
+# rectified current: 10 uA per side, and 8 x 10 uA / (0.1 V)^2 = 8 mA/V2 whatever the sign
+lassign [simulate rectified_known.sp] status output
+set found [figures $output]
+check rectified_current {*}[near $found rectified_ua -10.0 0.01]
+check rectified_a2 {*}[near $found a2_seen_ma_v2 8.0 0.01]
+
 # loop margin and attenuation, with the worse state on either side
 foreach deck {loop_static_better loop_park_better} {
     lassign [simulate $deck.sp] status output

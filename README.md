@@ -20,9 +20,35 @@ A pseudo-differential common-source transconductor drives a double-balanced NMOS
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from `signoff run signoff/huenull.toml` of the commit that holds this table. The specification's limits are locked in signoff/huenull.limits.toml.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from one `signoff run signoff/huenull.toml` of the cells and benches at commit 524f50a. Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Conversion gain (function_tt, conv_gain) | at least 15 dB | 15.96 | 15.15 | 16.19 | schematic |
+| Baseband -3 dB bandwidth | at least 4.5 MHz | 8.82 | 7.37 | 10.82 | schematic |
+| Load imbalance after calibration, static LO, 8 samples (worst) | at most -40 dB | -39.0 | -33.7 | -41.6 | schematic, unmet |
+| Load imbalance before trim, 8 samples (worst, stretch) | printed | -40.5 | -33.8 | -41.4 | schematic |
+| Loads alone after calibration, parked, 8 samples (worst) | at most -40 dB | -54.7 | -40.0 | -50.1 | schematic, unmet at ss_cold |
+| Calibration cycles, 8 samples | at most 64 | 53 | 53 | 53 | schematic with the logic |
+| Loop attenuation at 1 MHz, worse of static LO and park | at least 30 dB | 32.3 | 31.3 | 32.1 | schematic |
+| Loop phase margin, worse of static LO and park | at least 50 deg | 72.3 | 68.1 | 73.2 | schematic |
+| Start-up after a 1 us supply ramp | at most 10 us | 1.02 | 1.04 | 1.01 | schematic |
+| Power, comparator idle | at most 5 mW | 4.02 | | | schematic |
+| Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 29.9 | 25.4 | 34.9 | schematic, .noise estimate |
+| IIP2 after calibration | at least 60 dBm | | | | model not built |
+| Model against transistors, gain | within 1 dB | | | | not built |
+| Calibration logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus |
+| Routed logic, violations and slack | 0, at least 0 ns | | | | flow not built |
+
+The design review's own rows, from the same run:
+
+| Row | Bound | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| PMOS pair's share of the transconductor current | at least 60 % | 76.2 | 62.5 | 84.6 |
+| On switch VDS above VDSAT | at least 150 mV | 136 | 34 | 239 |
+| Trim step at code 32 | 0.1 to 0.35 % | 0.196 | 0.196 | 0.196 |
+| Test legs' mismatch, 8 samples | within 0.12 % | -0.041 to 0.029 | -0.043 to 0.030 | -0.042 to 0.031 |
+| Comparator offset, 8 samples | within 0.3 mV | 0.01 to 0.21 | -0.04 to 0.14 | 0.06 to 0.46 |
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

@@ -28,3 +28,7 @@ The calibration trims the loads at park, and the loads alone then sit between -7
 Cause: with static LO each load node also sees the on switch's output conductance, about 0.23 mS at 0.3 mA against the load's 0.67 mS. The switch current is the 20 % difference between the transconductor and PMOS currents, so their mismatch lands in it several times over, and the two switches' output conductances differ by several percent. Calibration at park cannot see this. Lowering the switch current by 15 % changed nothing.
 
 No fix yet. The row `load_imbalance` stands in the pending list with its figure. The ways out are a better-matched transconductor and PMOS pair, switches with a higher output resistance, or a calibration that includes the switches, and each costs gain or changes the sequence.
+
+## Second-order current that bypasses the loop
+
+With one RF tone 10 MHz above the LO, at 50 mV peak across the pins, the load common mode at tt rises by 9.8 mV and SP by 11 mV (`rectification` bench). Referred as a per-side a2, that is 20.9 mA/V2 seen by the loads, where the IIP2 budget assumed the transconductor's 25 mA/V2 over the loop's attenuation of 56, or 0.45 mA/V2. The switches rectify the SP/SN swing between SP and the loads, so the loop, which holds only the SP/SN voltage, never sees it. This was a case of the second reading of the plan, and it holds. No fix yet: the row `rectification_cm` is pending, and the model must take its coefficient from this closed-loop measurement.
