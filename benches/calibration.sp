@@ -59,18 +59,7 @@ let w_to = 9.2u
 let imbalance_loads_db = imbalance
 print imbalance_untrimmed_db imbalance_db imbalance_loads_db
 
-* cycles from the clock edge that takes START to the one that raises DONE
-let threshold = v(VDD)[length(time) - 1]/2
-meas tran t_start when v(START)=$&threshold rise=1
-meas tran t_take when v(CLK)=$&threshold rise=1 td=$&t_start
-meas tran t_done when v(DONE)=$&threshold rise=1
-let cycles = floor((t_done - t_take)/50e-9 + 0.5)
-print cycles
-
-* final code from the buffered bits
-let last = length(time) - 1
-let final_code = 32*(v(T5)[last] gt threshold) + 16*(v(T4)[last] gt threshold) + 8*(v(T3)[last] gt threshold)
-+ + 4*(v(T2)[last] gt threshold) + 2*(v(T1)[last] gt threshold) + (v(T0)[last] gt threshold)
-print final_code
+let period_s = 50n
+.include include/cycles.sp
 .endc
 .end

@@ -7,7 +7,7 @@ VSUP VDD 0 {vdd}
 .include ../cells/huenull.spice
 XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
 
-* the RF source is noiseless, as the specification's noise figure assumes
+* the RF source is made noiseless, so that only the IP's own noise is referred to the pins
 .param rnoisy=0
 .options method=gear reltol=1e-4
 

@@ -1,7 +1,7 @@
 Huenull operating point: current split and switch headroom with static LO, running LO, and park with TEST on
 
 * One rig a state, so that one run holds all three.
-.subckt rig VDD park=0 run=0 test=0
+.subckt rig VDD park=0 run=0 test=0 cal=0
 .param rs=50 vlo=0.3 flo=2.14e9 tlo={1/flo} tedge=50p
 ERFP RFP_S 0 VBGM 0 1
 ERFN RFN_S 0 VBGM 0 1
@@ -13,21 +13,7 @@ VLOP LOPX LOPS PULSE({vlo*(1-park)*(1-2*run)} {vlo*(1-park)} 0 {tedge} {tedge} {
 VLON LONX LONS PULSE({-vlo*(1-park)*(1-2*run)} {-vlo*(1-park)} 0 {tedge} {tedge} {tlo/2 - tedge} {tlo})
 RLOP LOPX LOP {rs}
 RLON LONX LON {rs}
-RT0 T0 0 1k
-RT1 T1 0 1k
-RT2 T2 0 1k
-RT3 T3 0 1k
-RT4 T4 0 1k
-RT5 T5 VDD 1k
-VCAL CALS 0 {park*vdd}
-RCAL CALS CAL 1k
-VTEST TESTS 0 {test*vdd}
-RTEST TESTS TEST 1k
-RAZ AZ 0 1k
-RSTROBE STROBE 0 1k
-CFP BBP 0 0.5p
-CFN BBN 0 0.5p
-CCMP CMP 0 5f
+.include include/idle.sp
 XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
 .ends rig
 
@@ -37,7 +23,7 @@ XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROB
 VSUP VDD 0 {vdd}
 XSTATIC VDD rig
 XRUN VDD rig run=1
-XPARK VDD rig park=1 test=1
+XPARK VDD rig park=1 test=1 cal=1
 
 .options method=gear reltol=1e-4
 
@@ -74,14 +60,14 @@ let share_run = 100*abs(p_run/n_run)
 let headroom_run = 1000*(bb_run - sp_run - op1.vdsat_static)
 print share_run headroom_run
 
-let pmos_share_pct = op1.share_static
-if share_run < pmos_share_pct
-  let pmos_share_pct = share_run
-end
-let switch_vds_mv = op1.headroom_static
-if headroom_run < switch_vds_mv
-  let switch_vds_mv = headroom_run
-end
+let lower_a = op1.share_static
+let lower_b = share_run
+.include include/lower_of.sp
+let pmos_share_pct = lower
+let lower_a = op1.headroom_static
+let lower_b = headroom_run
+.include include/lower_of.sp
+let switch_vds_mv = lower
 print pmos_share_pct switch_vds_mv
 .endc
 .end

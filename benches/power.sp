@@ -7,11 +7,18 @@ VSUP VDD 0 {vdd}
 .include ../cells/huenull.spice
 XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
 
-* no tone, so only the bias and the LO reach the supply
+* no tone, so the supply current is the bias and the LO's switching alone
 .param arf=0
 .options method=gear reltol=1e-4
-.save i(vsup)
-.tran 1p 200n 0 2p
-.meas tran supply_a avg i(vsup) from=100n to=200n
-.meas tran power_mw param='-1000*supply_a*vdd'
+
+.control
+set num_threads=1
+save i(vsup) v(vdd)
+tran 1p 200n 0 2p
+* 100 ns is 214 whole LO periods
+let supply_v = v(vdd)[0]
+let w_from = 100n
+let w_to = 200n
+.include include/power_measure.sp
+.endc
 .end

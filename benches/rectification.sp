@@ -2,21 +2,8 @@ Huenull second-order common-mode current into the loads, LO running, one RF tone
 
 * One rig per tone amplitude. The tone sits 10 MHz above the LO, so its own product lands at
 * 10 MHz and the DC shift of the load common mode is the rectified part alone.
-.subckt rig VDD arf=0
-.param flo=2.14e9 tlo={1/flo} tedge=50p vlo=0.3 rs=50
-VTONE RFD 0 SIN(0 {arf} {flo + 10e6})
-ERFP RFPS 0 VBGM 0 1
-ERFN RFNS 0 VBGM 0 1
-ERFPD RFPX RFPS RFD 0 0.5
-ERFND RFNX RFNS RFD 0 -0.5
-RRFP RFPX RFP {rs}
-RRFN RFNX RFN {rs}
-ELOP LOPS 0 VBLO 0 1
-ELON LONS 0 VBLO 0 1
-VLOP LOPX LOPS PULSE({-vlo} {vlo} 0 {tedge} {tedge} {tlo/2 - tedge} {tlo})
-VLON LONX LONS PULSE({vlo} {-vlo} 0 {tedge} {tedge} {tlo/2 - tedge} {tlo})
-RLOP LOPX LOP {rs}
-RLON LONX LON {rs}
+.subckt rig VDD arf=0 ftone=0 tflip=0
+.include include/drive_running.sp
 .include include/idle.sp
 XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
 ECM CM 0 VOL='(v(BBP) + v(BBN))/2'
@@ -25,8 +12,10 @@ ECM CM 0 VOL='(v(BBP) + v(BBN))/2'
 .include ../cells/mixer.spice
 .include ../cells/huenull.spice
 VSUP VDD 0 {vdd}
-XQUIET VDD rig arf=0
-XTONE VDD rig arf=50m
+* The tone and its never-reached flip are given on each instance, since the drivers' own
+* defaults would override the subcircuit's.
+XQUIET VDD rig arf=0 ftone=2.15e9 tflip=1
+XTONE VDD rig arf=50m ftone=2.15e9 tflip=1
 
 .options method=gear reltol=1e-4
 .control

@@ -112,6 +112,24 @@ set found [figures $output]
 check rectified_current {*}[near $found rectified_ua -10.0 0.01]
 check rectified_a2 {*}[near $found a2_seen_ma_v2 8.0 0.01]
 
+# power, and the lower of two figures in both orders
+lassign [simulate power_known.sp] status output
+check power_known {*}[near [figures $output] power_mw 3.6 0.001]
+lassign [simulate power_double.sp] status output
+check power_double {*}[near [figures $output] power_mw 7.2 0.001]
+lassign [simulate lower_of_orders.sp] status output
+set found [figures $output]
+check lower_first {*}[near $found lower_first 62.5 1e-9]
+check lower_second {*}[near $found lower_second 62.5 1e-9]
+
+# calibration cycles and final code
+lassign [simulate cycles_known.sp] status output
+set found [figures $output]
+check cycles_known {*}[near $found cycles 53 0]
+check final_code_known {*}[near $found final_code 21 0]
+lassign [simulate cycles_no_done.sp] status output
+check cycles_no_done_fails [expr {![dict exists [figures $output] cycles] || [regexp {(?i)error} $output]}] "cycles were given without DONE"
+
 # loop margin and attenuation, with the worse state on either side
 foreach deck {loop_static_better loop_park_better} {
     lassign [simulate $deck.sp] status output

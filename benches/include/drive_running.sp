@@ -1,10 +1,10 @@
-* bench drivers with the LO running: RF tone at the LO frequency in phase at the pins and flipped
-* at 200 ns, LO 0.3 V peak per side around VBLO with 40 ps 10-90 % edges, 50 ohm per side
-.param flo=2.14e9 tlo={1/flo} tedge=50p vlo=0.3 arf=10m rs=50 rnoisy=1
+* bench drivers with the LO running: RF tone (by default at the LO frequency, in phase at the pins, and
+* flipped at 200 ns), LO 0.3 V peak per side around VBLO with 40 ps 10-90 % edges, 50 ohm per side
+.param flo=2.14e9 tlo={1/flo} tedge=50p vlo=0.3 arf=10m rs=50 rnoisy=1 ftone=2.14e9 tflip=200n
 * centre of the LO's high phase, where the tone peaks
 .param tpeak={tedge/2 + tlo/4}
-VTONE TONE 0 SIN(0 1 {flo} 0 0 {90 - 360*flo*tpeak})
-VPOL POL 0 PWL(0 1 199.5n 1 200.5n -1)
+VTONE TONE 0 SIN(0 1 {ftone} 0 0 {90 - 360*flo*tpeak})
+VPOL POL 0 PWL(0 1 {tflip - 0.5n} 1 {tflip + 0.5n} -1)
 BRF RFT 0 V = {arf}*v(POL)*v(TONE)
 * zero-volt input reference for .noise
 VNZ RFD RFT dc 0 ac 1
