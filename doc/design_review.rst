@@ -49,7 +49,8 @@ Review of the plan
    * - 7. Noise of an rppd gate bias resistor behind AC coupling.
      - medium
      - DC-coupled RF gates held at VBGM by the driving stage, with no bias resistor.
-     - ``noise`` bench (stretch row)
+     - ``noise`` bench (stretch row), which prints every device's integrated contribution, the rppd
+       loads among them
    * - 8. Park switches carried 0.15 mA each at ss_cold with TEST on, so the trim balanced R0 in
        parallel with the switches.
      - medium

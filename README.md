@@ -20,7 +20,7 @@ A pseudo-differential common-source transconductor drives a double-balanced NMOS
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from one `signoff run signoff/huenull.toml` of the cells and benches at commit 524f50a. Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from one `signoff run signoff/huenull.toml` of the cells and benches at commit 524f50a, which the CI run of the next commit repeated figure for figure. Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Every figure below is from the schematic (transistors with junction areas and es
 | Baseband -3 dB bandwidth | at least 4.5 MHz | 8.82 | 7.37 | 10.82 | schematic |
 | Load imbalance after calibration, static LO, 8 samples (worst) | at most -40 dB | -39.0 | -33.7 | -41.6 | schematic, unmet |
 | Load imbalance before trim, 8 samples (worst, stretch) | printed | -40.5 | -33.8 | -41.4 | schematic |
-| Loads alone after calibration, parked, 8 samples (worst) | at most -40 dB | -54.7 | -40.0 | -50.1 | schematic, unmet at ss_cold |
+| Loads alone after calibration, parked, 8 samples (worst) | at most -40 dB | -54.7 | -39.96 | -50.1 | schematic, unmet at ss_cold |
 | Calibration cycles, 8 samples | at most 64 | 53 | 53 | 53 | schematic with the logic |
 | Loop attenuation at 1 MHz, worse of static LO and park | at least 30 dB | 32.3 | 31.3 | 32.1 | schematic |
 | Loop phase margin, worse of static LO and park | at least 50 deg | 72.3 | 68.1 | 73.2 | schematic |
