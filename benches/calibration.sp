@@ -29,9 +29,8 @@ BICMN 0 BBN I = {icm}*v(ENV)*sin(2*pi*{fcm}*time)
 CFP BBP 0 0.5p
 CFN BBN 0 0.5p
 
-.include ../cells/mixer.spice
 .include ../cells/huenull.spice
-XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
+XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE PARK CMP huenull
 CWCMP CMP 0 5f
 
 .options method=gear reltol=1e-4

@@ -5,7 +5,8 @@ Huenull common-mode loop: loop gain by Tian probe at PG, and common-mode current
 .param vlo=0.3 rs=50
 
 * bias and references
-XBIAS VDD 0 0 0 BBP BBN VBGM VREFS VBLO IBCM IBPRE bias
+XBIAS VDD 0 0 0 BBP BBN VBGM VREFS VREFO VBLO IBCM IBPRE bias
+VPARK PARK 0 {park*vdd}
 VIBPRE IBPRE 0 0.5
 
 * RF driver, 50 ohm per side at VBGM
@@ -24,14 +25,14 @@ RLON LONX LON {rs}
 
 * core from leaves, wired as in the mixer, with the loop broken at PG
 XGM VDD 0 RFP RFN SP SN PG transconductor
-XAMP VDD 0 SP SN VREFS PGA IBCM cmfb_amp
+XAMP VDD 0 SP SN BBP BBN VREFS VREFO PGA IBCM PARK cmfb_amp
 VINJ PG PGA dc 0 ac {vac}
 IINJ 0 PG dc 0 ac {iac}
 VSWP SP SPQ dc 0
 VSWN SN SNQ dc 0
 XSW SPQ SNQ LOP LON BBP BBN 0 switch_quad
 XLOAD VDD TOPP TOPN BBP BBN 0 load
-XTRIM VDD 0 TOPP TOPN 0 0 0 0 0 VDD trim_array
+XTRIM VDD 0 TOPP TOPN 0 0 0 0 0 VDD 0 trim_array
 
 * common-mode test current at the transconductor drains
 ICMP 0 SP dc 0 ac {icm}

@@ -3,9 +3,8 @@ Huenull input-referred noise: .noise with static LO, referred by the conversion 
 VSUP VDD 0 {vdd}
 .include include/drive_running.sp
 .include include/idle.sp
-.include ../cells/mixer.spice
 .include ../cells/huenull.spice
-XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
+XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE PARK CMP huenull
 
 * the RF source is made noiseless, so that only the IP's own noise is referred to the pins
 .param rnoisy=0

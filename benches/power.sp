@@ -3,9 +3,8 @@ Huenull supply power with the LO running and the comparator idle
 VSUP VDD 0 {vdd}
 .include include/drive_running.sp
 .include include/idle.sp
-.include ../cells/mixer.spice
 .include ../cells/huenull.spice
-XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
+XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE PARK CMP huenull
 
 * no tone, so the supply current is the bias and the LO's switching alone
 .param arf=0

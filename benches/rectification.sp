@@ -5,11 +5,10 @@ Huenull second-order common-mode current into the loads, LO running, one RF tone
 .subckt rig VDD arf=0 ftone=0 tflip=0
 .include include/drive_running.sp
 .include include/idle.sp
-XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
+XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE PARK CMP huenull
 ECM CM 0 VOL='(v(BBP) + v(BBN))/2'
 .ends rig
 
-.include ../cells/mixer.spice
 .include ../cells/huenull.spice
 VSUP VDD 0 {vdd}
 * The tone and its never-reached flip are given on each instance, since the drivers' own

@@ -5,9 +5,8 @@ VSUP VDD 0 PWL(0 0 1u {vdd})
 VRFD RFD 0 dc 0
 .include include/drive.sp
 .include include/idle.sp
-.include ../cells/mixer.spice
 .include ../cells/huenull.spice
-XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE CMP huenull
+XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE PARK CMP huenull
 
 .options method=gear reltol=1e-4
 .save v(vbgm) v(vblo) v(xdut.vrefs) v(xdut.xmix.sp) v(xdut.xmix.sn) v(bbp) v(bbn)

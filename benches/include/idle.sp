@@ -1,5 +1,5 @@
 * code 32 with the calibration idle, through 1 kohm as from the logic's buffers
-.param test=0 cal=0
+.param test=0 cal=0 park=0
 RT0 T0 0 1k
 RT1 T1 0 1k
 RT2 T2 0 1k
@@ -10,6 +10,8 @@ VCAL CALS 0 {cal*vdd}
 RCAL CALS CAL 1k
 VTEST TESTS 0 {test*vdd}
 RTEST TESTS TEST 1k
+VPARK PARKS 0 {park*vdd}
+RPARK PARKS PARK 1k
 RAZ AZ 0 1k
 RSTROBE STROBE 0 1k
 
