@@ -50,40 +50,19 @@ op
 set high = "$&v(vdd)"
 
 * CAL and TEST high
-let gm_current_ma = 1000 * (i(vtp) + i(vtn)) / 2
-let vrefs_v = v(vrefs)
-let vblo_v = v(vblo)
-let vbgm_v = v(vbgm)
-let switch_current_ma = -1000 * i(vswd)
-let ibcm_ua = 1e6 * i(vcm)
-let ibpre_ua = 1e6 * i(vpre)
-let leg_current_ua = 1e6 * (i(vlp) + i(vln)) / 2
-let load_ohm = (v(vdd) - v(bbp)) / i(vlp)
-let leg_vds_v = v(xbias.dp) - v(xbias.sp)
-print gm_current_ma vrefs_v vblo_v vbgm_v switch_current_ma ibcm_ua ibpre_ua leg_current_ua leg_vds_v
+.include include/bias_on.sp
 
 * gain term from a 1 mV gate step on one side
-let current_before = i(vtn)
-set current_before = "$&current_before"
-set load_ohm = "$&load_ohm"
-alter vgstep dc = 1m
-op
-let gm_ms = (i(vtn) - $current_before) / 1m * 1000
-let gm_r0 = gm_ms / 1000 * $load_ohm
-print gm_ms gm_r0
-alter vgstep dc = 0
+.include include/gm_step.sp
 
 * CAL low
 alter vcal dc = 0
 op
-let ibpre_off_ua = 1e6 * i(vpre)
-let bias_current_ua = -1e6 * i(vddb)
-print ibpre_off_ua bias_current_ua
+.include include/bias_cal_off.sp
 
 * TEST low
 alter vtest dc = 0
 op
-let leg_off_na = 1e9 * (i(vlp) + i(vln)) / 2
-print leg_off_na
+.include include/leg_off.sp
 .endc
 .end

@@ -21,9 +21,6 @@ xrln lnt bbn 0 rppd w=4u l=18.46u b=0
 .control
 set num_threads=1
 op
-let leg_p_ua = 1e6 * i(vlp)
-let leg_n_ua = 1e6 * i(vln)
-let leg_mismatch_pct = 100 * (leg_p_ua - leg_n_ua) / ((leg_p_ua + leg_n_ua) / 2)
-print leg_p_ua leg_n_ua leg_mismatch_pct
+.include include/leg_mismatch.sp
 .endc
 .end

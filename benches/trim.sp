@@ -55,39 +55,6 @@ while code < 64
   let code = code + 1
 end
 
-* each bit alone against code 0
-let rp_drop_bit0 = rp[0] - rp[1]
-let rp_drop_bit1 = rp[0] - rp[2]
-let rp_drop_bit2 = rp[0] - rp[4]
-let rp_drop_bit3 = rp[0] - rp[8]
-let rp_drop_bit4 = rp[0] - rp[16]
-let rp_drop_bit5 = rp[0] - rp[32]
-print rp_drop_bit0 rp_drop_bit1 rp_drop_bit2 rp_drop_bit3 rp_drop_bit4 rp_drop_bit5
-let rp_drop_min_ohm = rp_drop_bit0
-foreach bit 1 2 3 4 5
-  if rp_drop_bit$bit < rp_drop_min_ohm
-    let rp_drop_min_ohm = rp_drop_bit$bit
-  end
-end
-print rp_drop_min_ohm
-
-* step and range, against R_N as R0
-let step_code32_pct = 100 * (rp[32] - rp[33]) / rn[32]
-let range_code0_pct = 100 * (rp[0] - rn[0]) / rn[0]
-let range_code63_pct = 100 * (rp[63] - rn[63]) / rn[63]
-let rp_code32_ohm = rp[32]
-let rn_ohm = rn[32]
-print step_code32_pct range_code0_pct range_code63_pct rp_code32_ohm rn_ohm
-
-* monotonicity
-let rp_monotonic_steps = 0
-let code = 1
-while code < 64
-  if rp[code] >= rp[code - 1]
-    let rp_monotonic_steps = rp_monotonic_steps + 1
-  end
-  let code = code + 1
-end
-print rp_monotonic_steps
+.include include/trim_measure.sp
 .endc
 .end

@@ -2,11 +2,17 @@
 // A rising start (or start held high through reset release) raises CAL, PARK and AZ, and
 // each bit from the MSB is then tried with four cycles of AZ (eight for the first), three of
 // TEST and one of STROBE, and kept when the comparator says the P load is the larger. After the
-// LSB the analog returns to normal operation and DONE rises, 53 cycles after start.
+// LSB the analog returns to normal operation, and DONE rises once the operating common-mode
+// loop has had LOOP_SETTLE_CYCLES to settle, 56 cycles after start.
 
 `timescale 1ns / 1ps
 
-module calibration (
+module calibration #(
+    // The operating loop pulls the load common mode to its reference within about 100 ns
+    // of PARK falling, and we give it 200 ns. DONE rises 52 + LOOP_SETTLE_CYCLES cycles
+    // after start, which must stay within the 64-cycle budget.
+    parameter int LOOP_SETTLE_CYCLES = 4
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
@@ -21,6 +27,9 @@ module calibration (
 );
 
     localparam logic [5:0] RESET_CODE = 6'd32;
+    localparam int COUNT_WIDTH = LOOP_SETTLE_CYCLES > 4 ? $clog2(LOOP_SETTLE_CYCLES) : 2;
+    localparam logic [COUNT_WIDTH-1:0] PHASE_LAST = COUNT_WIDTH'(3);
+    localparam logic [COUNT_WIDTH-1:0] LOOP_SETTLE_LAST = COUNT_WIDTH'(LOOP_SETTLE_CYCLES - 1);
 
     typedef enum logic [2:0] {
         IDLE,
@@ -30,17 +39,17 @@ module calibration (
         FINISH
     } state_t;
 
-    state_t     state;
-    logic [1:0] count;
-    logic [2:0] index;
-    logic       start_previous;
+    state_t                 state;
+    logic [COUNT_WIDTH-1:0] count;
+    logic [2:0]             index;
+    logic                   start_previous;
 
     wire start_rise = start && !start_previous;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= IDLE;
-            count          <= 2'd0;
+            count          <= '0;
             index          <= 3'd5;
             start_previous <= 1'b0;
             trim           <= RESET_CODE;
@@ -57,7 +66,7 @@ module calibration (
                 IDLE:
                     if (start_rise) begin
                         state <= SETTLE;
-                        count <= 2'd3;
+                        count <= PHASE_LAST;
                         index <= 3'd5;
                         trim  <= RESET_CODE;
                         cal   <= 1'b1;
@@ -69,28 +78,28 @@ module calibration (
                 // Loads and bias settle at park. AZ is already high here, because the preamp's
                 // reference starts from 0 V with CAL and needs the whole first bit to settle.
                 SETTLE:
-                    if (count == 2'd0) begin
+                    if (count == '0) begin
                         state <= ZERO;
-                        count <= 2'd3;
+                        count <= PHASE_LAST;
                         az    <= 1'b1;
                     end else begin
-                        count <= count - 2'd1;
+                        count <= count - 1'b1;
                     end
 
                 // trial code applied, preamp auto-zero
                 ZERO:
-                    if (count == 2'd0) begin
+                    if (count == '0) begin
                         state <= MEASURE;
-                        count <= 2'd3;
+                        count <= PHASE_LAST;
                         az    <= 1'b0;
                         test  <= 1'b1;
                     end else begin
-                        count <= count - 2'd1;
+                        count <= count - 1'b1;
                     end
 
                 // test current on, strobe in the last cycle
                 MEASURE:
-                    if (count == 2'd0) begin
+                    if (count == '0) begin
                         // The latch fired at the rising STROBE, so cmp has had the whole
                         // strobe cycle to settle when it is sampled here.
                         trim[index] <= cmp;
@@ -99,24 +108,29 @@ module calibration (
 
                         if (index == 3'd0) begin
                             state <= FINISH;
+                            count <= LOOP_SETTLE_LAST;
                             cal   <= 1'b0;
                             park  <= 1'b0;
                         end else begin
                             state           <= ZERO;
-                            count           <= 2'd3;
+                            count           <= PHASE_LAST;
                             index           <= index - 3'd1;
                             trim[index - 1] <= 1'b1;
                             az              <= 1'b1;
                         end
                     end else begin
-                        count  <= count - 2'd1;
-                        strobe <= (count == 2'd1);
+                        count  <= count - 1'b1;
+                        strobe <= (count == COUNT_WIDTH'(1));
                     end
 
-                FINISH: begin
-                    state <= IDLE;
-                    done  <= 1'b1;
-                end
+                // operating loop settles
+                FINISH:
+                    if (count == '0) begin
+                        state <= IDLE;
+                        done  <= 1'b1;
+                    end else begin
+                        count <= count - 1'b1;
+                    end
 
                 default: state <= IDLE;
             endcase

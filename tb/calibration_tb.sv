@@ -4,11 +4,13 @@
 
 module calibration_tb;
 
-    localparam real CLOCK_PERIOD = 50.0;
-    localparam real TEST_CURRENT = 100e-6;
-    localparam real LATCH_DELAY  = 3.0;
-    localparam int  CYCLE_LIMIT  = 64;
-    localparam int  TIMEOUT      = 200;
+    localparam real CLOCK_PERIOD      = 50.0;
+    localparam real TEST_CURRENT      = 100e-6;
+    localparam real LATCH_DELAY       = 3.0;
+    localparam real LOOP_SETTLE_TIME  = 200.0;
+    localparam real TIE_OHM           = 1e-6;
+    localparam int  CYCLE_LIMIT       = 64;
+    localparam int  TIMEOUT           = 200;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -24,6 +26,7 @@ module calibration_tb;
     int failures = 0;
     int runs = 0;
     int longest = 0;
+    real worst_residual_steps = 0.0;
 
     task automatic fail(input string message);
         failures++;
@@ -49,19 +52,36 @@ module calibration_tb;
         return 240.0 + 1260.0;
     endfunction
 
-    // The search can only balance what the comparator sees, so its offset is part of the target.
+    // We take the step at a code as the one from the code below, so the half-step shunt puts
+    // the decision exactly halfway between the trial code and the next lower one. Trial codes
+    // always have a bit set, so code 0 is never strobed.
+    function automatic real half_step(input int code);
+        if (code == 0) return 0.0;
+        return (load_p(code - 1) - load_p(code)) / 2.0;
+    endfunction
+
+    function automatic real load_n_seen(input int code, input logic calibrating);
+        return calibrating ? load_n() - half_step(code) : load_n();
+    endfunction
+
+    // What the comparator would have to balance, offset included, with the shunt off.
+    function automatic real residual(input int code);
+        return load_p(code) - load_n() + offset_mv * 1e-3 / TEST_CURRENT;
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
     function automatic int best_code();
-        real error, smallest;
+        real smallest;
         best_code = 0;
         smallest = 1e9;
-        for (int code = 0; code < 64; code++) begin
-            error = load_p(code) - load_n() + offset_mv * 1e-3 / TEST_CURRENT;
-            if (error < 0) error = -error;
-            if (error < smallest) begin
-                smallest = error;
+        for (int code = 0; code < 64; code++)
+            if (magnitude(residual(code)) < smallest) begin
+                smallest = magnitude(residual(code));
                 best_code = code;
             end
-        end
     endfunction
 
     // Comparator with an SR output: the old decision holds until the latch has regenerated.
@@ -70,10 +90,19 @@ module calibration_tb;
     logic decision;
 
     always @(posedge strobe) begin
-        step_mv = TEST_CURRENT * (load_p(trim) - load_n()) * 1e3;
+        step_mv = TEST_CURRENT * (load_p(trim) - load_n_seen(trim, cal)) * 1e3;
         decision = (step_mv + offset_mv) > 0.0;
         #(LATCH_DELAY) cmp = decision;
     end
+
+    // settling of the operating loop before DONE
+    realtime park_fall = 0.0;
+
+    always @(negedge park) park_fall = $realtime;
+
+    always @(posedge done)
+        if (park || $realtime - park_fall < LOOP_SETTLE_TIME)
+            fail($sformatf("DONE %0.1f ns after PARK fell", $realtime - park_fall));
 
     // sequence checks, sampled mid-cycle
     int test_cycles = 0;
@@ -83,6 +112,7 @@ module calibration_tb;
     logic [5:0] trim_previous = 6'd32;
     logic test_previous = 1'b0;
     logic az_previous = 1'b0;
+    logic cal_previous = 1'b0;
 
     always @(negedge clk) if (rst_n) begin
         test_cycles = test ? test_cycles + 1 : 0;
@@ -102,13 +132,16 @@ module calibration_tb;
         if (strobe && code_cycles < 8)
             fail($sformatf("STROBE with the code held only %0d cycles", code_cycles));
         if (test && trim != trim_previous) fail("code changed under TEST");
+        if (!cal && !cal_previous && trim != trim_previous) fail("code changed outside CAL");
         if ((test || az || strobe) && !(cal && park)) fail("AZ, TEST or STROBE outside CAL and PARK");
+        if (cal != park) fail("CAL and PARK apart");
         if (done && (cal || park || test || az || strobe)) fail("DONE while calibrating");
         if (strobe) strobes++;
 
         trim_previous = trim;
         test_previous = test;
         az_previous = az;
+        cal_previous = cal;
     end
 
     // one calibration from a rising start
@@ -116,6 +149,7 @@ module calibration_tb;
         int cycles;
         int expected;
         int code;
+        real step;
 
         imbalance_percent = imbalance;
         offset_mv = offset;
@@ -130,6 +164,7 @@ module calibration_tb;
             cycles++;
             @(negedge clk);
             if (cycles == 1 && !(cal && park)) fail("CAL and PARK not raised after start");
+            if (cycles == 1 && done) fail("DONE held into a new run");
             if (cycles > 1 && !done && !cal && cycles < 52) fail("CAL fell before the LSB");
         end while (!done && cycles < TIMEOUT);
         start = 1'b0;
@@ -140,17 +175,37 @@ module calibration_tb;
         else if (cycles > CYCLE_LIMIT) fail($sformatf("DONE after %0d cycles", cycles));
         if (strobes != 6) fail($sformatf("%0d strobes in one run", strobes));
 
+        // nearest code, with exact ties between two codes left to the search
         code = trim;
-        if (code - expected > 1 || expected - code > 1)
-            fail($sformatf("imbalance %0.3f %%, offset %0.2f mV: code %0d against best %0d",
+        if (magnitude(residual(code)) > magnitude(residual(expected)) + TIE_OHM)
+            fail($sformatf("imbalance %0.5f %%, offset %0.2f mV: code %0d against nearest %0d",
                            imbalance, offset, code, expected));
+
+        // residual within half a step wherever balance lies inside the range
+        if (residual(0) >= 0.0 && residual(63) <= 0.0) begin
+            if (residual(code) >= 0.0) step = load_p(code) - load_p(code + 1);
+            else step = load_p(code - 1) - load_p(code);
+            if (magnitude(residual(code)) / step > worst_residual_steps)
+                worst_residual_steps = magnitude(residual(code)) / step;
+            if (magnitude(residual(code)) > step / 2.0 + TIE_OHM)
+                fail($sformatf("imbalance %0.5f %%, offset %0.2f mV: residual %0.3f ohm, step %0.3f ohm",
+                               imbalance, offset, residual(code), step));
+        end
 
         repeat (5) @(negedge clk);
         if (trim != code || !done) fail("code or DONE not held after the run");
     endtask
 
-    real range_ends[2];
+    // imbalance that puts balance at a given share of the way from code - 1 to code
+    function automatic real imbalance_between(input int code, input real share, input real offset);
+        real target, base;
+        target = load_n() - offset * 1e-3 / TEST_CURRENT;
+        base = top_segment(code - 1) + share * (top_segment(code) - top_segment(code - 1)) + 1260.0;
+        return (target / base - 1.0) * 100.0;
+    endfunction
+
     real offsets[3] = '{-0.1, 0.0, 0.1};
+    real shares[3] = '{0.45, 0.5, 0.55};
 
     initial begin
         #(2.2 * CLOCK_PERIOD) rst_n = 1'b1;
@@ -162,10 +217,16 @@ module calibration_tb;
         for (int step = -150; step <= 80; step++)
             foreach (offsets[k]) calibrate(step / 10.0, offsets[k]);
 
-        // imbalances that code 0 and code 63 exactly balance
-        range_ends[0] = (load_n() / (top_segment(0) + 1260.0) - 1.0) * 100.0;
-        range_ends[1] = (load_n() / (top_segment(63) + 1260.0) - 1.0) * 100.0;
-        foreach (range_ends[k]) foreach (offsets[j]) calibrate(range_ends[k], offsets[j]);
+        // balance exactly on code 0 and on code 63
+        foreach (offsets[k]) begin
+            calibrate(imbalance_between(1, 0.0, offsets[k]), offsets[k]);
+            calibrate(imbalance_between(63, 1.0, offsets[k]), offsets[k]);
+        end
+
+        // balance at every code boundary and 5 % of a step either side
+        for (int code = 1; code < 64; code++)
+            foreach (offsets[k]) foreach (shares[j])
+                calibrate(imbalance_between(code, shares[j], offsets[k]), offsets[k]);
 
         // start pulses during a run
         imbalance_percent = 3.0;
@@ -197,6 +258,7 @@ module calibration_tb;
         calibrate(-4.0, 0.0);
 
         $display("%0d calibrations, longest %0d cycles from start to DONE", runs, longest);
+        $display("largest residual %0.3f of a step within the range", worst_residual_steps);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -37,6 +37,18 @@ module reset_tb;
         #1 sample();
         repeat (3) @(negedge clk) sample();
 
+        // A flop left out of the reset shows up once the logic runs, so we run one
+        // calibration from known inputs and sample every cycle up to well past DONE.
+        start = 1'b0;
+        cmp = 1'b0;
+        @(negedge clk) rst_n = 1'b1;
+        repeat (2) @(negedge clk) sample();
+        start = 1'b1;
+        for (int cycle = 0; cycle < 80; cycle++) begin
+            @(negedge clk) sample();
+            cmp = cycle[3];
+        end
+
         if (|unknown) $display("unknown outputs (trim[5:0] test az strobe cal park done): %b", unknown);
         $display("reset_unknowns = %0d", $countones(unknown));
         $finish;

@@ -149,5 +149,55 @@ foreach deck {loop_static_better loop_park_better} {
 lassign [simulate loop_positive.sp] status output
 check loop_positive_no_margin [expr {![dict exists [figures $output] phase_margin_deg] && [regexp {positive at low frequency} $output]}] "a positive loop was given a margin"
 
+# trim array: a linear one with the smallest drop at bit 0, then one with it at bit 5 and two codes
+# that fail to fall
+set trim_figures {rp_drop_bit0 rp_drop_bit1 rp_drop_bit2 rp_drop_bit3 rp_drop_bit4 rp_drop_bit5 rp_drop_min_ohm
+    step_code32_pct range_code0_pct range_code63_pct rp_code32_ohm rn_ohm rp_monotonic_steps}
+lassign [simulate trim_linear.sp] status output
+foreach name $trim_figures expected [list 2 4 8 16 32 64 2 [expr {200.0 / 1450}] [expr {5000.0 / 1450}] [expr {-7600.0 / 1450}] \
+    1436 1450 0] {
+    check trim_linear_$name {*}[near [figures $output] $name $expected 1e-4]
+}
+lassign [simulate trim_uneven.sp] status output
+foreach name $trim_figures expected [list 2 4 8 16 32 0.7 0.7 [expr {6530.0 / 1450}] [expr {5000.0 / 1450}] [expr {-7600.0 / 1450}] \
+    1499.3 1450 2] {
+    check trim_uneven_$name {*}[near [figures $output] $name $expected 1e-4]
+}
+foreach deck {trim_short trim_missing} {
+    lassign [simulate $deck.sp] status output
+    set found [figures $output]
+    set given [lmap name $trim_figures {if {[dict exists $found $name]} {set name} else continue}]
+    check ${deck}_fails [expr {[llength $given] == 0 && [regexp {Error: trim measure needs 64 codes} $output]}] "gave $given"
+}
+
+# bias cell on ideal sources, then with the switch copy, the IBPRE diode and the gate step missing
+lassign [simulate bias_known.sp] status output
+set found [figures $output]
+foreach {name expected} {gm_current_ma 1.475 vrefs_v 0.35 vblo_v 0.7 vbgm_v 0.55 switch_current_ma 0.32
+    ibcm_ua 10 ibpre_ua 20 leg_current_ua 105 leg_vds_v 0.4 gm_ms 3 gm_r0 4.5 ibpre_off_ua 0.05
+    bias_current_ua 120 leg_off_na 3} {
+    check bias_known_$name {*}[near $found $name $expected [expr {1e-4 * $expected}]]
+}
+lassign [simulate bias_missing.sp] status output
+set found [figures $output]
+foreach name {switch_current_ma ibpre_off_ua gm_ms} {
+    check bias_missing_${name}_fails [expr {![dict exists $found $name]}] "$name was given without its source"
+}
+check bias_missing_step_refused [regexp {Error: the 1 mV gate step did not reach gn} $output] "no refusal of the missing step"
+
+# test leg currents and mismatch in both orders, and with the N load source missing
+foreach {deck sign} {legs_known 1 legs_swapped -1} {
+    lassign [simulate $deck.sp] status output
+    set found [figures $output]
+    check ${deck}_p {*}[near $found leg_p_ua [expr {100 + $sign}] 1e-4]
+    check ${deck}_n {*}[near $found leg_n_ua [expr {100 - $sign}] 1e-4]
+    check ${deck}_mismatch {*}[near $found leg_mismatch_pct [expr {2.0 * $sign}] 1e-4]
+}
+lassign [simulate legs_missing.sp] status output
+set found [figures $output]
+foreach name {leg_mismatch_pct leg_off_na} {
+    check legs_missing_${name}_fails [expr {![dict exists $found $name]}] "$name was given without the N source"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,13 @@
+Trim measure with R_N missing, which must be refused
+
+V1 a 0 1
+R1 a 0 1k
+.control
+set num_threads=1
+op
+destroy all
+setplot const
+let rp = 1500 - 2 * vector(64)
+.include ../../benches/include/trim_measure.sp
+.endc
+.end

@@ -1,0 +1,14 @@
+Trim measure with 32 codes of R_P and R_N, which must be refused
+
+V1 a 0 1
+R1 a 0 1k
+.control
+set num_threads=1
+op
+destroy all
+setplot const
+let rp = 1500 - 2 * vector(32)
+let rn = 1450 + 0 * vector(32)
+.include ../../benches/include/trim_measure.sp
+.endc
+.end

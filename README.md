@@ -91,7 +91,7 @@ On a fresh machine these two commands do all the set-up and the work:
 | latch | VDD VSS INP INN STROBE CMP | StrongARM latch with SR output |
 | mixer | VDD VSS RFP RFN LOP LON BBP BBN T0..T5 VREFS IBCM | transconductor, cmfb_amp, switch_quad, load, trim_array |
 | huenull | VDD VSS RFP RFN LOP LON BBP BBN VBGM VBLO T0..T5 CAL TEST AZ STROBE CMP | mixer, bias, preamp, latch |
-| calibration (RTL) | clk rst_n start cmp trim[5:0] test az strobe cal park done | successive-approximation search, 53 cycles |
+| calibration (RTL) | clk rst_n start cmp trim[5:0] test az strobe cal park done | successive-approximation search, 56 cycles to DONE |
 
 The RF and LO inputs are DC-coupled. The driving stage holds RFP/RFN at VBGM, and the LO buffer sits on VBLO, swinging 0.30 V peak per side, and holds both outputs at VBLO while PARK is high. The benches model both drivers with 50 ohm per side.
 

@@ -33,11 +33,19 @@ Cycle numbers count clock edges from the edge that sees the rising `start` (edge
 | 12 | cmp sampled, MSB kept if cmp is 1, STROBE and TEST fall, AZ rises with the next trial code |
 | 12 + 8k | the same for bit 5 - k, for k = 1 to 5 |
 | 52 | LSB decided, CAL, PARK and TEST fall |
-| 53 | DONE rises |
+| 56 | DONE rises |
 
-A bit takes 8 cycles, so DONE rises 53 cycles after start against the specification's 64. The comparator is read at the edge that ends the strobe cycle, 50 ns after the latch fired, so the latch delay of a few ns is of no concern. Note that AZ falls and TEST rises on the same edge. If AZ opens a little late, the preamp auto-zeroes the first part of the test step, but the step rises with the load time constant (about 23 ns), so only a small part of it is lost and the sign of the decision is kept.
+A bit takes 8 cycles, so the LSB is decided at edge 52. The comparator is read at the edge that ends the strobe cycle, 50 ns after the latch fired, so the latch delay of a few ns is of no concern. Note that AZ falls and TEST rises on the same edge. If AZ opens a little late, the preamp auto-zeroes the first part of the test step, but the step rises with the load time constant (about 23 ns), so only a small part of it is lost and the sign of the decision is kept.
 
-For example, with the P load 3 % low the MSB trial (32) leaves R_P below R_N, so cmp is 0 and bit 5 is cleared. The search then ends at code 19 (010011), where R_P is 0.2 ohm above R_N and code 20 would leave it 3.9 ohm below.
+When PARK falls the LO starts again and the operating common-mode loop takes over from the park loop. It pulls the load common mode to VREFO within about 100 ns, and DONE must not tell the receiver that the mixer is ready before then. The logic therefore waits `LOOP_SETTLE_CYCLES` (a module parameter, 4 by default, which is 200 ns at 20 MHz) after PARK falls before it raises DONE. The whole calibration takes 52 + `LOOP_SETTLE_CYCLES` = 56 cycles from start to DONE, against the specification's 64, so the parameter can grow to 12 before the budget is spent.
+
+## Search residual
+
+On its own, a successive-approximation search ends on the highest code that still leaves R_P above R_N, so up to one whole trim step (0.20 % of R0 at code 32) can remain. To bring that within half a step, the trim array puts a shunt of half a trim step across the N top segment while CAL is high. R_N is then seen half a step low during every decision, so each decision is offset by half a step and the search ends on the code nearest balance. The shunt is off once CAL falls, and the final code is used against the true R_N. The logic itself needs nothing for this.
+
+For example, with the P load 3 % low in the testbench's load model, the MSB trial (32) leaves R_P below R_N, so cmp is 0 and bit 5 is cleared. Code 19 (010011) leaves R_P 0.2 ohm above R_N and code 20 leaves it 3.9 ohm below. The plain search ends on 19 because it is the highest code above balance, and the offset search ends on 19 because it is the nearer. Had the imbalance put R_P 3.0 ohm above R_N at code 19 and 0.9 ohm below at code 20, the plain search would still end on 19 while the offset search ends on 20.
+
+The step of the trim array is not the same at every code, because each unit shunts a top segment that the other units have already lowered. It is 8.1 ohm from code 0 to 1 and 2.9 ohm at code 32 (trim bench at tt), and about 1.6 ohm at code 63 by the nominal values. A fixed shunt of half a unit across the N top segment (240 ohm) lowers R_N by 1.5 ohm, which is half a step at code 32 but about 0.19 of a step at code 1 and 0.97 at code 63, so the nearest code is only found near the middle of the range.
 
 ## Build
 
@@ -53,29 +61,43 @@ ngspice's `ivlng` library and its VPI module are found in ngspice's own library 
 
 tb/run.tcl builds and runs both Icarus benches from the project root and prints `failures` and `reset_unknowns`. It exits non-zero when a build or a run fails or a figure line is missing. tb/run_test.tcl tests its figure reader.
 
-The self-checking testbench (tb/calibration_tb.sv) wraps the logic in a behavioural load and comparator. The P load is (1 + eps)(1260 ohm + 400 ohm in parallel with 19.2 kohm/code), the N load is 1500 ohm, and the comparator sees 100 uA times R_P - R_N plus an offset, with a 3 ns latch delay. eps is swept from -15 % to +8 % in 0.1 % steps, together with the two values that code 0 and code 63 balance exactly (-9.64 % and +4.68 %), each with offsets of -0.1, 0 and +0.1 mV. A run passes when the final code is within one code of the one that minimises |R_P - R_N + offset / 100 uA|, because the search can only balance what the comparator sees. The testbench also checks the sequence on every cycle (AZ never high with TEST, STROBE only after three cycles of TEST, the code held for 8 cycles before a strobe, six strobes a run, AZ, TEST and STROBE only under CAL and PARK, DONE within 64 cycles), a start pulse during a run, an asynchronous reset in mid-run, and `start` held high through reset release.
+The self-checking testbench (tb/calibration_tb.sv) wraps the logic in a behavioural load and comparator. The P load is (1 + eps)(1260 ohm + 400 ohm in parallel with 19.2 kohm/code), and the N load is 1500 ohm. While CAL is high the N load is lowered by half the step at the current code, which the model takes as the step from the code below to the current one, so the decision falls exactly halfway between the two. The comparator sees 100 uA times R_P - R_N plus an offset of -0.1, 0 or +0.1 mV, with a 3 ns latch delay.
 
-The reset test (tb/reset_tb.sv) holds rst_n low with X on `start` and `cmp`, samples every output bit before the first clock edge and after several, and counts the bits that are X or Z.
+The imbalances are:
 
-tests/faults/comparator_inverted.patch inverts the comparator decision. Applied to a copy of the tree, it makes the testbench fail every one of its 700 calibrations.
+- eps from -15 % to +8 % in 0.1 % steps, which runs past both ends of the range,
+- the two values that put balance exactly on code 0 and on code 63,
+- for every pair of neighbouring codes, balance at 45 %, 50 % and 55 % of the way from the lower code to the higher one,
+
+each with all three offsets, 1267 calibrations in all with the runs of the special cases below. A run passes when the final code is the one nearest balance of what the comparator sees (R_P - R_N + offset / 100 uA, with the shunt off), because the search can only balance that. When balance lies exactly halfway, within 1 uohm, either neighbour passes. Where balance lies inside the range, the residual must also be within half the step between the final code and its neighbour on the side of balance.
+
+The testbench also checks the sequence on every cycle (AZ never high with TEST, STROBE only after three cycles of TEST, the code held for 8 cycles before a strobe, six strobes a run, AZ, TEST and STROBE only under CAL and PARK, the code held once CAL is low, DONE within 64 cycles), checks that DONE rises at least 200 ns after PARK falls, and covers a start pulse during a run, an asynchronous reset in mid-run, and `start` held high through reset release.
+
+The reset test (tb/reset_tb.sv) holds rst_n low with X on `start` and `cmp` and samples every output bit before the first clock edge and after several. It then releases reset with known inputs, runs one calibration and samples every cycle up to well past DONE. It counts the output bits that were X or Z at any sample, so a flop that is left out of the reset and reaches an output is caught.
+
+tests/faults/comparator_inverted.patch inverts the comparator decision. Applied to a copy of the tree, it makes every one of the 1267 calibrations end away from the nearest code.
 
 | Run | Result |
 |---|---|
-| tclsh tb/run.tcl | failures = 0 (700 calibrations, longest 53 cycles), reset_unknowns = 0 |
-| tclsh tb/run.tcl, comparator_inverted.patch applied to a copy | failures = 700 |
-| tclsh tb/run_test.tcl | all 9 cases pass |
+| tclsh tb/run.tcl | failures = 0 (1267 calibrations, longest 56 cycles, largest residual 0.500 of a step, at the exact halfway cases), reset_unknowns = 0 |
+| tclsh tb/run.tcl, comparator_inverted.patch applied to a copy | failures = 2270 (1267 calibrations off the nearest code, 1003 of them also outside half a step) |
+| the testbench with the half-step shunt left out of the model | failures = 820, largest residual 1.000 of a step |
+| tclsh tb/run_test.tcl | all 10 cases pass |
 | Yosys synth | 22 flops, no latches |
+| signoff sim signoff/huenull.toml calibration --corner tt (transistors with this logic, 8 samples) | cycles = 56 in every sample, final codes 29 to 33 |
 
 ## Co-simulation in ngspice
 
 benches/cosim_demo.sp runs the compiled logic inside ngspice through the XSPICE d_cosim model with Icarus. Clock, reset and start come from 100 ohm with 1 ns edges through adc_bridges. Each output goes through a dac_bridge and a kit sg13g2_buf_4 loaded by 30 fF. The comparator is a behavioural B-source, for this demo only. It reads the buffered code, weighs the P load as the trim array does with the P load 3 % low, and answers only while TEST is high. The bridge and d_cosim delays are set to 10 ps in place of their 1 ns defaults.
 
-The deck prints `cycles`, `final_code` and the final level of each trim bit, and echoes the delay of each output edge after the clock edge that launches it. Delays are taken from the clock crossing VDD/2 at the bridge input to the buffered output crossing VDD/2.
+The behavioural comparator has no half-step offset. In its load model code 21 leaves R_P 1.1 ohm above R_N and code 22 leaves it 2.7 ohm below, so 21 is both the highest code above balance and the nearest one.
+
+The deck prints `cycles`, `final_code` and the final level of each trim bit, and echoes the delay of each output edge after the clock edge that launches it. Delays are taken from the clock crossing VDD/2 at the bridge input to the buffered output crossing VDD/2. The table is from `signoff sim signoff/huenull.toml cosim --corner CORNER` at each corner, with LOOP_SETTLE_CYCLES at 4.
 
 | Corner | cycles | final_code | rising outputs | falling outputs |
 |---|---|---|---|---|
-| tt | 53 | 21 | 188 ps | 177 ps |
-| ss_cold | 53 | 21 | 237 ps | 221 ps |
-| ff_hot | 53 | 21 | 160 ps | 149 ps |
+| tt | 56 | 21 | 188 ps | 177 ps |
+| ss_cold | 56 | 21 | 237 ps | 221 ps |
+| ff_hot | 56 | 21 | 160 ps | 149 ps |
 
-Every measured edge (the first rise or fall of each output, and the first decision at edge 12) landed on the clock edge that the sequence table gives, at all three corners. The delays of one direction agree within 1 ps, because the RTL is zero-delay and every output has the same bridge, buffer and load.
+Every measured edge (the first rise or fall of each output, the first decision at edge 12, PARK and CAL falling at edge 52 and DONE at edge 56) landed on the clock edge that the sequence table gives, at all three corners. The delays of one direction agree within 1 ps, because the RTL is zero-delay and every output has the same bridge, buffer and load.
