@@ -11,7 +11,9 @@ vtest testa 0 {vdd}
 xbufcal cal cala vdd 0 sg13g2_buf_1
 xbuftest test testa vdd 0 sg13g2_buf_1
 
-xbias vddb 0 cal test bbp bbn vbgm vrefs vblo ibcm ibpre bias
+xbias vddb 0 cal test bbp bbn vbgm vrefs vrefo vblo ibcm ibpre bias
+* the error amplifier's reference divider
+rrefo vrefo 0 240k
 
 * transconductor pair copy
 * gates follow VBGM through unity buffers like the RF driver, drains held at VREFS

@@ -7,7 +7,9 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 xbufcal cal 0 vdd 0 sg13g2_buf_1
 xbuftest test 0 vdd 0 sg13g2_buf_1
 
-xbias vdd 0 cal test bbp bbn vbgm vrefs vblo ibcm ibpre bias
+xbias vdd 0 cal test bbp bbn vbgm vrefs vrefo vblo ibcm ibpre bias
+* the error amplifier's reference divider
+rrefo vrefo 0 240k
 
 * transconductor pair copy behind unity buffers, drains at VREFS
 egp gp 0 vbgm 0 1

@@ -6,7 +6,9 @@ vtest testa 0 {vdd}
 xbufcal cal cala vdd 0 sg13g2_buf_1
 xbuftest test testa vdd 0 sg13g2_buf_1
 
-xbias vdd 0 cal test bbp bbn vbgm vrefs vblo ibcm ibpre bias
+xbias vdd 0 cal test bbp bbn vbgm vrefs vrefo vblo ibcm ibpre bias
+* the error amplifier's reference divider
+rrefo vrefo 0 240k
 
 * error amplifier and preamplifier diodes
 xmcm ibcm ibcm vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.72p ad=0.72p ps=3.44u pd=3.44u

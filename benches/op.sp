@@ -46,6 +46,19 @@ let share_park = 100*abs(p_park/n_park)
 let park_switch_ua = 1e6*abs(@n.xpark.xdut.xmix.xsw.xmspp.nsg13_lv_nmos[ids])
 print share_static headroom_static share_park park_switch_ua
 
+* PG in both states, and the load drop that VREFO sets
+let pg_static_v = v(xstatic.xdut.xmix.pg)
+let pg_park_v = v(xpark.xdut.xmix.pg)
+let load_drop_v = v(vdd) - (v(xstatic.bbp) + v(xstatic.bbn))/2
+print pg_static_v pg_park_v load_drop_v
+
+* output conductance at SP, the NMOS drain and the degenerated PMOS drain in parallel
+let gds_n = @n.xstatic.xdut.xmix.xgm.xmnp.nsg13_lv_nmos[gds]
+let gds_p = @n.xstatic.xdut.xmix.xgm.xmpp.nsg13_lv_pmos[gds]
+let gm_p = @n.xstatic.xdut.xmix.xgm.xmpp.nsg13_lv_pmos[gm]
+let r_degen = (v(vdd) - v(xstatic.xdut.xmix.xgm.sdp))/abs(p_static)
+.include include/output_conductance.sp
+
 * running LO, averaged over whole LO periods after 10 ns
 save @n.xrun.xdut.xmix.xgm.xmnp.nsg13_lv_nmos[ids] @n.xrun.xdut.xmix.xgm.xmpp.nsg13_lv_pmos[ids]
 save v(xrun.bbp) v(xrun.xdut.xmix.sp)
