@@ -1,0 +1,575 @@
+# Huenull mixer_core: the core drawn from the kit's Magic device generators.
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mixer_core.tcl
+# Writes build/layout/*.mag (mixer_core and its five parts, the generated devices beside them).
+#
+# One coordinate system for every cell: each part is drawn at its final place and instanced
+# in mixer_core untransformed. Wiring is straight metal placed here:
+#   metal3 runs horizontally (tracks over each row of devices), metal4 vertically (columns in the
+#   left margin, one x per net), so that every crossing is a right angle; the MIM caps' top plates
+#   are joined on TopMetal1 (vertical) and TopMetal2 (horizontal).
+# Device sizes sit at the top of each part's section.
+
+set out build/layout
+file mkdir $out
+cd $out
+
+# ---------------------------------------------------------------- helpers
+
+proc edit {name} { load $name; set ::CUR $name }
+proc f {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+# paint a rectangle in microns
+proc R {layer x1 y1 x2 y2} {
+    box values [f $x1] [f $y1] [f $x2] [f $y2]
+    paint $layer
+}
+
+# generate a device cell once for each parameter set; returns its cell name
+set ::ngen 0
+proc gen {type args} {
+    global devcache
+    set key "$type $args"
+    if {[info exists devcache($key)]} { return $devcache($key) }
+    set here $::CUR
+    load devscratch
+    box values 0 0 0 0
+    set inst g[incr ::ngen]
+    magic::gencell sg13g2::$type $inst {*}$args
+    set def [instance list celldef $inst]
+    set devcache($key) $def
+    load $here
+    return $def
+}
+
+# place a device cell with its origin (centre) at x y
+proc place {def x y} {
+    box values [f $x] [f $y] [f $x] [f $y]
+    return [getcell $def child 0 0 parent [f $x] [f $y]]
+}
+
+# metal3 tracks, recorded by net for the columns: TR(net) = {x1 x2 y1 y2 ...}
+proc track {net x1 x2 y1 y2} {
+    R metal3 $x1 $y1 $x2 $y2
+    lappend ::TR($net) [list $x1 $x2 $y1 $y2]
+}
+
+# a vertical metal4 column for a net at x, with via3 on each of its tracks that it crosses
+proc column {net x {cw 0.6}} {
+    set ys {}
+    foreach t $::TR($net) {
+        lassign $t x1 x2 y1 y2
+        if {$x1 <= $x - $cw / 2 - 0.05 && $x2 >= $x + $cw / 2 + 0.05} {
+            R via3 [expr {$x - $cw / 2}] $y1 [expr {$x + $cw / 2}] $y2
+            lappend ys $y1 $y2
+        }
+    }
+    if {[info exists ::YEXT($net)]} { lappend ys {*}$::YEXT($net) }
+    if {[llength $ys] == 0} { error "column $net at $x meets no track" }
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    R metal4 [expr {$x - $cw / 2}] $lo [expr {$x + $cw / 2}] $hi
+    set ::COL($net) [list $x $lo $hi $cw]
+}
+
+# a port label on a net's column, in the cell being edited
+proc portlabel {net {n 0}} {
+    lassign $::COL($net) x lo hi cw
+    set y [expr {($lo + $hi) / 2.0}]
+    box values [f [expr {$x - $cw / 2}]] [f [expr {$y - 0.3}]] [f [expr {$x + $cw / 2}]] [f [expr {$y + 0.3}]]
+    label $net FreeSans 0.3 0 0 0 c metal4
+    if {$n > 0} { port make $n }
+}
+
+# A row of two-terminal-pair MOS units (nf fingers each, finger pitch l + 0.38, centres on the row).
+# pattern: unit letters from left to right; spec(letter) = {gate odd even}, the odd diffusion
+# stripes being inner ones; D is a dummy, tied whole to spec(D). The gate of the first letter in
+# gates goes to the track above the row, that of the second to the track below.
+# inner: the nets of the tracks over the stripes, top first. bulk: the net of the strip over the
+# top side of the guard rings. Tracks start at xleft (the margin of columns).
+proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
+    array set spec $specs
+    set p [expr {$l + 0.38}]
+    set pitch [expr {$nf * $p + 1.02}]
+    set def [gen $type w $w l $l nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0]
+    set n [llength $pattern]
+    set xr [expr {$x0 + ($n - 1) * $pitch + $nf * $p / 2 + 0.6}]
+    # inner tracks over the stripes' contacts
+    set span [expr {$w / 2.0 - 0.19}]
+    set nt [llength $inner]
+    set t [expr {($w - 0.38 - ($nt - 1) * 0.22) / $nt}]
+    if {$t > 0.8} { set t 0.8 }
+    if {$t < 0.2} { error "row of $type w $w: $nt tracks do not fit" }
+    set t [expr {floor($t * 200) / 200.0}]
+    set i 0
+    foreach net $inner {
+        set ytop [expr {$yc + $span - $i * ($t + 0.22)}]
+        set ty($net) [list [expr {$ytop - $t}] $ytop]
+        track $net $xleft $xr [expr {$ytop - $t}] $ytop
+        incr i
+    }
+    # gate tracks
+    set gtop [lindex $gates 0]
+    set gbot [lindex $gates 1]
+    track $spec($gtop,g) $xleft $xr [expr {$yc + $w / 2.0 + 0.07}] [expr {$yc + $w / 2.0 + 0.37}]
+    if {$gbot ne ""} {
+        track $spec($gbot,g) $xleft $xr [expr {$yc - $w / 2.0 - 0.37}] [expr {$yc - $w / 2.0 - 0.07}]
+    }
+    # bulk: a via stack on the guard rings' top side where two rings meet, under a metal3 track
+    set rx [expr {$nf * $p / 2 + 0.51}]
+    set bx1 [expr {$x0 - $rx}]
+    set bx2 [expr {$x0 + ($n - 1) * $pitch + $rx}]
+    set yb [expr {$yc + $w / 2.0}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set xb [expr {$bx1 + $k * $pitch}]
+        R metal1 [expr {$xb - 0.3}] [expr {$yb + 0.51}] [expr {$xb + 0.3}] [expr {$yb + 1.0}]
+        R via1 [expr {$xb - 0.25}] [expr {$yb + 0.6}] [expr {$xb + 0.25}] [expr {$yb + 0.9}]
+        R via2 [expr {$xb - 0.25}] [expr {$yb + 0.6}] [expr {$xb + 0.25}] [expr {$yb + 0.9}]
+    }
+    track $bulk $xleft [expr {$bx2 + 0.2}] [expr {$yb + 0.6}] [expr {$yb + 0.9}]
+    # units
+    set k 0
+    foreach u $pattern {
+        set xc [expr {$x0 + $k * $pitch}]
+        place $def $xc $yc
+        if {$u eq "D"} {
+            set net $spec(D)
+            for {set j 0} {$j <= $nf} {incr j} {
+                set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
+                R via1 [expr {$xs - 0.1}] [expr {$yc - $span}] [expr {$xs + 0.1}] [expr {$yc + $span}]
+            }
+            R metal2 [expr {$xc - $nf * $p / 2 - 0.1}] [expr {$yc - $w / 2.0 - 0.32}] [expr {$xc + $nf * $p / 2 + 0.1}] [expr {$yc + $w / 2.0 + 0.32}]
+            lassign $ty($net) y1 y2
+            R via2 [expr {$xc - 0.1}] $y1 [expr {$xc + 0.1}] $y2
+        } else {
+            for {set j 0} {$j <= $nf} {incr j} {
+                set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
+                set net [expr {$j % 2 ? $spec($u,o) : $spec($u,e)}]
+                if {$net eq "-"} { continue }
+                lassign $ty($net) y1 y2
+                R via1 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+            }
+            # gate: via2 on the gate bar between fingers, above or below
+            set ys [expr {$u eq $gtop ? $yc + $w / 2.0 + 0.22 : $yc - $w / 2.0 - 0.22}]
+            for {set j 1} {$j < $nf} {incr j} {
+                set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
+                R via2 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
+            }
+        }
+        incr k
+    }
+    return [list $bx1 $bx2]
+}
+
+
+# A row of rppd units (bar 0), pitch such that the guard rings meet. Terminals: metal2 pads
+# above and below the body. spec(letter) = {top bottom}. Each end has two tracks: the pads of
+# the nets in near (top, bottom) get via2 under the near track; the others reach the far track
+# through a metal2 stub.
+proc resrow {w l x0 yc pattern specs near xleft} {
+    array set spec $specs
+    set def [gen rppd w $w l $l bar 0]
+    extblock $def $w $l
+    set pitch [expr {$w + 1.12}]
+    set n [llength $pattern]
+    set xr [expr {$x0 + ($n - 1) * $pitch + $w / 2.0 + 0.6}]
+    set hx [expr {$w / 2.0 - 0.07}]
+    foreach end {1 -1} e {0 1} {
+        set yp [expr {$yc + $end * ($l / 2.0 + 0.245)}]
+        set yf [expr {$yc + $end * ($l / 2.0 + 0.85)}]
+        set nets {}
+        foreach u $pattern { if {[lsearch $nets [lindex $spec($u) $e]] < 0} { lappend nets [lindex $spec($u) $e] } }
+        set nn [lindex $near $e]
+        track $nn $xleft $xr [expr {$yp - 0.15}] [expr {$yp + 0.15}]
+        foreach net $nets {
+            if {$net ne $nn} {
+                set fn $net
+                track $fn $xleft $xr [expr {$yf - 0.15}] [expr {$yf + 0.15}]
+            }
+        }
+        set k 0
+        foreach u $pattern {
+            set xc [expr {$x0 + $k * $pitch}]
+            set net [lindex $spec($u) $e]
+            if {$net eq $nn} {
+                R via2 [expr {$xc - $hx + 0.05}] [expr {$yp - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yp + 0.1}]
+            } else {
+                R metal2 [expr {$xc - 0.15}] $yp [expr {$xc + 0.15}] [expr {$yf + $end * 0.15}]
+                R via2 [expr {$xc - 0.15}] [expr {$yf - 0.1}] [expr {$xc + 0.15}] [expr {$yf + 0.1}]
+            }
+            incr k
+        }
+    }
+    set k 0
+    foreach u $pattern {
+        place $def [expr {$x0 + $k * $pitch}] $yc
+        incr k
+    }
+}
+
+# Magic writes rppd without EXTBlock (111/0), and 'property MASKHINTS_EXTBLOCK' does not
+# survive its .mag writer: after writeall, each generated rppd cell gets the mask hint written
+# into its file, over the body and heads as the kit's PCell draws it.
+proc extblock {def w l} { set ::EXTB($def) [list $w $l] }
+proc write_extblocks {} {
+    foreach def [array names ::EXTB] {
+        lassign $::EXTB($def) w l
+        set fh [open $def.mag r]
+        set text [read $fh]
+        close $fh
+        set scale [expr {[regexp {magscale 1 2} $text] ? 200.0 : 100.0}]
+        set x [expr {round(($w / 2.0 + 0.20) * $scale)}]
+        set y [expr {round(($l / 2.0 + 0.65) * $scale)}]
+        regsub -line {^string MASKHINTS_EXTBLOCK.*\n} $text "" text
+        regsub {<< properties >>\n} $text "<< properties >>\nstring MASKHINTS_EXTBLOCK [expr {-$x}] [expr {-$y}] $x $y\n" text
+        set fh [open $def.mag w]
+        puts -nonewline $fh $text
+        close $fh
+    }
+}
+
+# via stack from metal4 up to TopMetal2 (or to an upper level) at x y
+proc stack {x y top} {
+    R via4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    R metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    if {$top >= 6} {
+        R via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        R metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    }
+    if {$top >= 7} {
+        R via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    }
+}
+proc yext {net y} { lappend ::YEXT($net) $y }
+
+# unit spec helper: letter gate odd even
+proc unit {arr letter g o e} {
+    upvar $arr a
+    set a($letter,g) $g
+    set a($letter,o) $o
+    set a($letter,e) $e
+}
+
+set XL 1.0        ;# tracks start here; the columns sit between XL and X0
+set X0 44.0       ;# devices start here
+# one column x for each net that runs between rows, in the left margin
+set i 0
+foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN VREFS IBCM T0 T1 T2 T3 T4 T5
+             TAIL SENSE CZ} {
+    set CX($net) [expr {2.0 + 1.2 * $i}]
+    incr i
+}
+
+# ================================================================ switch_quad
+# 16/0.13 ng=4 a switch: units of 2 fingers of 4 um
+set SW_W 4.0
+set SW_L 0.13
+set SW_NF 2
+set SW_UNITS 2         ;# units per switch (even)
+
+edit switch_quad
+set y 10.0
+# pair on SP: A = MSPP (LOP, SP, BBP), B = MSPN (LON, SP, BBN); inner stripes on SP
+array unset sp
+unit sp A LOP SP BBP
+unit sp B LON SP BBN
+set sp(D) BBP
+set pat [concat D [lrepeat [expr {$SW_UNITS / 2}] A B B A] D]
+mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBP SP BBN} VSS $XL
+# pair on SN: A = MSNP (LOP, SN, BBN), B = MSNN (LON, SN, BBP)
+set y 19.0
+array unset sp
+unit sp A LOP SN BBN
+unit sp B LON SN BBP
+set sp(D) BBN
+mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBN SN BBP} VSS $XL
+save switch_quad
+
+# ================================================================ transconductor
+# NMOS pair 72/0.2 ng=24: units of 2 fingers of 3 um; PMOS pair 64/0.2 ng=16: 2 fingers of 4 um
+set GM_NW 3.0
+set GM_NL 0.2
+set GM_NUNITS 12       ;# units per side (even)
+set GM_PW 4.0
+set GM_PL 0.2
+set GM_PUNITS 8        ;# units per side (even)
+
+edit transconductor
+array unset sp
+unit sp A RFP SP VSS
+unit sp B RFN SN VSS
+set sp(D) VSS
+set pat [concat D [lrepeat [expr {$GM_NUNITS / 2}] A B B A] D]
+mosrow sg13_lv_nmos $GM_NW $GM_NL 2 $X0 30.0 $pat [array get sp] {A B} {SP VSS SN} VSS $XL
+array unset sp
+unit sp A PG SP VDD
+unit sp B PG SN VDD
+set sp(D) VDD
+set pat [concat D [lrepeat [expr {$GM_PUNITS / 2}] A B B A] D]
+mosrow sg13_lv_pmos $GM_PW $GM_PL 2 $X0 42.0 $pat [array get sp] {A B} {SP VDD SN} VDD $XL
+save transconductor
+
+# ================================================================ load
+# top segments 4/5.9 and lower segments 4/19.2 (rppd), each drawn as two parallel units of
+# half the width, P and N interleaved; caps: units of CAP_W a side, 16 a side of the load
+set LD_W 2.0           ;# width of one unit (two in parallel make the schematic's 4 um)
+set LD_LT 5.9
+set LD_LB 19.2
+set CAP_W 22.8
+set CAP_COLS {P N N P P N N P}
+set CAP_ROWS 4
+set LD_Y 100.0          ;# bottom of the load
+
+edit load
+set ytop [expr {$LD_Y + $LD_LB + 3.0 + $LD_LT / 2.0 + 3.0}]
+set ybot [expr {$LD_Y + $LD_LB / 2.0 + 1.5}]
+resrow $LD_W $LD_LT $X0 $ytop {A B B A} {A {VDD TOPP} B {VDD TOPN}} {VDD TOPP} $XL
+resrow $LD_W $LD_LB $X0 $ybot {A B B A} {A {TOPP BBP} B {TOPN BBN}} {TOPP BBP} $XL
+# caps
+set cdef [gen cap_cmim w $CAP_W l $CAP_W]
+set cp [expr {$CAP_W + 1.45}]
+set ch [expr {$CAP_W / 2.0 + 0.6}]
+set xc0 [expr {$X0 + $ch}]
+set yc0 [expr {$ytop + $LD_LT / 2.0 + 3.0 + $ch + 2.0}]
+set ncol [llength $CAP_COLS]
+set xcl [expr {$xc0 + ($ncol - 1) * $cp}]
+set ycl [expr {$yc0 + ($CAP_ROWS - 1) * $cp}]
+for {set c 0} {$c < $ncol} {incr c} {
+    for {set r 0} {$r < $CAP_ROWS} {incr r} {
+        place $cdef [expr {$xc0 + $c * $cp}] [expr {$yc0 + $r * $cp}]
+    }
+}
+# bottom plates: one Metal5 sheet, tied to the VSS column
+R metal5 [expr {$xc0 - $ch}] [expr {$yc0 - $ch}] [expr {$xcl + $ch}] [expr {$ycl + $ch}]
+R metal5 [expr {$CX(VSS) - 0.6}] [expr {$yc0 - 1.0}] [expr {$xc0 - $ch}] [expr {$yc0 + 1.0}]
+R via4 [expr {$CX(VSS) - 0.3}] [expr {$yc0 - 0.3}] [expr {$CX(VSS) + 0.3}] [expr {$yc0 + 0.3}]
+yext VSS $yc0
+# top plates: TopMetal1 straps down each column, TopMetal2 buses above (P) and below (N)
+set ybp [expr {$ycl + $ch + 4.0}]
+set ybn [expr {$yc0 - $ch - 4.0}]
+set c 0
+foreach side $CAP_COLS {
+    set x [expr {$xc0 + $c * $cp}]
+    set yb [expr {$side eq "P" ? $ybp : $ybn}]
+    R metal6 [expr {$x - 1.0}] [tcl::mathfunc::min $yc0 [expr {$yb - 1.0}]] [expr {$x + 1.0}] [tcl::mathfunc::max $ycl [expr {$yb + 1.0}]]
+    R via6 [expr {$x - 1.0}] [expr {$yb - 1.0}] [expr {$x + 1.0}] [expr {$yb + 1.0}]
+    incr c
+}
+foreach side {P N} net {BBP BBN} yb [list $ybp $ybn] {
+    R metal7 [expr {$CX($net) - 1.5}] [expr {$yb - 1.5}] [expr {$xcl + 1.5}] [expr {$yb + 1.5}]
+    stack $CX($net) $yb 7
+    yext $net $yb
+}
+save load
+
+# ================================================================ trim_array
+# bit switches: PMOS, fingers of TR_SWW at TR_SWL, 2^k fingers for bit k (bit 0: two of half
+# width); fixed N switch as bit 5. Shunt units rppd TR_RW / TR_RL, 2^k for bit k, 32 on N.
+# Inverters: NMOS TR_INW, PMOS TR_IPW, one finger each.
+set TR_SWW 12.0
+set TR_SWL 0.13
+set TR_RW 0.5
+set TR_RL 37.53
+set TR_INW 0.5
+set TR_IPW 1.0
+set TR_IL 0.13
+set TR_YR -32.0        ;# centre of the shunt row
+set TR_YS -66.0        ;# centre of the switch row
+set TR_YP -84.0        ;# centre of the inverters' PMOS row
+set TR_YN -90.0        ;# centre of the inverters' NMOS row
+set TR_XR [expr {$X0 + 12.0}]   ;# shunt row start (the inverters' outputs rise left of it)
+
+edit trim_array
+# --- shunt row: bit groups then the N shunt, tops on TOPP (near) and TOPN (far)
+set rdef [gen rppd w $TR_RW l $TR_RL bar 0]
+extblock $rdef $TR_RW $TR_RL
+set rpitch [expr {$TR_RW + 1.12}]
+set groups {}
+for {set k 0} {$k < 6} {incr k} { lappend groups S$k [expr {1 << $k}] TOPP }
+lappend groups SNT 32 TOPN
+set nres 0
+foreach {net cnt top} $groups { incr nres $cnt }
+set xrr [expr {$TR_XR + ($nres - 1) * $rpitch + 1.0}]
+set TR_XEND [expr {$xrr + 1.0}]
+set yt [expr {$TR_YR + $TR_RL / 2.0 + 0.245}]
+set ytf [expr {$TR_YR + $TR_RL / 2.0 + 0.85}]
+set yb [expr {$TR_YR - $TR_RL / 2.0 - 0.245}]
+track TOPP $XL $xrr [expr {$yt - 0.15}] [expr {$yt + 0.15}]
+track TOPN $XL $xrr [expr {$ytf - 0.15}] [expr {$ytf + 0.15}]
+set hx [expr {$TR_RW / 2.0 - 0.07}]
+set i 0
+set drops {}
+foreach {net cnt top} $groups {
+    set xa [expr {$TR_XR + $i * $rpitch}]
+    for {set u 0} {$u < $cnt} {incr u} {
+        set xc [expr {$TR_XR + $i * $rpitch}]
+        place $rdef $xc $TR_YR
+        if {$top eq "TOPP"} {
+            R via2 [expr {$xc - $hx + 0.05}] [expr {$yt - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yt + 0.1}]
+        } else {
+            R metal2 [expr {$xc - 0.15}] $yt [expr {$xc + 0.15}] [expr {$ytf + 0.15}]
+            R via2 [expr {$xc - 0.15}] [expr {$ytf - 0.1}] [expr {$xc + 0.15}] [expr {$ytf + 0.1}]
+        }
+        R via2 [expr {$xc - $hx + 0.05}] [expr {$yb - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yb + 0.1}]
+        # the generator's pads are under Metal2's minimum area at this width
+        R metal2 [expr {$xc - $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.055}] [expr {$xc + $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.5}]
+        R metal2 [expr {$xc - $hx}] [expr {$TR_YR - $TR_RL / 2.0 - 0.5}] [expr {$xc + $hx}] [expr {$TR_YR - $TR_RL / 2.0 - 0.055}]
+        incr i
+    }
+    set xz [expr {$TR_XR + ($i - 1) * $rpitch}]
+    # the group's lower ends on one metal3 segment, dropped on metal4 to the switch row
+    R metal3 [expr {$xa - 0.4}] [expr {$yb - 0.15}] [expr {$xz + 0.4}] [expr {$yb + 0.15}]
+    set xd [expr {$cnt == 1 ? $xa : ($xa + $xz) / 2.0}]
+    R via3 [expr {$xd - 0.3}] [expr {$yb - 0.15}] [expr {$xd + 0.3}] [expr {$yb + 0.15}]
+    lappend drops $net $xd
+}
+
+# --- switch row: one device a bit, inner tracks over all, gate tracks above, bulk below
+set swdevs {}
+lappend swdevs S0 G0 2 [expr {$TR_SWW / 2.0}]
+for {set k 1} {$k < 6} {incr k} { lappend swdevs S$k G$k [expr {1 << $k}] $TR_SWW }
+lappend swdevs SNT VSS 32 $TR_SWW
+set inner {S5 S4 S3 S0 VDD S1 S2 SNT}
+set p [expr {$TR_SWL + 0.38}]
+set span [expr {$TR_SWW / 2.0 - 0.19}]
+set t 0.8
+set i 0
+foreach net $inner {
+    set ytop [expr {$TR_YS + $span - $i * ($t + 0.22)}]
+    set ty($net) [list [expr {$ytop - $t}] $ytop]
+    track $net $XL $TR_XEND [expr {$ytop - $t}] $ytop
+    incr i
+}
+set gnets {G0 G1 G2 G3 G4 G5 VSS}
+set i 0
+foreach net $gnets {
+    set y [expr {$TR_YS + $TR_SWW / 2.0 + 0.9 + $i * 0.55}]
+    set gy($net) $y
+    track $net $XL $TR_XEND [expr {$y - 0.15}] [expr {$y + 0.15}]
+    incr i
+}
+set ybk [expr {$TR_YS - $TR_SWW / 2.0 - 0.75}]
+set x [expr {$X0 - 0.6}]
+set bulkx {}
+foreach {dn gn nf w} $swdevs {
+    set rx [expr {$nf * $p / 2.0 + 0.51}]
+    set xc [expr {$x + $rx}]
+    set def [gen sg13_lv_pmos w $w l $TR_SWL nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0]
+    place $def $xc $TR_YS
+    set sspan [expr {$w / 2.0 - 0.19}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
+        set net [expr {$j % 2 ? $dn : "VDD"}]
+        lassign $ty($net) y1 y2
+        if {$y1 < $TR_YS - $sspan || $y2 > $TR_YS + $sspan} { error "track $net misses the stripes of $dn" }
+        R via1 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+        R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+    }
+    # gate: a metal2 riser from the top gate bar to its track
+    set xs [expr {$xc + (1 - $nf / 2.0) * $p}]
+    R metal2 [expr {$xs - $p / 2.0 - 0.1}] [expr {$TR_YS + $w / 2.0 + 0.12}] [expr {$xs + $p / 2.0 + 0.1}] [expr {$TR_YS + $w / 2.0 + 0.6}]
+    R metal2 [expr {$xs - 0.1}] [expr {$TR_YS + $w / 2.0 + 0.12}] [expr {$xs + 0.1}] [expr {$gy($gn) + 0.15}]
+    R via2 [expr {$xs - 0.1}] [expr {$gy($gn) - 0.1}] [expr {$xs + 0.1}] [expr {$gy($gn) + 0.1}]
+    # bulk: via stacks on the bottom of the ring's sides
+    foreach xb [list [expr {$xc - $rx}] [expr {$xc + $rx}]] {
+        set yr [expr {$TR_YS - $w / 2.0}]
+        R metal1 [expr {$xb - 0.3}] [expr {$yr - 1.0}] [expr {$xb + 0.3}] [expr {$yr - 0.51}]
+        R via1 [expr {$xb - 0.25}] [expr {$yr - 0.9}] [expr {$xb + 0.25}] [expr {$yr - 0.6}]
+        R via2 [expr {$xb - 0.25}] [expr {$yr - 0.9}] [expr {$xb + 0.25}] [expr {$yr - 0.6}]
+        R metal2 [expr {$xb - 0.3}] [expr {$yr - 0.9}] [expr {$xb + 0.3}] [expr {$yr - 0.6}]
+        if {$yr != $TR_YS - $TR_SWW / 2.0} {
+            # the half-width bit 0: metal2 down to the row's bulk track
+            R metal2 [expr {$xb - 0.3}] [expr {$ybk - 0.15}] [expr {$xb + 0.3}] [expr {$yr - 0.6}]
+            R via2 [expr {$xb - 0.25}] [expr {$ybk - 0.15}] [expr {$xb + 0.25}] [expr {$ybk + 0.15}]
+        }
+    }
+    set x [expr {$xc + $rx + 0.6}]
+}
+track VDD $XL $TR_XEND [expr {$ybk - 0.15}] [expr {$ybk + 0.15}]
+# shunt groups dropped onto their switch tracks
+foreach {net xd} $drops {
+    lassign $ty($net) y1 y2
+    R via3 [expr {$xd - 0.3}] $y1 [expr {$xd + 0.3}] $y2
+    R metal4 [expr {$xd - 0.3}] $y1 [expr {$xd + 0.3}] [expr {$yb + 0.15}]
+}
+
+# --- inverters: one finger each, PMOS row over NMOS row, both gate contacts. Each diffusion
+# has a via1 at its centre under a metal2 arm that reaches out over the guard ring; there a via2
+# takes it to metal3: the source's runs to the supply track beside the ring, the drain's carries a
+# via3 to a metal4 riser that joins the PMOS drain and meets the bit's gate track G_k over the
+# switch row. The gate goes on metal2 from the contact on the supply side to the bit's T track.
+set ip [expr {$TR_IL + 0.38}]
+set ipitch 2.2
+set ndef [gen sg13_lv_nmos w $TR_INW l $TR_IL nf 1 guard 1 viasrc 0 viadrn 0]
+set pdef [gen sg13_lv_pmos w $TR_IPW l $TR_IL nf 1 guard 1 viasrc 0 viadrn 0]
+set rx [expr {$ip / 2.0 + 0.51}]
+foreach yc [list $TR_YN $TR_YP] w [list $TR_INW $TR_IPW] def [list $ndef $pdef] d {-1 1} sup {VSS VDD} {
+    set ybt [expr {$yc + $d * ($w / 2.0 + 0.75)}]
+    track $sup $XL [expr {$X0 + 5 * $ipitch + $rx + 0.3}] [expr {$ybt - 0.15}] [expr {$ybt + 0.15}]
+    for {set k 0} {$k < 6} {incr k} {
+        set xc [expr {$X0 + $k * $ipitch}]
+        place $def $xc $yc
+        # bulk stacks on the supply side of the ring
+        foreach xb [list [expr {$xc - $rx}] [expr {$xc + $rx}]] {
+            R metal1 [expr {$xb - 0.35}] [expr {$yc + $d * ($w / 2.0 + 0.51)}] [expr {$xb + 0.35}] [expr {$yc + $d * ($w / 2.0 + 1.0)}]
+            R metal2 [expr {$xb - 0.35}] [expr {$ybt - 0.15}] [expr {$xb + 0.35}] [expr {$ybt + 0.15}]
+            R via1 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
+            R via2 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
+        }
+        foreach side {-1 1} {
+            set xs [expr {$xc + $side * $ip / 2.0}]
+            set xv [expr {$xs + $side * 0.35}]
+            R metal1 [expr {$xs - 0.11}] [expr {$yc - 0.16}] [expr {$xs + 0.11}] [expr {$yc + 0.16}]
+            R via1 [expr {$xs - 0.1}] [expr {$yc - 0.1}] [expr {$xs + 0.1}] [expr {$yc + 0.1}]
+            R metal2 [tcl::mathfunc::min [expr {$xs - $side * 0.15}] [expr {$xs + $side * 0.65}]] [expr {$yc - 0.1}] [tcl::mathfunc::max [expr {$xs - $side * 0.15}] [expr {$xs + $side * 0.65}]] [expr {$yc + 0.1}]
+            R via2 [expr {$xv - 0.1}] [expr {$yc - 0.1}] [expr {$xv + 0.1}] [expr {$yc + 0.1}]
+            if {$side < 0} {
+                # drain: metal3 pad and via3
+                R metal3 [expr {$xv - 0.1}] [expr {$yc - 0.36}] [expr {$xv + 0.1}] [expr {$yc + 0.36}]
+                R via3 [expr {$xv - 0.1}] [expr {$yc - 0.1}] [expr {$xv + 0.1}] [expr {$yc + 0.1}]
+            } else {
+                # source: metal3 to the supply track
+                R metal3 [expr {$xv - 0.1}] [expr {$yc - $d * 0.15}] [expr {$xv + 0.1}] $ybt
+            }
+        }
+        # the unused gate pad, out to Metal2's minimum area
+        R metal2 [expr {$xc - 0.1}] [expr {$yc - $d * ($w / 2.0 + 0.075)}] [expr {$xc + 0.1}] [expr {$yc - $d * ($w / 2.0 + 0.8)}]
+        # gate
+        set yg [expr {$yc + $d * ($w / 2.0 + 0.22)}]
+        set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
+        R metal2 [expr {$xc - 0.1}] $yg [expr {$xc + 0.1}] [expr {$ytk + $d * 0.15}]
+        R via2 [expr {$xc - 0.1}] [expr {$ytk - 0.1}] [expr {$xc + 0.1}] [expr {$ytk + 0.1}]
+    }
+    for {set k 0} {$k < 6} {incr k} {
+        set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
+        track T$k $XL [expr {$X0 + $k * $ipitch + 0.3}] [expr {$ytk - 0.15}] [expr {$ytk + 0.15}]
+    }
+}
+# drain risers: from the NMOS drain up through the PMOS drain to the gate track G_k
+for {set k 0} {$k < 6} {incr k} {
+    set xv [expr {$X0 + $k * $ipitch - $ip / 2.0 - 0.35}]
+    R metal4 [expr {$xv - 0.1}] [expr {$TR_YN - 0.36}] [expr {$xv + 0.1}] [expr {$gy(G$k) + 0.15}]
+    R via3 [expr {$xv - 0.1}] [expr {$gy(G$k) - 0.15}] [expr {$xv + 0.1}] [expr {$gy(G$k) + 0.15}]
+}
+save trim_array
+
+# ================================================================ top
+edit mixer_core
+foreach part {switch_quad transconductor load trim_array} {
+    getcell $part child 0 0 parent 0 0
+}
+set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS IBCM}
+foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5} {
+    if {[info exists ::TR($net)] || [info exists ::YEXT($net)]} { column $net $CX($net) }
+}
+set n 0
+foreach net $ports {
+    incr n
+    if {[info exists ::COL($net)]} { portlabel $net $n }
+}
+foreach net {SP SN PG} { if {[info exists ::COL($net)]} { portlabel $net } }
+save mixer_core
+writeall force
+write_extblocks
+quit -noprompt
