@@ -50,6 +50,10 @@ proc place {def x y} {
 
 # metal3 tracks, recorded by net for the columns: TR(net) = {x1 x2 y1 y2 ...}
 proc track {net x1 x2 y1 y2} {
+    # a track that would start at the margin's edge starts at its net's column instead
+    if {$x1 == $::XL} {
+        set x1 [expr {[info exists ::CX($net)] ? $::CX($net) - 0.6 : $::X0 - 2.0}]
+    }
     R metal3 $x1 $y1 $x2 $y2
     lappend ::TR($net) [list $x1 $x2 $y1 $y2]
 }
@@ -105,7 +109,14 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
     foreach net $inner {
         set ytop [expr {$yc + $span - $i * ($t + 0.22)}]
         set ty($net) [list [expr {$ytop - $t}] $ytop]
-        track $net $xleft $xr [expr {$ytop - $t}] $ytop
+        if {[lsearch $::THIN $net] >= 0 && $t > 0.3} {
+            # narrow metal3 in the middle of the band; via1 and metal2 take the whole band
+            set ym [expr {$ytop - $t / 2.0}]
+            set tt($net) [list [expr {$ym - 0.15}] [expr {$ym + 0.15}]]
+        } else {
+            set tt($net) $ty($net)
+        }
+        track $net $xleft $xr {*}$tt($net)
         incr i
     }
     # gate tracks
@@ -146,9 +157,24 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
                 set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
                 set net [expr {$j % 2 ? $spec($u,o) : $spec($u,e)}]
                 if {$net eq "-"} { continue }
+                if {$net eq $spec($u,g)} {
+                    # a diode: the stripe rises on metal2 to the unit's gate bar
+                    set sg [expr {$u eq $gtop ? 1 : -1}]
+                    set yv [expr {$yc + $sg * ($span - 0.2)}]
+                    R via1 [expr {$xs - 0.1}] [expr {$yv - 0.1}] [expr {$xs + 0.1}] [expr {$yv + 0.1}]
+                    R metal2 [expr {$xs - 0.1}] [expr {$yv - $sg * 0.15}] [expr {$xs + 0.1}] [expr {$yc + $sg * ($w / 2.0 + 0.2)}]
+                    R metal2 [expr {$xs - $p / 2.0}] [expr {$yc + $sg * ($w / 2.0 + 0.06)}] [expr {$xs + $p / 2.0}] [expr {$yc + $sg * ($w / 2.0 + 0.2)}]
+                    continue
+                }
                 lassign $ty($net) y1 y2
                 R via1 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
-                R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                R via2 [expr {$xs - 0.1}] {*}[lindex $tt($net) 0] [expr {$xs + 0.1}] [lindex $tt($net) 1]
+                # widen short pieces to Metal2's minimum area
+                set mx [expr {0.0721 / ($y2 - $y1)}]
+                if {$mx > 0.1005} {
+                    if {$mx > $p / 2.0 - 0.21} { error "row of $type w $w: stripe pieces too small" }
+                    R metal2 [expr {$xs - $mx}] $y1 [expr {$xs + $mx}] $y2
+                }
             }
             # gate: via2 on the gate bar between fingers, above or below
             set ys [expr {$u eq $gtop ? $yc + $w / 2.0 + 0.22 : $yc - $w / 2.0 - 0.22}]
@@ -251,12 +277,13 @@ proc unit {arr letter g o e} {
     set a($letter,e) $e
 }
 
-set XL 1.0        ;# tracks start here; the columns sit between XL and X0
-set X0 44.0       ;# devices start here
+set XL 1.0        ;# the margin of columns runs from XL to X0
+set X0 34.0       ;# devices start here
+set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
 # one column x for each net that runs between rows, in the left margin
 set i 0
-foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN VREFS IBCM T0 T1 T2 T3 T4 T5
-             TAIL SENSE CZ} {
+# SP and SN nearest the devices, so that their tracks are the shortest
+foreach net {VDD VSS T0 T1 T2 T3 T4 T5 TOPP TOPN VREFS IBCM CZ TAIL SENSE LOP LON RFP RFN BBP BBN PG SN SP} {
     set CX($net) [expr {2.0 + 1.2 * $i}]
     incr i
 }
@@ -554,13 +581,74 @@ for {set k 0} {$k < 6} {incr k} {
 }
 save trim_array
 
+# ================================================================ cmfb_amp
+# bias mirror and tail 2/1 each (two fingers of 1 um), input pair 10/0.5 ng=2 (two units of
+# two fingers of 2.5 um a side), reference device 40/1 ng=8 (four units of two fingers of 5 um),
+# mirror load 2/1 (two fingers of 1 um); compensation 21.6 um MIM and rppd 1/1.6
+set CM_BW 1.0
+set CM_BL 1.0
+set CM_TAILS 4
+set CM_IW 2.5
+set CM_IL 0.5
+set CM_IUNITS 2        ;# units per side (even)
+set CM_RW 5.0
+set CM_RL 1.0
+set CM_RUNITS 4
+set CM_NW 1.0
+set CM_NL 1.0
+set CM_CW 21.6
+set CM_ZW 1.0
+set CM_ZL 1.6
+
+edit cmfb_amp
+# mirror load: L diode on SENSE, O drives PG
+array unset sp
+unit sp L SENSE SENSE VSS
+unit sp O SENSE PG VSS
+set sp(D) VSS
+mosrow sg13_lv_nmos $CM_NW $CM_NL 2 $X0 52.0 {D L O D} [array get sp] {L O} {PG VSS} VSS $XL
+# bias mirror: B diode on IBCM, T the tail copies, B in the middle
+array unset sp
+unit sp T IBCM TAIL VDD
+unit sp B IBCM IBCM VDD
+set sp(D) VDD
+set half [lrepeat [expr {$CM_TAILS / 2}] T]
+mosrow sg13_lv_pmos $CM_BW $CM_BL 2 $X0 60.0 [concat D $half B $half D] [array get sp] {T B} {TAIL VDD} VDD $XL
+# input pair
+array unset sp
+unit sp A SP SENSE TAIL
+unit sp B SN SENSE TAIL
+set sp(D) TAIL
+mosrow sg13_lv_pmos $CM_IW $CM_IL 2 $X0 68.0 [concat D [lrepeat [expr {$CM_IUNITS / 2}] A B B A] D] [array get sp] {A B} {SENSE TAIL} VDD $XL
+# reference device
+array unset sp
+unit sp M VREFS PG TAIL
+set sp(D) TAIL
+mosrow sg13_lv_pmos $CM_RW $CM_RL 2 $X0 77.0 [concat D [lrepeat $CM_RUNITS M] D] [array get sp] {M} {PG TAIL} VDD $XL
+# zero resistor
+resrow $CM_ZW $CM_ZL $X0 88.0 {A} {A {CZ PG}} {CZ PG} $XL
+# compensation cap: top plate VDD (TopMetal1 to the VDD column), bottom plate CZ (Metal5)
+set ccdef [gen cap_cmim w $CM_CW l $CM_CW]
+set cx [expr {$X0 + 45.0}]
+set cy 66.0
+place $ccdef $cx $cy
+R metal5 [expr {$CX(CZ) - 0.6}] [expr {$cy - 1.0}] $cx [expr {$cy + 1.0}]
+R via4 [expr {$CX(CZ) - 0.3}] [expr {$cy - 0.3}] [expr {$CX(CZ) + 0.3}] [expr {$cy + 0.3}]
+yext CZ $cy
+set yv [expr {$cy - 6.0}]
+R metal6 [expr {$CX(VDD) - 1.0}] [expr {$yv - 1.0}] $cx [expr {$yv + 1.0}]
+stack $CX(VDD) $yv 6
+yext VDD $yv
+foreach net {TAIL SENSE CZ} { column $net $CX($net) }
+save cmfb_amp
+
 # ================================================================ top
 edit mixer_core
-foreach part {switch_quad transconductor load trim_array} {
+foreach part {switch_quad transconductor cmfb_amp load trim_array} {
     getcell $part child 0 0 parent 0 0
 }
 set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS IBCM}
-foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5} {
+foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5 VREFS IBCM} {
     if {[info exists ::TR($net)] || [info exists ::YEXT($net)]} { column $net $CX($net) }
 }
 set n 0
