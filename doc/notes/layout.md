@@ -1,0 +1,17 @@
+# Layout notes
+
+Failures met while drawing mixer_core with `layout/mixer_core.tcl`, with cause and fix. DRC is signoff's KLayout deck, LVS signoff's compare of Magic's extraction.
+
+| Case | Cause | Fix |
+|---|---|---|
+| Devices placed inside a generated resistor cell, none in the load | `cellname list self` did not return the cell being edited after `gencell`, so the script went back to the wrong cell | the script keeps the edit cell itself (`edit` sets `::CUR`) |
+| Resistors extracted, but flagged as no device in the GDS | Magic writes rppd without EXTBlock (111/0). `property MASKHINTS_EXTBLOCK` gives the layer in a GDS written in the same session, but Magic 8.3.629 saves the property with an empty value, so it is lost when signoff reads the .mag | after `writeall`, the script writes the hint line into each generated rppd .mag |
+| Rppd.d, EXTBlock enclosure of GatPoly 0.18 um | the first hint stopped 0.60 um past the body, and the contact heads end 0.43 um past it | hint 0.20 um beyond the body's sides and 0.65 um beyond its ends |
+| M1.e, 12 places on the pair rows | a metal1 strip along the guard rings' top side made a wide line 0.185 um from the gate contacts' metal1 | bulk via stacks only where two guard rings meet, away from the gate bars |
+| M2.d, metal2 area under 0.144 um2 | bulk stacks of 0.4 x 0.3 um, the 0.5 um rppd's own pads (0.36 x 0.37 um), stripe pieces of 0.2 x 0.2 um on the 1 um fingers, and the unused gate pad of a one-finger device | stacks of 0.5 x 0.3 um, pads extended outwards, pieces widened along the row, the spare gate pad extended over the guard ring |
+| M2.b between neighbouring switches of the trim array | their rings sit 0.6 um apart, so the bulk stacks were 0.1 um apart | stacks widened until they abut |
+| M2.b notches at the gate risers and diode connections | a 0.2 um riser left a 0.2 um notch to the gate bar's via bulges | the riser is as wide as a finger pitch where it joins the bar |
+| pSD.i and pSD.j at the trim inverters | with `topc 0` or `botc 0` the generator leaves the open poly end without enough pSD, and the tap's pSD comes too near the NMOS gate | keep both gate contacts, take the diffusions out sideways on metal2 arms over the guard ring |
+| M2.c1, V1.c, V1.b, M3.c1 at the trim inverters | vias at the centre of the 0.5 um NMOS fingers had no room for metal2 endcaps between the two diffusions and the gate pads | via1 on a metal1 pad at the finger, metal2 arm outwards, via2 on the arm where it has endcaps on both sides |
+| sp_cap 308 fF on SP (273 fF on SN) | every metal3 track started at the left edge of the margin, 40 um before the devices, and ran 0.22 um from its neighbours | tracks start at their own column, SP and SN have the columns nearest the devices, and their tracks over the pair rows are 0.3 um metal3 in a 0.72 to 0.8 um band: 212 fF |
+| The planted fault's build failed | the patch tested a transconductor size that is not yet set while the quad is drawn | it tests the edit cell instead |
