@@ -49,22 +49,22 @@ proc place {def x y} {
 }
 
 # metal3 tracks, recorded by net for the columns: TR(net) = {x1 x2 y1 y2 ...}
-proc track {net x1 x2 y1 y2} {
+proc track {net x1 x2 y1 y2 {layer metal3}} {
     # a track that would start at the margin's edge starts at its net's column instead
     if {$x1 == $::XL} {
         set x1 [expr {[info exists ::CX($net)] ? $::CX($net) - 0.6 : $::X0 - 2.0}]
     }
-    R metal3 $x1 $y1 $x2 $y2
-    lappend ::TR($net) [list $x1 $x2 $y1 $y2]
+    R $layer $x1 $y1 $x2 $y2
+    lappend ::TR($net) [list $x1 $x2 $y1 $y2 $layer]
 }
 
 # a vertical metal4 column for a net at x, with via3 on each of its tracks that it crosses
 proc column {net x {cw 0.6}} {
     set ys {}
     foreach t $::TR($net) {
-        lassign $t x1 x2 y1 y2
+        lassign $t x1 x2 y1 y2 layer
         if {$x1 <= $x - $cw / 2 - 0.05 && $x2 >= $x + $cw / 2 + 0.05} {
-            R via3 [expr {$x - $cw / 2}] $y1 [expr {$x + $cw / 2}] $y2
+            R [expr {$layer eq "metal5" ? "via4" : "via3"}] [expr {$x - $cw / 2}] $y1 [expr {$x + $cw / 2}] $y2
             lappend ys $y1 $y2
         }
     }
@@ -109,22 +109,27 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
     foreach net $inner {
         set ytop [expr {$yc + $span - $i * ($t + 0.22)}]
         set ty($net) [list [expr {$ytop - $t}] $ytop]
-        if {[lsearch $::THIN $net] >= 0 && $t > 0.3} {
-            # narrow metal3 in the middle of the band; via1 and metal2 take the whole band
+        if {[lsearch $::THIN $net] >= 0} {
+            # SP and SN run on narrow Metal5, clear of the Metal3 tracks beside them
+            if {$t < 0.72} { error "row of $type w $w: no room for the Metal5 stacks of $net" }
             set ym [expr {$ytop - $t / 2.0}]
             set tt($net) [list [expr {$ym - 0.15}] [expr {$ym + 0.15}]]
+            track $net $xleft $xr {*}$tt($net) metal5
         } else {
             set tt($net) $ty($net)
+            track $net $xleft $xr {*}$tt($net)
         }
-        track $net $xleft $xr {*}$tt($net)
         incr i
     }
     # gate tracks
     set gtop [lindex $gates 0]
     set gbot [lindex $gates 1]
-    track $spec($gtop,g) $xleft $xr [expr {$yc + $w / 2.0 + 0.07}] [expr {$yc + $w / 2.0 + 0.37}]
-    if {$gbot ne ""} {
-        track $spec($gbot,g) $xleft $xr [expr {$yc - $w / 2.0 - 0.37}] [expr {$yc - $w / 2.0 - 0.07}]
+    foreach g [list $gtop $gbot] sg {1 -1} {
+        if {$g eq ""} { continue }
+        set net $spec($g,g)
+        set y1 [expr {$yc + $sg * ($w / 2.0 + 0.07)}]
+        set y2 [expr {$yc + $sg * ($w / 2.0 + 0.37)}]
+        track $net $xleft $xr [tcl::mathfunc::min $y1 $y2] [tcl::mathfunc::max $y1 $y2] [expr {[lsearch $::THIN $net] >= 0 ? "metal5" : "metal3"}]
     }
     # bulk: a via stack on the guard rings' top side where two rings meet, under a metal3 track
     set rx [expr {$nf * $p / 2 + 0.51}]
@@ -168,7 +173,13 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
                 }
                 lassign $ty($net) y1 y2
                 R via1 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
-                R via2 [expr {$xs - 0.1}] {*}[lindex $tt($net) 0] [expr {$xs + 0.1}] [lindex $tt($net) 1]
+                if {[lsearch $::THIN $net] >= 0} {
+                    R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                    R via3 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                    R via4 [expr {$xs - 0.1}] [lindex $tt($net) 0] [expr {$xs + 0.1}] [lindex $tt($net) 1]
+                } else {
+                    R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                }
                 # widen short pieces to Metal2's minimum area
                 set mx [expr {0.0721 / ($y2 - $y1)}]
                 if {$mx > 0.1005} {
@@ -181,6 +192,12 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
             for {set j 1} {$j < $nf} {incr j} {
                 set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
                 R via2 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
+                if {[lsearch $::THIN $spec($u,g)] >= 0} {
+                    R metal3 [expr {$xs - 0.36}] [expr {$ys - 0.1}] [expr {$xs + 0.36}] [expr {$ys + 0.1}]
+                    R via3 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
+                    R metal4 [expr {$xs - 0.36}] [expr {$ys - 0.1}] [expr {$xs + 0.36}] [expr {$ys + 0.1}]
+                    R via4 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
+                }
             }
         }
         incr k
@@ -283,7 +300,7 @@ set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
 # one column x for each net that runs between rows, in the left margin
 set i 0
 # SP and SN nearest the devices, so that their tracks are the shortest
-foreach net {VDD VSS T0 T1 T2 T3 T4 T5 TOPP TOPN VREFS IBCM CZ TAIL SENSE LOP LON RFP RFN BBP BBN PG SN SP} {
+foreach net {VDD VSS T0 T1 T2 T3 T4 T5 TOPP TOPN VREFS IBCM CZ TAIL SENSE LOP LON RFP RFN BBP BBN PG SN - SP} {
     set CX($net) [expr {2.0 + 1.2 * $i}]
     incr i
 }
@@ -314,13 +331,15 @@ mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBN SN 
 save switch_quad
 
 # ================================================================ transconductor
-# NMOS pair 72/0.2 ng=24: units of 2 fingers of 3 um; PMOS pair 64/0.2 ng=16: 2 fingers of 4 um
+# NMOS pair 72/0.2 ng=24: units of 4 fingers of 3 um; PMOS pair 64/0.2 ng=16: 4 fingers of 4 um
 set GM_NW 3.0
 set GM_NL 0.2
-set GM_NUNITS 12       ;# units per side (even)
+set GM_NNF 4
+set GM_NUNITS 6        ;# units per side (even)
 set GM_PW 4.0
 set GM_PL 0.2
-set GM_PUNITS 8        ;# units per side (even)
+set GM_PNF 4
+set GM_PUNITS 4        ;# units per side (even)
 
 edit transconductor
 array unset sp
@@ -328,13 +347,13 @@ unit sp A RFP SP VSS
 unit sp B RFN SN VSS
 set sp(D) VSS
 set pat [concat D [lrepeat [expr {$GM_NUNITS / 2}] A B B A] D]
-mosrow sg13_lv_nmos $GM_NW $GM_NL 2 $X0 30.0 $pat [array get sp] {A B} {SP VSS SN} VSS $XL
+mosrow sg13_lv_nmos $GM_NW $GM_NL $GM_NNF $X0 30.0 $pat [array get sp] {A B} {SP VSS SN} VSS $XL
 array unset sp
 unit sp A PG SP VDD
 unit sp B PG SN VDD
 set sp(D) VDD
 set pat [concat D [lrepeat [expr {$GM_PUNITS / 2}] A B B A] D]
-mosrow sg13_lv_pmos $GM_PW $GM_PL 2 $X0 42.0 $pat [array get sp] {A B} {SP VDD SN} VDD $XL
+mosrow sg13_lv_pmos $GM_PW $GM_PL $GM_PNF $X0 42.0 $pat [array get sp] {A B} {SP VDD SN} VDD $XL
 save transconductor
 
 # ================================================================ load
@@ -606,25 +625,25 @@ array unset sp
 unit sp L SENSE SENSE VSS
 unit sp O SENSE PG VSS
 set sp(D) VSS
-mosrow sg13_lv_nmos $CM_NW $CM_NL 2 $X0 52.0 {D L O D} [array get sp] {L O} {PG VSS} VSS $XL
+mosrow sg13_lv_nmos $CM_NW $CM_NL 2 $X0 76.0 {D L O D} [array get sp] {L O} {PG VSS} VSS $XL
 # bias mirror: B diode on IBCM, T the tail copies, B in the middle
 array unset sp
 unit sp T IBCM TAIL VDD
 unit sp B IBCM IBCM VDD
 set sp(D) VDD
 set half [lrepeat [expr {$CM_TAILS / 2}] T]
-mosrow sg13_lv_pmos $CM_BW $CM_BL 2 $X0 60.0 [concat D $half B $half D] [array get sp] {T B} {TAIL VDD} VDD $XL
+mosrow sg13_lv_pmos $CM_BW $CM_BL 2 $X0 68.0 [concat D $half B $half D] [array get sp] {T B} {TAIL VDD} VDD $XL
 # input pair
 array unset sp
 unit sp A SP SENSE TAIL
 unit sp B SN SENSE TAIL
 set sp(D) TAIL
-mosrow sg13_lv_pmos $CM_IW $CM_IL 2 $X0 68.0 [concat D [lrepeat [expr {$CM_IUNITS / 2}] A B B A] D] [array get sp] {A B} {SENSE TAIL} VDD $XL
+mosrow sg13_lv_pmos $CM_IW $CM_IL 2 $X0 52.0 [concat D [lrepeat [expr {$CM_IUNITS / 2}] A B B A] D] [array get sp] {A B} {SENSE TAIL} VDD $XL
 # reference device
 array unset sp
 unit sp M VREFS PG TAIL
 set sp(D) TAIL
-mosrow sg13_lv_pmos $CM_RW $CM_RL 2 $X0 77.0 [concat D [lrepeat $CM_RUNITS M] D] [array get sp] {M} {PG TAIL} VDD $XL
+mosrow sg13_lv_pmos $CM_RW $CM_RL 2 $X0 60.0 [concat D [lrepeat $CM_RUNITS M] D] [array get sp] {M} {PG TAIL} VDD $XL
 # zero resistor
 resrow $CM_ZW $CM_ZL $X0 88.0 {A} {A {CZ PG}} {CZ PG} $XL
 # compensation cap: top plate VDD (TopMetal1 to the VDD column), bottom plate CZ (Metal5)
@@ -649,7 +668,9 @@ foreach part {switch_quad transconductor cmfb_amp load trim_array} {
 }
 set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS IBCM}
 foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5 VREFS IBCM} {
-    if {[info exists ::TR($net)] || [info exists ::YEXT($net)]} { column $net $CX($net) }
+    if {[info exists ::TR($net)] || [info exists ::YEXT($net)]} {
+        column $net $CX($net) [expr {[lsearch $THIN $net] >= 0 ? 0.3 : 0.6}]
+    }
 }
 set n 0
 foreach net $ports {
