@@ -17,11 +17,12 @@ VT2 T2 0 0
 VT3 T3 0 0
 VT4 T4 0 0
 VT5 T5 0 {vdd}
+VCAL CAL 0 0
 
-XFREE VDD 0 RFP RFN LOP LON BBPF BBNF T0 T1 T2 T3 T4 T5 VREFS IBF mixer_core
+XFREE VDD 0 RFP RFN LOP LON BBPF BBNF T0 T1 T2 T3 T4 T5 CAL VREFS IBF mixer_core
 IBF IBF 0 10u
 
-XDUT VDD 0 RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS IBD mixer_core
+XDUT VDD 0 RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 CAL VREFS IBD mixer_core
 IBD IBD 0 10u
 VBBP BBP 0 1.0
 VBBN BBN 0 1.0

@@ -1,5 +1,5 @@
 * Huenull trim array for the P top segment
-.subckt trim_array VDD VSS TOPP TOPN T0 T1 T2 T3 T4 T5
+.subckt trim_array VDD VSS TOPP TOPN T0 T1 T2 T3 T4 T5 CAL
 
 * bit inverters
 * minimum-size, because each drives only its own switch gate
@@ -126,4 +126,14 @@ XRN_28 SN TOPN VSS rppd w=0.5u l=37.53u b=0
 XRN_29 SN TOPN VSS rppd w=0.5u l=37.53u b=0
 XRN_30 SN TOPN VSS rppd w=0.5u l=37.53u b=0
 XRN_31 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+
+* half-step shunt on N while CAL is high
+* Two units in series across the N top segment lower R_N by half a step, so the search ends on the
+* code nearest balance rather than on the highest code that leaves R_P above R_N.
+XINH GH CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIPH GH CAL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a bit 0 switch, whose 1 % of a unit is half as much against two
+XSWH SH GH VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=12.7u pd=12.7u
+XRH_0 SH HM VSS rppd w=0.5u l=37.53u b=0
+XRH_1 HM TOPN VSS rppd w=0.5u l=37.53u b=0
 .ends trim_array

@@ -155,8 +155,15 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
                 R via1 [expr {$xs - 0.1}] [expr {$yc - $span}] [expr {$xs + 0.1}] [expr {$yc + $span}]
             }
             R metal2 [expr {$xc - $nf * $p / 2 - 0.1}] [expr {$yc - $w / 2.0 - 0.32}] [expr {$xc + $nf * $p / 2 + 0.1}] [expr {$yc + $w / 2.0 + 0.32}]
-            lassign $ty($net) y1 y2
-            R via2 [expr {$xc - 0.1}] $y1 [expr {$xc + 0.1}] $y2
+            if {[info exists ty($net)]} {
+                lassign $ty($net) y1 y2
+                R via2 [expr {$xc - 0.1}] $y1 [expr {$xc + 0.1}] $y2
+            } elseif {$net eq $bulk} {
+                # tied across the top of its guard ring to both bulk stacks
+                R metal2 [expr {$xc - $rx - 0.25}] [expr {$yc + $w / 2.0 + 0.3}] [expr {$xc + $rx + 0.25}] [expr {$yc + $w / 2.0 + 0.9}]
+            } else {
+                error "dummy net $net has no track"
+            }
         } else {
             for {set j 0} {$j <= $nf} {incr j} {
                 set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
@@ -300,7 +307,7 @@ set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
 # one column x for each net that runs between rows, in the left margin
 set i 0
 # SP and SN nearest the devices, so that their tracks are the shortest
-foreach net {VDD VSS T0 T1 T2 T3 T4 T5 TOPP TOPN VREFS IBCM CZ TAIL SENSE LOP LON RFP RFN BBP BBN PG SN - SP} {
+foreach net {VDD VSS T0 T1 T2 T3 T4 T5 CAL TOPP TOPN VREFS IBCM CZ TAIL SENSE SDP SDN LOP LON RFP RFN BBP BBN PG SN - SP} {
     set CX($net) [expr {2.0 + 1.2 * $i}]
     incr i
 }
@@ -331,15 +338,19 @@ mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBN SN 
 save switch_quad
 
 # ================================================================ transconductor
-# NMOS pair 72/0.2 ng=24: units of 4 fingers of 3 um; PMOS pair 64/0.2 ng=16: 4 fingers of 4 um
+# NMOS pair 72/0.2 ng=24: units of 4 fingers of 3 um; PMOS pair 96/0.35 ng=16: 4 fingers of
+# 6 um; degeneration rppd 12/4.2 a side as four parallel units of 3 um
 set GM_NW 3.0
 set GM_NL 0.2
 set GM_NNF 4
 set GM_NUNITS 6        ;# units per side (even)
-set GM_PW 4.0
-set GM_PL 0.2
+set GM_PW 6.0
+set GM_PL 0.35
 set GM_PNF 4
 set GM_PUNITS 4        ;# units per side (even)
+set GM_RW 3.0
+set GM_RL 4.2
+set GM_RUNITS 4        ;# parallel units per side (even)
 
 edit transconductor
 array unset sp
@@ -349,11 +360,13 @@ set sp(D) VSS
 set pat [concat D [lrepeat [expr {$GM_NUNITS / 2}] A B B A] D]
 mosrow sg13_lv_nmos $GM_NW $GM_NL $GM_NNF $X0 30.0 $pat [array get sp] {A B} {SP VSS SN} VSS $XL
 array unset sp
-unit sp A PG SP VDD
-unit sp B PG SN VDD
+unit sp A PG SP SDP
+unit sp B PG SN SDN
 set sp(D) VDD
 set pat [concat D [lrepeat [expr {$GM_PUNITS / 2}] A B B A] D]
-mosrow sg13_lv_pmos $GM_PW $GM_PL $GM_PNF $X0 42.0 $pat [array get sp] {A B} {SP VDD SN} VDD $XL
+mosrow sg13_lv_pmos $GM_PW $GM_PL $GM_PNF $X0 42.0 $pat [array get sp] {A B} {SP SDP SDN SN} VDD $XL
+resrow $GM_RW $GM_RL $X0 53.0 [lrepeat [expr {$GM_RUNITS / 2}] A B B A] {A {VDD SDP} B {VDD SDN}} {VDD SDP} $XL
+foreach net {SDP SDN} { column $net $CX($net) }
 save transconductor
 
 # ================================================================ load
@@ -361,11 +374,11 @@ save transconductor
 # half the width, P and N interleaved; caps: units of CAP_W a side, 16 a side of the load
 set LD_W 2.0           ;# width of one unit (two in parallel make the schematic's 4 um)
 set LD_LT 5.9
-set LD_LB 19.2
-set CAP_W 22.8
+set LD_LB 23.8
+set CAP_W 28.8
 set CAP_COLS {P N N P P N N P}
-set CAP_ROWS 4
-set LD_Y 100.0          ;# bottom of the load
+set CAP_ROWS 2
+set LD_Y 110.0          ;# bottom of the load
 
 edit load
 set ytop [expr {$LD_Y + $LD_LB + 3.0 + $LD_LT / 2.0 + 3.0}]
@@ -424,7 +437,7 @@ set TR_YR -32.0        ;# centre of the shunt row
 set TR_YS -66.0        ;# centre of the switch row
 set TR_YP -84.0        ;# centre of the inverters' PMOS row
 set TR_YN -90.0        ;# centre of the inverters' NMOS row
-set TR_XR [expr {$X0 + 12.0}]   ;# shunt row start (the inverters' outputs rise left of it)
+set TR_XR [expr {$X0 + 16.0}]   ;# shunt row start (the inverters' outputs rise left of it)
 
 edit trim_array
 # --- shunt row: bit groups then the N shunt, tops on TOPP (near) and TOPN (far)
@@ -436,6 +449,7 @@ for {set k 0} {$k < 6} {incr k} { lappend groups S$k [expr {1 << $k}] TOPP }
 lappend groups SNT 32 TOPN
 set nres 0
 foreach {net cnt top} $groups { incr nres $cnt }
+incr nres 2
 set xrr [expr {$TR_XR + ($nres - 1) * $rpitch + 1.0}]
 set TR_XEND [expr {$xrr + 1.0}]
 set yt [expr {$TR_YR + $TR_RL / 2.0 + 0.245}]
@@ -470,13 +484,29 @@ foreach {net cnt top} $groups {
     R via3 [expr {$xd - 0.3}] [expr {$yb - 0.15}] [expr {$xd + 0.3}] [expr {$yb + 0.15}]
     lappend drops $net $xd
 }
+# half-step pair, SH to HM to TOPN: tops joined on metal2 under the TOPP track, the second
+# unit's lower end taken up to TOPN on metal4
+set xa [expr {$TR_XR + $i * $rpitch}]
+set xb [expr {$xa + $rpitch}]
+foreach xc [list $xa $xb] {
+    place $rdef $xc $TR_YR
+    R metal2 [expr {$xc - $hx}] [expr {$TR_YR - $TR_RL / 2.0 - 0.5}] [expr {$xc + $hx}] [expr {$TR_YR - $TR_RL / 2.0 - 0.055}]
+    R via2 [expr {$xc - $hx + 0.05}] [expr {$yb - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yb + 0.1}]
+    R metal3 [expr {$xc - 0.4}] [expr {$yb - 0.15}] [expr {$xc + 0.4}] [expr {$yb + 0.15}]
+    R via3 [expr {$xc - 0.3}] [expr {$yb - 0.15}] [expr {$xc + 0.3}] [expr {$yb + 0.15}]
+}
+R metal2 [expr {$xa - $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.055}] [expr {$xb + $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.5}]
+lappend drops SH $xa
+R metal4 [expr {$xb - 0.3}] [expr {$yb - 0.15}] [expr {$xb + 0.3}] [expr {$ytf + 0.15}]
+R via3 [expr {$xb - 0.3}] [expr {$ytf - 0.15}] [expr {$xb + 0.3}] [expr {$ytf + 0.15}]
 
 # --- switch row: one device a bit, inner tracks over all, gate tracks above, bulk below
 set swdevs {}
 lappend swdevs S0 G0 2 [expr {$TR_SWW / 2.0}]
 for {set k 1} {$k < 6} {incr k} { lappend swdevs S$k G$k [expr {1 << $k}] $TR_SWW }
 lappend swdevs SNT VSS 32 $TR_SWW
-set inner {S5 S4 S3 S0 VDD S1 S2 SNT}
+lappend swdevs SH GH 2 [expr {$TR_SWW / 2.0}]
+set inner {S5 S4 S3 S0 VDD SH S1 S2 SNT}
 set p [expr {$TR_SWL + 0.38}]
 set span [expr {$TR_SWW / 2.0 - 0.19}]
 set t 0.8
@@ -487,7 +517,7 @@ foreach net $inner {
     track $net $XL $TR_XEND [expr {$ytop - $t}] $ytop
     incr i
 }
-set gnets {G0 G1 G2 G3 G4 G5 VSS}
+set gnets {G0 G1 G2 G3 G4 G5 GH VSS}
 set i 0
 foreach net $gnets {
     set y [expr {$TR_YS + $TR_SWW / 2.0 + 0.9 + $i * 0.55}]
@@ -550,10 +580,12 @@ set ipitch 2.2
 set ndef [gen sg13_lv_nmos w $TR_INW l $TR_IL nf 1 guard 1 viasrc 0 viadrn 0]
 set pdef [gen sg13_lv_pmos w $TR_IPW l $TR_IL nf 1 guard 1 viasrc 0 viadrn 0]
 set rx [expr {$ip / 2.0 + 0.51}]
+set invs {T0 G0 T1 G1 T2 G2 T3 G3 T4 G4 T5 G5 CAL GH}
+set ninv [expr {[llength $invs] / 2}]
 foreach yc [list $TR_YN $TR_YP] w [list $TR_INW $TR_IPW] def [list $ndef $pdef] d {-1 1} sup {VSS VDD} {
     set ybt [expr {$yc + $d * ($w / 2.0 + 0.75)}]
-    track $sup $XL [expr {$X0 + 5 * $ipitch + $rx + 0.3}] [expr {$ybt - 0.15}] [expr {$ybt + 0.15}]
-    for {set k 0} {$k < 6} {incr k} {
+    track $sup $XL [expr {$X0 + ($ninv - 1) * $ipitch + $rx + 0.3}] [expr {$ybt - 0.15}] [expr {$ybt + 0.15}]
+    for {set k 0} {$k < $ninv} {incr k} {
         set xc [expr {$X0 + $k * $ipitch}]
         place $def $xc $yc
         # bulk stacks on the supply side of the ring
@@ -587,16 +619,17 @@ foreach yc [list $TR_YN $TR_YP] w [list $TR_INW $TR_IPW] def [list $ndef $pdef] 
         R metal2 [expr {$xc - 0.1}] $yg [expr {$xc + 0.1}] [expr {$ytk + $d * 0.15}]
         R via2 [expr {$xc - 0.1}] [expr {$ytk - 0.1}] [expr {$xc + 0.1}] [expr {$ytk + 0.1}]
     }
-    for {set k 0} {$k < 6} {incr k} {
+    for {set k 0} {$k < $ninv} {incr k} {
         set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
-        track T$k $XL [expr {$X0 + $k * $ipitch + 0.3}] [expr {$ytk - 0.15}] [expr {$ytk + 0.15}]
+        track [lindex $invs [expr {2 * $k}]] $XL [expr {$X0 + $k * $ipitch + 0.3}] [expr {$ytk - 0.15}] [expr {$ytk + 0.15}]
     }
 }
 # drain risers: from the NMOS drain up through the PMOS drain to the gate track G_k
-for {set k 0} {$k < 6} {incr k} {
+for {set k 0} {$k < $ninv} {incr k} {
     set xv [expr {$X0 + $k * $ipitch - $ip / 2.0 - 0.35}]
-    R metal4 [expr {$xv - 0.1}] [expr {$TR_YN - 0.36}] [expr {$xv + 0.1}] [expr {$gy(G$k) + 0.15}]
-    R via3 [expr {$xv - 0.1}] [expr {$gy(G$k) - 0.15}] [expr {$xv + 0.1}] [expr {$gy(G$k) + 0.15}]
+    R metal4 [expr {$xv - 0.1}] [expr {$TR_YN - 0.36}] [expr {$xv + 0.1}] [expr {$gy([lindex $invs [expr {2 * $k + 1}]]) + 0.15}]
+    set yg $gy([lindex $invs [expr {2 * $k + 1}]])
+    R via3 [expr {$xv - 0.1}] [expr {$yg - 0.15}] [expr {$xv + 0.1}] [expr {$yg + 0.15}]
 }
 save trim_array
 
@@ -618,6 +651,7 @@ set CM_NL 1.0
 set CM_CW 21.6
 set CM_ZW 1.0
 set CM_ZL 1.6
+set CM_Y 62.0          ;# the input pair's row; the others above it
 
 edit cmfb_amp
 # mirror load: L diode on SENSE, O drives PG
@@ -625,31 +659,31 @@ array unset sp
 unit sp L SENSE SENSE VSS
 unit sp O SENSE PG VSS
 set sp(D) VSS
-mosrow sg13_lv_nmos $CM_NW $CM_NL 2 $X0 76.0 {D L O D} [array get sp] {L O} {PG VSS} VSS $XL
+mosrow sg13_lv_nmos $CM_NW $CM_NL 2 $X0 [expr {$CM_Y + 24.0}] {D L O D} [array get sp] {L O} {PG VSS} VSS $XL
 # bias mirror: B diode on IBCM, T the tail copies, B in the middle
 array unset sp
 unit sp T IBCM TAIL VDD
 unit sp B IBCM IBCM VDD
 set sp(D) VDD
 set half [lrepeat [expr {$CM_TAILS / 2}] T]
-mosrow sg13_lv_pmos $CM_BW $CM_BL 2 $X0 68.0 [concat D $half B $half D] [array get sp] {T B} {TAIL VDD} VDD $XL
+mosrow sg13_lv_pmos $CM_BW $CM_BL 2 $X0 [expr {$CM_Y + 16.0}] [concat D $half B $half D] [array get sp] {T B} {TAIL VDD} VDD $XL
 # input pair
 array unset sp
 unit sp A SP SENSE TAIL
 unit sp B SN SENSE TAIL
 set sp(D) TAIL
-mosrow sg13_lv_pmos $CM_IW $CM_IL 2 $X0 52.0 [concat D [lrepeat [expr {$CM_IUNITS / 2}] A B B A] D] [array get sp] {A B} {SENSE TAIL} VDD $XL
+mosrow sg13_lv_pmos $CM_IW $CM_IL 2 $X0 $CM_Y [concat D [lrepeat [expr {$CM_IUNITS / 2}] A B B A] D] [array get sp] {A B} {SENSE TAIL} VDD $XL
 # reference device
 array unset sp
 unit sp M VREFS PG TAIL
 set sp(D) TAIL
-mosrow sg13_lv_pmos $CM_RW $CM_RL 2 $X0 60.0 [concat D [lrepeat $CM_RUNITS M] D] [array get sp] {M} {PG TAIL} VDD $XL
+mosrow sg13_lv_pmos $CM_RW $CM_RL 2 $X0 [expr {$CM_Y + 8.0}] [concat D [lrepeat $CM_RUNITS M] D] [array get sp] {M} {PG TAIL} VDD $XL
 # zero resistor
-resrow $CM_ZW $CM_ZL $X0 88.0 {A} {A {CZ PG}} {CZ PG} $XL
+resrow $CM_ZW $CM_ZL $X0 [expr {$CM_Y + 36.0}] {A} {A {CZ PG}} {CZ PG} $XL
 # compensation cap: top plate VDD (TopMetal1 to the VDD column), bottom plate CZ (Metal5)
 set ccdef [gen cap_cmim w $CM_CW l $CM_CW]
 set cx [expr {$X0 + 45.0}]
-set cy 66.0
+set cy [expr {$CM_Y + 14.0}]
 place $ccdef $cx $cy
 R metal5 [expr {$CX(CZ) - 0.6}] [expr {$cy - 1.0}] $cx [expr {$cy + 1.0}]
 R via4 [expr {$CX(CZ) - 0.3}] [expr {$cy - 0.3}] [expr {$CX(CZ) + 0.3}] [expr {$cy + 0.3}]
@@ -666,8 +700,8 @@ edit mixer_core
 foreach part {switch_quad transconductor cmfb_amp load trim_array} {
     getcell $part child 0 0 parent 0 0
 }
-set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS IBCM}
-foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5 VREFS IBCM} {
+set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 CAL VREFS IBCM}
+foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5 CAL VREFS IBCM} {
     if {[info exists ::TR($net)] || [info exists ::YEXT($net)]} {
         column $net $CX($net) [expr {[lsearch $THIN $net] >= 0 ? 0.3 : 0.6}]
     }
