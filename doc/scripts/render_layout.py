@@ -1,4 +1,4 @@
-"""Render the GDS of mixer_core that signoff wrote (build/extracted/mixer_core.gds) to doc/mixer_core.png.
+"""Render the GDS of mixer_core that signoff run wrote to doc/mixer_core.png.
 
 Run from the project's root: $PYTHON_EXE doc/scripts/render_layout.py [GDS] [PNG]
 Uses KLayout's Python module and the kit's layer colours; the drawing layers up to TopMetal2 are
@@ -9,7 +9,7 @@ import sys
 
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/extracted/mixer_core.gds"
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mixer_core/cells/mixer_core/layout.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/mixer_core.png"
 lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 

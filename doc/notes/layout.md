@@ -15,3 +15,5 @@ Failures met while drawing mixer_core with `layout/mixer_core.tcl`, with cause a
 | M2.c1, V1.c, V1.b, M3.c1 at the trim inverters | vias at the centre of the 0.5 um NMOS fingers had no room for metal2 endcaps between the two diffusions and the gate pads | via1 on a metal1 pad at the finger, metal2 arm outwards, via2 on the arm where it has endcaps on both sides |
 | sp_cap 308 fF on SP (273 fF on SN) | every metal3 track started at the left edge of the margin, 40 um before the devices, and ran 0.22 um from its neighbours | tracks start at their own column, SP and SN have the columns nearest the devices, and their tracks over the pair rows are 0.3 um metal3 in a 0.72 to 0.8 um band: 212 fF |
 | The planted fault's build failed | the patch tested a transconductor size that is not yet set while the quad is drawn | it tests the edit cell instead |
+| sp_cap still 212 fF after the tracks were shortened | the narrow Metal3 tracks of SP and SN ran 0.2 to 0.3 um from the wide VSS, VDD and gate tracks for the whole row | SP and SN go up a stack of vias to 0.3 um Metal5 over the pair rows and the error amplifier's gate bars, with 0.3 um columns one slot apart: 188 fF, then 204 fF with the later 96/0.35 PMOS pair, whose devices alone give 160.6 fF |
+| M2.b at the PMOS pair's dummies after its source moved to the degeneration nodes | with no VDD track in the row, the dummy's plate was tied to one bulk stack and ended 0.16 um from the other | the tie runs across the whole top of the dummy's ring and takes both stacks |
