@@ -1,14 +1,6 @@
-# Huenull mixer_core: the core drawn from the kit's Magic device generators.
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mixer_core.tcl
-# Writes build/layout/*.mag (mixer_core and its five parts, the generated devices beside them).
-#
-# One coordinate system for every cell: each part is drawn at its final place and instanced
-# in mixer_core untransformed. Wiring is straight metal placed here:
-#   metal3 runs horizontally (tracks over each row of devices), metal4 vertically (columns in the
-#   left margin, one x per net), so that every crossing is a right angle; the MIM caps' top plates
-#   are joined on TopMetal1 (vertical) and TopMetal2 (horizontal).
-# Device sizes sit at the top of each part's section.
+# Huenull mixer_core from the kit's Magic generators; run from the project's root by layout/Makefile
+# Every part is drawn at its final place and instanced untransformed, so all cells share one
+# coordinate system. Metal3 runs horizontally and Metal4 vertically.
 
 set out build/layout
 file mkdir $out
