@@ -1,30 +1,94 @@
 * Huenull common-mode error amplifier
-.subckt cmfb_amp VDD VSS SP SN VREFS PG IBIAS
+.subckt cmfb_amp VDD VSS SP SN BBP BBN VREFS VREFO PG IBIAS PARK
+
+* PARK inverter
+XINK PARKB PARK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XIPK PARKB PARK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * bias mirror
-* 10 uA from the bias cell; the tail is four copies for 40 uA
+* 10 uA from the bias cell, the unit of every tail and source below
 XMB IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMT1 TAIL IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMT2 TAIL IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMT3 TAIL IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMT4 TAIL IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* input pair
-* PMOS in weak inversion keep VSG near 0.45 V, so the tail keeps headroom with inputs at 0.35 V.
-* SP and SN each drive half of the sense side, which then sees their average. The sense devices
-* are kept small because their gate capacitance sets the SP/SN pole at park.
-XMIP SENSE SP TAIL VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XMIN SENSE SN TAIL VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XMIR PG VREFS TAIL VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+* operating tail, 120 uA
+* twelve units, steered to the load-sense pair while PARK is low
+XTO1 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO2 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO3 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO4 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO5 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO6 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO7 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO8 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO9 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO10 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO11 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO12 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* wide, so that the switch drops under 10 mV at ss_cold
+XSO TOA PARK TO VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=16.64u
+
+* park tail, 80 uA
+* eight units, scaled for a park loop crossing near 100 MHz
+XTP1 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP2 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP3 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP4 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP5 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP6 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP7 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP8 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSP TPA PARKB TP VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=5.52u ps=8.64u
+
+* load-sense pair
+* gates at the divided load common mode and divided VREFO, near 0.35 V; 20/0.5 stays near weak
+* inversion at 40 uA for gm
+XMOA SENSE XS TO VDD sg13_lv_pmos w=120u l=1u ng=24 ad=20.4p as=21.76p pd=140.2u ps=149.4u
+XMOB PG XR TO VDD sg13_lv_pmos w=120u l=1u ng=24 ad=20.4p as=21.76p pd=140.2u ps=149.4u
+
+* park pair
+* SP and SN each drive half of the sense side, which then sees their average; small, because their
+* gates load SP/SN in operation too
+XMIP SENSE SP TP VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMIN SENSE SN TP VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMIR PG VREFS TP VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.7p pd=21.52u ps=32.28u
 
 * mirror load
-* L = 1 um for output resistance, and short enough that the mirror pole stays near 2 GHz; PG is the high-impedance node and the dominant pole
-XMLD SENSE SENSE VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMLO PG SENSE VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 8/0.5 keeps PG's pull-down saturated to 0.15 V at 40 uA, with the mirror pole above 300 MHz
+XMLD SENSE SENSE VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.48u
+XMLO PG SENSE VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.48u
+
+* load common-mode sense
+* 60 kohm from each load node (40 R0, 0.2 dB of gain) and 30 kohm to VSS halve the common mode; the
+* feed-forward caps make the divider flat, so it adds no pole to the loop
+XRSP BBP XS VSS rppd w=0.5u l=115u b=0
+XRSN BBN XS VSS rppd w=0.5u l=115u b=0
+XRSB1 XS VSS VSS rppd w=0.5u l=115u b=0
+XRSB2 XS VSS VSS rppd w=0.5u l=115u b=0
+XCSP BBP XS cap_cmim w=11.5u l=11.5u
+XCSN BBN XS cap_cmim w=11.5u l=11.5u
+XCSB XS VSS cap_cmim w=15.5u l=15.5u
+
+* reference divider
+* the same units, two in series each way, for the same ratio at a quarter of the current
+XRR1 VREFO RM1 VSS rppd w=0.5u l=115u b=0
+XRR2 RM1 XR VSS rppd w=0.5u l=115u b=0
+XRR3 XR RM2 VSS rppd w=0.5u l=115u b=0
+XRR4 RM2 VSS VSS rppd w=0.5u l=115u b=0
+XCR XR VSS cap_cmim w=25u l=25u
 
 * compensation
-* 0.7 pF to VDD sets the dominant pole; 500 ohm in series puts a zero near 450 MHz for margin at park,
-* where the switches are off and the loop gain is highest
-XCC VDD CZ cap_cmim w=21.6u l=21.6u
-XRZ CZ PG VSS rppd w=1u l=1.6u b=0
+* five load-cap units (6.2 pF) with 2.3 kohm put the zero near twice the load pole, and both track
+* R0 and CL over the passive corners. PARK shorts the resistor, since at park there is no load pole.
+XCC1 VDD CZ cap_cmim w=28.8u l=28.8u
+XCC2 VDD CZ cap_cmim w=28.8u l=28.8u
+XCC3 VDD CZ cap_cmim w=28.8u l=28.8u
+XRZ CZ PG VSS rppd w=1u l=11.3u b=0
+XSZ CZ PARK PG VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=11.52u ps=21.04u
+
+* park sources
+* 250 uA a side into SP/SN while PARK is high, the switches' share, so that the PMOS pair carries
+* the same current in both states; the small series switch keeps SP/SN capacitance low
+XKP KP IBIAS VDD VDD sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11.0p pd=59.8u ps=70.2u
+XKN KN IBIAS VDD VDD sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11.0p pd=59.8u ps=70.2u
+XKSP SP PARKB KP VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=16.64u
+XKSN SN PARKB KN VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=16.64u
 .ends cmfb_amp

@@ -188,6 +188,12 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
             }
             # gate: via2 on the gate bar between fingers, above or below
             set ys [expr {$u eq $gtop ? $yc + $w / 2.0 + 0.22 : $yc - $w / 2.0 - 0.22}]
+            if {$nf == 1} {
+                # one finger: via2 on the gate pad, both pads out to Metal2's minimum area
+                R via2 [expr {$xc - 0.1}] [expr {$ys - 0.1}] [expr {$xc + 0.1}] [expr {$ys + 0.1}]
+                R metal2 [expr {$xc - 0.1}] [expr {$yc + $w / 2.0 + 0.075}] [expr {$xc + 0.1}] [expr {$yc + $w / 2.0 + 0.8}]
+                R metal2 [expr {$xc - 0.1}] [expr {$yc - $w / 2.0 - 0.8}] [expr {$xc + 0.1}] [expr {$yc - $w / 2.0 - 0.075}]
+            }
             for {set j 1} {$j < $nf} {incr j} {
                 set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
                 R via2 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
@@ -219,26 +225,31 @@ proc resrow {w l x0 yc pattern specs near xleft} {
     set hx [expr {$w / 2.0 - 0.07}]
     foreach end {1 -1} e {0 1} {
         set yp [expr {$yc + $end * ($l / 2.0 + 0.245)}]
-        set yf [expr {$yc + $end * ($l / 2.0 + 0.85)}]
         set nets {}
         foreach u $pattern { if {[lsearch $nets [lindex $spec($u) $e]] < 0} { lappend nets [lindex $spec($u) $e] } }
         set nn [lindex $near $e]
         track $nn $xleft $xr [expr {$yp - 0.15}] [expr {$yp + 0.15}]
+        set i 0
         foreach net $nets {
             if {$net ne $nn} {
-                set fn $net
-                track $fn $xleft $xr [expr {$yf - 0.15}] [expr {$yf + 0.15}]
+                set yf($net) [expr {$yc + $end * ($l / 2.0 + 0.85 + $i * 0.55)}]
+                track $net $xleft $xr [expr {$yf($net) - 0.15}] [expr {$yf($net) + 0.15}]
+                incr i
             }
         }
         set k 0
         foreach u $pattern {
             set xc [expr {$x0 + $k * $pitch}]
             set net [lindex $spec($u) $e]
+            if {2 * $hx * 0.37 < 0.144} {
+                # the generator's pads are under Metal2's minimum area at this width
+                R metal2 [expr {$xc - $hx}] [expr {$yc + $end * ($l / 2.0 + 0.055)}] [expr {$xc + $hx}] [expr {$yc + $end * ($l / 2.0 + 0.5)}]
+            }
             if {$net eq $nn} {
                 R via2 [expr {$xc - $hx + 0.05}] [expr {$yp - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yp + 0.1}]
             } else {
-                R metal2 [expr {$xc - 0.15}] $yp [expr {$xc + 0.15}] [expr {$yf + $end * 0.15}]
-                R via2 [expr {$xc - 0.15}] [expr {$yf - 0.1}] [expr {$xc + 0.15}] [expr {$yf + 0.1}]
+                R metal2 [expr {$xc - 0.15}] $yp [expr {$xc + 0.15}] [expr {$yf($net) + $end * 0.15}]
+                R via2 [expr {$xc - 0.15}] [expr {$yf($net) - 0.1}] [expr {$xc + 0.15}] [expr {$yf($net) + 0.1}]
             }
             incr k
         }
@@ -285,6 +296,76 @@ proc stack {x y top} {
 }
 proc yext {net y} { lappend ::YEXT($net) $y }
 
+# A row of one-finger inverters, PMOS row over NMOS row, both gate contacts. Each diffusion has a
+# via1 at its centre under a metal2 arm that reaches out over the guard ring; there a via2 takes it
+# to metal3. The source's runs to the supply track beside the ring, the drain's carries a via3 to a
+# metal4 riser that joins the PMOS drain and ends on the output's track at the height given in
+# rise. The gate goes on metal2 from the contact on the supply side to its input's track.
+proc inverters {x0 yn yp wn wp l invs rise} {
+    set ip [expr {$l + 0.38}]
+    set ipitch 2.2
+    set ndef [gen sg13_lv_nmos w $wn l $l nf 1 guard 1 viasrc 0 viadrn 0]
+    set pdef [gen sg13_lv_pmos w $wp l $l nf 1 guard 1 viasrc 0 viadrn 0]
+    set rx [expr {$ip / 2.0 + 0.51}]
+    set ninv [expr {[llength $invs] / 2}]
+    foreach yc [list $yn $yp] w [list $wn $wp] def [list $ndef $pdef] d {-1 1} sup {VSS VDD} {
+        set ybt [expr {$yc + $d * ($w / 2.0 + 0.75)}]
+        track $sup $::XL [expr {$x0 + ($ninv - 1) * $ipitch + $rx + 0.3}] [expr {$ybt - 0.15}] [expr {$ybt + 0.15}]
+        for {set k 0} {$k < $ninv} {incr k} {
+            set xc [expr {$x0 + $k * $ipitch}]
+            place $def $xc $yc
+            # bulk stacks on the supply side of the ring
+            foreach xb [list [expr {$xc - $rx}] [expr {$xc + $rx}]] {
+                R metal1 [expr {$xb - 0.35}] [expr {$yc + $d * ($w / 2.0 + 0.51)}] [expr {$xb + 0.35}] [expr {$yc + $d * ($w / 2.0 + 1.0)}]
+                R metal2 [expr {$xb - 0.35}] [expr {$ybt - 0.15}] [expr {$xb + 0.35}] [expr {$ybt + 0.15}]
+                R via1 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
+                R via2 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
+            }
+            foreach side {-1 1} {
+                set xs [expr {$xc + $side * $ip / 2.0}]
+                set xv [expr {$xs + $side * 0.35}]
+                R metal1 [expr {$xs - 0.11}] [expr {$yc - 0.16}] [expr {$xs + 0.11}] [expr {$yc + 0.16}]
+                R via1 [expr {$xs - 0.1}] [expr {$yc - 0.1}] [expr {$xs + 0.1}] [expr {$yc + 0.1}]
+                R metal2 [tcl::mathfunc::min [expr {$xs - $side * 0.15}] [expr {$xs + $side * 0.65}]] [expr {$yc - 0.1}] [tcl::mathfunc::max [expr {$xs - $side * 0.15}] [expr {$xs + $side * 0.65}]] [expr {$yc + 0.1}]
+                R via2 [expr {$xv - 0.1}] [expr {$yc - 0.1}] [expr {$xv + 0.1}] [expr {$yc + 0.1}]
+                if {$side < 0} {
+                    # drain: metal3 pad and via3
+                    R metal3 [expr {$xv - 0.1}] [expr {$yc - 0.36}] [expr {$xv + 0.1}] [expr {$yc + 0.36}]
+                    R via3 [expr {$xv - 0.1}] [expr {$yc - 0.1}] [expr {$xv + 0.1}] [expr {$yc + 0.1}]
+                } else {
+                    # source: metal3 to the supply track
+                    R metal3 [expr {$xv - 0.1}] [expr {$yc - $d * 0.15}] [expr {$xv + 0.1}] $ybt
+                }
+            }
+            # the unused gate pad, out to Metal2's minimum area
+            R metal2 [expr {$xc - 0.1}] [expr {$yc - $d * ($w / 2.0 + 0.075)}] [expr {$xc + 0.1}] [expr {$yc - $d * ($w / 2.0 + 0.8)}]
+            # gate
+            set yg [expr {$yc + $d * ($w / 2.0 + 0.22)}]
+            set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
+            R metal2 [expr {$xc - 0.1}] $yg [expr {$xc + 0.1}] [expr {$ytk + $d * 0.15}]
+            R via2 [expr {$xc - 0.1}] [expr {$ytk - 0.1}] [expr {$xc + 0.1}] [expr {$ytk + 0.1}]
+        }
+        for {set k 0} {$k < $ninv} {incr k} {
+            set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
+            track [lindex $invs [expr {2 * $k}]] $::XL [expr {$x0 + $k * $ipitch + 0.3}] [expr {$ytk - 0.15}] [expr {$ytk + 0.15}]
+        }
+    }
+    # drain risers: from the NMOS drain up through the PMOS drain to the track of the output
+    for {set k 0} {$k < $ninv} {incr k} {
+        set xv [expr {$x0 + $k * $ipitch - $ip / 2.0 - 0.35}]
+        set yg [dict get $rise [lindex $invs [expr {2 * $k + 1}]]]
+        R metal4 [expr {$xv - 0.1}] [expr {$yn - 0.36}] [expr {$xv + 0.1}] [expr {$yg + 0.15}]
+        R via3 [expr {$xv - 0.1}] [expr {$yg - 0.15}] [expr {$xv + 0.1}] [expr {$yg + 0.15}]
+    }
+}
+
+# unit letters of a matched pair, n units a side, in ABBA order
+proc abba {n {a A} {b B}} {
+    set out [lrepeat [expr {$n / 2}] $a $b $b $a]
+    if {$n % 2} { lappend out $a $b }
+    return [concat {*}$out]
+}
+
 # unit spec helper: letter gate odd even
 proc unit {arr letter g o e} {
     upvar $arr a
@@ -294,12 +375,13 @@ proc unit {arr letter g o e} {
 }
 
 set XL 1.0        ;# the margin of columns runs from XL to X0
-set X0 34.0       ;# devices start here
+set X0 52.0       ;# devices start here
 set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
 # one column x for each net that runs between rows, in the left margin
 set i 0
 # SP and SN nearest the devices, so that their tracks are the shortest
-foreach net {VDD VSS T0 T1 T2 T3 T4 T5 CAL TOPP TOPN VREFS IBCM CZ TAIL SENSE SDP SDN LOP LON RFP RFN BBP BBN PG SN - SP} {
+foreach net {VDD VSS T0 T1 T2 T3 T4 T5 CAL PARK PARKB VREFO TOPP TOPN VREFS IBCM CZ TOA TO TPA TP KP KN
+             SENSE XS XR SDP SDN LOP LON RFP RFN BBP BBN PG SN - SP} {
     set CX($net) [expr {2.0 + 1.2 * $i}]
     incr i
 }
@@ -318,7 +400,7 @@ array unset sp
 unit sp A LOP SP BBP
 unit sp B LON SP BBN
 set sp(D) BBP
-set pat [concat D [lrepeat [expr {$SW_UNITS / 2}] A B B A] D]
+set pat [concat D [abba $SW_UNITS] D]
 mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBP SP BBN} VSS $XL
 # pair on SN: A = MSNP (LOP, SN, BBN), B = MSNN (LON, SN, BBP)
 set y 19.0
@@ -349,17 +431,171 @@ array unset sp
 unit sp A RFP SP VSS
 unit sp B RFN SN VSS
 set sp(D) VSS
-set pat [concat D [lrepeat [expr {$GM_NUNITS / 2}] A B B A] D]
+set pat [concat D [abba $GM_NUNITS] D]
 mosrow sg13_lv_nmos $GM_NW $GM_NL $GM_NNF $X0 30.0 $pat [array get sp] {A B} {SP VSS SN} VSS $XL
 array unset sp
 unit sp A PG SP SDP
 unit sp B PG SN SDN
 set sp(D) VDD
-set pat [concat D [lrepeat [expr {$GM_PUNITS / 2}] A B B A] D]
+set pat [concat D [abba $GM_PUNITS] D]
 mosrow sg13_lv_pmos $GM_PW $GM_PL $GM_PNF $X0 42.0 $pat [array get sp] {A B} {SP SDP SDN SN} VDD $XL
-resrow $GM_RW $GM_RL $X0 53.0 [lrepeat [expr {$GM_RUNITS / 2}] A B B A] {A {VDD SDP} B {VDD SDN}} {VDD SDP} $XL
+resrow $GM_RW $GM_RL $X0 53.0 [abba $GM_RUNITS] {A {VDD SDP} B {VDD SDN}} {VDD SDP} $XL
 foreach net {SDP SDN} { column $net $CX($net) }
 save transconductor
+
+# ================================================================ cmfb_amp
+# MOS sizes: per-finger width, length and fingers of one unit; units of a matched pair are
+# placed ABBA between dummies. The 2/1 tails and mirror are two fingers of 1 um; the 4/0.13
+# park-tail switch is one finger of 4 um, since two fingers of 2 um leave no room for two tracks.
+set CM_PPW 2.5         ;# park pair 10/0.5 ng=2: two units of 2 x 2.5 a side
+set CM_PPL 0.5
+set CM_PPUNITS 2
+set CM_MRW 5.0         ;# reference device 20/0.5 ng=4: two units of 2 x 5
+set CM_MRL 0.5
+set CM_MRUNITS 2
+set CM_LSW 5.0         ;# load-sense pair 120/1 ng=24: six units of 4 x 5 a side
+set CM_LSL 1.0
+set CM_LSNF 4
+set CM_LSUNITS 6
+set CM_TW 1.0          ;# bias mirror and tails 2/1 ng=1: 2 x 1
+set CM_TL 1.0
+set CM_TOS 12          ;# operating tail units
+set CM_TPS 8           ;# park tail units
+set CM_KW 5.0          ;# park sources 50/1 ng=10: five units of 2 x 5 a side
+set CM_KL 1.0
+set CM_KUNITS 5
+set CM_SW 4.0          ;# park source switches 8/0.13 ng=2 and XSO: 2 x 4
+set CM_SL 0.13
+set CM_SPW 4.0         ;# XSP 4/0.13: one finger
+set CM_LDW 4.0         ;# mirror load 16/2 ng=4: two units of 2 x 4 a side
+set CM_LDL 2.0
+set CM_LDUNITS 2
+set CM_ZSW 5.0         ;# XSZ 10/0.13 ng=2: 2 x 5
+set CM_ZSL 0.13
+set CM_INW 0.5         ;# PARK inverter
+set CM_IPW 1.0
+set CM_IL 0.13
+set CM_RW 0.5          ;# sense and reference divider units, rppd 0.5/115
+set CM_RL 115.0
+set CM_ZW 1.0          ;# zero resistor rppd 1/11.3
+set CM_ZL 11.3
+# MIM: {width top bottom}, placed left of the columns; those that reach BBP and BBN lowest, clear
+# of the load's straps
+set CM_CAPS {11.5 BBP XS 11.5 BBN XS 15.5 XS VSS 25.0 XR VSS
+             28.8 VDD CZ 28.8 VDD CZ 28.8 VDD CZ}
+set CM_Y 62.0          ;# bottom of the amplifier
+
+edit cmfb_amp
+set y [expr {$CM_Y + 5.0}]
+array unset sp
+unit sp A SP SENSE TP
+unit sp B SN SENSE TP
+set sp(D) TP
+mosrow sg13_lv_pmos $CM_PPW $CM_PPL 2 $X0 $y [concat D [abba $CM_PPUNITS] D] [array get sp] {A B} {SENSE TP} VDD $XL
+
+set y [expr {$y + $CM_PPW / 2.0 + $CM_MRW / 2.0 + 3.6}]
+array unset sp
+unit sp M VREFS PG TP
+set sp(D) TP
+mosrow sg13_lv_pmos $CM_MRW $CM_MRL 2 $X0 $y [concat D [lrepeat $CM_MRUNITS M] D] [array get sp] {M} {PG TP} VDD $XL
+
+set y [expr {$y + $CM_MRW / 2.0 + $CM_LSW / 2.0 + 3.6}]
+array unset sp
+unit sp A XS SENSE TO
+unit sp B XR PG TO
+set sp(D) TO
+mosrow sg13_lv_pmos $CM_LSW $CM_LSL $CM_LSNF $X0 $y [concat D [abba $CM_LSUNITS] D] [array get sp] {A B} {SENSE TO PG} VDD $XL
+
+# bias mirror in the middle of the operating tail, then the park tail
+set y [expr {$y + $CM_LSW / 2.0 + $CM_TW / 2.0 + 3.6}]
+array unset sp
+unit sp T IBCM TOA VDD
+unit sp B IBCM IBCM VDD
+set sp(D) VDD
+set half [lrepeat [expr {$CM_TOS / 2}] T]
+mosrow sg13_lv_pmos $CM_TW $CM_TL 2 $X0 $y [concat D $half B $half D] [array get sp] {T B} {TOA VDD} VDD $XL
+set y [expr {$y + $CM_TW + 3.6}]
+array unset sp
+unit sp T IBCM TPA VDD
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_TW $CM_TL 2 $X0 $y [concat D [lrepeat $CM_TPS T] D] [array get sp] {T} {TPA VDD} VDD $XL
+
+set y [expr {$y + $CM_TW / 2.0 + $CM_KW / 2.0 + 3.6}]
+array unset sp
+unit sp A IBCM KP VDD
+unit sp B IBCM KN VDD
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_KW $CM_KL 2 $X0 $y [concat D [abba $CM_KUNITS] D] [array get sp] {A B} {KP VDD KN} VDD $XL
+
+set y [expr {$y + $CM_KW / 2.0 + $CM_SW / 2.0 + 3.6}]
+array unset sp
+unit sp A PARKB SP KP
+unit sp B PARKB SN KN
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 $y {D A B D} [array get sp] {A B} {SP KP KN SN} VDD $XL
+
+set y [expr {$y + $CM_SW + 3.6}]
+array unset sp
+unit sp O PARK TOA TO
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 $y {D O D} [array get sp] {O} {TOA TO} VDD $XL
+
+set y [expr {$y + $CM_SW / 2.0 + $CM_SPW / 2.0 + 3.6}]
+array unset sp
+unit sp P PARKB TPA TP
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_SPW $CM_SL 1 $X0 $y {D P D} [array get sp] {P} {TPA TP} VDD $XL
+
+# PARK inverter, its output on a track to the PARKB column
+set yn [expr {$y + $CM_SPW / 2.0 + 7.0}]
+set yp [expr {$yn + 6.0}]
+set ypb [expr {$yp + $CM_IPW / 2.0 + 2.6}]
+inverters $X0 $yn $yp $CM_INW $CM_IPW $CM_IL {PARK PARKB} [dict create PARKB $ypb]
+track PARKB $XL [expr {$X0 + 0.3}] [expr {$ypb - 0.15}] [expr {$ypb + 0.15}]
+
+set y [expr {$ypb + 5.0 + $CM_LDW / 2.0}]
+array unset sp
+unit sp L SENSE SENSE VSS
+unit sp O SENSE PG VSS
+set sp(D) VSS
+mosrow sg13_lv_nmos $CM_LDW $CM_LDL 2 $X0 $y [concat D [abba $CM_LDUNITS L O] D] [array get sp] {L O} {PG VSS} VSS $XL
+
+set y [expr {$y + $CM_LDW / 2.0 + $CM_ZSW / 2.0 + 3.0}]
+array unset sp
+unit sp Z PARK PG CZ
+set sp(D) VSS
+mosrow sg13_lv_nmos $CM_ZSW $CM_ZSL 2 $X0 $y {D Z D} [array get sp] {Z} {PG CZ} VSS $XL
+
+set y [expr {$y + $CM_ZSW / 2.0 + $CM_ZL / 2.0 + 4.0}]
+resrow $CM_ZW $CM_ZL $X0 $y {A} {A {CZ PG}} {CZ PG} $XL
+
+
+# sense and reference dividers above the rows
+set yr [expr {$y + $CM_ZL / 2.0 + $CM_RL / 2.0 + 5.0}]
+set CM_END [expr {$yr + $CM_RL / 2.0 + 3.0}]
+resrow $CM_RW $CM_RL $X0 $yr {a b c d e f g h} \
+    {a {VREFO RM1} b {XR RM1} c {BBP XS} d {VSS XS} e {VSS XS} f {BBN XS} g {XR RM2} h {VSS RM2}} {VSS XS} $XL
+
+# MIM caps left of the columns: bottom plates on Metal5 straps, top plates on TopMetal1 straps
+# that step down to their columns
+set cy $CM_Y
+foreach {cw top bot} $CM_CAPS {
+    set ch [expr {$cw / 2.0 + 0.6}]
+    set cx [expr {-3.0 - $ch}]
+    set cy [expr {$cy + $ch}]
+    place [gen cap_cmim w $cw l $cw] $cx $cy
+    R metal5 $cx [expr {$cy - 1.0}] [expr {$CX($bot) + 0.6}] [expr {$cy + 1.0}]
+    R via4 [expr {$CX($bot) - 0.3}] [expr {$cy - 0.3}] [expr {$CX($bot) + 0.3}] [expr {$cy + 0.3}]
+    yext $bot $cy
+    set yt [expr {$cy + 4.0}]
+    R metal6 $cx [expr {$yt - 1.0}] [expr {$CX($top) + 1.0}] [expr {$yt + 1.0}]
+    stack $CX($top) $yt 6
+    yext $top $yt
+    set cy [expr {$cy + $ch + 2.0}]
+}
+
+foreach net {TOA TO TPA TP KP KN SENSE XS XR CZ PARKB} { column $net $CX($net) }
+save cmfb_amp
 
 # ================================================================ load
 # top segments 4/5.9 and lower segments 4/19.2 (rppd), each drawn as two parallel units of
@@ -370,7 +606,7 @@ set LD_LB 23.8
 set CAP_W 28.8
 set CAP_COLS {P N N P P N N P}
 set CAP_ROWS 2
-set LD_Y 110.0          ;# bottom of the load
+set LD_Y [expr {$CM_END + 5.0}]   ;# bottom of the load
 
 edit load
 set ytop [expr {$LD_Y + $LD_LB + 3.0 + $LD_LT / 2.0 + 3.0}]
@@ -562,138 +798,20 @@ foreach {net xd} $drops {
     R metal4 [expr {$xd - 0.3}] $y1 [expr {$xd + 0.3}] [expr {$yb + 0.15}]
 }
 
-# --- inverters: one finger each, PMOS row over NMOS row, both gate contacts. Each diffusion
-# has a via1 at its centre under a metal2 arm that reaches out over the guard ring; there a via2
-# takes it to metal3: the source's runs to the supply track beside the ring, the drain's carries a
-# via3 to a metal4 riser that joins the PMOS drain and meets the bit's gate track G_k over the
-# switch row. The gate goes on metal2 from the contact on the supply side to the bit's T track.
-set ip [expr {$TR_IL + 0.38}]
-set ipitch 2.2
-set ndef [gen sg13_lv_nmos w $TR_INW l $TR_IL nf 1 guard 1 viasrc 0 viadrn 0]
-set pdef [gen sg13_lv_pmos w $TR_IPW l $TR_IL nf 1 guard 1 viasrc 0 viadrn 0]
-set rx [expr {$ip / 2.0 + 0.51}]
-set invs {T0 G0 T1 G1 T2 G2 T3 G3 T4 G4 T5 G5 CAL GH}
-set ninv [expr {[llength $invs] / 2}]
-foreach yc [list $TR_YN $TR_YP] w [list $TR_INW $TR_IPW] def [list $ndef $pdef] d {-1 1} sup {VSS VDD} {
-    set ybt [expr {$yc + $d * ($w / 2.0 + 0.75)}]
-    track $sup $XL [expr {$X0 + ($ninv - 1) * $ipitch + $rx + 0.3}] [expr {$ybt - 0.15}] [expr {$ybt + 0.15}]
-    for {set k 0} {$k < $ninv} {incr k} {
-        set xc [expr {$X0 + $k * $ipitch}]
-        place $def $xc $yc
-        # bulk stacks on the supply side of the ring
-        foreach xb [list [expr {$xc - $rx}] [expr {$xc + $rx}]] {
-            R metal1 [expr {$xb - 0.35}] [expr {$yc + $d * ($w / 2.0 + 0.51)}] [expr {$xb + 0.35}] [expr {$yc + $d * ($w / 2.0 + 1.0)}]
-            R metal2 [expr {$xb - 0.35}] [expr {$ybt - 0.15}] [expr {$xb + 0.35}] [expr {$ybt + 0.15}]
-            R via1 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
-            R via2 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
-        }
-        foreach side {-1 1} {
-            set xs [expr {$xc + $side * $ip / 2.0}]
-            set xv [expr {$xs + $side * 0.35}]
-            R metal1 [expr {$xs - 0.11}] [expr {$yc - 0.16}] [expr {$xs + 0.11}] [expr {$yc + 0.16}]
-            R via1 [expr {$xs - 0.1}] [expr {$yc - 0.1}] [expr {$xs + 0.1}] [expr {$yc + 0.1}]
-            R metal2 [tcl::mathfunc::min [expr {$xs - $side * 0.15}] [expr {$xs + $side * 0.65}]] [expr {$yc - 0.1}] [tcl::mathfunc::max [expr {$xs - $side * 0.15}] [expr {$xs + $side * 0.65}]] [expr {$yc + 0.1}]
-            R via2 [expr {$xv - 0.1}] [expr {$yc - 0.1}] [expr {$xv + 0.1}] [expr {$yc + 0.1}]
-            if {$side < 0} {
-                # drain: metal3 pad and via3
-                R metal3 [expr {$xv - 0.1}] [expr {$yc - 0.36}] [expr {$xv + 0.1}] [expr {$yc + 0.36}]
-                R via3 [expr {$xv - 0.1}] [expr {$yc - 0.1}] [expr {$xv + 0.1}] [expr {$yc + 0.1}]
-            } else {
-                # source: metal3 to the supply track
-                R metal3 [expr {$xv - 0.1}] [expr {$yc - $d * 0.15}] [expr {$xv + 0.1}] $ybt
-            }
-        }
-        # the unused gate pad, out to Metal2's minimum area
-        R metal2 [expr {$xc - 0.1}] [expr {$yc - $d * ($w / 2.0 + 0.075)}] [expr {$xc + 0.1}] [expr {$yc - $d * ($w / 2.0 + 0.8)}]
-        # gate
-        set yg [expr {$yc + $d * ($w / 2.0 + 0.22)}]
-        set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
-        R metal2 [expr {$xc - 0.1}] $yg [expr {$xc + 0.1}] [expr {$ytk + $d * 0.15}]
-        R via2 [expr {$xc - 0.1}] [expr {$ytk - 0.1}] [expr {$xc + 0.1}] [expr {$ytk + 0.1}]
-    }
-    for {set k 0} {$k < $ninv} {incr k} {
-        set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
-        track [lindex $invs [expr {2 * $k}]] $XL [expr {$X0 + $k * $ipitch + 0.3}] [expr {$ytk - 0.15}] [expr {$ytk + 0.15}]
-    }
-}
-# drain risers: from the NMOS drain up through the PMOS drain to the gate track G_k
-for {set k 0} {$k < $ninv} {incr k} {
-    set xv [expr {$X0 + $k * $ipitch - $ip / 2.0 - 0.35}]
-    R metal4 [expr {$xv - 0.1}] [expr {$TR_YN - 0.36}] [expr {$xv + 0.1}] [expr {$gy([lindex $invs [expr {2 * $k + 1}]]) + 0.15}]
-    set yg $gy([lindex $invs [expr {2 * $k + 1}]])
-    R via3 [expr {$xv - 0.1}] [expr {$yg - 0.15}] [expr {$xv + 0.1}] [expr {$yg + 0.15}]
-}
+# --- inverters, their outputs rising to the gate tracks over the switch row
+set rise {}
+foreach out {G0 G1 G2 G3 G4 G5 GH} { dict set rise $out $gy($out) }
+inverters $X0 $TR_YN $TR_YP $TR_INW $TR_IPW $TR_IL {T0 G0 T1 G1 T2 G2 T3 G3 T4 G4 T5 G5 CAL GH} $rise
 save trim_array
 
-# ================================================================ cmfb_amp
-# bias mirror and tail 2/1 each (two fingers of 1 um), input pair 10/0.5 ng=2 (two units of
-# two fingers of 2.5 um a side), reference device 40/1 ng=8 (four units of two fingers of 5 um),
-# mirror load 2/1 (two fingers of 1 um); compensation 21.6 um MIM and rppd 1/1.6
-set CM_BW 1.0
-set CM_BL 1.0
-set CM_TAILS 4
-set CM_IW 2.5
-set CM_IL 0.5
-set CM_IUNITS 2        ;# units per side (even)
-set CM_RW 5.0
-set CM_RL 1.0
-set CM_RUNITS 4
-set CM_NW 1.0
-set CM_NL 1.0
-set CM_CW 21.6
-set CM_ZW 1.0
-set CM_ZL 1.6
-set CM_Y 62.0          ;# the input pair's row; the others above it
-
-edit cmfb_amp
-# mirror load: L diode on SENSE, O drives PG
-array unset sp
-unit sp L SENSE SENSE VSS
-unit sp O SENSE PG VSS
-set sp(D) VSS
-mosrow sg13_lv_nmos $CM_NW $CM_NL 2 $X0 [expr {$CM_Y + 24.0}] {D L O D} [array get sp] {L O} {PG VSS} VSS $XL
-# bias mirror: B diode on IBCM, T the tail copies, B in the middle
-array unset sp
-unit sp T IBCM TAIL VDD
-unit sp B IBCM IBCM VDD
-set sp(D) VDD
-set half [lrepeat [expr {$CM_TAILS / 2}] T]
-mosrow sg13_lv_pmos $CM_BW $CM_BL 2 $X0 [expr {$CM_Y + 16.0}] [concat D $half B $half D] [array get sp] {T B} {TAIL VDD} VDD $XL
-# input pair
-array unset sp
-unit sp A SP SENSE TAIL
-unit sp B SN SENSE TAIL
-set sp(D) TAIL
-mosrow sg13_lv_pmos $CM_IW $CM_IL 2 $X0 $CM_Y [concat D [lrepeat [expr {$CM_IUNITS / 2}] A B B A] D] [array get sp] {A B} {SENSE TAIL} VDD $XL
-# reference device
-array unset sp
-unit sp M VREFS PG TAIL
-set sp(D) TAIL
-mosrow sg13_lv_pmos $CM_RW $CM_RL 2 $X0 [expr {$CM_Y + 8.0}] [concat D [lrepeat $CM_RUNITS M] D] [array get sp] {M} {PG TAIL} VDD $XL
-# zero resistor
-resrow $CM_ZW $CM_ZL $X0 [expr {$CM_Y + 36.0}] {A} {A {CZ PG}} {CZ PG} $XL
-# compensation cap: top plate VDD (TopMetal1 to the VDD column), bottom plate CZ (Metal5)
-set ccdef [gen cap_cmim w $CM_CW l $CM_CW]
-set cx [expr {$X0 + 45.0}]
-set cy [expr {$CM_Y + 14.0}]
-place $ccdef $cx $cy
-R metal5 [expr {$CX(CZ) - 0.6}] [expr {$cy - 1.0}] $cx [expr {$cy + 1.0}]
-R via4 [expr {$CX(CZ) - 0.3}] [expr {$cy - 0.3}] [expr {$CX(CZ) + 0.3}] [expr {$cy + 0.3}]
-yext CZ $cy
-set yv [expr {$cy - 6.0}]
-R metal6 [expr {$CX(VDD) - 1.0}] [expr {$yv - 1.0}] $cx [expr {$yv + 1.0}]
-stack $CX(VDD) $yv 6
-yext VDD $yv
-foreach net {TAIL SENSE CZ} { column $net $CX($net) }
-save cmfb_amp
 
 # ================================================================ top
 edit mixer_core
 foreach part {switch_quad transconductor cmfb_amp load trim_array} {
     getcell $part child 0 0 parent 0 0
 }
-set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 CAL VREFS IBCM}
-foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5 CAL VREFS IBCM} {
+set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS VREFO IBCM PARK CAL}
+foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5 CAL PARK VREFS VREFO IBCM} {
     if {[info exists ::TR($net)] || [info exists ::YEXT($net)]} {
         column $net $CX($net) [expr {[lsearch $THIN $net] >= 0 ? 0.3 : 0.6}]
     }
