@@ -1,9 +1,9 @@
 Huenull sp_cap: capacitance on SP and on SN of the drawn core at 100 MHz, the other nodes held at their DC levels
 
-* Port levels at tt from the whole circuit's operating point with static LO (bias cell's VBGM,
-* VBLO and VREFS; 10 uA into IBCM; trim code 32). A free copy of the core finds SP, SN, PG and
+* Port levels at tt from the whole circuit's operating point (bias cell's VBGM, VBLO, VREFS and
+* VREFO; 10 uA into IBCM; trim code 32; static LO, PARK and CAL low). A free copy of the core finds SP, SN, PG and
 * the baseband nodes; the measured copy has them held there, and SP (then SN) carries 1 V of AC.
-.param vbgm=0.548 vblo=0.685 vrefs=0.353 vlo=0.3 fm=100e6
+.param vbgm=0.548 vblo=0.685 vrefs=0.353 vrefo=0.709 vlo=0.3
 
 VSUP VDD 0 {vdd}
 VRFP RFP 0 {vbgm}
@@ -11,6 +11,8 @@ VRFN RFN 0 {vbgm}
 VLOP LOP 0 {vblo+vlo}
 VLON LON 0 {vblo-vlo}
 VREF VREFS 0 {vrefs}
+VREO VREFO 0 {vrefo}
+VPARK PARK 0 0
 VT0 T0 0 0
 VT1 T1 0 0
 VT2 T2 0 0
@@ -19,10 +21,10 @@ VT4 T4 0 0
 VT5 T5 0 {vdd}
 VCAL CAL 0 0
 
-XFREE VDD 0 RFP RFN LOP LON BBPF BBNF T0 T1 T2 T3 T4 T5 CAL VREFS IBF mixer_core
+XFREE VDD 0 RFP RFN LOP LON BBPF BBNF T0 T1 T2 T3 T4 T5 VREFS VREFO IBF PARK CAL mixer_core
 IBF IBF 0 10u
 
-XDUT VDD 0 RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 CAL VREFS IBD mixer_core
+XDUT VDD 0 RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS VREFO IBD PARK CAL mixer_core
 IBD IBD 0 10u
 VBBP BBP 0 1.0
 VBBN BBN 0 1.0

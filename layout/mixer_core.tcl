@@ -486,65 +486,65 @@ set CM_CAPS {11.5 BBP XS 11.5 BBN XS 15.5 XS VSS 25.0 XR VSS
 set CM_Y 62.0          ;# bottom of the amplifier
 
 edit cmfb_amp
-set y [expr {$CM_Y + 5.0}]
+# rows from the bottom, the ones on SP and SN first; each row clears the last by 3.6 um
+proc nextrow {w} {
+    set ::y [expr {$::y + $::lastw / 2.0 + $w / 2.0 + 3.6}]
+    set ::lastw $w
+    return $::y
+}
+set y [expr {$CM_Y + 5.0 - $CM_PPW / 2.0 - 3.6}]
+set lastw 0.0
+
 array unset sp
 unit sp A SP SENSE TP
 unit sp B SN SENSE TP
 set sp(D) TP
-mosrow sg13_lv_pmos $CM_PPW $CM_PPL 2 $X0 $y [concat D [abba $CM_PPUNITS] D] [array get sp] {A B} {SENSE TP} VDD $XL
+mosrow sg13_lv_pmos $CM_PPW $CM_PPL 2 $X0 [nextrow $CM_PPW] [concat D [abba $CM_PPUNITS] D] [array get sp] {A B} {SENSE TP} VDD $XL
 
-set y [expr {$y + $CM_PPW / 2.0 + $CM_MRW / 2.0 + 3.6}]
+array unset sp
+unit sp A PARKB SP KP
+unit sp B PARKB SN KN
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 [nextrow $CM_SW] {D A B D} [array get sp] {A B} {SP KP KN SN} VDD $XL
+
+array unset sp
+unit sp A IBCM KP VDD
+unit sp B IBCM KN VDD
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_KW $CM_KL 2 $X0 [nextrow $CM_KW] [concat D [abba $CM_KUNITS] D] [array get sp] {A B} {KP VDD KN} VDD $XL
+
 array unset sp
 unit sp M VREFS PG TP
 set sp(D) TP
-mosrow sg13_lv_pmos $CM_MRW $CM_MRL 2 $X0 $y [concat D [lrepeat $CM_MRUNITS M] D] [array get sp] {M} {PG TP} VDD $XL
+mosrow sg13_lv_pmos $CM_MRW $CM_MRL 2 $X0 [nextrow $CM_MRW] [concat D [lrepeat $CM_MRUNITS M] D] [array get sp] {M} {PG TP} VDD $XL
 
-set y [expr {$y + $CM_MRW / 2.0 + $CM_LSW / 2.0 + 3.6}]
 array unset sp
 unit sp A XS SENSE TO
 unit sp B XR PG TO
 set sp(D) TO
-mosrow sg13_lv_pmos $CM_LSW $CM_LSL $CM_LSNF $X0 $y [concat D [abba $CM_LSUNITS] D] [array get sp] {A B} {SENSE TO PG} VDD $XL
+mosrow sg13_lv_pmos $CM_LSW $CM_LSL $CM_LSNF $X0 [nextrow $CM_LSW] [concat D [abba $CM_LSUNITS] D] [array get sp] {A B} {SENSE TO PG} VDD $XL
 
 # bias mirror in the middle of the operating tail, then the park tail
-set y [expr {$y + $CM_LSW / 2.0 + $CM_TW / 2.0 + 3.6}]
 array unset sp
 unit sp T IBCM TOA VDD
 unit sp B IBCM IBCM VDD
 set sp(D) VDD
 set half [lrepeat [expr {$CM_TOS / 2}] T]
-mosrow sg13_lv_pmos $CM_TW $CM_TL 2 $X0 $y [concat D $half B $half D] [array get sp] {T B} {TOA VDD} VDD $XL
-set y [expr {$y + $CM_TW + 3.6}]
+mosrow sg13_lv_pmos $CM_TW $CM_TL 2 $X0 [nextrow $CM_TW] [concat D $half B $half D] [array get sp] {T B} {TOA VDD} VDD $XL
 array unset sp
 unit sp T IBCM TPA VDD
 set sp(D) VDD
-mosrow sg13_lv_pmos $CM_TW $CM_TL 2 $X0 $y [concat D [lrepeat $CM_TPS T] D] [array get sp] {T} {TPA VDD} VDD $XL
+mosrow sg13_lv_pmos $CM_TW $CM_TL 2 $X0 [nextrow $CM_TW] [concat D [lrepeat $CM_TPS T] D] [array get sp] {T} {TPA VDD} VDD $XL
 
-set y [expr {$y + $CM_TW / 2.0 + $CM_KW / 2.0 + 3.6}]
-array unset sp
-unit sp A IBCM KP VDD
-unit sp B IBCM KN VDD
-set sp(D) VDD
-mosrow sg13_lv_pmos $CM_KW $CM_KL 2 $X0 $y [concat D [abba $CM_KUNITS] D] [array get sp] {A B} {KP VDD KN} VDD $XL
-
-set y [expr {$y + $CM_KW / 2.0 + $CM_SW / 2.0 + 3.6}]
-array unset sp
-unit sp A PARKB SP KP
-unit sp B PARKB SN KN
-set sp(D) VDD
-mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 $y {D A B D} [array get sp] {A B} {SP KP KN SN} VDD $XL
-
-set y [expr {$y + $CM_SW + 3.6}]
 array unset sp
 unit sp O PARK TOA TO
 set sp(D) VDD
-mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 $y {D O D} [array get sp] {O} {TOA TO} VDD $XL
+mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 [nextrow $CM_SW] {D O D} [array get sp] {O} {TOA TO} VDD $XL
 
-set y [expr {$y + $CM_SW / 2.0 + $CM_SPW / 2.0 + 3.6}]
 array unset sp
 unit sp P PARKB TPA TP
 set sp(D) VDD
-mosrow sg13_lv_pmos $CM_SPW $CM_SL 1 $X0 $y {D P D} [array get sp] {P} {TPA TP} VDD $XL
+mosrow sg13_lv_pmos $CM_SPW $CM_SL 1 $X0 [nextrow $CM_SPW] {D P D} [array get sp] {P} {TPA TP} VDD $XL
 
 # PARK inverter, its output on a track to the PARKB column
 set yn [expr {$y + $CM_SPW / 2.0 + 7.0}]
