@@ -40,7 +40,7 @@ proc place {def x y} {
     return [getcell $def child 0 0 parent [f $x] [f $y]]
 }
 
-# metal3 tracks, recorded by net for the columns: TR(net) = {x1 x2 y1 y2 ...}
+# horizontal tracks (Metal3, or Metal5 for SP and SN), recorded by net for the columns
 proc track {net x1 x2 y1 y2 {layer metal3}} {
     # a track that would start at the margin's edge starts at its net's column instead
     if {$x1 == $::XL} {
@@ -50,7 +50,7 @@ proc track {net x1 x2 y1 y2 {layer metal3}} {
     lappend ::TR($net) [list $x1 $x2 $y1 $y2 $layer]
 }
 
-# a vertical metal4 column for a net at x, with via3 on each of its tracks that it crosses
+# a vertical Metal4 column for a net at x, with a via on each of its tracks that it crosses
 proc column {net x {cw 0.6}} {
     set ys {}
     foreach t $::TR($net) {
@@ -212,9 +212,9 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
 
 
 # A row of rppd units (bar 0), pitch such that the guard rings meet. Terminals: metal2 pads
-# above and below the body. spec(letter) = {top bottom}. Each end has two tracks: the pads of
-# the nets in near (top, bottom) get via2 under the near track; the others reach the far track
-# through a metal2 stub.
+# above and below the body. spec(letter) = {top bottom}. At each end the pads of the net in near
+# (top, bottom) get via2 under the near track; every other net has its own track further out,
+# reached through a metal2 stub.
 proc resrow {w l x0 yc pattern specs near xleft} {
     array set spec $specs
     set def [gen rppd w $w l $l bar 0]
@@ -598,8 +598,8 @@ foreach net {TOA TO TPA TP KP KN SENSE XS XR CZ PARKB} { column $net $CX($net) }
 save cmfb_amp
 
 # ================================================================ load
-# top segments 4/5.9 and lower segments 4/19.2 (rppd), each drawn as two parallel units of
-# half the width, P and N interleaved; caps: units of CAP_W a side, 16 a side of the load
+# top segments 4/5.9 and lower segments 4/23.8 (rppd), each drawn as two parallel units of
+# half the width, P and N interleaved; caps: units of CAP_W, half of them on each side
 set LD_W 2.0           ;# width of one unit (two in parallel make the schematic's 4 um)
 set LD_LT 5.9
 set LD_LB 23.8
