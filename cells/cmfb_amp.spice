@@ -9,8 +9,8 @@ XIPK PARKB PARK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 * 10 uA from the bias cell, the unit of every tail and source below
 XMB IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* operating tail, 120 uA
-* twelve units, steered to the load-sense pair while PARK is low
+* operating tail, 160 uA
+* sixteen units, steered to the load-sense pair while PARK is low
 XTO1 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTO2 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTO3 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -23,11 +23,15 @@ XTO9 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 XTO10 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTO11 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTO12 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO13 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO14 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO15 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO16 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * wide, so that the switch drops under 10 mV at ss_cold
 XSO TOA PARK TO VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=16.64u
 
-* park tail, 80 uA
-* eight units, scaled for a park loop crossing near 100 MHz
+* park tail, 120 uA
+* twelve units, scaled for a park loop crossing near 100 MHz
 XTP1 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTP2 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTP3 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -36,36 +40,39 @@ XTP5 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 XTP6 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTP7 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTP8 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP9 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP10 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP11 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP12 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSP TPA PARKB TP VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=5.52u ps=8.64u
 
 * load-sense pair
 * gates at the divided load common mode and divided VREFO, near 0.35 V; 20/0.5 stays near weak
 * inversion at 40 uA for gm
-XMOA SENSE XS TO VDD sg13_lv_pmos w=120u l=1u ng=24 ad=20.4p as=21.76p pd=140.2u ps=149.4u
-XMOB PG XR TO VDD sg13_lv_pmos w=120u l=1u ng=24 ad=20.4p as=21.76p pd=140.2u ps=149.4u
+XMOA SENSE XS TO VDD sg13_lv_pmos w=60u l=0.5u ng=12 ad=10.2p as=11.9p pd=70.1u ps=81.8u
+XMOB PG XR TO VDD sg13_lv_pmos w=60u l=0.5u ng=12 ad=10.2p as=11.9p pd=70.1u ps=81.8u
 
 * park pair
 * SP and SN each drive half of the sense side, which then sees their average; small, because their
 * gates load SP/SN in operation too
-XMIP SENSE SP TP VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XMIN SENSE SN TP VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XMIR PG VREFS TP VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.7p pd=21.52u ps=32.28u
+XMIP SENSE SP TP VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.7p pd=21.52u ps=32.28u
+XMIN SENSE SN TP VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.7p pd=21.52u ps=32.28u
+XMIR PG VREFS TP VDD sg13_lv_pmos w=40u l=0.5u ng=8 ad=6.8p as=8.16p pd=46.72u ps=56.0u
 
 * mirror load
 * 8/0.5 keeps PG's pull-down saturated to 0.15 V at 40 uA, with the mirror pole above 300 MHz
-XMLD SENSE SENSE VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.48u
-XMLO PG SENSE VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.48u
+XMLD SENSE SENSE VSS VSS sg13_lv_nmos w=12u l=1.5u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
+XMLO PG SENSE VSS VSS sg13_lv_nmos w=12u l=1.5u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
 
 * load common-mode sense
-* 60 kohm from each load node (40 R0, 0.2 dB of gain) and 30 kohm to VSS halve the common mode; the
-* feed-forward caps make the divider flat, so it adds no pole to the loop
+* 60 kohm from each load node (33 R0, 0.25 dB of gain) and 30 kohm to VSS halve the common mode; the
+* feed-forward caps, against the sense pair's gates, make a lead near the load pole
 XRSP BBP XS VSS rppd w=0.5u l=115u b=0
 XRSN BBN XS VSS rppd w=0.5u l=115u b=0
 XRSB1 XS VSS VSS rppd w=0.5u l=115u b=0
 XRSB2 XS VSS VSS rppd w=0.5u l=115u b=0
-XCSP BBP XS cap_cmim w=11.5u l=11.5u
-XCSN BBN XS cap_cmim w=11.5u l=11.5u
-XCSB XS VSS cap_cmim w=15.5u l=15.5u
+XCSP BBP XS cap_cmim w=14u l=14u
+XCSN BBN XS cap_cmim w=14u l=14u
 
 * reference divider
 * the same units, two in series each way, for the same ratio at a quarter of the current

@@ -447,28 +447,28 @@ save transconductor
 # MOS sizes: per-finger width, length and fingers of one unit; units of a matched pair are
 # placed ABBA between dummies. The 2/1 tails and mirror are two fingers of 1 um; the 4/0.13
 # park-tail switch is one finger of 4 um, since two fingers of 2 um leave no room for two tracks.
-set CM_PPW 2.5         ;# park pair 10/0.5 ng=2: two units of 2 x 2.5 a side
+set CM_PPW 5.0         ;# park pair 20/0.5 ng=4: two units of 2 x 5 a side
 set CM_PPL 0.5
 set CM_PPUNITS 2
-set CM_MRW 5.0         ;# reference device 20/0.5 ng=4: two units of 2 x 5
+set CM_MRW 5.0         ;# reference device 40/0.5 ng=8: four units of 2 x 5
 set CM_MRL 0.5
-set CM_MRUNITS 2
-set CM_LSW 5.0         ;# load-sense pair 120/1 ng=24: six units of 4 x 5 a side
-set CM_LSL 1.0
+set CM_MRUNITS 4
+set CM_LSW 5.0         ;# load-sense pair 60/0.5 ng=12: three units of 4 x 5 a side
+set CM_LSL 0.5
 set CM_LSNF 4
-set CM_LSUNITS 6
+set CM_LSUNITS 3
 set CM_TW 1.0          ;# bias mirror and tails 2/1 ng=1: 2 x 1
 set CM_TL 1.0
-set CM_TOS 12          ;# operating tail units
-set CM_TPS 8           ;# park tail units
+set CM_TOS 16          ;# operating tail units
+set CM_TPS 12          ;# park tail units
 set CM_KW 5.0          ;# park sources 50/1 ng=10: five units of 2 x 5 a side
 set CM_KL 1.0
 set CM_KUNITS 5
 set CM_SW 4.0          ;# park source switches 8/0.13 ng=2 and XSO: 2 x 4
 set CM_SL 0.13
 set CM_SPW 4.0         ;# XSP 4/0.13: one finger
-set CM_LDW 4.0         ;# mirror load 16/2 ng=4: two units of 2 x 4 a side
-set CM_LDL 2.0
+set CM_LDW 3.0         ;# mirror load 12/1.5 ng=4: two units of 2 x 3 a side
+set CM_LDL 1.5
 set CM_LDUNITS 2
 set CM_ZSW 5.0         ;# XSZ 10/0.13 ng=2: 2 x 5
 set CM_ZSL 0.13
@@ -481,7 +481,7 @@ set CM_ZW 1.0          ;# zero resistor rppd 1/11.3
 set CM_ZL 11.3
 # MIM: {width top bottom}, placed left of the columns; those that reach BBP and BBN lowest, clear
 # of the load's straps
-set CM_CAPS {11.5 BBP XS 11.5 BBN XS 15.5 XS VSS 25.0 XR VSS
+set CM_CAPS {14.0 BBP XS 14.0 BBN XS 25.0 XR VSS
              28.8 VDD CZ 28.8 VDD CZ 28.8 VDD CZ}
 set CM_Y 62.0          ;# bottom of the amplifier
 

@@ -32,11 +32,11 @@ Matched devices are split into units of two or four fingers and placed in one ro
 | transconductor PMOS pair | 96/0.35, ng 16 a side | 4 units of 4 fingers of 6 um a side |
 | degeneration rppd | 12/4.2 a side | 4 parallel units of 3/4.2 a side, ABBA |
 | switch pairs (on SP, on SN) | 16/0.13, ng 4 each | 2 units of 2 fingers of 4 um each |
-| park pair (SP, SN) | 10/0.5, ng 2 a side | 2 units of 2 fingers of 2.5 um a side |
-| load-sense pair | 120/1, ng 24 a side | 6 units of 4 fingers of 5 um a side |
+| park pair (SP, SN) | 20/0.5, ng 4 a side | 2 units of 2 fingers of 5 um a side |
+| load-sense pair | 60/0.5, ng 12 a side | 3 units of 4 fingers of 5 um a side |
 | park sources | 50/1, ng 10 a side | 5 units of 2 fingers of 5 um a side |
-| mirror load | 16/2, ng 4 a side | 2 units of 2 fingers of 4 um a side |
-| bias mirror and tails | 2/1, ng 1 each | 2 fingers of 1 um each; the diode in the middle of the 12 operating tails |
+| mirror load | 12/1.5, ng 4 a side | 2 units of 2 fingers of 3 um a side |
+| bias mirror and tails | 2/1, ng 1 each | 2 fingers of 1 um each; the diode in the middle of the 16 operating tails |
 | load segments | 4/5.9 and 4/23.8 a side | 2 parallel units of half width a side, P N N P in each row |
 | load caps | 8 units of 28.8 um a side | columns P N N P P N N P, two units high |
 | trim bit switches | 2^k fingers of 12 um | one device a bit; bit 0 and the half step as 2 fingers of 6 um |
@@ -49,19 +49,19 @@ LVS compares W and L after parallel devices are merged, so the drawn finger coun
 
 | Figure | Value |
 |---|---|
-| Bounding box | 164,796 um2 (327 x 504 um) |
-| Extracted wiring capacitance, all nets | 3461 fF |
-| SP wiring | 49 fF: 17 fF to VSS (mostly drain stripes beside source stripes in the NMOS pair), 8 fF to the degeneration node SDP, 6 fF to SN |
+| Bounding box | 164,878 um2 (327 x 505 um) |
+| Extracted wiring capacitance, all nets | 3381 fF |
+| SP wiring | 56 fF: 17 fF to VSS (mostly drain stripes beside source stripes in the NMOS pair), 8 fF to the degeneration node SDP, 5 fF each to SN and VDD |
 
 The sp_cap bench (`benches/sp_cap.sp`) holds every port at the whole circuit's DC levels, lets a free copy of the core settle SP, SN, PG and the baseband nodes, holds a second copy there and drives SP (then SN) with 1 V of AC at 100 MHz. The capacitance is the imaginary part of the current divided by the angular frequency.
 
 | Corner | SP, extracted (fF) | SN, extracted (fF) | Devices alone (fF) |
 |---|---|---|---|
-| tt | 194.6 | 194.1 | 145.5 |
-| ss_cold | 193.9 | 193.4 | 142.7 |
-| ff_hot | 199.9 | 199.4 | 152.8 |
+| tt | 209.8 | 209.2 | 160.6 |
+| ss_cold | 209.0 | 208.3 | 157.7 |
+| ff_hot | 215.1 | 214.5 | 167.9 |
 
-The devices take 145.5 fF of the 160 fF budget at tt, and the schematic's 15 fF wire estimate (CWSP) fills the rest. The drawn wiring adds about 49 fF, so the row stays open until the budget, the device sizes or the floorplan change. The first version added 167 fF, because every track ran 40 um through the margin, and `doc/notes/layout.md` gives the steps that brought it down.
+With the park pair at 20/0.5 the devices alone take the whole 160 fF budget at tt (145.5 fF with the earlier 10/0.5 pair), before the schematic's own 15 fF wire estimate (CWSP). The drawn wiring adds about 50 fF, so the row stays open until the budget, the device sizes or the floorplan change. The first version added 167 fF, because every track ran 40 um through the margin, and `doc/notes/layout.md` gives the steps that brought it down.
 
 ## Rendering
 
