@@ -1,0 +1,828 @@
+# Huenull mixer_core from the kit's Magic generators; run from the project's root by layout/Makefile
+# Every part is drawn at its final place and instanced untransformed, so all cells share one
+# coordinate system. Metal3 runs horizontally and Metal4 vertically.
+
+set out build/layout
+file mkdir $out
+cd $out
+
+# ---------------------------------------------------------------- helpers
+
+proc edit {name} { load $name; set ::CUR $name }
+proc f {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+# paint a rectangle in microns
+proc R {layer x1 y1 x2 y2} {
+    box values [f $x1] [f $y1] [f $x2] [f $y2]
+    paint $layer
+}
+
+# generate a device cell once for each parameter set; returns its cell name
+set ::ngen 0
+proc gen {type args} {
+    global devcache
+    set key "$type $args"
+    if {[info exists devcache($key)]} { return $devcache($key) }
+    set here $::CUR
+    load devscratch
+    box values 0 0 0 0
+    set inst g[incr ::ngen]
+    magic::gencell sg13g2::$type $inst {*}$args
+    set def [instance list celldef $inst]
+    set devcache($key) $def
+    load $here
+    return $def
+}
+
+# place a device cell with its origin (centre) at x y
+proc place {def x y} {
+    box values [f $x] [f $y] [f $x] [f $y]
+    return [getcell $def child 0 0 parent [f $x] [f $y]]
+}
+
+# horizontal tracks (Metal3, or Metal5 for SP and SN), recorded by net for the columns
+proc track {net x1 x2 y1 y2 {layer metal3}} {
+    # a track that would start at the margin's edge starts at its net's column instead
+    if {$x1 == $::XL} {
+        set x1 [expr {[info exists ::CX($net)] ? $::CX($net) - 0.6 : $::X0 - 2.0}]
+    }
+    R $layer $x1 $y1 $x2 $y2
+    lappend ::TR($net) [list $x1 $x2 $y1 $y2 $layer]
+}
+
+# a vertical Metal4 column for a net at x, with a via on each of its tracks that it crosses
+proc column {net x {cw 0.6}} {
+    set ys {}
+    foreach t $::TR($net) {
+        lassign $t x1 x2 y1 y2 layer
+        if {$x1 <= $x - $cw / 2 - 0.05 && $x2 >= $x + $cw / 2 + 0.05} {
+            R [expr {$layer eq "metal5" ? "via4" : "via3"}] [expr {$x - $cw / 2}] $y1 [expr {$x + $cw / 2}] $y2
+            lappend ys $y1 $y2
+        }
+    }
+    if {[info exists ::YEXT($net)]} { lappend ys {*}$::YEXT($net) }
+    if {[llength $ys] == 0} { error "column $net at $x meets no track" }
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    R metal4 [expr {$x - $cw / 2}] $lo [expr {$x + $cw / 2}] $hi
+    set ::COL($net) [list $x $lo $hi $cw]
+}
+
+# a port label on a net's column, in the cell being edited
+proc portlabel {net {n 0}} {
+    lassign $::COL($net) x lo hi cw
+    set y [expr {($lo + $hi) / 2.0}]
+    box values [f [expr {$x - $cw / 2}]] [f [expr {$y - 0.3}]] [f [expr {$x + $cw / 2}]] [f [expr {$y + 0.3}]]
+    label $net FreeSans 0.3 0 0 0 c metal4
+    if {$n > 0} { port make $n }
+}
+
+# A row of two-terminal-pair MOS units (nf fingers each, finger pitch l + 0.38, centres on the row).
+# pattern: unit letters from left to right; spec(letter) = {gate odd even}, the odd diffusion
+# stripes being inner ones; D is a dummy, tied whole to spec(D). The gate of the first letter in
+# gates goes to the track above the row, that of the second to the track below.
+# inner: the nets of the tracks over the stripes, top first. bulk: the net of the strip over the
+# top side of the guard rings. Tracks start at xleft (the margin of columns).
+proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
+    array set spec $specs
+    set p [expr {$l + 0.38}]
+    set pitch [expr {$nf * $p + 1.02}]
+    set def [gen $type w $w l $l nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0]
+    set n [llength $pattern]
+    set xr [expr {$x0 + ($n - 1) * $pitch + $nf * $p / 2 + 0.6}]
+    # inner tracks over the stripes' contacts
+    set span [expr {$w / 2.0 - 0.19}]
+    set nt [llength $inner]
+    set t [expr {($w - 0.38 - ($nt - 1) * 0.22) / $nt}]
+    if {$t > 0.8} { set t 0.8 }
+    if {$t < 0.2} { error "row of $type w $w: $nt tracks do not fit" }
+    set t [expr {floor($t * 200) / 200.0}]
+    set i 0
+    foreach net $inner {
+        set ytop [expr {$yc + $span - $i * ($t + 0.22)}]
+        set ty($net) [list [expr {$ytop - $t}] $ytop]
+        if {[lsearch $::THIN $net] >= 0} {
+            # SP and SN run on narrow Metal5, clear of the Metal3 tracks beside them
+            if {$t < 0.72} { error "row of $type w $w: no room for the Metal5 stacks of $net" }
+            set ym [expr {$ytop - $t / 2.0}]
+            set tt($net) [list [expr {$ym - 0.15}] [expr {$ym + 0.15}]]
+            track $net $xleft $xr {*}$tt($net) metal5
+        } else {
+            set tt($net) $ty($net)
+            track $net $xleft $xr {*}$tt($net)
+        }
+        incr i
+    }
+    # gate tracks
+    set gtop [lindex $gates 0]
+    set gbot [lindex $gates 1]
+    foreach g [list $gtop $gbot] sg {1 -1} {
+        if {$g eq ""} { continue }
+        set net $spec($g,g)
+        set y1 [expr {$yc + $sg * ($w / 2.0 + 0.07)}]
+        set y2 [expr {$yc + $sg * ($w / 2.0 + 0.37)}]
+        track $net $xleft $xr [tcl::mathfunc::min $y1 $y2] [tcl::mathfunc::max $y1 $y2] [expr {[lsearch $::THIN $net] >= 0 ? "metal5" : "metal3"}]
+    }
+    # bulk: a via stack on the guard rings' top side where two rings meet, under a metal3 track
+    set rx [expr {$nf * $p / 2 + 0.51}]
+    set bx1 [expr {$x0 - $rx}]
+    set bx2 [expr {$x0 + ($n - 1) * $pitch + $rx}]
+    set yb [expr {$yc + $w / 2.0}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set xb [expr {$bx1 + $k * $pitch}]
+        R metal1 [expr {$xb - 0.3}] [expr {$yb + 0.51}] [expr {$xb + 0.3}] [expr {$yb + 1.0}]
+        R via1 [expr {$xb - 0.25}] [expr {$yb + 0.6}] [expr {$xb + 0.25}] [expr {$yb + 0.9}]
+        R via2 [expr {$xb - 0.25}] [expr {$yb + 0.6}] [expr {$xb + 0.25}] [expr {$yb + 0.9}]
+    }
+    track $bulk $xleft [expr {$bx2 + 0.2}] [expr {$yb + 0.6}] [expr {$yb + 0.9}]
+    # units
+    set k 0
+    foreach u $pattern {
+        set xc [expr {$x0 + $k * $pitch}]
+        place $def $xc $yc
+        if {$u eq "D"} {
+            set net $spec(D)
+            for {set j 0} {$j <= $nf} {incr j} {
+                set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
+                R via1 [expr {$xs - 0.1}] [expr {$yc - $span}] [expr {$xs + 0.1}] [expr {$yc + $span}]
+            }
+            R metal2 [expr {$xc - $nf * $p / 2 - 0.1}] [expr {$yc - $w / 2.0 - 0.32}] [expr {$xc + $nf * $p / 2 + 0.1}] [expr {$yc + $w / 2.0 + 0.32}]
+            if {[info exists ty($net)]} {
+                lassign $ty($net) y1 y2
+                R via2 [expr {$xc - 0.1}] $y1 [expr {$xc + 0.1}] $y2
+            } elseif {$net eq $bulk} {
+                # tied across the top of its guard ring to both bulk stacks
+                R metal2 [expr {$xc - $rx - 0.25}] [expr {$yc + $w / 2.0 + 0.3}] [expr {$xc + $rx + 0.25}] [expr {$yc + $w / 2.0 + 0.9}]
+            } else {
+                error "dummy net $net has no track"
+            }
+        } else {
+            for {set j 0} {$j <= $nf} {incr j} {
+                set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
+                set net [expr {$j % 2 ? $spec($u,o) : $spec($u,e)}]
+                if {$net eq "-"} { continue }
+                if {$net eq $spec($u,g)} {
+                    # a diode: the stripe rises on metal2 to the unit's gate bar
+                    set sg [expr {$u eq $gtop ? 1 : -1}]
+                    set yv [expr {$yc + $sg * ($span - 0.2)}]
+                    R via1 [expr {$xs - 0.1}] [expr {$yv - 0.1}] [expr {$xs + 0.1}] [expr {$yv + 0.1}]
+                    R metal2 [expr {$xs - 0.1}] [expr {$yv - $sg * 0.15}] [expr {$xs + 0.1}] [expr {$yc + $sg * ($w / 2.0 + 0.2)}]
+                    R metal2 [expr {$xs - $p / 2.0}] [expr {$yc + $sg * ($w / 2.0 + 0.06)}] [expr {$xs + $p / 2.0}] [expr {$yc + $sg * ($w / 2.0 + 0.2)}]
+                    continue
+                }
+                lassign $ty($net) y1 y2
+                R via1 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                if {[lsearch $::THIN $net] >= 0} {
+                    R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                    R via3 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                    R via4 [expr {$xs - 0.1}] [lindex $tt($net) 0] [expr {$xs + 0.1}] [lindex $tt($net) 1]
+                } else {
+                    R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                }
+                # widen short pieces to Metal2's minimum area
+                set mx [expr {0.0721 / ($y2 - $y1)}]
+                if {$mx > 0.1005} {
+                    if {$mx > $p / 2.0 - 0.21} { error "row of $type w $w: stripe pieces too small" }
+                    R metal2 [expr {$xs - $mx}] $y1 [expr {$xs + $mx}] $y2
+                }
+            }
+            # gate: via2 on the gate bar between fingers, above or below
+            set ys [expr {$u eq $gtop ? $yc + $w / 2.0 + 0.22 : $yc - $w / 2.0 - 0.22}]
+            if {$nf == 1} {
+                # one finger: via2 on the gate pad, both pads out to Metal2's minimum area
+                R via2 [expr {$xc - 0.1}] [expr {$ys - 0.1}] [expr {$xc + 0.1}] [expr {$ys + 0.1}]
+                R metal2 [expr {$xc - 0.1}] [expr {$yc + $w / 2.0 + 0.075}] [expr {$xc + 0.1}] [expr {$yc + $w / 2.0 + 0.8}]
+                R metal2 [expr {$xc - 0.1}] [expr {$yc - $w / 2.0 - 0.8}] [expr {$xc + 0.1}] [expr {$yc - $w / 2.0 - 0.075}]
+            }
+            for {set j 1} {$j < $nf} {incr j} {
+                set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
+                R via2 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
+                if {[lsearch $::THIN $spec($u,g)] >= 0} {
+                    R metal3 [expr {$xs - 0.36}] [expr {$ys - 0.1}] [expr {$xs + 0.36}] [expr {$ys + 0.1}]
+                    R via3 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
+                    R metal4 [expr {$xs - 0.36}] [expr {$ys - 0.1}] [expr {$xs + 0.36}] [expr {$ys + 0.1}]
+                    R via4 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
+                }
+            }
+        }
+        incr k
+    }
+    return [list $bx1 $bx2]
+}
+
+
+# A row of rppd units (bar 0), pitch such that the guard rings meet. Terminals: metal2 pads
+# above and below the body. spec(letter) = {top bottom}. At each end the pads of the net in near
+# (top, bottom) get via2 under the near track; every other net has its own track further out,
+# reached through a metal2 stub.
+proc resrow {w l x0 yc pattern specs near xleft} {
+    array set spec $specs
+    set def [gen rppd w $w l $l bar 0]
+    extblock $def $w $l
+    set pitch [expr {$w + 1.12}]
+    set n [llength $pattern]
+    set xr [expr {$x0 + ($n - 1) * $pitch + $w / 2.0 + 0.6}]
+    set hx [expr {$w / 2.0 - 0.07}]
+    foreach end {1 -1} e {0 1} {
+        set yp [expr {$yc + $end * ($l / 2.0 + 0.245)}]
+        set nets {}
+        foreach u $pattern { if {[lsearch $nets [lindex $spec($u) $e]] < 0} { lappend nets [lindex $spec($u) $e] } }
+        set nn [lindex $near $e]
+        track $nn $xleft $xr [expr {$yp - 0.15}] [expr {$yp + 0.15}]
+        set i 0
+        foreach net $nets {
+            if {$net ne $nn} {
+                set yf($net) [expr {$yc + $end * ($l / 2.0 + 0.85 + $i * 0.55)}]
+                track $net $xleft $xr [expr {$yf($net) - 0.15}] [expr {$yf($net) + 0.15}]
+                incr i
+            }
+        }
+        set k 0
+        foreach u $pattern {
+            set xc [expr {$x0 + $k * $pitch}]
+            set net [lindex $spec($u) $e]
+            if {2 * $hx * 0.37 < 0.144} {
+                # the generator's pads are under Metal2's minimum area at this width
+                R metal2 [expr {$xc - $hx}] [expr {$yc + $end * ($l / 2.0 + 0.055)}] [expr {$xc + $hx}] [expr {$yc + $end * ($l / 2.0 + 0.5)}]
+            }
+            if {$net eq $nn} {
+                R via2 [expr {$xc - $hx + 0.05}] [expr {$yp - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yp + 0.1}]
+            } else {
+                R metal2 [expr {$xc - 0.15}] $yp [expr {$xc + 0.15}] [expr {$yf($net) + $end * 0.15}]
+                R via2 [expr {$xc - 0.15}] [expr {$yf($net) - 0.1}] [expr {$xc + 0.15}] [expr {$yf($net) + 0.1}]
+            }
+            incr k
+        }
+    }
+    set k 0
+    foreach u $pattern {
+        place $def [expr {$x0 + $k * $pitch}] $yc
+        incr k
+    }
+}
+
+# Magic writes rppd without EXTBlock (111/0), and 'property MASKHINTS_EXTBLOCK' does not
+# survive its .mag writer: after writeall, each generated rppd cell gets the mask hint written
+# into its file, over the body and heads as the kit's PCell draws it.
+proc extblock {def w l} { set ::EXTB($def) [list $w $l] }
+proc write_extblocks {} {
+    foreach def [array names ::EXTB] {
+        lassign $::EXTB($def) w l
+        set fh [open $def.mag r]
+        set text [read $fh]
+        close $fh
+        set scale [expr {[regexp {magscale 1 2} $text] ? 200.0 : 100.0}]
+        set x [expr {round(($w / 2.0 + 0.20) * $scale)}]
+        set y [expr {round(($l / 2.0 + 0.65) * $scale)}]
+        regsub -line {^string MASKHINTS_EXTBLOCK.*\n} $text "" text
+        regsub {<< properties >>\n} $text "<< properties >>\nstring MASKHINTS_EXTBLOCK [expr {-$x}] [expr {-$y}] $x $y\n" text
+        set fh [open $def.mag w]
+        puts -nonewline $fh $text
+        close $fh
+    }
+}
+
+# via stack from metal4 up to TopMetal2 (or to an upper level) at x y
+proc stack {x y top} {
+    R via4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    R metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    if {$top >= 6} {
+        R via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        R metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    }
+    if {$top >= 7} {
+        R via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    }
+}
+proc yext {net y} { lappend ::YEXT($net) $y }
+
+# A row of one-finger inverters, PMOS row over NMOS row, both gate contacts. Each diffusion has a
+# via1 at its centre under a metal2 arm that reaches out over the guard ring; there a via2 takes it
+# to metal3. The source's runs to the supply track beside the ring, the drain's carries a via3 to a
+# metal4 riser that joins the PMOS drain and ends on the output's track at the height given in
+# rise. The gate goes on metal2 from the contact on the supply side to its input's track.
+proc inverters {x0 yn yp wn wp l invs rise} {
+    set ip [expr {$l + 0.38}]
+    set ipitch 2.2
+    set ndef [gen sg13_lv_nmos w $wn l $l nf 1 guard 1 viasrc 0 viadrn 0]
+    set pdef [gen sg13_lv_pmos w $wp l $l nf 1 guard 1 viasrc 0 viadrn 0]
+    set rx [expr {$ip / 2.0 + 0.51}]
+    set ninv [expr {[llength $invs] / 2}]
+    foreach yc [list $yn $yp] w [list $wn $wp] def [list $ndef $pdef] d {-1 1} sup {VSS VDD} {
+        set ybt [expr {$yc + $d * ($w / 2.0 + 0.75)}]
+        track $sup $::XL [expr {$x0 + ($ninv - 1) * $ipitch + $rx + 0.3}] [expr {$ybt - 0.15}] [expr {$ybt + 0.15}]
+        for {set k 0} {$k < $ninv} {incr k} {
+            set xc [expr {$x0 + $k * $ipitch}]
+            place $def $xc $yc
+            # bulk stacks on the supply side of the ring
+            foreach xb [list [expr {$xc - $rx}] [expr {$xc + $rx}]] {
+                R metal1 [expr {$xb - 0.35}] [expr {$yc + $d * ($w / 2.0 + 0.51)}] [expr {$xb + 0.35}] [expr {$yc + $d * ($w / 2.0 + 1.0)}]
+                R metal2 [expr {$xb - 0.35}] [expr {$ybt - 0.15}] [expr {$xb + 0.35}] [expr {$ybt + 0.15}]
+                R via1 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
+                R via2 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
+            }
+            foreach side {-1 1} {
+                set xs [expr {$xc + $side * $ip / 2.0}]
+                set xv [expr {$xs + $side * 0.35}]
+                R metal1 [expr {$xs - 0.11}] [expr {$yc - 0.16}] [expr {$xs + 0.11}] [expr {$yc + 0.16}]
+                R via1 [expr {$xs - 0.1}] [expr {$yc - 0.1}] [expr {$xs + 0.1}] [expr {$yc + 0.1}]
+                R metal2 [tcl::mathfunc::min [expr {$xs - $side * 0.15}] [expr {$xs + $side * 0.65}]] [expr {$yc - 0.1}] [tcl::mathfunc::max [expr {$xs - $side * 0.15}] [expr {$xs + $side * 0.65}]] [expr {$yc + 0.1}]
+                R via2 [expr {$xv - 0.1}] [expr {$yc - 0.1}] [expr {$xv + 0.1}] [expr {$yc + 0.1}]
+                if {$side < 0} {
+                    # drain: metal3 pad and via3
+                    R metal3 [expr {$xv - 0.1}] [expr {$yc - 0.36}] [expr {$xv + 0.1}] [expr {$yc + 0.36}]
+                    R via3 [expr {$xv - 0.1}] [expr {$yc - 0.1}] [expr {$xv + 0.1}] [expr {$yc + 0.1}]
+                } else {
+                    # source: metal3 to the supply track
+                    R metal3 [expr {$xv - 0.1}] [expr {$yc - $d * 0.15}] [expr {$xv + 0.1}] $ybt
+                }
+            }
+            # the unused gate pad, out to Metal2's minimum area
+            R metal2 [expr {$xc - 0.1}] [expr {$yc - $d * ($w / 2.0 + 0.075)}] [expr {$xc + 0.1}] [expr {$yc - $d * ($w / 2.0 + 0.8)}]
+            # gate
+            set yg [expr {$yc + $d * ($w / 2.0 + 0.22)}]
+            set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
+            R metal2 [expr {$xc - 0.1}] $yg [expr {$xc + 0.1}] [expr {$ytk + $d * 0.15}]
+            R via2 [expr {$xc - 0.1}] [expr {$ytk - 0.1}] [expr {$xc + 0.1}] [expr {$ytk + 0.1}]
+        }
+        for {set k 0} {$k < $ninv} {incr k} {
+            set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
+            track [lindex $invs [expr {2 * $k}]] $::XL [expr {$x0 + $k * $ipitch + 0.3}] [expr {$ytk - 0.15}] [expr {$ytk + 0.15}]
+        }
+    }
+    # drain risers: from the NMOS drain up through the PMOS drain to the track of the output
+    for {set k 0} {$k < $ninv} {incr k} {
+        set xv [expr {$x0 + $k * $ipitch - $ip / 2.0 - 0.35}]
+        set yg [dict get $rise [lindex $invs [expr {2 * $k + 1}]]]
+        R metal4 [expr {$xv - 0.1}] [expr {$yn - 0.36}] [expr {$xv + 0.1}] [expr {$yg + 0.15}]
+        R via3 [expr {$xv - 0.1}] [expr {$yg - 0.15}] [expr {$xv + 0.1}] [expr {$yg + 0.15}]
+    }
+}
+
+# unit letters of a matched pair, n units a side, in ABBA order
+proc abba {n {a A} {b B}} {
+    set out [lrepeat [expr {$n / 2}] $a $b $b $a]
+    if {$n % 2} { lappend out $a $b }
+    return [concat {*}$out]
+}
+
+# unit spec helper: letter gate odd even
+proc unit {arr letter g o e} {
+    upvar $arr a
+    set a($letter,g) $g
+    set a($letter,o) $o
+    set a($letter,e) $e
+}
+
+set XL 1.0        ;# the margin of columns runs from XL to X0
+set X0 52.0       ;# devices start here
+set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
+# one column x for each net that runs between rows, in the left margin
+set i 0
+# SP and SN nearest the devices, so that their tracks are the shortest
+foreach net {VDD VSS T0 T1 T2 T3 T4 T5 CAL PARK PARKB VREFO TOPP TOPN VREFS IBCM CZ TOA TO TPA TP KP KN
+             SENSE XS XR SDP SDN LOP LON RFP RFN BBP BBN PG SN - SP} {
+    set CX($net) [expr {2.0 + 1.2 * $i}]
+    incr i
+}
+
+# ================================================================ switch_quad
+# 16/0.13 ng=4 a switch: units of 2 fingers of 4 um
+set SW_W 4.0
+set SW_L 0.13
+set SW_NF 2
+set SW_UNITS 2         ;# units per switch (even)
+
+edit switch_quad
+set y 10.0
+# pair on SP: A = MSPP (LOP, SP, BBP), B = MSPN (LON, SP, BBN); inner stripes on SP
+array unset sp
+unit sp A LOP SP BBP
+unit sp B LON SP BBN
+set sp(D) BBP
+set pat [concat D [abba $SW_UNITS] D]
+mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBP SP BBN} VSS $XL
+# pair on SN: A = MSNP (LOP, SN, BBN), B = MSNN (LON, SN, BBP)
+set y 19.0
+array unset sp
+unit sp A LOP SN BBN
+unit sp B LON SN BBP
+set sp(D) BBN
+mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBN SN BBP} VSS $XL
+save switch_quad
+
+# ================================================================ transconductor
+# NMOS pair 72/0.2 ng=24: units of 4 fingers of 3 um; PMOS pair 96/0.35 ng=16: 4 fingers of
+# 6 um; degeneration rppd 12/4.2 a side as four parallel units of 3 um
+set GM_NW 3.0
+set GM_NL 0.2
+set GM_NNF 4
+set GM_NUNITS 6        ;# units per side (even)
+set GM_PW 6.0
+set GM_PL 0.35
+set GM_PNF 4
+set GM_PUNITS 4        ;# units per side (even)
+set GM_RW 3.0
+set GM_RL 4.2
+set GM_RUNITS 4        ;# parallel units per side (even)
+
+edit transconductor
+array unset sp
+unit sp A RFP SP VSS
+unit sp B RFN SN VSS
+set sp(D) VSS
+set pat [concat D [abba $GM_NUNITS] D]
+mosrow sg13_lv_nmos $GM_NW $GM_NL $GM_NNF $X0 30.0 $pat [array get sp] {A B} {SP VSS SN} VSS $XL
+array unset sp
+unit sp A PG SP SDP
+unit sp B PG SN SDN
+set sp(D) VDD
+set pat [concat D [abba $GM_PUNITS] D]
+mosrow sg13_lv_pmos $GM_PW $GM_PL $GM_PNF $X0 42.0 $pat [array get sp] {A B} {SP SDP SDN SN} VDD $XL
+resrow $GM_RW $GM_RL $X0 53.0 [abba $GM_RUNITS] {A {VDD SDP} B {VDD SDN}} {VDD SDP} $XL
+foreach net {SDP SDN} { column $net $CX($net) }
+save transconductor
+
+# ================================================================ cmfb_amp
+# MOS sizes: per-finger width, length and fingers of one unit; units of a matched pair are
+# placed ABBA between dummies. The 2/1 tails and mirror are two fingers of 1 um; the 4/0.13
+# park-tail switch is one finger of 4 um, since two fingers of 2 um leave no room for two tracks.
+set CM_PPW 5.0         ;# park pair 20/0.5 ng=4: two units of 2 x 5 a side
+set CM_PPL 0.5
+set CM_PPUNITS 2
+set CM_MRW 5.0         ;# reference device 40/0.5 ng=8: four units of 2 x 5
+set CM_MRL 0.5
+set CM_MRUNITS 4
+set CM_LSW 5.0         ;# load-sense pair 60/0.5 ng=12: three units of 4 x 5 a side
+set CM_LSL 0.5
+set CM_LSNF 4
+set CM_LSUNITS 3
+set CM_TW 1.0          ;# bias mirror and tails 2/1 ng=1: 2 x 1
+set CM_TL 1.0
+set CM_TOS 16          ;# operating tail units
+set CM_TPS 12          ;# park tail units
+set CM_KW 5.0          ;# park sources 50/1 ng=10: five units of 2 x 5 a side
+set CM_KL 1.0
+set CM_KUNITS 5
+set CM_SW 4.0          ;# park source switches 8/0.13 ng=2 and XSO: 2 x 4
+set CM_SL 0.13
+set CM_SPW 4.0         ;# XSP 4/0.13: one finger
+set CM_LDW 3.0         ;# mirror load 12/1.5 ng=4: two units of 2 x 3 a side
+set CM_LDL 1.5
+set CM_LDUNITS 2
+set CM_ZSW 5.0         ;# XSZ 10/0.13 ng=2: 2 x 5
+set CM_ZSL 0.13
+set CM_INW 0.5         ;# PARK inverter
+set CM_IPW 1.0
+set CM_IL 0.13
+set CM_RW 0.5          ;# sense and reference divider units, rppd 0.5/115
+set CM_RL 115.0
+set CM_ZW 1.0          ;# zero resistor rppd 1/11.3
+set CM_ZL 11.3
+# MIM: {width top bottom}, placed left of the columns; those that reach BBP and BBN lowest, clear
+# of the load's straps
+set CM_CAPS {14.0 BBP XS 14.0 BBN XS 25.0 XR VSS
+             28.8 VDD CZ 28.8 VDD CZ 28.8 VDD CZ}
+set CM_Y 62.0          ;# bottom of the amplifier
+
+edit cmfb_amp
+# rows from the bottom, the ones on SP and SN first; each row clears the last by 3.6 um
+proc nextrow {w} {
+    set ::y [expr {$::y + $::lastw / 2.0 + $w / 2.0 + 3.6}]
+    set ::lastw $w
+    return $::y
+}
+set y [expr {$CM_Y + 5.0 - $CM_PPW / 2.0 - 3.6}]
+set lastw 0.0
+
+array unset sp
+unit sp A SP SENSE TP
+unit sp B SN SENSE TP
+set sp(D) TP
+mosrow sg13_lv_pmos $CM_PPW $CM_PPL 2 $X0 [nextrow $CM_PPW] [concat D [abba $CM_PPUNITS] D] [array get sp] {A B} {SENSE TP} VDD $XL
+
+array unset sp
+unit sp A PARKB SP KP
+unit sp B PARKB SN KN
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 [nextrow $CM_SW] {D A B D} [array get sp] {A B} {SP KP KN SN} VDD $XL
+
+array unset sp
+unit sp A IBCM KP VDD
+unit sp B IBCM KN VDD
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_KW $CM_KL 2 $X0 [nextrow $CM_KW] [concat D [abba $CM_KUNITS] D] [array get sp] {A B} {KP VDD KN} VDD $XL
+
+array unset sp
+unit sp M VREFS PG TP
+set sp(D) TP
+mosrow sg13_lv_pmos $CM_MRW $CM_MRL 2 $X0 [nextrow $CM_MRW] [concat D [lrepeat $CM_MRUNITS M] D] [array get sp] {M} {PG TP} VDD $XL
+
+array unset sp
+unit sp A XS SENSE TO
+unit sp B XR PG TO
+set sp(D) TO
+mosrow sg13_lv_pmos $CM_LSW $CM_LSL $CM_LSNF $X0 [nextrow $CM_LSW] [concat D [abba $CM_LSUNITS] D] [array get sp] {A B} {SENSE TO PG} VDD $XL
+
+# bias mirror in the middle of the operating tail, then the park tail
+array unset sp
+unit sp T IBCM TOA VDD
+unit sp B IBCM IBCM VDD
+set sp(D) VDD
+set half [lrepeat [expr {$CM_TOS / 2}] T]
+mosrow sg13_lv_pmos $CM_TW $CM_TL 2 $X0 [nextrow $CM_TW] [concat D $half B $half D] [array get sp] {T B} {TOA VDD} VDD $XL
+array unset sp
+unit sp T IBCM TPA VDD
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_TW $CM_TL 2 $X0 [nextrow $CM_TW] [concat D [lrepeat $CM_TPS T] D] [array get sp] {T} {TPA VDD} VDD $XL
+
+array unset sp
+unit sp O PARK TOA TO
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 [nextrow $CM_SW] {D O D} [array get sp] {O} {TOA TO} VDD $XL
+
+array unset sp
+unit sp P PARKB TPA TP
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_SPW $CM_SL 1 $X0 [nextrow $CM_SPW] {D P D} [array get sp] {P} {TPA TP} VDD $XL
+
+# PARK inverter, its output on a track to the PARKB column
+set yn [expr {$y + $CM_SPW / 2.0 + 7.0}]
+set yp [expr {$yn + 6.0}]
+set ypb [expr {$yp + $CM_IPW / 2.0 + 2.6}]
+inverters $X0 $yn $yp $CM_INW $CM_IPW $CM_IL {PARK PARKB} [dict create PARKB $ypb]
+track PARKB $XL [expr {$X0 + 0.3}] [expr {$ypb - 0.15}] [expr {$ypb + 0.15}]
+
+set y [expr {$ypb + 5.0 + $CM_LDW / 2.0}]
+array unset sp
+unit sp L SENSE SENSE VSS
+unit sp O SENSE PG VSS
+set sp(D) VSS
+mosrow sg13_lv_nmos $CM_LDW $CM_LDL 2 $X0 $y [concat D [abba $CM_LDUNITS L O] D] [array get sp] {L O} {PG VSS} VSS $XL
+
+set y [expr {$y + $CM_LDW / 2.0 + $CM_ZSW / 2.0 + 3.0}]
+array unset sp
+unit sp Z PARK PG CZ
+set sp(D) VSS
+mosrow sg13_lv_nmos $CM_ZSW $CM_ZSL 2 $X0 $y {D Z D} [array get sp] {Z} {PG CZ} VSS $XL
+
+set y [expr {$y + $CM_ZSW / 2.0 + $CM_ZL / 2.0 + 4.0}]
+resrow $CM_ZW $CM_ZL $X0 $y {A} {A {CZ PG}} {CZ PG} $XL
+
+
+# sense and reference dividers above the rows
+set yr [expr {$y + $CM_ZL / 2.0 + $CM_RL / 2.0 + 5.0}]
+set CM_END [expr {$yr + $CM_RL / 2.0 + 3.0}]
+resrow $CM_RW $CM_RL $X0 $yr {a b c d e f g h} \
+    {a {VREFO RM1} b {XR RM1} c {BBP XS} d {VSS XS} e {VSS XS} f {BBN XS} g {XR RM2} h {VSS RM2}} {VSS XS} $XL
+
+# MIM caps left of the columns: bottom plates on Metal5 straps, top plates on TopMetal1 straps
+# that step down to their columns
+set cy $CM_Y
+foreach {cw top bot} $CM_CAPS {
+    set ch [expr {$cw / 2.0 + 0.6}]
+    set cx [expr {-3.0 - $ch}]
+    set cy [expr {$cy + $ch}]
+    place [gen cap_cmim w $cw l $cw] $cx $cy
+    R metal5 $cx [expr {$cy - 1.0}] [expr {$CX($bot) + 0.6}] [expr {$cy + 1.0}]
+    R via4 [expr {$CX($bot) - 0.3}] [expr {$cy - 0.3}] [expr {$CX($bot) + 0.3}] [expr {$cy + 0.3}]
+    yext $bot $cy
+    set yt [expr {$cy + 4.0}]
+    R metal6 $cx [expr {$yt - 1.0}] [expr {$CX($top) + 1.0}] [expr {$yt + 1.0}]
+    stack $CX($top) $yt 6
+    yext $top $yt
+    set cy [expr {$cy + $ch + 2.0}]
+}
+
+foreach net {TOA TO TPA TP KP KN SENSE XS XR CZ PARKB} { column $net $CX($net) }
+save cmfb_amp
+
+# ================================================================ load
+# top segments 4/5.9 and lower segments 4/23.8 (rppd), each drawn as two parallel units of
+# half the width, P and N interleaved; caps: units of CAP_W, half of them on each side
+set LD_W 2.0           ;# width of one unit (two in parallel make the schematic's 4 um)
+set LD_LT 5.9
+set LD_LB 23.8
+set CAP_W 28.8
+set CAP_COLS {P N N P P N N P}
+set CAP_ROWS 2
+set LD_Y [expr {$CM_END + 5.0}]   ;# bottom of the load
+
+edit load
+set ytop [expr {$LD_Y + $LD_LB + 3.0 + $LD_LT / 2.0 + 3.0}]
+set ybot [expr {$LD_Y + $LD_LB / 2.0 + 1.5}]
+resrow $LD_W $LD_LT $X0 $ytop {A B B A} {A {VDD TOPP} B {VDD TOPN}} {VDD TOPP} $XL
+resrow $LD_W $LD_LB $X0 $ybot {A B B A} {A {TOPP BBP} B {TOPN BBN}} {TOPP BBP} $XL
+# caps
+set cdef [gen cap_cmim w $CAP_W l $CAP_W]
+set cp [expr {$CAP_W + 1.45}]
+set ch [expr {$CAP_W / 2.0 + 0.6}]
+set xc0 [expr {$X0 + $ch}]
+set yc0 [expr {$ytop + $LD_LT / 2.0 + 3.0 + $ch + 2.0}]
+set ncol [llength $CAP_COLS]
+set xcl [expr {$xc0 + ($ncol - 1) * $cp}]
+set ycl [expr {$yc0 + ($CAP_ROWS - 1) * $cp}]
+for {set c 0} {$c < $ncol} {incr c} {
+    for {set r 0} {$r < $CAP_ROWS} {incr r} {
+        place $cdef [expr {$xc0 + $c * $cp}] [expr {$yc0 + $r * $cp}]
+    }
+}
+# bottom plates: one Metal5 sheet, tied to the VSS column
+R metal5 [expr {$xc0 - $ch}] [expr {$yc0 - $ch}] [expr {$xcl + $ch}] [expr {$ycl + $ch}]
+R metal5 [expr {$CX(VSS) - 0.6}] [expr {$yc0 - 1.0}] [expr {$xc0 - $ch}] [expr {$yc0 + 1.0}]
+R via4 [expr {$CX(VSS) - 0.3}] [expr {$yc0 - 0.3}] [expr {$CX(VSS) + 0.3}] [expr {$yc0 + 0.3}]
+yext VSS $yc0
+# top plates: TopMetal1 straps down each column, TopMetal2 buses above (P) and below (N)
+set ybp [expr {$ycl + $ch + 4.0}]
+set ybn [expr {$yc0 - $ch - 4.0}]
+set c 0
+foreach side $CAP_COLS {
+    set x [expr {$xc0 + $c * $cp}]
+    set yb [expr {$side eq "P" ? $ybp : $ybn}]
+    R metal6 [expr {$x - 1.0}] [tcl::mathfunc::min $yc0 [expr {$yb - 1.0}]] [expr {$x + 1.0}] [tcl::mathfunc::max $ycl [expr {$yb + 1.0}]]
+    R via6 [expr {$x - 1.0}] [expr {$yb - 1.0}] [expr {$x + 1.0}] [expr {$yb + 1.0}]
+    incr c
+}
+foreach side {P N} net {BBP BBN} yb [list $ybp $ybn] {
+    R metal7 [expr {$CX($net) - 1.5}] [expr {$yb - 1.5}] [expr {$xcl + 1.5}] [expr {$yb + 1.5}]
+    stack $CX($net) $yb 7
+    yext $net $yb
+}
+save load
+
+# ================================================================ trim_array
+# bit switches: PMOS, fingers of TR_SWW at TR_SWL, 2^k fingers for bit k (bit 0: two of half
+# width); fixed N switch as bit 5. Shunt units rppd TR_RW / TR_RL, 2^k for bit k, 32 on N.
+# Inverters: NMOS TR_INW, PMOS TR_IPW, one finger each.
+set TR_SWW 12.0
+set TR_SWL 0.13
+set TR_RW 0.5
+set TR_RL 37.53
+set TR_INW 0.5
+set TR_IPW 1.0
+set TR_IL 0.13
+set TR_YR -32.0        ;# centre of the shunt row
+set TR_YS -66.0        ;# centre of the switch row
+set TR_YP -84.0        ;# centre of the inverters' PMOS row
+set TR_YN -90.0        ;# centre of the inverters' NMOS row
+set TR_XR [expr {$X0 + 16.0}]   ;# shunt row start (the inverters' outputs rise left of it)
+
+edit trim_array
+# --- shunt row: bit groups then the N shunt, tops on TOPP (near) and TOPN (far)
+set rdef [gen rppd w $TR_RW l $TR_RL bar 0]
+extblock $rdef $TR_RW $TR_RL
+set rpitch [expr {$TR_RW + 1.12}]
+set groups {}
+for {set k 0} {$k < 6} {incr k} { lappend groups S$k [expr {1 << $k}] TOPP }
+lappend groups SNT 32 TOPN
+set nres 0
+foreach {net cnt top} $groups { incr nres $cnt }
+incr nres 2
+set xrr [expr {$TR_XR + ($nres - 1) * $rpitch + 1.0}]
+set TR_XEND [expr {$xrr + 1.0}]
+set yt [expr {$TR_YR + $TR_RL / 2.0 + 0.245}]
+set ytf [expr {$TR_YR + $TR_RL / 2.0 + 0.85}]
+set yb [expr {$TR_YR - $TR_RL / 2.0 - 0.245}]
+track TOPP $XL $xrr [expr {$yt - 0.15}] [expr {$yt + 0.15}]
+track TOPN $XL $xrr [expr {$ytf - 0.15}] [expr {$ytf + 0.15}]
+set hx [expr {$TR_RW / 2.0 - 0.07}]
+set i 0
+set drops {}
+foreach {net cnt top} $groups {
+    set xa [expr {$TR_XR + $i * $rpitch}]
+    for {set u 0} {$u < $cnt} {incr u} {
+        set xc [expr {$TR_XR + $i * $rpitch}]
+        place $rdef $xc $TR_YR
+        if {$top eq "TOPP"} {
+            R via2 [expr {$xc - $hx + 0.05}] [expr {$yt - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yt + 0.1}]
+        } else {
+            R metal2 [expr {$xc - 0.15}] $yt [expr {$xc + 0.15}] [expr {$ytf + 0.15}]
+            R via2 [expr {$xc - 0.15}] [expr {$ytf - 0.1}] [expr {$xc + 0.15}] [expr {$ytf + 0.1}]
+        }
+        R via2 [expr {$xc - $hx + 0.05}] [expr {$yb - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yb + 0.1}]
+        # the generator's pads are under Metal2's minimum area at this width
+        R metal2 [expr {$xc - $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.055}] [expr {$xc + $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.5}]
+        R metal2 [expr {$xc - $hx}] [expr {$TR_YR - $TR_RL / 2.0 - 0.5}] [expr {$xc + $hx}] [expr {$TR_YR - $TR_RL / 2.0 - 0.055}]
+        incr i
+    }
+    set xz [expr {$TR_XR + ($i - 1) * $rpitch}]
+    # the group's lower ends on one metal3 segment, dropped on metal4 to the switch row
+    R metal3 [expr {$xa - 0.4}] [expr {$yb - 0.15}] [expr {$xz + 0.4}] [expr {$yb + 0.15}]
+    set xd [expr {$cnt == 1 ? $xa : ($xa + $xz) / 2.0}]
+    R via3 [expr {$xd - 0.3}] [expr {$yb - 0.15}] [expr {$xd + 0.3}] [expr {$yb + 0.15}]
+    lappend drops $net $xd
+}
+# half-step pair, SH to HM to TOPN: tops joined on metal2 under the TOPP track, the second
+# unit's lower end taken up to TOPN on metal4
+set xa [expr {$TR_XR + $i * $rpitch}]
+set xb [expr {$xa + $rpitch}]
+foreach xc [list $xa $xb] {
+    place $rdef $xc $TR_YR
+    R metal2 [expr {$xc - $hx}] [expr {$TR_YR - $TR_RL / 2.0 - 0.5}] [expr {$xc + $hx}] [expr {$TR_YR - $TR_RL / 2.0 - 0.055}]
+    R via2 [expr {$xc - $hx + 0.05}] [expr {$yb - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yb + 0.1}]
+    R metal3 [expr {$xc - 0.4}] [expr {$yb - 0.15}] [expr {$xc + 0.4}] [expr {$yb + 0.15}]
+    R via3 [expr {$xc - 0.3}] [expr {$yb - 0.15}] [expr {$xc + 0.3}] [expr {$yb + 0.15}]
+}
+R metal2 [expr {$xa - $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.055}] [expr {$xb + $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.5}]
+lappend drops SH $xa
+R metal4 [expr {$xb - 0.3}] [expr {$yb - 0.15}] [expr {$xb + 0.3}] [expr {$ytf + 0.15}]
+R via3 [expr {$xb - 0.3}] [expr {$ytf - 0.15}] [expr {$xb + 0.3}] [expr {$ytf + 0.15}]
+
+# --- switch row: one device a bit, inner tracks over all, gate tracks above, bulk below
+set swdevs {}
+lappend swdevs S0 G0 2 [expr {$TR_SWW / 2.0}]
+for {set k 1} {$k < 6} {incr k} { lappend swdevs S$k G$k [expr {1 << $k}] $TR_SWW }
+lappend swdevs SNT VSS 32 $TR_SWW
+lappend swdevs SH GH 2 [expr {$TR_SWW / 2.0}]
+set inner {S5 S4 S3 S0 VDD SH S1 S2 SNT}
+set p [expr {$TR_SWL + 0.38}]
+set span [expr {$TR_SWW / 2.0 - 0.19}]
+set t 0.8
+set i 0
+foreach net $inner {
+    set ytop [expr {$TR_YS + $span - $i * ($t + 0.22)}]
+    set ty($net) [list [expr {$ytop - $t}] $ytop]
+    track $net $XL $TR_XEND [expr {$ytop - $t}] $ytop
+    incr i
+}
+set gnets {G0 G1 G2 G3 G4 G5 GH VSS}
+set i 0
+foreach net $gnets {
+    set y [expr {$TR_YS + $TR_SWW / 2.0 + 0.9 + $i * 0.55}]
+    set gy($net) $y
+    track $net $XL $TR_XEND [expr {$y - 0.15}] [expr {$y + 0.15}]
+    incr i
+}
+set ybk [expr {$TR_YS - $TR_SWW / 2.0 - 0.75}]
+set x [expr {$X0 - 0.6}]
+set bulkx {}
+foreach {dn gn nf w} $swdevs {
+    set rx [expr {$nf * $p / 2.0 + 0.51}]
+    set xc [expr {$x + $rx}]
+    set def [gen sg13_lv_pmos w $w l $TR_SWL nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0]
+    place $def $xc $TR_YS
+    set sspan [expr {$w / 2.0 - 0.19}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
+        set net [expr {$j % 2 ? $dn : "VDD"}]
+        lassign $ty($net) y1 y2
+        if {$y1 < $TR_YS - $sspan || $y2 > $TR_YS + $sspan} { error "track $net misses the stripes of $dn" }
+        R via1 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+        R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+    }
+    # gate: a metal2 riser from the top gate bar to its track
+    set xs [expr {$xc + (1 - $nf / 2.0) * $p}]
+    R metal2 [expr {$xs - $p / 2.0 - 0.1}] [expr {$TR_YS + $w / 2.0 + 0.12}] [expr {$xs + $p / 2.0 + 0.1}] [expr {$TR_YS + $w / 2.0 + 0.6}]
+    R metal2 [expr {$xs - 0.1}] [expr {$TR_YS + $w / 2.0 + 0.12}] [expr {$xs + 0.1}] [expr {$gy($gn) + 0.15}]
+    R via2 [expr {$xs - 0.1}] [expr {$gy($gn) - 0.1}] [expr {$xs + 0.1}] [expr {$gy($gn) + 0.1}]
+    # bulk: via stacks on the bottom of the ring's sides
+    foreach xb [list [expr {$xc - $rx}] [expr {$xc + $rx}]] {
+        set yr [expr {$TR_YS - $w / 2.0}]
+        R metal1 [expr {$xb - 0.3}] [expr {$yr - 1.0}] [expr {$xb + 0.3}] [expr {$yr - 0.51}]
+        R via1 [expr {$xb - 0.25}] [expr {$yr - 0.9}] [expr {$xb + 0.25}] [expr {$yr - 0.6}]
+        R via2 [expr {$xb - 0.25}] [expr {$yr - 0.9}] [expr {$xb + 0.25}] [expr {$yr - 0.6}]
+        R metal2 [expr {$xb - 0.3}] [expr {$yr - 0.9}] [expr {$xb + 0.3}] [expr {$yr - 0.6}]
+        if {$yr != $TR_YS - $TR_SWW / 2.0} {
+            # the half-width bit 0: metal2 down to the row's bulk track
+            R metal2 [expr {$xb - 0.3}] [expr {$ybk - 0.15}] [expr {$xb + 0.3}] [expr {$yr - 0.6}]
+            R via2 [expr {$xb - 0.25}] [expr {$ybk - 0.15}] [expr {$xb + 0.25}] [expr {$ybk + 0.15}]
+        }
+    }
+    set x [expr {$xc + $rx + 0.6}]
+}
+track VDD $XL $TR_XEND [expr {$ybk - 0.15}] [expr {$ybk + 0.15}]
+# shunt groups dropped onto their switch tracks
+foreach {net xd} $drops {
+    lassign $ty($net) y1 y2
+    R via3 [expr {$xd - 0.3}] $y1 [expr {$xd + 0.3}] $y2
+    R metal4 [expr {$xd - 0.3}] $y1 [expr {$xd + 0.3}] [expr {$yb + 0.15}]
+}
+
+# --- inverters, their outputs rising to the gate tracks over the switch row
+set rise {}
+foreach out {G0 G1 G2 G3 G4 G5 GH} { dict set rise $out $gy($out) }
+inverters $X0 $TR_YN $TR_YP $TR_INW $TR_IPW $TR_IL {T0 G0 T1 G1 T2 G2 T3 G3 T4 G4 T5 G5 CAL GH} $rise
+save trim_array
+
+
+# ================================================================ top
+edit mixer_core
+foreach part {switch_quad transconductor cmfb_amp load trim_array} {
+    getcell $part child 0 0 parent 0 0
+}
+set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS VREFO IBCM PARK CAL}
+foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5 CAL PARK VREFS VREFO IBCM} {
+    if {[info exists ::TR($net)] || [info exists ::YEXT($net)]} {
+        column $net $CX($net) [expr {[lsearch $THIN $net] >= 0 ? 0.3 : 0.6}]
+    }
+}
+set n 0
+foreach net $ports {
+    incr n
+    if {[info exists ::COL($net)]} { portlabel $net $n }
+}
+foreach net {SP SN PG} { if {[info exists ::COL($net)]} { portlabel $net } }
+save mixer_core
+writeall force
+write_extblocks
+quit -noprompt
