@@ -4,22 +4,26 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl main test measures logic signoff clean
+.PHONY: all rtl layout main test measures logic signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: rtl/calibration.vvp
+
+# the drawn core, from the kit's Magic device generators
+layout:
+	$(MAKE) -C layout
 
 rtl/calibration.vvp: rtl/calibration.sv
 	iverilog -g2012 -o $@ $<
 
 # the whole circuit at typical: gain, then calibration with the logic in the loop
-main: rtl
+main: rtl layout
 	$(SIGNOFF) sim signoff/huenull.toml gain --corner tt
 	$(SIGNOFF) sim signoff/huenull.toml calibration --corner tt
 
 # the project's own tests, then sign-off on every configuration
-test: rtl measures logic signoff
+test: rtl layout measures logic signoff
 
 measures:
 	tclsh tests/run.tcl
@@ -28,7 +32,7 @@ logic:
 	tclsh tb/run_test.tcl
 	tclsh tb/run.tcl
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

@@ -106,11 +106,6 @@ check imbalance_window_fails [expr {![dict exists [figures $output] imbalance] &
 lassign [simulate settle_known.sp] status output
 check settle_known {*}[near [figures $output] settle_us [expr {log(100)}] 0.01]
 
-# rectified current: 10 uA per side, and 8 x 10 uA / (0.1 V)^2 = 8 mA/V2 whatever the sign
-lassign [simulate rectified_known.sp] status output
-set found [figures $output]
-check rectified_current {*}[near $found rectified_ua -10.0 0.01]
-check rectified_a2 {*}[near $found a2_seen_ma_v2 8.0 0.01]
 
 # power, and the lower of two figures in both orders
 lassign [simulate power_known.sp] status output
@@ -198,6 +193,37 @@ set found [figures $output]
 foreach name {leg_mismatch_pct leg_off_na} {
     check legs_missing_${name}_fails [expr {![dict exists $found $name]}] "$name was given without the N source"
 }
+
+# tone amplitude beside another tone and DC
+lassign [simulate tone_amplitude_known.sp] status output
+set found [figures $output]
+check tone_amplitude_10m {*}[near $found amplitude_10m 3e-3 3e-5]
+check tone_amplitude_20m {*}[near $found amplitude_20m 5e-3 5e-5]
+
+# loop bypass: 2 mV against 4 mV for 10 uA against 40 uA gives 2, swapped gives 8
+lassign [simulate bypass_known.sp] status output
+set found [figures $output]
+check bypass_ratio {*}[near $found bypass_ratio 2.0 1e-6]
+check bypass_a2_own {*}[near $found a2_own_ma_v2 16.0 1e-6]
+set z_load [expr {1800 / sqrt(1 + (2 * acos(-1) * 10e6 * 1800 * 13.5e-12) ** 2)}]
+check bypass_a2_seen {*}[near $found a2_seen_ma_v2 [expr {1e3 * 2e-3 / $z_load / 25e-3 ** 2}] 1e-6]
+check bypass_loop_att {*}[near $found loop_att_db [expr {20 * log10(40e-6 * $z_load / 4e-3)}] 1e-4]
+lassign [simulate bypass_swapped.sp] status output
+check bypass_swapped {*}[near [figures $output] bypass_ratio 8.0 1e-6]
+lassign [simulate bypass_missing.sp] status output
+check bypass_missing_fails [expr {![dict exists [figures $output] bypass_ratio]}] "a ratio was given without the held-drain current"
+
+# operating conversion over two polarities
+lassign [simulate conversion_flip.sp] status output
+check conversion_flip {*}[near [figures $output] operating_conversion_db -60.0 0.05]
+lassign [simulate conversion_same.sp] status output
+check conversion_same {*}[near [figures $output] operating_conversion_db [expr {20 * log10(0.011)}] 0.05]
+lassign [simulate conversion_window.sp] status output
+check conversion_window_fails [expr {![dict exists [figures $output] operating_conversion_db] && [regexp {Error: conversion window} $output]}] "a window past the run gave a figure"
+
+# output conductance at SP
+lassign [simulate conductance_known.sp] status output
+check conductance_known {*}[near [figures $output] g_sp_ms [expr {1.0 + 0.5 / 1.75}] 1e-6]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -32,7 +32,7 @@ XBTEST TEST TEST_D VDD 0 sg13g2_buf_4
 XBAZ AZ AZ_D VDD 0 sg13g2_buf_4
 XBSTROBE STROBE STROBE_D VDD 0 sg13g2_buf_4
 XBCAL CAL CAL_D VDD 0 sg13g2_buf_4
-XBPARK PARK PARK_D VDD 0 sg13g2_buf_4
+XBPARK PARK_L PARK_D VDD 0 sg13g2_buf_4
 XBDONE DONE DONE_D VDD 0 sg13g2_buf_4
 
 * wire to the IP's pins
@@ -46,5 +46,5 @@ CWTEST TEST 0 20f
 CWAZ AZ 0 20f
 CWSTROBE STROBE 0 20f
 CWCAL CAL 0 20f
-CWPARK PARK 0 20f
+CWPARK PARK_L 0 20f
 CWDONE DONE 0 20f

@@ -1,0 +1,20 @@
+Operating conversion measure: a differential term that flips with the polarity cancels, leaving 0.1 % of the common mode
+
+VC C 0 SIN(0 10m 1e6)
+VD1 D1 0 SIN(0 10u 1e6)
+* the flipping term, +100 uV before 2 us and -100 uV after
+BD D 0 V = v(D1) + (time < 2u ? 1 : -1)*100u*sin(2*pi*1e6*time)
+RC C 0 1k
+RD D 0 1k
+.control
+tran 1n 3u
+let vd = v(d)
+let vc = v(c)
+let fcm = 1e6
+let wa_from = 1u
+let wa_to = 2u
+let wb_from = 2u
+let wb_to = 3u
+.include ../../benches/include/conversion.sp
+.endc
+.end
