@@ -15,8 +15,8 @@ ECM CM 0 VOL='(v(BBP) + v(BBN))/2'
 .subckt held VDD arf=0 arf2=0 ftone=0 ftone2=0 tflip=0
 .include include/drive_running.sp
 XBIAS VDD 0 0 0 BBP BBN VBGM VREFS VREFO VBLO IBCM IBPRE bias
-RBBP VDD BBP 1.8k
-RBBN VDD BBN 1.8k
+RBBP VDD BBP 2.4k
+RBBN VDD BBN 2.4k
 RREFO VREFO 0 240k
 VIBCM IBCM VDD dc -0.5
 VIBPRE IBPRE 0 dc 0.5
@@ -69,8 +69,8 @@ let iim2_held = amplitude
 let i_inj = 20u
 let a_gate = 25m
 let f_im2 = 10e6
-let r0 = 1800
-let c_load = 13.5p
+let r0 = 2400
+let c_load = 11p
 .include include/bypass.sp
 .endc
 .end

@@ -7,27 +7,23 @@ XRTP VDD TOPP VSS rppd w=4u l=5.9u b=0
 XRTN VDD TOPN VSS rppd w=4u l=5.9u b=0
 
 * lower segments
-* 1560 ohm, so that R0 = 1.8 kohm at code 32; raised from 1.5 kohm for gain, with CL cut to hold
+* 2160 ohm, so that R0 = 2.4 kohm at code 32; raised from 1.5 kohm for gain, with CL cut to hold
 * the bandwidth. 4 um wide for 0.45 % pre-trim matching.
-XRBP TOPP BBP VSS rppd w=4u l=23.8u b=0
-XRBN TOPN BBN VSS rppd w=4u l=23.8u b=0
+XRBP TOPP BBP VSS rppd w=4u l=33.0u b=0
+XRBN TOPN BBN VSS rppd w=4u l=33.0u b=0
 
 * load caps
-* eight 1.25 pF units a side make CL = 10 pF; 28.8 um keeps each unit inside the generator's 30 um
+* six 1.25 pF units a side make CL = 7.5 pF; 28.8 um keeps each unit inside the generator's 30 um
 XCP1 BBP VSS cap_cmim w=28.8u l=28.8u
 XCP2 BBP VSS cap_cmim w=28.8u l=28.8u
 XCP3 BBP VSS cap_cmim w=28.8u l=28.8u
 XCP4 BBP VSS cap_cmim w=28.8u l=28.8u
 XCP5 BBP VSS cap_cmim w=28.8u l=28.8u
 XCP6 BBP VSS cap_cmim w=28.8u l=28.8u
-XCP7 BBP VSS cap_cmim w=28.8u l=28.8u
-XCP8 BBP VSS cap_cmim w=28.8u l=28.8u
 XCN1 BBN VSS cap_cmim w=28.8u l=28.8u
 XCN2 BBN VSS cap_cmim w=28.8u l=28.8u
 XCN3 BBN VSS cap_cmim w=28.8u l=28.8u
 XCN4 BBN VSS cap_cmim w=28.8u l=28.8u
 XCN5 BBN VSS cap_cmim w=28.8u l=28.8u
 XCN6 BBN VSS cap_cmim w=28.8u l=28.8u
-XCN7 BBN VSS cap_cmim w=28.8u l=28.8u
-XCN8 BBN VSS cap_cmim w=28.8u l=28.8u
 .ends load
