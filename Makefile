@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout main test measures logic signoff clean
+.PHONY: all rtl layout main test measures logic signoff crossings clean
 
 all: rtl layout
 
@@ -38,6 +38,12 @@ signoff: rtl layout
 	    $(SIGNOFF) run $$config || exit 1; \
 	    echo "== pending rows"; cat signoff/pending; \
 	done
+
+# each block's shortest bench once at the plan's corner crossings, outside CI (doc/crossings.md)
+CROSSINGS := ss_hot_low_bcs,ff_hot_low,ff_cold_high,ss_cold_low_bcs,ff_hot_high_wcs,tt_wcs,tt_bcs
+crossings: rtl layout
+	$(SIGNOFF) sim signoff/crossings/huenull.toml op bandwidth cmfb gain bias bias_startup trim comparator \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build rtl/*.vvp

@@ -6,7 +6,7 @@ VSUP VDD 0 PWL(0 0 0.2u {vdd})
 .include include/logic.sp
 
 * RF driver at VBGM, 50 ohm per side, with a 1 MHz common-mode tone for the operating phases
-VRFCM RFCM 0 PWL(0 0 7.5u 0 7.51u 1)
+VRFCM RFCM 0 PWL(0 0 7.7u 0 7.71u 1)
 BRFCM RFCMS 0 V = 1m*v(RFCM)*sin(2*pi*1e6*time)
 ERFP RFP_S 0 VOL='v(VBGM) + v(RFCMS)'
 ERFN RFN_S 0 VOL='v(VBGM) + v(RFCMS)'
@@ -15,14 +15,14 @@ RRFN RFN_S RFN 50
 
 * system park: the logic's PARK, or the bench's HOLD before the calibration and after it, so that the
 * loads are seen alone with the test current at both times; the kit's OR gate stands for the controller
-VHOLD HOLDS 0 PWL(0 0 0.3u 0 0.31u {vdd} 2.1u {vdd} 2.11u 0 5.2u 0 5.21u {vdd} 7.3u {vdd} 7.31u 0)
+VHOLD HOLDS 0 PWL(0 0 0.3u 0 0.31u {vdd} 2.1u {vdd} 2.11u 0 5.4u 0 5.41u {vdd} 7.5u {vdd} 7.51u 0)
 RHOLD HOLDS HOLD 100
 XOR PARK PARK_L HOLD VDD 0 sg13g2_or2_2
 CWPARKS PARK 0 20f
 
 * LO buffer model: static, or both outputs at VBLO while PARK is high, 50 ohm per side. Its polarity
-* flips at 9.3 us for the second operating phase.
-VPOL LOPOL 0 PWL(0 1 9.3u 1 9.31u -1)
+* flips at 9.5 us for the second operating phase.
+VPOL LOPOL 0 PWL(0 1 9.5u 1 9.51u -1)
 BLOP LOPX 0 V = v(VBLO) + 0.3*v(LOPOL)*(1 - v(PARK)/{vdd})
 BLON LONX 0 V = v(VBLO) - 0.3*v(LOPOL)*(1 - v(PARK)/{vdd})
 RLOP LOPX LOP 50
@@ -30,7 +30,7 @@ RLON LONX LON 50
 
 * 1 MHz common-mode test current into the load nodes, on in the parked windows
 .param icm=10u fcm=1e6
-VENV ENV 0 PWL(0 0 0.5u 0 0.51u 1 2.1u 1 2.11u 0 5.4u 0 5.41u 1 7.2u 1 7.21u 0)
+VENV ENV 0 PWL(0 0 0.5u 0 0.51u 1 2.1u 1 2.11u 0 5.6u 0 5.61u 1 7.4u 1 7.41u 0)
 BICMP 0 BBP I = {icm}*v(ENV)*sin(2*pi*{fcm}*time)
 BICMN 0 BBN I = {icm}*v(ENV)*sin(2*pi*{fcm}*time)
 
@@ -47,7 +47,7 @@ CWCMP CMP 0 5f
 .control
 set num_threads=1
 save v(VDD) v(bbp) v(bbn) v(START) v(DONE) v(CLK) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5)
-tran 100p 11.3u 0 1n uic
+tran 100p 11.5u 0 1n uic
 
 * loads alone, parked, before and after the calibration
 let vd = v(bbp) - v(bbn)
@@ -57,18 +57,18 @@ let w_from = 1u
 let w_to = 2u
 .include include/imbalance.sp
 let imbalance_untrimmed_db = imbalance
-let w_from = 6.2u
-let w_to = 7.2u
+let w_from = 6.4u
+let w_to = 7.4u
 .include include/imbalance.sp
 let imbalance_db = imbalance
 print imbalance_untrimmed_db imbalance_db
 
 * operating conversion of a common-mode current at SP/SN, made by the RF common-mode tone, at the
 * two static-LO polarities
-let wa_from = 8.3u
-let wa_to = 9.3u
-let wb_from = 10.3u
-let wb_to = 11.3u
+let wa_from = 8.5u
+let wa_to = 9.5u
+let wb_from = 10.5u
+let wb_to = 11.5u
 .include include/conversion.sp
 
 let period_s = 50n

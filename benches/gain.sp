@@ -11,7 +11,7 @@ XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROB
 .control
 set num_threads=1
 save v(outd) v(pind) i(vsup)
-tran 1p 400n 0 2p
+tran 1p 400n 0 4p
 .include include/gain_measure.sp
 meas tran supply_a avg i(vsup) from=100n to=190n
 .endc

@@ -61,8 +61,12 @@ Review of the plan
      - The loop is shown in both states, and the worse margin is the figure.
      - ``cmfb`` rows ``cmfb_phase_margin`` and ``cmfb_attenuation``, worse of static LO and park
 
-Second reading
---------------
+Second round: the revised common-mode loop
+-------------------------------------------
+
+The first circuit confirmed case 10 below, so the loop was revised to sense the load common mode in
+operation and the SP/SN common mode at park. The revised plan was read twice more against the
+specification alone, and each finding was fixed in the plan before the circuit was rebuilt.
 
 .. list-table::
    :header-rows: 1
@@ -72,19 +76,65 @@ Second reading
      - Severity
      - Fix, or the reason for none
      - Test or run that covers it
-   * - 10. Rectification at SP/SN. The on switch's square law turns the large SP/SN swing into a
-       common-mode current that the loop supplies from the PMOS pair, so it reaches the loads
-       unattenuated. An a2 taken from a .dc sweep with the drains held cannot see it.
+   * - 10. One RF tone with the LO running. A loop that holds SP/SN makes the switch current follow
+       its VGS, so the switches' square law on the SP/SN swing becomes a common-mode current that the
+       PMOS pair supplies, and it reaches the loads unattenuated (20.9 mA/V2 at tt in the first
+       circuit, against 0.45 in the IIP2 budget).
      - high
-     - The case holds. With one RF tone 10 MHz from the LO, 50 mV peak at the pins, the loads'
-       common mode shifts by the equivalent of an a2 of 20.9 mA/V2 per side (``rectification`` bench
-       at tt), against 0.45 mA/V2 for the budget's 25 mA/V2 over an attenuation of 56. Not fixed yet.
-       The model must take its coefficient from the closed-loop core with the LO running, and the
-       loop's sensing must be revised until IIP2 meets 60 dBm.
-     - row ``rectification_cm``, pending; the key ``model_a2_closed_loop``
-   * - 11. Rows that the specification judges on extracted transistors are planned on schematics,
-       while layout adds capacitance at SP/SN, which the gain is sensitive to.
+     - The error amplifier senses the load common mode in operation, through matched rppd dividers,
+       and drives the PMOS pair at the transconductor drains.
+     - ``rectification`` bench (two tones and the LO running, closed loop) and its row
+       ``loop_bypass``, at every corner
+   * - 11. Layout adds capacitance at SP and SN, which the gain is sensitive to (50 fF costs about
+       1.9 dB), while rows planned on schematics still pass.
      - high
-     - Not built yet. The five drawn leaves and their wiring are to be drawn as one core, and the gain,
-       bandwidth, loop and model-parameter benches run on its extraction.
-     - pending (the key ``extracted_core``)
+     - mixer_core is drawn by ``layout/mixer_core.tcl`` and every whole-circuit bench of
+       ``signoff/huenull.toml`` simulates its extracted netlist.
+     - every whole-circuit row on the extracted core; row ``sp_cap`` of ``signoff/mixer_core.toml``
+   * - 12. An NMOS error amplifier at the load common mode (0.6 to 0.68 V) leaves its tail under
+       0.1 V at ss, 1.08 V, -40 C.
+     - high
+     - The sense node and VREFO are halved by matched rppd dividers, and both input pairs are PMOS.
+     - ``cmfb`` bench at ss_cold, and at the crossings (``doc/crossings.md``)
+   * - 13. The switches' rectification moves SP/SN, and the output conductance g_SP there turns part
+       of it into load current ahead of the loop.
+     - high
+     - g_SP is kept under 1.5 mS by the longer, degenerated PMOS pair, and the closed-loop bench
+       bounds what bypasses the loop.
+     - ``op`` row ``output_conductance``; ``rectification`` row ``loop_bypass``; the model (pending)
+   * - 14. Park with the switches on and PG held by a switch. SP/SN fall, the transconductor goes
+       triode, and the parked switches put their own split error into the trim.
+     - high
+     - PARK steers the amplifier's tail to a pair that senses SP/SN against VREFS, the parked
+       switches are off, and the loads carry the test current alone. There is no hold switch.
+     - ``calibration`` row ``load_imbalance`` (loads parked); ``op`` prints ``park_switch_ua`` with
+       TEST on
+   * - 15. A zero on PG placed for the operating loop has no load pole to cancel at park, so the park
+       loop crosses high with little margin.
+     - high
+     - The zero resistor is shorted by an NMOS switch while PARK is high, and the park tail is scaled
+       on its own.
+     - ``cmfb`` rows ``cmfb_phase_margin`` and ``cmfb_attenuation`` (worse of the two states) at every
+       corner, and ``loop_attenuation_mismatch`` over 8 samples
+   * - 16. A load drop made from the constant-gm current alone moves 0.7 to 1.3 times over
+       temperature, taking the switch current or the headroom with it.
+     - high
+     - VREFO drops a mix of constant-gm and threshold currents, in the ratio that makes VREFS flat,
+       across an rppd replica.
+     - ``op`` prints ``load_drop_v`` and row ``switch_headroom`` at every corner and crossing
+   * - 17. Gain at ss_cold. g_SP and the sense resistors cost about 1.5 dB against 0.15 dB of margin
+       in the first circuit.
+     - high
+     - R0 raised from 1.5 to 2.4 kohm with CL cut from 12.5 to 7.5 pF, which holds the bandwidth.
+     - ``gain`` rows ``function_tt`` and ``conv_gain`` at every corner, and at the crossings
+   * - 18. With static LO, the PMOS pair's mismatch is differential and passes the on switches, so the
+       operating conversion of SP/SN common mode reads -41 to -45 dB where IIP2 needs about -78 dB.
+     - medium
+     - The figure is averaged over the two static-LO polarities, where that term flips sign.
+     - ``calibration`` prints ``operating_conversion_db``
+   * - 19. Park with a degenerated PMOS pair carrying the whole transconductor current pushes PG near
+       VSS at ss_cold, so the amplifier leaves saturation and the parked switches conduct.
+     - medium
+     - A PARK-enabled source in the amplifier supplies the switches' share into SP/SN, so the pair
+       carries the same current in both states.
+     - ``op`` prints ``pg_static_v``, ``pg_park_v`` and ``park_switch_ua`` at every corner

@@ -3,15 +3,15 @@
 // each bit from the MSB is then tried with four cycles of AZ (eight for the first), three of
 // TEST and one of STROBE, and kept when the comparator says the P load is the larger. After the
 // LSB the analog returns to normal operation, and DONE rises once the operating common-mode
-// loop has had LOOP_SETTLE_CYCLES to settle, 56 cycles after start.
+// loop has had LOOP_SETTLE_CYCLES to settle, 60 cycles after start.
 
 `timescale 1ns / 1ps
 
 module calibration #(
-    // The operating loop pulls the load common mode to its reference within about 100 ns
-    // of PARK falling, and we give it 200 ns. DONE rises 52 + LOOP_SETTLE_CYCLES cycles
+    // The operating loop pulls the load common mode to within 2 mV of its reference about
+    // 230 ns after PARK falls (park bench), and we give it 400 ns. DONE rises 52 + LOOP_SETTLE_CYCLES cycles
     // after start, which must stay within the 64-cycle budget.
-    parameter int LOOP_SETTLE_CYCLES = 4
+    parameter int LOOP_SETTLE_CYCLES = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,

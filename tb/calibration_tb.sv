@@ -7,7 +7,7 @@ module calibration_tb;
     localparam real CLOCK_PERIOD      = 50.0;
     localparam real TEST_CURRENT      = 100e-6;
     localparam real LATCH_DELAY       = 3.0;
-    localparam real LOOP_SETTLE_TIME  = 200.0;
+    localparam real LOOP_SETTLE_TIME  = 400.0;
     localparam real TIE_OHM           = 1e-6;
     localparam int  CYCLE_LIMIT       = 64;
     localparam int  TIMEOUT           = 200;
@@ -250,7 +250,7 @@ module calibration_tb;
         // start held high through reset release runs once
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
-        repeat (60) @(negedge clk);
+        repeat (CYCLE_LIMIT) @(negedge clk);
         if (!done) fail("start held through reset release did not calibrate");
         repeat (10) @(negedge clk);
         if (cal || !done) fail("start held high ran more than once");

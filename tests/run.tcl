@@ -225,5 +225,13 @@ check conversion_window_fails [expr {![dict exists [figures $output] operating_c
 lassign [simulate conductance_known.sp] status output
 check conductance_known {*}[near [figures $output] g_sp_ms [expr {1.0 + 0.5 / 1.75}] 1e-6]
 
+# settling after an edge, rising and falling, and a window past the run
+foreach deck {settle_edge settle_edge_fall} {
+    lassign [simulate $deck.sp] status output
+    check $deck {*}[near [figures $output] settle_ns [expr {10 * log(100)}] 0.1]
+}
+lassign [simulate settle_edge_window.sp] status output
+check settle_edge_window_fails [expr {![dict exists [figures $output] settle_ns] && [regexp {Error: settling window} $output]}] "a window past the run gave a figure"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -33,11 +33,11 @@ Cycle numbers count clock edges from the edge that sees the rising `start` (edge
 | 12 | cmp sampled, MSB kept if cmp is 1, STROBE and TEST fall, AZ rises with the next trial code |
 | 12 + 8k | the same for bit 5 - k, for k = 1 to 5 |
 | 52 | LSB decided, CAL, PARK and TEST fall |
-| 56 | DONE rises |
+| 60 | DONE rises |
 
 A bit takes 8 cycles, so the LSB is decided at edge 52. The comparator is read at the edge that ends the strobe cycle, 50 ns after the latch fired, so the latch delay of a few ns is of no concern. Note that AZ falls and TEST rises on the same edge. If AZ opens a little late, the preamp auto-zeroes the first part of the test step, but the step rises with the load time constant (about 23 ns), so only a small part of it is lost and the sign of the decision is kept.
 
-When PARK falls the LO starts again and the operating common-mode loop takes over from the park loop. It pulls the load common mode to VREFO within about 100 ns, and DONE must not tell the receiver that the mixer is ready before then. The logic therefore waits `LOOP_SETTLE_CYCLES` (a module parameter, 4 by default, which is 200 ns at 20 MHz) after PARK falls before it raises DONE. The whole calibration takes 52 + `LOOP_SETTLE_CYCLES` = 56 cycles from start to DONE, against the specification's 64, so the parameter can grow to 12 before the budget is spent.
+When PARK falls the LO starts again and the operating common-mode loop takes over from the park loop. It pulls the load common mode to within 10 mV of its level in about 100 ns and within 2 mV in about 230 ns (``park`` bench at tt, schematic), and DONE must not tell the receiver that the mixer is ready before then. The logic therefore waits `LOOP_SETTLE_CYCLES` (a module parameter, 8 by default, which is 400 ns at 20 MHz) after PARK falls before it raises DONE. The whole calibration takes 52 + `LOOP_SETTLE_CYCLES` = 60 cycles from start to DONE, against the specification's 64.
 
 ## Search residual
 
@@ -71,7 +71,7 @@ The imbalances are:
 
 each with all three offsets, 1267 calibrations in all with the runs of the special cases below. A run passes when the final code is the one nearest balance of what the comparator sees (R_P - R_N + offset / 100 uA, with the shunt off), because the search can only balance that. When balance lies exactly halfway, within 1 uohm, either neighbour passes. Where balance lies inside the range, the residual must also be within half the step between the final code and its neighbour on the side of balance.
 
-The testbench also checks the sequence on every cycle (AZ never high with TEST, STROBE only after three cycles of TEST, the code held for 8 cycles before a strobe, six strobes a run, AZ, TEST and STROBE only under CAL and PARK, the code held once CAL is low, DONE within 64 cycles), checks that DONE rises at least 200 ns after PARK falls, and covers a start pulse during a run, an asynchronous reset in mid-run, and `start` held high through reset release.
+The testbench also checks the sequence on every cycle (AZ never high with TEST, STROBE only after three cycles of TEST, the code held for 8 cycles before a strobe, six strobes a run, AZ, TEST and STROBE only under CAL and PARK, the code held once CAL is low, DONE within 64 cycles), checks that DONE rises at least 400 ns after PARK falls, and covers a start pulse during a run, an asynchronous reset in mid-run, and `start` held high through reset release.
 
 The reset test (tb/reset_tb.sv) holds rst_n low with X on `start` and `cmp` and samples every output bit before the first clock edge and after several. It then releases reset with known inputs, runs one calibration and samples every cycle up to well past DONE. It counts the output bits that were X or Z at any sample, so a flop that is left out of the reset and reaches an output is caught.
 
@@ -79,7 +79,7 @@ tests/faults/comparator_inverted.patch inverts the comparator decision. Applied 
 
 | Run | Result |
 |---|---|
-| tclsh tb/run.tcl | failures = 0 (1267 calibrations, longest 56 cycles, largest residual 0.500 of a step, at the exact halfway cases), reset_unknowns = 0 |
+| tclsh tb/run.tcl | failures = 0 (1267 calibrations, longest 60 cycles, largest residual 0.500 of a step, at the exact halfway cases), reset_unknowns = 0 |
 | tclsh tb/run.tcl, comparator_inverted.patch applied to a copy | failures = 2270 (1267 calibrations off the nearest code, 1003 of them also outside half a step) |
 | the testbench with the half-step shunt left out of the model | failures = 820, largest residual 1.000 of a step |
 | tclsh tb/run_test.tcl | all 10 cases pass |
@@ -92,7 +92,7 @@ benches/cosim_demo.sp runs the compiled logic inside ngspice through the XSPICE 
 
 The behavioural comparator has no half-step offset. In its load model code 21 leaves R_P 1.1 ohm above R_N and code 22 leaves it 2.7 ohm below, so 21 is both the highest code above balance and the nearest one.
 
-The deck prints `cycles`, `final_code` and the final level of each trim bit, and echoes the delay of each output edge after the clock edge that launches it. Delays are taken from the clock crossing VDD/2 at the bridge input to the buffered output crossing VDD/2. The table is from `signoff sim signoff/huenull.toml cosim --corner CORNER` at each corner, with LOOP_SETTLE_CYCLES at 4.
+The deck prints `cycles`, `final_code` and the final level of each trim bit, and echoes the delay of each output edge after the clock edge that launches it. Delays are taken from the clock crossing VDD/2 at the bridge input to the buffered output crossing VDD/2. The table is from `signoff sim signoff/huenull.toml cosim --corner CORNER` at each corner, with LOOP_SETTLE_CYCLES at 4 (before it was raised to 8; not rerun since, so the cycle count there is 4 short).
 
 | Corner | cycles | final_code | rising outputs | falling outputs |
 |---|---|---|---|---|
