@@ -83,27 +83,38 @@ proc portlabel {net {n 0}} {
 # gates goes to the track above the row, that of the second to the track below.
 # inner: the nets of the tracks over the stripes, top first. bulk: the net of the strip over the
 # top side of the guard rings. Tracks start at xleft (the margin of columns).
-proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
+# bands: heights of the inner tracks, top first, gap apart. Given, the stripes' contacts are cut
+# to the middle of the fingers that the tracks need, and every via site gets square pads.
+proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {gap 0.22}} {
     array set spec $specs
     set p [expr {$l + 0.38}]
     set pitch [expr {$nf * $p + 1.02}]
-    set def [gen $type w $w l $l nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0]
+    set nt [llength $inner]
+    if {[llength $bands] == 0} {
+        set span [expr {$w / 2.0 - 0.19}]
+        set t [expr {($w - 0.38 - ($nt - 1) * $gap) / $nt}]
+        if {$t > 0.8} { set t 0.8 }
+        if {$t < 0.2} { error "row of $type w $w: $nt tracks do not fit" }
+        set bands [lrepeat $nt [expr {floor($t * 200) / 200.0}]]
+        set def [gen $type w $w l $l nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0]
+        set padmax [expr {$p / 2.0 - 0.21}]
+    } else {
+        set span [expr {([tcl::mathfunc::round [expr {([::tcl::mathop::+ {*}$bands] + ($nt - 1) * $gap) * 100}]] / 200.0)}]
+        set cov [expr {int(ceil(($span + 0.12) * 200.0 / ($w - 0.14)))}]
+        if {$cov > 100} { error "row of $type w $w: bands $bands do not fit" }
+        set def [gen $type w $w l $l nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0 diffcov $cov]
+        # pads of one net in a band are two stripes apart
+        set padmax [expr {$p - 0.105}]
+    }
     set n [llength $pattern]
     set xr [expr {$x0 + ($n - 1) * $pitch + $nf * $p / 2 + 0.6}]
     # inner tracks over the stripes' contacts
-    set span [expr {$w / 2.0 - 0.19}]
-    set nt [llength $inner]
-    set t [expr {($w - 0.38 - ($nt - 1) * 0.22) / $nt}]
-    if {$t > 0.8} { set t 0.8 }
-    if {$t < 0.2} { error "row of $type w $w: $nt tracks do not fit" }
-    set t [expr {floor($t * 200) / 200.0}]
-    set i 0
-    foreach net $inner {
-        set ytop [expr {$yc + $span - $i * ($t + 0.22)}]
+    set ytop [expr {$yc + $span}]
+    foreach net $inner t $bands {
         set ty($net) [list [expr {$ytop - $t}] $ytop]
         if {[lsearch $::THIN $net] >= 0} {
             # SP and SN run on narrow Metal5, clear of the Metal3 tracks beside them
-            if {$t < 0.72} { error "row of $type w $w: no room for the Metal5 stacks of $net" }
+            if {$t < 0.36} { error "row of $type w $w: no room for the Metal5 stacks of $net" }
             set ym [expr {$ytop - $t / 2.0}]
             set tt($net) [list [expr {$ym - 0.15}] [expr {$ym + 0.15}]]
             track $net $xleft $xr {*}$tt($net) metal5
@@ -111,7 +122,7 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
             set tt($net) $ty($net)
             track $net $xleft $xr {*}$tt($net)
         }
-        incr i
+        set ytop [expr {$ytop - $t - $gap}]
     }
     # gate tracks
     set gtop [lindex $gates 0]
@@ -171,19 +182,22 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft} {
                     continue
                 }
                 lassign $ty($net) y1 y2
+                # widen short pieces to the metals' minimum area
+                set mx [expr {0.0721 / ($y2 - $y1)}]
+                set thin [expr {[lsearch $::THIN $net] >= 0}]
+                if {$mx > 0.1005} {
+                    if {$mx > $padmax} { error "row of $type w $w: stripe pieces too small" }
+                    R metal2 [expr {$xs - $mx}] $y1 [expr {$xs + $mx}] $y2
+                    if {$thin} {
+                        R metal3 [expr {$xs - $mx}] $y1 [expr {$xs + $mx}] $y2
+                        R metal4 [expr {$xs - $mx}] $y1 [expr {$xs + $mx}] $y2
+                    }
+                }
                 R via1 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
-                if {[lsearch $::THIN $net] >= 0} {
-                    R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+                if {$thin} {
                     R via3 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
                     R via4 [expr {$xs - 0.1}] [lindex $tt($net) 0] [expr {$xs + 0.1}] [lindex $tt($net) 1]
-                } else {
-                    R via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
-                }
-                # widen short pieces to Metal2's minimum area
-                set mx [expr {0.0721 / ($y2 - $y1)}]
-                if {$mx > 0.1005} {
-                    if {$mx > $p / 2.0 - 0.21} { error "row of $type w $w: stripe pieces too small" }
-                    R metal2 [expr {$xs - $mx}] $y1 [expr {$xs + $mx}] $y2
                 }
             }
             # gate: via2 on the gate bar between fingers, above or below
@@ -377,6 +391,7 @@ proc unit {arr letter g o e} {
 set XL 1.0        ;# the margin of columns runs from XL to X0
 set X0 52.0       ;# devices start here
 set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
+set GAP 0.3       ;# between the tracks over the stripes of the rows on SP and SN
 # one column x for each net that runs between rows, in the left margin
 set i 0
 # SP and SN nearest the devices, so that their tracks are the shortest
@@ -392,6 +407,7 @@ set SW_W 4.0
 set SW_L 0.13
 set SW_NF 2
 set SW_UNITS 2         ;# units per switch (even)
+set SW_BANDS {0.5 0.36 0.5}
 
 edit switch_quad
 set y 10.0
@@ -401,14 +417,14 @@ unit sp A LOP SP BBP
 unit sp B LON SP BBN
 set sp(D) BBP
 set pat [concat D [abba $SW_UNITS] D]
-mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBP SP BBN} VSS $XL
+mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBP SP BBN} VSS $XL $SW_BANDS $GAP
 # pair on SN: A = MSNP (LOP, SN, BBN), B = MSNN (LON, SN, BBP)
 set y 19.0
 array unset sp
 unit sp A LOP SN BBN
 unit sp B LON SN BBP
 set sp(D) BBN
-mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBN SN BBP} VSS $XL
+mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBN SN BBP} VSS $XL $SW_BANDS $GAP
 save switch_quad
 
 # ================================================================ transconductor
@@ -422,6 +438,8 @@ set GM_PW 6.0
 set GM_PL 0.35
 set GM_PNF 4
 set GM_PUNITS 4        ;# units per side (even)
+set GM_NBANDS {0.36 0.72 0.36}
+set GM_PBANDS {0.36 0.8 0.8 0.36}
 set GM_RW 3.0
 set GM_RL 4.2
 set GM_RUNITS 4        ;# parallel units per side (even)
@@ -432,13 +450,13 @@ unit sp A RFP SP VSS
 unit sp B RFN SN VSS
 set sp(D) VSS
 set pat [concat D [abba $GM_NUNITS] D]
-mosrow sg13_lv_nmos $GM_NW $GM_NL $GM_NNF $X0 30.0 $pat [array get sp] {A B} {SP VSS SN} VSS $XL
+mosrow sg13_lv_nmos $GM_NW $GM_NL $GM_NNF $X0 30.0 $pat [array get sp] {A B} {SP VSS SN} VSS $XL $GM_NBANDS $GAP
 array unset sp
 unit sp A PG SP SDP
 unit sp B PG SN SDN
 set sp(D) VDD
 set pat [concat D [abba $GM_PUNITS] D]
-mosrow sg13_lv_pmos $GM_PW $GM_PL $GM_PNF $X0 42.0 $pat [array get sp] {A B} {SP SDP SDN SN} VDD $XL
+mosrow sg13_lv_pmos $GM_PW $GM_PL $GM_PNF $X0 42.0 $pat [array get sp] {A B} {SP SDP SDN SN} VDD $XL $GM_PBANDS $GAP
 resrow $GM_RW $GM_RL $X0 53.0 [abba $GM_RUNITS] {A {VDD SDP} B {VDD SDN}} {VDD SDP} $XL
 foreach net {SDP SDN} { column $net $CX($net) }
 save transconductor
@@ -466,6 +484,7 @@ set CM_KL 1.0
 set CM_KUNITS 5
 set CM_SW 4.0          ;# park source switches 8/0.13 ng=2 and XSO: 2 x 4
 set CM_SL 0.13
+set CM_SBANDS {0.36 0.4 0.4 0.36}
 set CM_SPW 4.0         ;# XSP 4/0.13: one finger
 set CM_LDW 3.0         ;# mirror load 12/1.5 ng=4: two units of 2 x 3 a side
 set CM_LDL 1.5
@@ -477,8 +496,8 @@ set CM_IPW 1.0
 set CM_IL 0.13
 set CM_RW 0.5          ;# sense and reference divider units, rppd 0.5/115
 set CM_RL 115.0
-set CM_ZW 1.0          ;# zero resistor rppd 1/11.3
-set CM_ZL 11.3
+set CM_ZW 1.0          ;# zero resistor rppd 1/6
+set CM_ZL 6.0
 # MIM: {width top bottom}, placed left of the columns; those that reach BBP and BBN lowest, clear
 # of the load's straps
 set CM_CAPS {14.0 BBP XS 14.0 BBN XS 25.0 XR VSS
@@ -505,7 +524,7 @@ array unset sp
 unit sp A PARKB SP KP
 unit sp B PARKB SN KN
 set sp(D) VDD
-mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 [nextrow $CM_SW] {D A B D} [array get sp] {A B} {SP KP KN SN} VDD $XL
+mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 [nextrow $CM_SW] {D A B D} [array get sp] {A B} {SP KP KN SN} VDD $XL $CM_SBANDS $GAP
 
 array unset sp
 unit sp A IBCM KP VDD
@@ -598,14 +617,14 @@ foreach net {TOA TO TPA TP KP KN SENSE XS XR CZ PARKB} { column $net $CX($net) }
 save cmfb_amp
 
 # ================================================================ load
-# top segments 4/5.9 and lower segments 4/23.8 (rppd), each drawn as two parallel units of
+# top segments 4/5.9 and lower segments 4/33 (rppd), each drawn as two parallel units of
 # half the width, P and N interleaved; caps: units of CAP_W, half of them on each side
 set LD_W 2.0           ;# width of one unit (two in parallel make the schematic's 4 um)
 set LD_LT 5.9
-set LD_LB 23.8
+set LD_LB 33.0
 set CAP_W 28.8
-set CAP_COLS {P N N P P N N P}
-set CAP_ROWS 2
+set CAP_COLS {P N N P}
+set CAP_ROWS 3
 set LD_Y [expr {$CM_END + 5.0}]   ;# bottom of the load
 
 edit load
