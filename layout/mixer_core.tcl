@@ -51,12 +51,16 @@ proc track {net x1 x2 y1 y2 {layer metal3}} {
 }
 
 # a vertical Metal4 column for a net at x, with a via on each of its tracks that it crosses
-proc column {net x {cw 0.6}} {
+proc column {net x {cw 0.6} {cl metal4}} {
     set ys {}
     foreach t $::TR($net) {
         lassign $t x1 x2 y1 y2 layer
         if {$x1 <= $x - $cw / 2 - 0.05 && $x2 >= $x + $cw / 2 + 0.05} {
-            R [expr {$layer eq "metal5" ? "via4" : "via3"}] [expr {$x - $cw / 2}] $y1 [expr {$x + $cw / 2}] $y2
+            if {$cl eq "metal5"} {
+                if {$layer ne "metal5"} { error "column $net on metal5 meets a $layer track" }
+            } else {
+                R [expr {$layer eq "metal5" ? "via4" : "via3"}] [expr {$x - $cw / 2}] $y1 [expr {$x + $cw / 2}] $y2
+            }
             lappend ys $y1 $y2
         }
     }
@@ -64,16 +68,16 @@ proc column {net x {cw 0.6}} {
     if {[llength $ys] == 0} { error "column $net at $x meets no track" }
     set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    R metal4 [expr {$x - $cw / 2}] $lo [expr {$x + $cw / 2}] $hi
-    set ::COL($net) [list $x $lo $hi $cw]
+    R $cl [expr {$x - $cw / 2}] $lo [expr {$x + $cw / 2}] $hi
+    set ::COL($net) [list $x $lo $hi $cw $cl]
 }
 
 # a port label on a net's column, in the cell being edited
 proc portlabel {net {n 0}} {
-    lassign $::COL($net) x lo hi cw
+    lassign $::COL($net) x lo hi cw cl
     set y [expr {($lo + $hi) / 2.0}]
     box values [f [expr {$x - $cw / 2}]] [f [expr {$y - 0.3}]] [f [expr {$x + $cw / 2}]] [f [expr {$y + 0.3}]]
-    label $net FreeSans 0.3 0 0 0 c metal4
+    label $net FreeSans 0.3 0 0 0 c $cl
     if {$n > 0} { port make $n }
 }
 
@@ -87,6 +91,7 @@ proc portlabel {net {n 0}} {
 # to the middle of the fingers that the tracks need, and every via site gets square pads.
 proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {gap 0.22}} {
     array set spec $specs
+    set thintracks {}
     set p [expr {$l + 0.38}]
     set pitch [expr {$nf * $p + 1.02}]
     set nt [llength $inner]
@@ -117,7 +122,7 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {
             if {$t < 0.36} { error "row of $type w $w: no room for the Metal5 stacks of $net" }
             set ym [expr {$ytop - $t / 2.0}]
             set tt($net) [list [expr {$ym - 0.15}] [expr {$ym + 0.15}]]
-            track $net $xleft $xr {*}$tt($net) metal5
+            lappend thintracks $net {*}$tt($net)
         } else {
             set tt($net) $ty($net)
             track $net $xleft $xr {*}$tt($net)
@@ -132,7 +137,11 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {
         set net $spec($g,g)
         set y1 [expr {$yc + $sg * ($w / 2.0 + 0.07)}]
         set y2 [expr {$yc + $sg * ($w / 2.0 + 0.37)}]
-        track $net $xleft $xr [tcl::mathfunc::min $y1 $y2] [tcl::mathfunc::max $y1 $y2] [expr {[lsearch $::THIN $net] >= 0 ? "metal5" : "metal3"}]
+        if {[lsearch $::THIN $net] >= 0} {
+            lappend thintracks $net [tcl::mathfunc::min $y1 $y2] [tcl::mathfunc::max $y1 $y2]
+        } else {
+            track $net $xleft $xr [tcl::mathfunc::min $y1 $y2] [tcl::mathfunc::max $y1 $y2]
+        }
     }
     # bulk: a via stack on the guard rings' top side where two rings meet, under a metal3 track
     set rx [expr {$nf * $p / 2 + 0.51}]
@@ -198,6 +207,7 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {
                 if {$thin} {
                     R via3 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
                     R via4 [expr {$xs - 0.1}] [lindex $tt($net) 0] [expr {$xs + 0.1}] [lindex $tt($net) 1]
+                    set xend($net) $xs
                 }
             }
             # gate: via2 on the gate bar between fingers, above or below
@@ -216,10 +226,15 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {
                     R via3 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
                     R metal4 [expr {$xs - 0.36}] [expr {$ys - 0.1}] [expr {$xs + 0.36}] [expr {$ys + 0.1}]
                     R via4 [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
+                    set xend($spec($u,g)) $xs
                 }
             }
         }
         incr k
+    }
+    # SP and SN stop at their last via
+    foreach {net y1 y2} $thintracks {
+        track $net $xleft [expr {$xend($net) + 0.3}] $y1 $y2 metal5
     }
     return [list $bx1 $bx2]
 }
@@ -391,7 +406,7 @@ proc unit {arr letter g o e} {
 set XL 1.0        ;# the margin of columns runs from XL to X0
 set X0 52.0       ;# devices start here
 set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
-set GAP 0.3       ;# between the tracks over the stripes of the rows on SP and SN
+set GAP 0.25      ;# between the tracks over the stripes of the rows on SP and SN
 # one column x for each net that runs between rows, in the left margin
 set i 0
 # SP and SN nearest the devices, so that their tracks are the shortest
@@ -407,10 +422,10 @@ set SW_W 4.0
 set SW_L 0.13
 set SW_NF 2
 set SW_UNITS 2         ;# units per switch (even)
-set SW_BANDS {0.5 0.36 0.5}
+set SW_BANDS {0.4 0.36 0.4}
 
 edit switch_quad
-set y 10.0
+set y 19.0
 # pair on SP: A = MSPP (LOP, SP, BBP), B = MSPN (LON, SP, BBN); inner stripes on SP
 array unset sp
 unit sp A LOP SP BBP
@@ -419,7 +434,7 @@ set sp(D) BBP
 set pat [concat D [abba $SW_UNITS] D]
 mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBP SP BBN} VSS $XL $SW_BANDS $GAP
 # pair on SN: A = MSNP (LOP, SN, BBN), B = MSNN (LON, SN, BBP)
-set y 19.0
+set y 10.0
 array unset sp
 unit sp A LOP SN BBN
 unit sp B LON SN BBP
@@ -484,7 +499,7 @@ set CM_KL 1.0
 set CM_KUNITS 5
 set CM_SW 4.0          ;# park source switches 8/0.13 ng=2 and XSO: 2 x 4
 set CM_SL 0.13
-set CM_SBANDS {0.36 0.4 0.4 0.36}
+set CM_SBANDS {0.36 0.36 0.36 0.36}
 set CM_SPW 4.0         ;# XSP 4/0.13: one finger
 set CM_LDW 3.0         ;# mirror load 12/1.5 ng=4: two units of 2 x 3 a side
 set CM_LDL 1.5
@@ -832,7 +847,12 @@ foreach part {switch_quad transconductor cmfb_amp load trim_array} {
 set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS VREFO IBCM PARK CAL}
 foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5 CAL PARK VREFS VREFO IBCM} {
     if {[info exists ::TR($net)] || [info exists ::YEXT($net)]} {
-        column $net $CX($net) [expr {[lsearch $THIN $net] >= 0 ? 0.3 : 0.6}]
+        if {$net eq "SN"} {
+            # SN stays on Metal5 from its tracks, away from the SP column on Metal4
+            column $net $CX($net) 0.3 metal5
+        } else {
+            column $net $CX($net) [expr {[lsearch $THIN $net] >= 0 ? 0.3 : 0.6}]
+        }
     }
 }
 set n 0
