@@ -409,9 +409,10 @@ set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
 set GAP 0.25      ;# between the tracks over the stripes of the rows on SP and SN
 # one column x for each net that runs between rows, in the left margin
 set i 0
-# SP and SN nearest the devices, so that their tracks are the shortest
+# SP and SN nearest the devices, so that their tracks are the shortest, with free slots
+# between them and beside PG
 foreach net {VDD VSS T0 T1 T2 T3 T4 T5 CAL PARK PARKB VREFO TOPP TOPN VREFS IBCM CZ TOA TO TPA TP KP KN
-             SENSE XS XR SDP SDN LOP LON RFP RFN BBP BBN PG SN - SP} {
+             SENSE XS XR SDP SDN LOP LON RFP RFN BBP BBN PG - SN - - SP} {
     set CX($net) [expr {2.0 + 1.2 * $i}]
     incr i
 }
