@@ -87,8 +87,8 @@ proc portlabel {net {n 0}} {
 # gates goes to the track above the row, that of the second to the track below.
 # inner: the nets of the tracks over the stripes, top first. bulk: the net of the strip over the
 # top side of the guard rings. Tracks start at xleft (the margin of columns).
-# bands: heights of the inner tracks, top first, gap apart. Given, the stripes' contacts are cut
-# to the middle of the fingers that the tracks need, and every via site gets square pads.
+# bands: heights of the inner tracks, top first, gap apart. When given, the stripes' contacts are
+# cut to the middle of the fingers that the tracks need, and the pads at each via are widened.
 proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {gap 0.22}} {
     array set spec $specs
     set thintracks {}
@@ -104,7 +104,7 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {
         set def [gen $type w $w l $l nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0]
         set padmax [expr {$p / 2.0 - 0.21}]
     } else {
-        set span [expr {([tcl::mathfunc::round [expr {([::tcl::mathop::+ {*}$bands] + ($nt - 1) * $gap) * 100}]] / 200.0)}]
+        set span [expr {round(([::tcl::mathop::+ {*}$bands] + ($nt - 1) * $gap) * 100) / 200.0}]
         set cov [expr {int(ceil(($span + 0.12) * 200.0 / ($w - 0.14)))}]
         if {$cov > 100} { error "row of $type w $w: bands $bands do not fit" }
         set def [gen $type w $w l $l nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0 diffcov $cov]

@@ -4,23 +4,27 @@ The drawn core holds the transconductor, the common-mode error amplifier, the sw
 
 Every part is drawn at its final place and instanced in mixer_core without a transform, so all cells share one coordinate system and the top cell only adds the wiring between parts. The sizes of each part sit in a few `set` lines at the head of its section, so a schematic change is a one-line edit there (for example `CM_TOS`, the number of operating-tail units, or `CAP_W`, the side of a load cap).
 
-LVS compares the layout with `layout/mixer_core.spice`, which is the main tree's `cells/mixer_core.spice` without its estimated wire loads. Those are ideal capacitors, which signoff's LVS refuses, and the extracted netlist now carries the real wiring.
+LVS compares the layout with `cells/mixer_core.spice` and the five part schematics it instantiates. The schematic carries no wire loads of its own, so every wiring figure below comes from the extracted layout.
 
 ## Floorplan
 
-The parts are stacked from the bottom up, each as rows of devices starting at x = 52 um. The margin to their left holds one vertical Metal4 column for each net that runs between rows, and each row carries horizontal Metal3 tracks over its devices that end at their own column. A via3 is placed only where a track meets the column of its own net. LO lines (the quad's vertical columns and horizontal gate tracks) and RF lines (the transconductor's horizontal gate tracks) therefore cross other nets only at right angles and on other layers.
+The parts are stacked from the bottom up, each as rows of devices starting at x = 52 um. The margin to their left holds one vertical Metal4 column for each net that runs between rows (Metal5 for SN), and each row carries horizontal Metal3 tracks over its devices that end at their own column. A via3 is placed only where a track meets the column of its own net. LO lines (the quad's vertical columns and horizontal gate tracks) and RF lines (the transconductor's horizontal gate tracks) therefore cross other nets only at right angles and on other layers.
 
 | Part | y (um) | Contents, from the bottom |
 |---|---|---|
 | trim_array | -95 to -12 | inverters (PMOS over NMOS), bit switches, 98 shunt units of 0.5/37.53 |
-| switch_quad | 7 to 22 | the switch pair on SP, the one on SN |
+| switch_quad | 7 to 22 | the switch pair on SN, the one on SP |
 | transconductor | 28 to 56 | NMOS pair, PMOS pair, degeneration resistors |
-| cmfb_amp | 62 to 297 | park pair, park-source switches, park sources, reference device, load-sense pair, tails, tail switches, PARK inverter, mirror load, zero-resistor switch, zero resistor, then the 115 um divider units; its MIM caps stand left of the columns (x from -33) |
-| load | 303 to 409 | top segments, lower segments, 16 MIM units of 28.8 um |
+| cmfb_amp | 62 to 292 | park pair, park-source switches, park sources, reference device, load-sense pair, tails, tail switches, PARK inverter, mirror load, zero-resistor switch, zero resistor, then the 115 um divider units; its MIM caps stand left of the columns (x from -33) |
+| load | 298 to 443 | top segments, lower segments, 12 MIM units of 28.8 um |
 
-SP and SN have the columns nearest the devices. Over the pair rows and the amplifier's SP/SN rows they run as 0.3 um Metal5 above stacked vias, clear of the Metal3 tracks beside them. The load's MIM units share one Metal5 bottom-plate sheet tied to VSS, and their top plates are joined by a TopMetal1 strap down each column of units and a TopMetal2 bus above (BBP) or below (BBN) the array. The amplifier's caps are tied by a Metal5 strap (bottom plate) and a TopMetal1 strap (top plate) to the columns of their nets.
+SP and SN have the columns nearest the devices, with a free slot between them and another between SN and PG. The SP column is Metal4 like the others. The SN column is Metal5, since SN's tracks are Metal5 and cross the SP column above it, and this keeps the two columns on different layers. The quad's pair on SP sits next to the transconductor, which shortens the SP column by one quad row and evens out SP and SN.
 
-Each guard ring is tied to its bulk through via stacks where two rings meet, under a Metal3 bulk track along the row. The port labels (every port of mixer_core, and SP, SN, PG) sit on the nets' Metal4 columns in the top cell.
+Over the pair rows and the amplifier's SP/SN rows, SP and SN run as 0.3 um Metal5 above stacked vias, clear of the Metal3 tracks beside them, and each track stops 0.3 um past its last via instead of at the end of the row. In those rows (the quad, both transconductor pairs and the park-source switches) the tracks over the stripes sit in narrow bands, 0.36 um for SP and SN and 0.25 um apart (`GAP`, with the band heights in `SW_BANDS`, `GM_NBANDS`, `GM_PBANDS` and `CM_SBANDS`). The generator's stripe contacts are cut to the height those bands need (its `diffcov`, 48 % to 77 %), because nearly half of the SP wiring was the drain stripes' Metal1 beside the source stripes and gates. The pads of Metal2 to Metal4 at each via site are widened to the minimum area. The tracks that carry the pair currents keep their earlier width (VSS 0.72 um, SDP and SDN 0.8 um), while BBP, BBN, KP and KN are now 0.36 to 0.4 um.
+
+The load's MIM units share one Metal5 bottom-plate sheet tied to VSS, and their top plates are joined by a TopMetal1 strap down each column of units and a TopMetal2 bus above (BBP) or below (BBN) the array. The amplifier's caps are tied by a Metal5 strap (bottom plate) and a TopMetal1 strap (top plate) to the columns of their nets.
+
+Each guard ring is tied to its bulk through via stacks where two rings meet, under a Metal3 bulk track along the row. The port labels (every port of mixer_core, and SP, SN, PG) sit on the nets' columns in the top cell.
 
 ## Matching
 
@@ -37,31 +41,37 @@ Matched devices are split into units of two or four fingers and placed in one ro
 | park sources | 50/1, ng 10 a side | 5 units of 2 fingers of 5 um a side |
 | mirror load | 12/1.5, ng 4 a side | 2 units of 2 fingers of 3 um a side |
 | bias mirror and tails | 2/1, ng 1 each | 2 fingers of 1 um each; the diode in the middle of the 16 operating tails |
-| load segments | 4/5.9 and 4/23.8 a side | 2 parallel units of half width a side, P N N P in each row |
-| load caps | 8 units of 28.8 um a side | columns P N N P P N N P, two units high |
+| load segments | 4/5.9 and 4/33 a side | 2 parallel units of half width a side, P N N P in each row |
+| load caps | 6 units of 28.8 um a side | columns P N N P, three units high |
 | trim bit switches | 2^k fingers of 12 um | one device a bit; bit 0 and the half step as 2 fingers of 6 um |
 
 LVS compares W and L after parallel devices are merged, so the drawn finger counts pass. Where they differ from the schematic's `ng` (the 2/1 devices, bit 0 and the half step, XSP as one finger of 4 um) the schematic's junction areas are a little off.
 
 ## Sign-off
 
-`make -C layout && signoff run signoff/mixer_core.toml` ends in SIGNOFF OPEN. DRC (the kit's KLayout deck) finds no error, LVS matches, and the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair left open) fails LVS as it should. The only open row is sp_cap. `signoff extract signoff/mixer_core.toml mixer_core` redoes the extraction and match in seconds.
+`make layout && signoff run signoff/mixer_core.toml` ends in SIGNOFF OPEN. DRC (the kit's KLayout deck) finds no error, LVS matches, and the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair left open) fails LVS as it should. The only open row is sp_cap. `signoff extract signoff/mixer_core.toml mixer_core` redoes the extraction and match in seconds.
+
+The figures below come from that run on the extracted layout (`build/signoff/mixer_core/report.json` and the extracted netlist of the sp_cap bench).
 
 | Figure | Value |
 |---|---|
-| Bounding box | 164,878 um2 (327 x 505 um) |
-| Extracted wiring capacitance, all nets | 3381 fF |
-| SP wiring | 56 fF: 17 fF to VSS (mostly drain stripes beside source stripes in the NMOS pair), 8 fF to the degeneration node SDP, 5 fF each to SN and VDD |
+| Bounding box | 139,278 um2 (259 x 539 um) |
+| Extracted wiring capacitance, all nets | 3295 fF |
+| SP wiring, extracted capacitors | 41.4 fF: 14.4 fF to VSS, 5.4 fF to SDP, 4.7 fF to VDD, 3.5 fF to SN, 2.3 fF each to RFP and PG |
+
+About half of the SP wiring (20.6 fF) lies inside the generated devices, found by extracting the generated cells on their own. That is the drain stripes' Metal1 beside the source stripes and gates of the pairs, the quad and the park-source switch, and the park pair's gate bars next to their guard rings. SN reads 41.0 fF. The bench below sees 39.0 fF of the SP wiring at tt, because SDP and the other free nodes partly follow SP.
 
 The sp_cap bench (`benches/sp_cap.sp`) holds every port at the whole circuit's DC levels, lets a free copy of the core settle SP, SN, PG and the baseband nodes, holds a second copy there and drives SP (then SN) with 1 V of AC at 100 MHz. The capacitance is the imaginary part of the current divided by the angular frequency.
 
-| Corner | SP, extracted (fF) | SN, extracted (fF) | Devices alone (fF) |
-|---|---|---|---|
-| tt | 209.8 | 209.2 | 160.6 |
-| ss_cold | 209.0 | 208.3 | 157.7 |
-| ff_hot | 215.1 | 214.5 | 167.9 |
+| Corner | SP, extracted (fF) | SN, extracted (fF) | Extracted devices alone (fF) | Wiring on SP (fF) | Schematic (fF) |
+|---|---|---|---|---|---|
+| tt | 196.7 | 196.3 | 157.6 | 39.0 | 161.1 |
+| ss_cold | 195.2 | 194.9 | 155.6 | 39.6 | 157.9 |
+| ff_hot | 203.8 | 203.5 | 164.8 | 39.0 | 170.2 |
 
-With the park pair at 20/0.5 the devices alone take the whole 160 fF budget at tt (145.5 fF with the earlier 10/0.5 pair), before the schematic's own 15 fF wire estimate (CWSP). The drawn wiring adds about 50 fF, so the row stays open until the budget, the device sizes or the floorplan change. The first version added 167 fF, because every track ran 40 um through the margin, and `doc/notes/layout.md` gives the steps that brought it down.
+The extracted columns are the signoff run's. "Extracted devices alone" is the same deck run with ngspice on the extracted netlist with its capacitors taken out, and the wiring is the difference. The schematic column is `signoff sim signoff/mixer_core.toml sp_cap --schematic --corner tt,ss_cold,ff_hot`. The drawn junctions are a little smaller than the schematic's estimates, so the extracted devices read 2 to 5 fF under the schematic.
+
+The devices alone take the whole 160 fF budget at tt, so the row stays open until the budget or the device sizes change. The drawn wiring added 167 fF in the first version and 52.5 fF at tt before the narrow bands and shortened contacts, against 39.0 fF now. `doc/notes/layout.md` gives the steps.
 
 ## Rendering
 
