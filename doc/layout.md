@@ -59,7 +59,7 @@ The figures below come from that run on the extracted layout (`build/signoff/mix
 | Extracted wiring capacitance, all nets | 3295 fF |
 | SP wiring, extracted capacitors | 41.4 fF: 14.4 fF to VSS, 5.4 fF to SDP, 4.7 fF to VDD, 3.5 fF to SN, 2.3 fF each to RFP and PG |
 
-About half of the SP wiring (20.6 fF) lies inside the generated devices, found by extracting the generated cells on their own. That is the drain stripes' Metal1 beside the source stripes and gates of the pairs, the quad and the park-source switch, and the park pair's gate bars next to their guard rings. SN reads 41.0 fF. The bench below sees 39.0 fF of the SP wiring at tt, because SDP and the other free nodes partly follow SP.
+About half of the SP wiring (20.6 fF) lies inside the generated devices, found by extracting the generated cells on their own. That is the drain stripes' Metal1 beside the source stripes and gates of the pairs, the quad and the park-source switch, and the park pair's gates against their well and guard rings. SN reads 41.0 fF. The bench below sees 39.0 fF of the SP wiring at tt, because SDP and the other free nodes partly follow SP.
 
 The sp_cap bench (`benches/sp_cap.sp`) holds every port at the whole circuit's DC levels, lets a free copy of the core settle SP, SN, PG and the baseband nodes, holds a second copy there and drives SP (then SN) with 1 V of AC at 100 MHz. The capacitance is the imaginary part of the current divided by the angular frequency.
 
@@ -69,9 +69,9 @@ The sp_cap bench (`benches/sp_cap.sp`) holds every port at the whole circuit's D
 | ss_cold | 195.2 | 194.9 | 155.6 | 39.6 | 157.9 |
 | ff_hot | 203.8 | 203.5 | 164.8 | 39.0 | 170.2 |
 
-The extracted columns are the signoff run's. "Extracted devices alone" is the same deck run with ngspice on the extracted netlist with its capacitors taken out, and the wiring is the difference. The schematic column is `signoff sim signoff/mixer_core.toml sp_cap --schematic --corner tt,ss_cold,ff_hot`. The drawn junctions are a little smaller than the schematic's estimates, so the extracted devices read 2 to 5 fF under the schematic.
+The extracted columns are the signoff run's. "Extracted devices alone" is the same deck run with ngspice on the extracted netlist with its capacitors taken out, and the wiring is the difference. The schematic column is `signoff sim signoff/mixer_core.toml sp_cap --schematic --corner tt,ss_cold,ff_hot`. The drawn junctions are a little smaller than the schematic's estimates, so the extracted devices read 2.3 to 5.4 fF under the schematic.
 
-The devices alone take the whole 160 fF budget at tt, so the row stays open until the budget or the device sizes change. The drawn wiring added 167 fF in the first version and 52.5 fF at tt before the narrow bands and shortened contacts, against 39.0 fF now. `doc/notes/layout.md` gives the steps.
+The devices alone read 155.6 to 164.8 fF extracted and 157.9 to 170.2 fF on the schematic, so ff_hot would miss the 160 fF budget even with no wiring, and the row stays open until the budget or the device sizes change. The drawn wiring added 167 fF in the first version and 52.5 fF at tt before the narrow bands and shortened contacts, against 39.0 fF now. `doc/notes/layout.md` gives the steps.
 
 ## Rendering
 
