@@ -1,0 +1,67 @@
+# Simulation netlist of the drawn core: flat, capacitance only, parallel fingers merged
+# Writes build/layout/mixer_core.sim.spice; run from the project's root after mixer_core.tcl.
+
+set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS VREFO IBCM PARK CAL}
+
+crashbackups stop
+drc off
+cd build/layout
+load mixer_core
+select top cell
+expand
+flatten mixer_core_flat
+load mixer_core_flat
+select top cell
+
+# Fingers in parallel become one device, which draws the mismatch of their whole area. Coupling
+# under 0.2 fF is dropped; it is a few per cent of the total and most of the simulator's nodes.
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice merge aggressive
+ext2spice cthresh 0.2
+ext2spice -o mixer_core_flat.spice
+
+# schematic's port order on the subcircuit line, and each MOS merged by Magic as M copies written as
+# one device of M fingers, since copies with m would share one mismatch draw
+proc scaled {value factor} {
+    regexp {^([0-9.eE+-]+)([a-z]*)$} $value -> number unit
+    return "[expr {$number * $factor}]$unit"
+}
+
+set input [open mixer_core_flat.spice r]
+set text [string map [list "\n+" ""] [read $input]]
+close $input
+set output [open mixer_core.sim.spice w]
+puts $output "* mixer_core from layout/extract.tcl (generated, not committed)"
+foreach line [split $text \n] {
+    if {[string match ".subckt mixer_core_flat*" $line]} {
+        foreach port $ports {
+            if {[lsearch -exact [lrange $line 2 end] $port] < 0} {
+                puts stderr "Error: port $port is not on the extracted subcircuit"
+                exit 1
+            }
+        }
+        puts $output ".subckt mixer_core $ports"
+        continue
+    }
+    if {[regexp { M=([0-9]+)} $line -> copies] && [regexp {sg13_lv_[np]mos} $line]} {
+        set fields {}
+        foreach field [lrange $line 0 end] {
+            if {[regexp {^(w|ad|as|pd|ps)=(.*)$} $field -> key value]} {
+                lappend fields "$key=[scaled $value $copies]"
+            } elseif {[string match M=* $field]} {
+                lappend fields "ng=$copies"
+            } else {
+                lappend fields $field
+            }
+        }
+        set line [join $fields " "]
+    }
+    puts $output $line
+}
+close $output
+quit -noprompt
