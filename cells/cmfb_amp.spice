@@ -7,44 +7,44 @@ XIPK PARKB PARK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 
 * bias mirror
 * 10 uA from the bias cell, the unit of every tail and source below
-XMB IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMB IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
 * operating tail, 160 uA
 * sixteen units, steered to the load-sense pair while PARK is low
-XTO1 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO2 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO3 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO4 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO5 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO6 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO7 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO8 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO9 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO10 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO11 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO12 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO13 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO14 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO15 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTO16 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTO1 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO2 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO3 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO4 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO5 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO6 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO7 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO8 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO9 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO10 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO11 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO12 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO13 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO14 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO15 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO16 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 * wide, so that the switch drops under 10 mV at ss_cold
 XSO TOA PARK TO VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=16.64u
 
 * park tail, 120 uA
 * twelve units, scaled for a park loop crossing near 100 MHz
-XTP1 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP2 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP3 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP4 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP5 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP6 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP7 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP8 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP9 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP10 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP11 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XTP12 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSP TPA PARKB TP VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=5.52u ps=8.64u
+XTP1 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP2 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP3 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP4 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP5 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP6 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP7 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP8 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP9 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP10 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP11 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTP12 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XSP TPA PARKB TP VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * load-sense pair
 * gates at the divided load common mode and divided VREFO, near 0.35 V; 20/0.5 stays near weak
@@ -53,11 +53,12 @@ XMOA SENSE XS TO VDD sg13_lv_pmos w=60u l=0.5u ng=12 ad=10.2p as=11.9p pd=70.1u 
 XMOB PG XR TO VDD sg13_lv_pmos w=60u l=0.5u ng=12 ad=10.2p as=11.9p pd=70.1u ps=81.8u
 
 * park pair
-* SP and SN each drive half of the sense side, which then sees their average; small, because their
-* gates load SP/SN in operation too
-XMIP SENSE SP TP VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.7p pd=21.52u ps=32.28u
-XMIN SENSE SN TP VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.7p pd=21.52u ps=32.28u
-XMIR PG VREFS TP VDD sg13_lv_pmos w=40u l=0.5u ng=8 ad=6.8p as=8.16p pd=46.72u ps=56.0u
+* SP and SN each drive half of the sense side, which then sees their average. Short and small,
+* because their gates load SP/SN in operation too (20/0.5 cost 0.9 dB of gain at ss_cold); the
+* reference side is long for the output resistance at PG.
+XMIP SENSE SP TP VDD sg13_lv_pmos w=8u l=0.25u ng=4 ad=0.76p as=1.52p pd=5.52u ps=9.04u
+XMIN SENSE SN TP VDD sg13_lv_pmos w=8u l=0.25u ng=4 ad=0.76p as=1.52p pd=5.52u ps=9.04u
+XMIR PG VREFS TP VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=37.44u ps=46.8u
 
 * mirror load
 * 8/0.5 keeps PG's pull-down saturated to 0.15 V at 40 uA, with the mirror pole above 300 MHz
@@ -83,14 +84,13 @@ XRR4 RM2 VSS VSS rppd w=0.5u l=115u b=0
 XCR XR VSS cap_cmim w=25u l=25u
 
 * compensation
-* three load-cap units (3.7 pF) set the dominant pole; 1.6 kohm puts a zero near the loop's crossing,
-* which is as far as the PG pole through it allows, and the sense caps give the lead at the load pole.
-* Both are rppd and cmim like R0 and CL, so they track. PARK shorts the resistor, since at park there
+* two load-cap units (2.5 pF) set the dominant pole; 2.4 kohm puts a zero near the loop's crossing,
+* as far as the PG pole through it allows, and the sense caps give the lead at the load pole. Both
+* are rppd and cmim like R0 and CL, so they track. PARK shorts the resistor, since at park there
 * is no load pole.
 XCC1 VDD CZ cap_cmim w=28.8u l=28.8u
 XCC2 VDD CZ cap_cmim w=28.8u l=28.8u
-XCC3 VDD CZ cap_cmim w=28.8u l=28.8u
-XRZ CZ PG VSS rppd w=1u l=6u b=0
+XRZ CZ PG VSS rppd w=1u l=9u b=0
 XSZ CZ PARK PG VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=11.52u ps=21.04u
 
 * park sources

@@ -7,10 +7,11 @@ XMNP SP RFP VSS VSS sg13_lv_nmos w=72u l=0.2u ng=24 ad=13.68p as=14.58p pd=81.12
 XMNN SN RFN VSS VSS sg13_lv_nmos w=72u l=0.2u ng=24 ad=13.68p as=14.58p pd=81.12u ps=87.72u
 
 * PMOS pair on PG
-* 96/0.35 carries the 1.25 mA that the switches leave of each side; the longer channel cuts its
-* flicker noise and output conductance
-XMPP SP PG SDP VDD sg13_lv_pmos w=96u l=0.35u ng=16 ad=18.24p as=20.04p pd=105.1u ps=118.0u
-XMPN SN PG SDN VDD sg13_lv_pmos w=96u l=0.35u ng=16 ad=18.24p as=20.04p pd=105.1u ps=118.0u
+* 64/0.25 carries the 1.3 mA that the switches leave of each side. The channel is longer than the
+* first circuit's 0.2 um for flicker noise and output conductance, and no longer, because its drain
+* is on SP/SN (96/0.35 cost 0.8 dB of gain at ss_cold).
+XMPP SP PG SDP VDD sg13_lv_pmos w=64u l=0.25u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
+XMPN SN PG SDN VDD sg13_lv_pmos w=64u l=0.25u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
 
 * source degeneration
 * about 100 ohm, 0.12 V at 1.25 mA, which is what PG's range allows at ss_cold

@@ -18,7 +18,7 @@ XIP5 G5 T5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 
 * bit switches
 * one 12 um finger a unit keeps Ron near 1 % of the 19.2 kohm unit (171 ohm at tt, 214 ohm at ss_cold)
-XSW0 S0 G0 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=12.7u pd=12.7u
+XSW0 S0 G0 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XSW1 S1 G1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=2 as=6.36p ad=6.36p ps=13.1u pd=13.1u
 XSW2 S2 G2 VDD VDD sg13_lv_pmos w=48u l=0.13u ng=4 as=10.9p ad=10.9p ps=13.8u pd=13.8u
 XSW3 S3 G3 VDD VDD sg13_lv_pmos w=96u l=0.13u ng=8 as=20p ad=20p ps=15.3u pd=15.3u
@@ -133,7 +133,7 @@ XRN_31 SN TOPN VSS rppd w=0.5u l=37.53u b=0
 XINH GH CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIPH GH CAL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * a bit 0 switch, whose 1 % of a unit is half as much against two
-XSWH SH GH VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=12.7u pd=12.7u
+XSWH SH GH VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XRH_0 SH HM VSS rppd w=0.5u l=37.53u b=0
 XRH_1 HM TOPN VSS rppd w=0.5u l=37.53u b=0
 .ends trim_array

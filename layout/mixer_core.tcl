@@ -450,8 +450,8 @@ set GM_NW 3.0
 set GM_NL 0.2
 set GM_NNF 4
 set GM_NUNITS 6        ;# units per side (even)
-set GM_PW 6.0
-set GM_PL 0.35
+set GM_PW 4.0
+set GM_PL 0.25
 set GM_PNF 4
 set GM_PUNITS 4        ;# units per side (even)
 set GM_NBANDS {0.36 0.72 0.36}
@@ -481,10 +481,10 @@ save transconductor
 # MOS sizes: per-finger width, length and fingers of one unit; units of a matched pair are
 # placed ABBA between dummies. The 2/1 tails and mirror are two fingers of 1 um; the 4/0.13
 # park-tail switch is one finger of 4 um, since two fingers of 2 um leave no room for two tracks.
-set CM_PPW 5.0         ;# park pair 20/0.5 ng=4: two units of 2 x 5 a side
-set CM_PPL 0.5
+set CM_PPW 2.0         ;# park pair 8/0.25 ng=4: two units of 2 x 2 a side
+set CM_PPL 0.25
 set CM_PPUNITS 2
-set CM_MRW 5.0         ;# reference device 40/0.5 ng=8: four units of 2 x 5
+set CM_MRW 4.0         ;# reference device 32/0.5 ng=8: four units of 2 x 4
 set CM_MRL 0.5
 set CM_MRUNITS 4
 set CM_LSW 5.0         ;# load-sense pair 60/0.5 ng=12: three units of 4 x 5 a side
@@ -513,11 +513,11 @@ set CM_IL 0.13
 set CM_RW 0.5          ;# sense and reference divider units, rppd 0.5/115
 set CM_RL 115.0
 set CM_ZW 1.0          ;# zero resistor rppd 1/6
-set CM_ZL 6.0
+set CM_ZL 9.0
 # MIM: {width top bottom}, placed left of the columns; those that reach BBP and BBN lowest, clear
 # of the load's straps
 set CM_CAPS {14.0 BBP XS 14.0 BBN XS 25.0 XR VSS
-             28.8 VDD CZ 28.8 VDD CZ 28.8 VDD CZ}
+             28.8 VDD CZ 28.8 VDD CZ}
 set CM_Y 62.0          ;# bottom of the amplifier
 
 edit cmfb_amp
