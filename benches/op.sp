@@ -14,10 +14,10 @@ VLON LONX LONS PULSE({-vlo*(1-park)*(1-2*run)} {-vlo*(1-park)} 0 {tedge} {tedge}
 RLOP LOPX LOP {rs}
 RLON LONX LON {rs}
 .include include/idle.sp
-XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE PARK CMP huenull
+XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE PARK CMP huenull_parts
 .ends rig
 
-.include ../cells/huenull.spice
+.include include/parts.sp
 
 VSUP VDD 0 {vdd}
 XSTATIC VDD rig

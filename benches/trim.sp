@@ -18,7 +18,7 @@ rb5 b5 t5 1k
 
 * load and trim array
 xload vdd topp topn bbp bbn 0 load
-xtrim vdd 0 topp topn t0 t1 t2 t3 t4 t5 trim_array
+xtrim vdd 0 topp topn t0 t1 t2 t3 t4 t5 0 trim_array
 
 * load current
 * 0.30 mA per side, the current of the on switch with the LO running

@@ -58,14 +58,14 @@ XRV VREFS VSS VSS rppd w=1u l=174.2u b=0
 XCV VREFS VSS cap_cmim w=25.8u l=25.8u
 
 * load-drop reference
-* two constant-gm and six threshold fingers, the mix that makes VREFS flat, so that the drop across
+* one constant-gm and three threshold fingers, the mix that makes VREFS flat, so that the drop across
 * the rppd replica is flat over temperature and tracks R0 over the passive corners
-XPOA IRO PGA VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.52p ad=0.52p ps=2.52u pd=2.52u
-XPOC IRO PGC VDD VDD sg13_lv_pmos w=6u l=1u ng=6 as=1.3p ad=1.3p ps=4.3u pd=4.3u
+XPOA IRO PGA VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
+XPOC IRO PGC VDD VDD sg13_lv_pmos w=3u l=1u ng=3 as=0.72p ad=0.72p ps=2.44u pd=2.44u
 XNOD IRO IRO VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=3.06u pd=3.06u
 XNOO VREFO IRO VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=3.06u pd=3.06u
-* 24 kohm drops 0.45 V with 15.4 uA and the error amplifier's 3 uA reference divider
-XRO VDD VREFO VSS rppd w=1u l=92.5u b=0
+* 41.5 kohm drops 0.5 V with the mix and the error amplifier's reference divider
+XRO VDD VREFO VSS rppd w=1u l=159.6u b=0
 XCO VREFO VDD cap_cmim w=25.8u l=25.8u
 
 * error amplifier tail

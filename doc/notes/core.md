@@ -32,3 +32,23 @@ No fix yet. The row `load_imbalance` stands in the pending list with its figure.
 ## Second-order current that bypasses the loop
 
 With one RF tone 10 MHz above the LO, at 50 mV peak across the pins, the load common mode at tt rises by 9.8 mV and SP by 11 mV (`rectification` bench). Referred as a per-side a2, that is 20.9 mA/V2 seen by the loads, where the IIP2 budget assumed the transconductor's 25 mA/V2 over the loop's attenuation of 56, or 0.45 mA/V2. The switches rectify the SP/SN swing between SP and the loads, so the loop, which holds only the SP/SN voltage, never sees it. This was a case of the second reading of the plan, and it holds. No fix yet: the row `rectification_cm` is pending, and the model must take its coefficient from this closed-loop measurement.
+
+## Revised loop, first cut: low loop gain
+
+The first cut of the load-sensing amplifier (20/0.5 load-sense pair, 8/0.5 mirror, 80 uA tail, 6.2 pF of compensation) gave 30 dB of loop gain at DC and 25 dB of attenuation at 1 MHz at tt (cmfb rig in a scratch deck, schematic). The amplifier's own gain was only 16: the sense pair ran in strong inversion, and the mirror's output device sat 0.1 V from the edge of saturation with PG at 0.35 V, so its output conductance was 26 uS. Fix: a 60/0.5 sense pair, a 12/1.5 mirror, a 160 uA tail and 2.5 pF with 2.4 kohm, and the sense divider's feed-forward caps raised to 0.3 pF against the sense pair's gates, so that the divider leads near the load pole. The cmfb bench then reads 33.8 dB and 58 degrees at tt.
+
+## SP/SN capacitance from the loop's own devices
+
+With the loop in place, the gain transient at ss_cold on the extracted core read 14.2 dB (16.4 dB on the schematic). The park pair (20/0.5 on each of SP and SN) and the 96/0.35 PMOS pair put about 40 fF on each node. Fix: an 8/0.25 park pair with a long 32/0.5 reference device for the output resistance, and a 64/0.25 PMOS pair. On the schematic at ss_cold the smaller park pair gave +0.9 dB and the PMOS pair +0.8 dB; smaller switches (12/0.13) lost 0.3 dB and were not kept. The extracted core then reads 17.5 dB at tt and 16.3 dB at ss_cold.
+
+## Extracted netlist four times slower than the schematic
+
+Magic's flat extraction of the core has 415 MOS (each interdigitated unit and dummy on its own) and 1005 coupling capacitors, many under 0.01 fF. The park bench took 50 s against 12 s on the schematic, which would have put CI far over its budget. Fix: layout/extract.tcl extracts the core itself with parallel fingers merged and coupling under 0.2 fF dropped, and writes each merged device as one device of M fingers (so that it draws the mismatch of its whole area, as M copies would not). The park bench then takes 14 s and moves by 7 ns out of 204 ns.
+
+## PARK's falling edge settles in 210 ns
+
+At tt the load common mode is within 10 mV of its level about 100 ns after PARK falls, but within 2 mV only after 210 ns (park bench), because the lead in the sense divider leaves a slow tail. The logic waited 200 ns before DONE. Fix: the logic waits 8 cycles (400 ns), and the row park_settle bounds the figure at 300 ns. The calibration takes 60 cycles.
+
+## Switch headroom at ss_cold
+
+At ss_cold the on switch keeps 95 to 97 mV above VDSAT with static LO (op bench), against 150 mV. The load drop is 0.46 V there and SP sits at 0.36 V, since VBLO is made for a 0.3 mA switch and the switch carries 0.17 mA. Lowering VREFS from 0.35 to 0.32 V was tried: SP in operation did not move, because VBLO comes from the switch replica alone, and the parked switches then drew 7.6 uA at tt instead of 1.6 uA, so it was reverted. The row stays open.
