@@ -64,8 +64,9 @@ XPOA IRO PGA VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1
 XPOC IRO PGC VDD VDD sg13_lv_pmos w=3u l=1u ng=3 as=0.72p ad=0.72p ps=2.44u pd=2.44u
 XNOD IRO IRO VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=3.06u pd=3.06u
 XNOO VREFO IRO VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=3.06u pd=3.06u
-* 41.5 kohm drops 0.5 V with the mix and the error amplifier's reference divider
-XRO VDD VREFO VSS rppd w=1u l=159.6u b=0
+* 33 kohm drops 0.42 V at tt and 0.39 V at ss_cold with the mix and the error amplifier's reference
+* divider, which keeps the on switch 150 mV above VDSAT at ss_cold
+XRO VDD VREFO VSS rppd w=1u l=127u b=0
 XCO VREFO VDD cap_cmim w=25.8u l=25.8u
 
 * error amplifier tail

@@ -31,7 +31,7 @@ XTO16 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u p
 XSO TOA PARK TO VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=16.64u
 
 * park tail, 120 uA
-* twelve units, scaled for a park loop crossing near 100 MHz
+* twelve units, for the park loop's gain at ff_hot, where g_SP is highest
 XTP1 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XTP2 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XTP3 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
@@ -47,8 +47,8 @@ XTP12 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u p
 XSP TPA PARKB TP VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * load-sense pair
-* gates at the divided load common mode and divided VREFO, near 0.35 V; 20/0.5 stays near weak
-* inversion at 40 uA for gm
+* gates at the divided load common mode and divided VREFO, near 0.35 V; 60/0.5 stays near weak
+* inversion at 80 uA a side for gm
 XMOA SENSE XS TO VDD sg13_lv_pmos w=60u l=0.5u ng=12 ad=10.2p as=11.9p pd=70.1u ps=81.8u
 XMOB PG XR TO VDD sg13_lv_pmos w=60u l=0.5u ng=12 ad=10.2p as=11.9p pd=70.1u ps=81.8u
 
@@ -61,7 +61,7 @@ XMIN SENSE SN TP VDD sg13_lv_pmos w=8u l=0.25u ng=4 ad=0.76p as=1.52p pd=5.52u p
 XMIR PG VREFS TP VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=37.44u ps=46.8u
 
 * mirror load
-* 8/0.5 keeps PG's pull-down saturated to 0.15 V at 40 uA, with the mirror pole above 300 MHz
+* 12/1.5 for output resistance at PG, short enough that the mirror pole stays far above the crossing
 XMLD SENSE SENSE VSS VSS sg13_lv_nmos w=12u l=1.5u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
 XMLO PG SENSE VSS VSS sg13_lv_nmos w=12u l=1.5u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
 
@@ -94,8 +94,8 @@ XRZ CZ PG VSS rppd w=1u l=9u b=0
 XSZ CZ PARK PG VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=11.52u ps=21.04u
 
 * park sources
-* 250 uA a side into SP/SN while PARK is high, the switches' share, so that the PMOS pair carries
-* the same current in both states; the small series switch keeps SP/SN capacitance low
+* 250 uA a side into SP/SN while PARK is high, near the switches' share, so that the PMOS pair
+* carries about the same current in both states; the small series switch keeps SP/SN capacitance low
 XKP KP IBIAS VDD VDD sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11.0p pd=59.8u ps=70.2u
 XKN KN IBIAS VDD VDD sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11.0p pd=59.8u ps=70.2u
 XKSP SP PARKB KP VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=16.64u
