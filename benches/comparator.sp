@@ -53,6 +53,10 @@ ACMP [cmp] [cmpd] adc_cmp
 * The hold latch starts with CMP high. Left alone, the operating point leaves it metastable.
 .ic v(xlat.q)={vdd} v(xlat.qb)=0
 
+* The preamp's gates and outputs float until the first AZ. With the larger latch pair the
+* operating point failed for some samples at ss_cold, so they start at 0 V as at power-up.
+.ic v(outp)=0 v(outn)=0 v(xpre.gp)=0 v(xpre.gn)=0
+
 .options method=gear reltol=1e-4
 
 .control
@@ -60,70 +64,44 @@ set num_threads=1
 save v(vdd) v(bbp) v(bbn) v(outp) v(outn) v(cmp) v(strobe) i(vmp)
 tran 0.1n 1850n 0 1n
 
-let half = 0.5*v(vdd)[0]
+let supply_v = v(vdd)[0]
 
 * idle supply
-meas tran imp_idle avg i(vmp) from=40n to=95n
-let preamp_idle_ua = 1e6*imp_idle
-print preamp_idle_ua
+let idle_i = i(vmp)
+let w_from = 40n
+let w_to = 95n
+.include include/idle_current.sp
 
 * decisions
-* CMP is read once it holds, just before the next strobe
-meas tran cmp_start find v(cmp) at=1040n
-meas tran cmp_pos find v(cmp) at=1440n
-meas tran cmp_neg find v(cmp) at=1840n
-let decision_start = cmp_start gt half
-let decision_pos = cmp_pos gt half
-let decision_neg = cmp_neg gt half
-let decision_errors = (1 - decision_pos) + decision_neg
-print decision_start decision_pos decision_neg decision_errors
+* CMP is read once it holds, just before the next strobe.
+let cmp_v = v(cmp)
+let read_pos = 1440n
+let read_neg = 1840n
+.include include/decisions.sp
 
 * latch delay
-* from the strobe of the first bit that changes CMP (normally the -3 mV bit, which the
-* initial condition below sets up)
-meas tran strobe_0 when v(strobe)=$&half rise=1
-meas tran strobe_1 when v(strobe)=$&half rise=2
-meas tran strobe_2 when v(strobe)=$&half rise=3
-meas tran cmp_edge when v(cmp)=$&half td=600n cross=1
-let latch_delay_ns = 1e9*(cmp_edge - strobe_0)
-if cmp_edge > strobe_1
-  let latch_delay_ns = 1e9*(cmp_edge - strobe_1)
-end
-if cmp_edge > strobe_2
-  let latch_delay_ns = 1e9*(cmp_edge - strobe_2)
-end
-print latch_delay_ns
+* The -3 mV bit normally changes CMP, which the initial condition below sets up.
+let strobe_v = v(strobe)
+let strobe_count = 3
+let edge_after = 600n
+.include include/latch_delay.sp
 
 * preamp gain
 * from the +0.3 mV and -0.3 mV bits, 1 ns before their strobes
 let vin = v(bbp) - v(bbn)
 let vout = v(outp) - v(outn)
-meas tran vin_pos find vin at=1049n
-meas tran vin_neg find vin at=1449n
-meas tran vout_pos find vout at=1049n
-meas tran vout_neg find vout at=1449n
-let preamp_gain = (vout_neg - vout_pos)/(vin_neg - vin_pos)
-print preamp_gain
+let read_pos = 1049n
+let read_neg = 1449n
+.include include/preamp_gain.sp
 
 * offset search
 * Seven single-shot decisions of the second bit, each after its own AZ, bisect +-1.6 mV.
-* The bounds are kept as shell variables because every tran opens a new plot.
 set lower = -1.6e-3
 set upper = 1.6e-3
-repeat 7
-  let middle = ($lower + $upper)/2
-  set trial = $&middle
-  alterparam vtrial = $trial
-  reset
-  tran 0.1n 1100n 0 1n
-  meas tran cmp_trial find v(cmp) at=1090n
-  if cmp_trial > 0.5*v(vdd)[0]
-    set upper = $trial
-  else
-    set lower = $trial
-  end
-end
-let offset_mv = 1e3*($lower + $upper)/2
-print offset_mv
+set search_steps = 7
+set trial_tran = ( 0.1n 1100n 0 1n )
+set read_trial = 1090n
+set supply = $&supply_v
+.include include/offset_search.sp
 .endc
 .end

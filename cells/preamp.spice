@@ -18,15 +18,18 @@ XMCP DP VCAS CP VSS sg13_lv_nmos w=32u l=0.3u ng=8 ad=6.08p as=7.28p pd=35.04u p
 XMCN DN VCAS CN VSS sg13_lv_nmos w=32u l=0.3u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 
 * loads
-* 31 kohm drops 0.53 V at tt and 0.58 V at ss_cold, which leaves the cascode 0.13 V there
-XRLP VDD DP VSS rppd w=0.5u l=60.06u b=0
-XRLN VDD DN VSS rppd w=0.5u l=60.06u b=0
+* 45 kohm carries about a quarter of the side current. The drop is largest during AZ, when
+* the gates sit at VB, and at ss_cold. 49 kohm put the cascodes in triode there for some
+* mismatch samples, and the residual offset reached 1 mV.
+XRLP VDD DP VSS rppd w=0.5u l=87.2u b=0
+XRLN VDD DN VSS rppd w=0.5u l=87.2u b=0
 
 * current bleed
-* Half of each side's 40 uA comes from a long PMOS, so the load resistor can be twice as
-* large for the same drop and the gain doubles. Its mismatch is stored with the pair's.
-XMBP DP PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMBN DN PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* Two and a half times the PMOS diode, so about three quarters of each side's 40 uA comes
+* from a long PMOS and the load can be larger for the same drop. The gain at ff_hot sets
+* the latch's share of the offset. The bleed's mismatch is stored with the pair's.
+XMBP DP PB VDD VDD sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMBN DN PB VDD VDD sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * kickback caps
 * 0.4 pF on each output gives the latch's kickback a real capacitance to work against.
@@ -48,7 +51,7 @@ XMN0 IBPRE IBPRE VSS VSS sg13_lv_nmos w=20u l=2u ng=4 ad=3.8p as=5.3p pd=21.52u 
 XMT TAIL IBPRE VSS VSS sg13_lv_nmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 * 10 uA for the PMOS side, half the diode
 XMN1 PB IBPRE VSS VSS sg13_lv_nmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-* PMOS diode at 10 uA; the bleed devices are twice and the reference leg four times its width
+* PMOS diode at 10 uA; the bleed devices are 2.5 and the reference leg 4 times its width
 XMP0 PB PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * reset and cascode references

@@ -149,5 +149,47 @@ foreach deck {loop_static_better loop_park_better} {
 lassign [simulate loop_positive.sp] status output
 check loop_positive_no_margin [expr {![dict exists [figures $output] phase_margin_deg] && [regexp {positive at low frequency} $output]}] "a positive loop was given a margin"
 
+# comparator idle current: 0.5 uA in the window, 20 uA after it
+lassign [simulate idle_known.sp] status output
+check idle_known {*}[near [figures $output] preamp_idle_ua 0.5 0.005]
+lassign [simulate idle_window.sp] status output
+check idle_window_fails [expr {![dict exists [figures $output] preamp_idle_ua] && [regexp {Error: idle window} $output]}] "a window past the run gave a figure"
+
+# comparator decisions, with each bit wrong on its own and both swapped
+lassign [simulate decisions_orders.sp] status output
+set found [figures $output]
+check decisions_right {*}[near $found errors_right 0 0]
+check decisions_pos_wrong {*}[near $found errors_pos_wrong 1 0]
+check decisions_pos_wrong_level {*}[near $found pos_wrong_pos 0 0]
+check decisions_neg_wrong {*}[near $found errors_neg_wrong 1 0]
+check decisions_neg_wrong_level {*}[near $found neg_wrong_neg 1 0]
+check decisions_swapped {*}[near $found errors_swapped 2 0]
+lassign [simulate decisions_undecided.sp] status output
+check decisions_undecided_fails [expr {![dict exists [figures $output] decision_errors] && [regexp {Error: CMP undecided} $output]}] "a half-supply CMP was counted as a decision"
+
+# latch delay from the first and from the third strobe
+lassign [simulate latch_delay_orders.sp] status output
+set found [figures $output]
+check latch_delay_first {*}[near $found delay_first 0.3 0.01]
+check latch_delay_third {*}[near $found delay_third 0.7 0.01]
+lassign [simulate latch_delay_none.sp] status output
+check latch_delay_none_fails [expr {![dict exists [figures $output] latch_delay_ns] && [regexp {Error: CMP does not change} $output]}] "a CMP that never changes gave a delay"
+
+# preamp gain of 12, plain and inverting
+lassign [simulate preamp_gain_known.sp] status output
+set found [figures $output]
+check preamp_gain_plain {*}[near $found gain_plain 12 0.01]
+check preamp_gain_inverted {*}[near $found gain_inverted -12 0.01]
+lassign [simulate preamp_gain_flat.sp] status output
+check preamp_gain_flat_fails [expr {![dict exists [figures $output] preamp_gain] && [regexp {Error: input steps} $output]}] "an input without a step gave a gain"
+
+# offset search on ideal comparators at +0.23 mV and -0.23 mV, within half of the last 25 uV step
+lassign [simulate offset_positive.sp] status output
+check offset_positive {*}[near [figures $output] offset_mv 0.23 0.0125]
+lassign [simulate offset_negative.sp] status output
+check offset_negative {*}[near [figures $output] offset_mv -0.23 0.0125]
+lassign [simulate offset_stuck.sp] status output
+check offset_stuck_fails [expr {![dict exists [figures $output] offset_mv] && [regexp {Error: offset below the search range} $output]}] "a comparator stuck high gave an offset"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -40,7 +40,7 @@ Every figure below is from the schematic (transistors with junction areas and es
 | Calibration logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus |
 | Routed logic, violations and slack | 0, at least 0 ns | | | | flow not built |
 
-The design review's own rows, from the same run:
+The design review's own rows, from the same run, except the comparator offset, which is from `signoff sim signoff/huenull.toml comparator --corner CORNER` with the resized preamp and latch (CI's 8 samples, schematic):
 
 | Row | Bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The design review's own rows, from the same run:
 | On switch VDS above VDSAT | at least 150 mV | 136 | 34 | 239 |
 | Trim step at code 32 | 0.1 to 0.35 % | 0.196 | 0.196 | 0.196 |
 | Test legs' mismatch, 8 samples | within 0.12 % | -0.041 to 0.029 | -0.043 to 0.030 | -0.042 to 0.031 |
-| Comparator offset, 8 samples | within 0.3 mV | 0.01 to 0.21 | -0.04 to 0.14 | 0.06 to 0.46 |
+| Comparator offset, 8 samples | within 0.3 mV | -0.06 to 0.06 | -0.19 to -0.01 | -0.06 to 0.16 |
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 
