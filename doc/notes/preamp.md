@@ -30,7 +30,7 @@ With 49 kohm loads the gain at ff_hot was 19.8 and the offset sigma there 0.078 
 
 ## Open: margin at ff_hot
 
-With 45 kohm loads every sample holds at each corner, but three sigma at ff_hot just reaches the 0.3 mV limit. More gain at ff_hot needs more headroom for the cascodes during AZ at ss_cold, or a second gain stage. These figures are from `signoff sim signoff/huenull.toml comparator --corner CORNER --samples 30` (schematic), except tt, which ran CI's 8 samples only.
+With 45 kohm loads every one of the default draw's 30 samples holds at each corner, but three sigma at ff_hot just reaches the 0.3 mV limit. Another draw (`--seed 2 --samples 10` at ff_hot) had one sample at 0.36 mV that decided +0.3 mV wrong, so the row is not yet robust. More gain at ff_hot needs more headroom for the cascodes during AZ at ss_cold, or a second gain stage. These figures are from `signoff sim signoff/huenull.toml comparator --corner CORNER --samples 30` (schematic), except tt, which ran CI's 8 samples only.
 
 | Corner | Samples | Sigma (mV) | Worst (mV) | Gain at the strobe | Latch delay (ns) |
 |---|---|---|---|---|---|
