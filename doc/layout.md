@@ -33,10 +33,10 @@ Matched devices are split into units of two or four fingers and placed in one ro
 | Devices | Schematic | Drawn |
 |---|---|---|
 | transconductor NMOS pair | 72/0.2, ng 24 a side | 6 units of 4 fingers of 3 um a side |
-| transconductor PMOS pair | 96/0.35, ng 16 a side | 4 units of 4 fingers of 6 um a side |
+| transconductor PMOS pair | 64/0.25, ng 16 a side | 4 units of 4 fingers of 4 um a side |
 | degeneration rppd | 12/4.2 a side | 4 parallel units of 3/4.2 a side, ABBA |
 | switch pairs (on SP, on SN) | 16/0.13, ng 4 each | 2 units of 2 fingers of 4 um each |
-| park pair (SP, SN) | 20/0.5, ng 4 a side | 2 units of 2 fingers of 5 um a side |
+| park pair (SP, SN) | 8/0.25, ng 4 a side | 2 units of 2 fingers of 2 um a side |
 | load-sense pair | 60/0.5, ng 12 a side | 3 units of 4 fingers of 5 um a side |
 | park sources | 50/1, ng 10 a side | 5 units of 2 fingers of 5 um a side |
 | mirror load | 12/1.5, ng 4 a side | 2 units of 2 fingers of 3 um a side |
@@ -45,33 +45,31 @@ Matched devices are split into units of two or four fingers and placed in one ro
 | load caps | 6 units of 28.8 um a side | columns P N N P, three units high |
 | trim bit switches | 2^k fingers of 12 um | one device a bit; bit 0 and the half step as 2 fingers of 6 um |
 
+The park pair's reference device (32/0.5) is four units of two fingers of 4 um, and the compensation is two MIM units of 28.8 um with a 1/9 rppd.
+
 LVS compares W and L after parallel devices are merged, so the drawn finger counts pass. Where they differ from the schematic's `ng` (the 2/1 devices, bit 0 and the half step, XSP as one finger of 4 um) the schematic's junction areas are a little off.
 
 ## Sign-off
 
 `make layout && signoff run signoff/mixer_core.toml` ends in SIGNOFF OPEN. DRC (the kit's KLayout deck) finds no error, LVS matches, and the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair left open) fails LVS as it should. The only open row is sp_cap. `signoff extract signoff/mixer_core.toml mixer_core` redoes the extraction and match in seconds.
 
-The figures below come from that run on the extracted layout (`build/signoff/mixer_core/report.json` and the extracted netlist of the sp_cap bench).
+The figures below come from `signoff run signoff/mixer_core.toml` on the extracted layout, after the park pair became 8/0.25 and the PMOS pair 64/0.25 (`build/signoff/mixer_core/report.json` and `spec/values.csv`).
 
 | Figure | Value |
 |---|---|
-| Bounding box | 139,278 um2 (259 x 539 um) |
-| Extracted wiring capacitance, all nets | 3295 fF |
-| SP wiring, extracted capacitors | 41.4 fF: 14.4 fF to VSS, 5.4 fF to SDP, 4.7 fF to VDD, 3.5 fF to SN, 2.3 fF each to RFP and PG |
-
-About half of the SP wiring (20.6 fF) lies inside the generated devices, found by extracting the generated cells on their own. That is the drain stripes' Metal1 beside the source stripes and gates of the pairs, the quad and the park-source switch, and the park pair's gates against their well and guard rings. SN reads 41.0 fF. The bench below sees 39.0 fF of the SP wiring at tt, because SDP and the other free nodes partly follow SP.
+| Bounding box | 139,407 um2 |
+| Extracted wiring capacitance, all nets | 3258 fF |
+| SP capacitance at 100 MHz, tt | 157.1 fF |
+| SP capacitance at 100 MHz, ss_cold | 156.7 fF |
+| SP capacitance at 100 MHz, ff_hot | 160.9 fF, 0.9 fF over the 160 fF budget |
 
 The sp_cap bench (`benches/sp_cap.sp`) holds every port at the whole circuit's DC levels, lets a free copy of the core settle SP, SN, PG and the baseband nodes, holds a second copy there and drives SP (then SN) with 1 V of AC at 100 MHz. The capacitance is the imaginary part of the current divided by the angular frequency.
 
-| Corner | SP, extracted (fF) | SN, extracted (fF) | Extracted devices alone (fF) | Wiring on SP (fF) | Schematic (fF) |
-|---|---|---|---|---|---|
-| tt | 196.7 | 196.3 | 157.6 | 39.0 | 161.1 |
-| ss_cold | 195.2 | 194.9 | 155.6 | 39.6 | 157.9 |
-| ff_hot | 203.8 | 203.5 | 164.8 | 39.0 | 170.2 |
+Before the smaller park pair and PMOS pair, the same run read 196.7 fF at tt and 203.8 fF at ff_hot, of which 39.0 fF was drawn wiring (about half of it inside the generated devices, the drain stripes' Metal1 beside the source stripes and gates). The drawn wiring added 167 fF in the first version and 52.5 fF before the narrow bands and shortened contacts. `doc/notes/layout.md` gives the steps.
 
-The extracted columns are the signoff run's. "Extracted devices alone" is the same deck run with ngspice on the extracted netlist with its capacitors taken out, and the wiring is the difference. The schematic column is `signoff sim signoff/mixer_core.toml sp_cap --schematic --corner tt,ss_cold,ff_hot`. The drawn junctions are a little smaller than the schematic's estimates, so the extracted devices read 2.3 to 5.4 fF under the schematic.
+## Simulation netlist
 
-The devices alone read 155.6 to 164.8 fF extracted and 157.9 to 170.2 fF on the schematic, so ff_hot would miss the 160 fF budget even with no wiring, and the row stays open until the budget or the device sizes change. The drawn wiring added 167 fF in the first version and 52.5 fF at tt before the narrow bands and shortened contacts, against 39.0 fF now. `doc/notes/layout.md` gives the steps.
+Magic's flat extraction, which sign-off matches against the schematic, keeps every interdigitated unit and dummy as a device of its own (415 MOS) and 1005 coupling capacitors. The whole-circuit benches simulate instead the netlist that `layout/extract.tcl` writes from the same cells (`build/layout/mixer_core.sim.spice`): parallel fingers merged, each merged MOS written as one device of M fingers so that it draws the mismatch of its whole area, and coupling under 0.2 fF dropped. It has 199 devices and 527 capacitors, and `signoff/huenull.toml` names it as mixer_core's `extracted` netlist, which sign-off matches against the schematic before it simulates it. The park bench at tt took 14 s on it against 50 s on Magic's full extraction, and read 211 ns against 204 ns of settling.
 
 ## Rendering
 
