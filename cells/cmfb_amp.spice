@@ -84,13 +84,14 @@ XRR4 RM2 VSS VSS rppd w=0.5u l=115u b=0
 XCR XR VSS cap_cmim w=25u l=25u
 
 * compensation
-* two load-cap units (2.5 pF) set the dominant pole; 2.4 kohm puts a zero near the loop's crossing,
+* three load-cap units (3.7 pF) set the dominant pole; 1.6 kohm puts a zero near the loop's crossing,
 * as far as the PG pole through it allows, and the sense caps give the lead at the load pole. Both
 * are rppd and cmim like R0 and CL, so they track. PARK shorts the resistor, since at park there
 * is no load pole.
 XCC1 VDD CZ cap_cmim w=28.8u l=28.8u
 XCC2 VDD CZ cap_cmim w=28.8u l=28.8u
-XRZ CZ PG VSS rppd w=1u l=9u b=0
+XCC3 VDD CZ cap_cmim w=28.8u l=28.8u
+XRZ CZ PG VSS rppd w=1u l=6u b=0
 XSZ CZ PARK PG VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=11.52u ps=21.04u
 
 * park sources

@@ -14,7 +14,8 @@ XMPP SP PG SDP VDD sg13_lv_pmos w=64u l=0.25u ng=16 ad=12.16p as=13.36p pd=70.08
 XMPN SN PG SDN VDD sg13_lv_pmos w=64u l=0.25u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
 
 * source degeneration
-* about 100 ohm, 0.12 V at 1.25 mA, which is what PG's range allows at ss_cold
-XRDP VDD SDP VSS rppd w=12u l=4.2u b=0
-XRDN VDD SDN VSS rppd w=12u l=4.2u b=0
+* about 15 ohm only: at 85 C and 1.08 V the pair carries 1.7 mA, and 100 ohm took PG to 0.10 V,
+* where the error amplifier's pull-down leaves saturation and the loop lost 17 dB
+XRDP VDD SDP VSS rppd w=24u l=0.5u b=0
+XRDN VDD SDN VSS rppd w=24u l=0.5u b=0
 .ends transconductor

@@ -456,8 +456,8 @@ set GM_PNF 4
 set GM_PUNITS 4        ;# units per side (even)
 set GM_NBANDS {0.36 0.72 0.36}
 set GM_PBANDS {0.36 0.8 0.8 0.36}
-set GM_RW 3.0
-set GM_RL 4.2
+set GM_RW 6.0
+set GM_RL 0.5
 set GM_RUNITS 4        ;# parallel units per side (even)
 
 edit transconductor
@@ -513,11 +513,11 @@ set CM_IL 0.13
 set CM_RW 0.5          ;# sense and reference divider units, rppd 0.5/115
 set CM_RL 115.0
 set CM_ZW 1.0          ;# zero resistor rppd 1/6
-set CM_ZL 9.0
+set CM_ZL 6.0
 # MIM: {width top bottom}, placed left of the columns; those that reach BBP and BBN lowest, clear
 # of the load's straps
 set CM_CAPS {14.0 BBP XS 14.0 BBN XS 25.0 XR VSS
-             28.8 VDD CZ 28.8 VDD CZ}
+             28.8 VDD CZ 28.8 VDD CZ 28.8 VDD CZ}
 set CM_Y 62.0          ;# bottom of the amplifier
 
 edit cmfb_amp
