@@ -2,7 +2,7 @@
 
 Huenull is the I-channel downconverter of a zero-IF cellular FDD receiver on IHP SG13G2. It is a 2.14 GHz active mixer built from sg13_lv devices, for 1.08 to 1.32 V and -40 to 85 C, whose IIP2 is to reach 60 dBm after a start-up calibration, so that transmitter leakage needs no external SAW filter.
 
-A pseudo-differential common-source transconductor drives a double-balanced NMOS quad into rppd and cap_cmim loads. Its common-mode current is returned by shunt-shunt feedback: a PMOS pair at the transconductor drains, driven by a single-stage error amplifier, sinks the baseband common-mode products before they reach the switches, and carries about 80 % of the DC current so that the loads drop little. At start-up a successive-approximation search in SystemVerilog trims the P load against the N load with a six-bit rppd array, sensing the step that two matched 100 uA test currents make through an auto-zeroed preamplifier and a StrongARM latch.
+A pseudo-differential common-source transconductor drives a double-balanced NMOS quad into rppd and cap_cmim loads. Its common-mode current is returned by shunt-shunt feedback: a PMOS pair at the transconductor drains, driven by a single-stage error amplifier, sinks the baseband common-mode products before they reach the switches, and carries about 85 % of the DC current so that the loads drop little. In operation the amplifier senses the load nodes' common mode, through matched rppd dividers, against VREFO, a replica of the load drop; at park (PARK high) its tail is steered to a second pair that holds the SP/SN common mode at VREFS while the switches are off. At start-up a successive-approximation search in SystemVerilog trims the P load against the N load with a six-bit rppd array, sensing the step that two matched 100 uA test currents make through an auto-zeroed preamplifier and a StrongARM latch, with a half-step shunt on the N side while CAL is high so that the search ends on the nearest code.
 
 ```
             VDD --+--------------+--------------+---------------+
@@ -10,13 +10,15 @@ A pseudo-differential common-source transconductor drives a double-balanced NMOS
                   |              | (P side)     | legs 2x100 uA |
  BBP/BBN  <-------+-- switch_quad +-------------+---------------+
   (to preamp)          |   |   LOP/LON (DC-coupled around VBLO)
-                       SP  SN  <-- PMOS pair (gate PG) <-- cmfb_amp <-- VREFS
-                       |   |         senses the SP/SN common mode
+                       SP  SN  <-- PMOS pair (gate PG) <-- cmfb_amp <-- VREFO, VREFS, PARK
+                       |   |         senses BBP/BBN (SP/SN at park)
                     transconductor (pseudo-differential CS NMOS) <-- RFP/RFN (DC-coupled at VBGM)
 
  BBP/BBN --> preamp (auto-zeroed) --> latch (StrongARM) --> CMP --> calibration (SAR)
- calibration --> TRIM[5:0], TEST, AZ, STROBE, CAL, PARK (to the LO)
+ calibration --> TRIM[5:0], TEST, AZ, STROBE, CAL, PARK (to the LO and cmfb_amp)
 ```
+
+The transconductor with its loop, the quad, the load and the trim array are drawn as one core, mixer_core, by a Magic script from the kit's device generators (doc/layout.md, picture in doc/mixer_core.png), and every whole-circuit bench simulates its extracted netlist.
 
 ## Results
 
@@ -60,38 +62,39 @@ On a fresh machine these two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make main` | builds the logic and runs the whole circuit at typical: the conversion gain transient, then the calibration with the logic in the loop (8 mismatch samples), printing their figures |
-| `make test` | the tests: known-answer tests of the benches' measurements, the logic benches, then `signoff run` on every configuration in signoff/ |
+| `make main` | builds the logic and the drawn core, and runs the whole circuit at typical: the conversion gain transient, then the calibration with the logic in the loop (8 mismatch samples), printing their figures |
+| `make test` | the tests: known-answer tests of the benches' measurements, the logic benches, then `signoff run` on every configuration in signoff/ (the whole circuit, and the drawn core's DRC, LVS and extraction) |
 
-`bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys) and calls `make test`. To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`.
+`bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys, magic), calls `make test` and prints its CPU time. To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench once at the corner crossings outside CI (doc/crossings.md).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: the eight leaves, and the parents mixer and huenull |
+| cells/ | one SPICE subcircuit a block: the five parts of the drawn core, mixer_core itself, bias, preamp, latch, and the top, huenull |
+| layout/ | the Magic script that draws mixer_core, and the one that extracts its simulation netlist |
 | rtl/ | the calibration logic |
 | tb/ | its Icarus testbenches and their runner |
 | benches/ | the ngspice benches, with shared drivers and measures in benches/include/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (huenull, mixer_core, and the crossings in signoff/crossings/), the locked limits and the pending list |
 | tests/ | known-answer cases of the measures (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | the design review, the calibration logic, and notes on design failures (doc/notes/) |
+| doc/ | the design review, the calibration logic, the layout, the crossings, simulation times, and notes on design failures (doc/notes/) |
 
 ## Blocks
 
 | Block | Ports | Contents |
 |---|---|---|
-| transconductor | VDD VSS RFP RFN SP SN PG | 72/0.2 NMOS pair, 64/0.2 PMOS pair on PG |
-| cmfb_amp | VDD VSS SP SN VREFS PG IBIAS | PMOS-input error amplifier, 40 uA, 0.7 pF and 500 ohm on PG |
+| transconductor | VDD VSS RFP RFN SP SN PG | 72/0.2 NMOS pair, 64/0.25 PMOS pair on PG with about 15 ohm of source degeneration |
+| cmfb_amp | VDD VSS SP SN BBP BBN VREFS VREFO PG IBIAS PARK | PMOS-input error amplifier with two pairs on one mirror: the load-sense pair (60/0.5, 160 uA, divided load common mode against divided VREFO) and the park pair (8/0.25, 120 uA, SP/SN against VREFS), PARK steering the tail; 3.7 pF and 1.6 kohm on PG, the resistor shorted at park; PARK-enabled 250 uA sources into SP/SN |
 | switch_quad | SP SN LOP LON BBP BBN VSS | four 16/0.13 NMOS switches |
-| load | VDD TOPP TOPN BBP BBN VSS | R0 = 1.5 kohm (400 ohm top segment, 1260 ohm lower), CL = 12.5 pF per side |
-| trim_array | VDD VSS TOPP TOPN T0..T5 | six binary-weighted 19.2 kohm rppd shunts on the P top segment, a fixed 32-unit shunt on the N side |
-| bias | VDD VSS CAL TEST BBP BBN VBGM VREFS VBLO IBCM IBPRE | constant-gm and threshold references with start-up, VBGM, VREFS and VBLO replicas, test legs |
+| load | VDD TOPP TOPN BBP BBN VSS | R0 = 2.4 kohm (400 ohm top segment, 2160 ohm lower), CL = 7.5 pF per side in six 28.8 um MIM units |
+| trim_array | VDD VSS TOPP TOPN T0..T5 CAL | six binary-weighted 19.2 kohm rppd shunts on the P top segment, a fixed 32-unit shunt on the N side, and a half-step shunt on N while CAL is high |
+| mixer_core | VDD VSS RFP RFN LOP LON BBP BBN T0..T5 VREFS VREFO IBCM PARK CAL | the five parts above, drawn as one cell |
+| bias | VDD VSS CAL TEST BBP BBN VBGM VREFS VREFO VBLO IBCM IBPRE | constant-gm and threshold references with start-up, VBGM, VREFS, VREFO and VBLO replicas, test legs |
 | preamp | VDD VSS INP INN OUTP OUTN AZ CAL IBPRE | auto-zeroed, resistor-loaded cascoded NMOS pair |
 | latch | VDD VSS INP INN STROBE CMP | StrongARM latch with SR output |
-| mixer | VDD VSS RFP RFN LOP LON BBP BBN T0..T5 VREFS IBCM | transconductor, cmfb_amp, switch_quad, load, trim_array |
-| huenull | VDD VSS RFP RFN LOP LON BBP BBN VBGM VBLO T0..T5 CAL TEST AZ STROBE CMP | mixer, bias, preamp, latch |
-| calibration (RTL) | clk rst_n start cmp trim[5:0] test az strobe cal park done | successive-approximation search, 56 cycles to DONE |
+| huenull | VDD VSS RFP RFN LOP LON BBP BBN VBGM VBLO T0..T5 CAL TEST AZ STROBE PARK CMP | mixer_core, bias, preamp, latch |
+| calibration (RTL) | clk rst_n start cmp trim[5:0] test az strobe cal park done | successive-approximation search, DONE 8 cycles after PARK falls, 60 cycles in all |
 
 The RF and LO inputs are DC-coupled. The driving stage holds RFP/RFN at VBGM, and the LO buffer sits on VBLO, swinging 0.30 V peak per side, and holds both outputs at VBLO while PARK is high. The benches model both drivers with 50 ohm per side.
 

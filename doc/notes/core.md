@@ -52,3 +52,7 @@ At tt the load common mode is within 10 mV of its level about 100 ns after PARK 
 ## Switch headroom at ss_cold
 
 At ss_cold the on switch keeps 95 to 97 mV above VDSAT with static LO (op bench), against 150 mV. The load drop is 0.46 V there and SP sits at 0.36 V, since VBLO is made for a 0.3 mA switch and the switch carries 0.17 mA. Lowering VREFS from 0.35 to 0.32 V was tried: SP in operation did not move, because VBLO comes from the switch replica alone, and the parked switches then drew 7.6 uA at tt instead of 1.6 uA, so it was reverted. The row stays open.
+
+## Degeneration starved PG at 85 C and 1.08 V
+
+The first crossing run (`make crossings`, schematic of the parts with the extracted core) found the loop's attenuation at 13.3 dB at ss, 1.08 V, 85 C with bcs passives, and 17.9 dB at ff, 1.08 V, 85 C, against 30 dB. There the transconductor carries 1.7 to 1.8 mA, and the PMOS pair's 100 ohm of degeneration took PG to 0.10 V and 0.14 V, where the error amplifier's NMOS pull-down leaves saturation. Without degeneration PG sat at 0.25 V and the loop read 35 dB, with 56 degrees, in a scratch deck of the cmfb rig. Fix: about 15 ohm (24/0.5 rppd), which keeps PG at 0.24 V there, and a third compensation unit with a 1.6 kohm zero resistor for the higher loop gain. The noise stretch loses what the degeneration gave.
