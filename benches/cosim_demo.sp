@@ -75,7 +75,7 @@ ccmp CMP 0 20f
 set num_threads=1
 save VDD CLK START T0 T1 T2 T3 T4 T5 TEST AZ STROBE CAL PARK DONE
 * The bridges see an edge only at an analog time point, so the step bounds the timing error.
-tran 50p 3.2u
+tran 50p 3.6u
 
 let threshold = v(VDD)[0] / 2
 let last = length(time) - 1

@@ -84,7 +84,7 @@ tests/faults/comparator_inverted.patch inverts the comparator decision. Applied 
 | the testbench with the half-step shunt left out of the model | failures = 820, largest residual 1.000 of a step |
 | tclsh tb/run_test.tcl | all 10 cases pass |
 | Yosys synth | 22 flops, no latches |
-| signoff sim signoff/huenull.toml calibration --corner tt (transistors with this logic, 8 samples) | cycles = 56 in every sample, final codes 29 to 33 |
+| signoff run signoff/huenull.toml, calibration bench (extracted core with this logic, 8 samples at each of tt, ss_cold and ff_hot) | cycles = 60 in every sample, final codes 27 to 39 |
 
 ## Co-simulation in ngspice
 
@@ -92,7 +92,7 @@ benches/cosim_demo.sp runs the compiled logic inside ngspice through the XSPICE 
 
 The behavioural comparator has no half-step offset. In its load model code 21 leaves R_P 1.1 ohm above R_N and code 22 leaves it 2.7 ohm below, so 21 is both the highest code above balance and the nearest one.
 
-The deck prints `cycles`, `final_code` and the final level of each trim bit, and echoes the delay of each output edge after the clock edge that launches it. Delays are taken from the clock crossing VDD/2 at the bridge input to the buffered output crossing VDD/2. The table is from `signoff sim signoff/huenull.toml cosim --corner CORNER` at each corner, with LOOP_SETTLE_CYCLES at 4 (before it was raised to 8; not rerun since, so the cycle count there is 4 short).
+The deck prints `cycles`, `final_code` and the final level of each trim bit, and echoes the delay of each output edge after the clock edge that launches it. Delays are taken from the clock crossing VDD/2 at the bridge input to the buffered output crossing VDD/2. The table is from `signoff sim signoff/huenull.toml cosim --corner CORNER` at each corner, with LOOP_SETTLE_CYCLES at 4. After it was raised to 8 the deck was rerun at tt alone, which gave 60 cycles and code 21; the delays below were not measured again.
 
 | Corner | cycles | final_code | rising outputs | falling outputs |
 |---|---|---|---|---|
@@ -100,4 +100,4 @@ The deck prints `cycles`, `final_code` and the final level of each trim bit, and
 | ss_cold | 56 | 21 | 237 ps | 221 ps |
 | ff_hot | 56 | 21 | 160 ps | 149 ps |
 
-Every measured edge (the first rise or fall of each output, the first decision at edge 12, PARK and CAL falling at edge 52 and DONE at edge 56) landed on the clock edge that the sequence table gives, at all three corners. The delays of one direction agree within 1 ps, because the RTL is zero-delay and every output has the same bridge, buffer and load.
+Every measured edge (the first rise or fall of each output, the first decision at edge 12, PARK and CAL falling at edge 52 and DONE at edge 56 with the settle count at 4) landed on the clock edge that the sequence table gives, at all three corners. The delays of one direction agree within 1 ps, because the RTL is zero-delay and every output has the same bridge, buffer and load.
