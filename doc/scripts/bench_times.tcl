@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Seconds each bench took at each corner in a sign-off run folder, from its run folders' times
 # usage: tclsh doc/scripts/bench_times.tcl build/signoff/huenull/spec
-# Each run is one single-threaded ngspice, so on a machine with a free core per run the time from
-# its deck to the end of its log is its CPU time.
+# Each run is one single-threaded ngspice (or a command), so on a machine with a free core per run
+# the time from its deck to the end of its log is close to its CPU time.
 
 set top [lindex $argv 0]
 if {$top eq "" || ![file isdirectory $top]} {
@@ -14,8 +14,13 @@ array set seconds {}
 array set runs {}
 foreach bench [lsort [glob -nocomplain -types d -directory $top *]] {
     foreach run [glob -nocomplain -types d -directory $bench *] {
+        # a deck and its log, or a command bench's command line and its log
         set deck [file join $run run.sp]
         set log [file join $run run.log]
+        if {![file exists $deck]} {
+            set deck [file join $run command.log.cmd]
+            set log [file join $run command.log]
+        }
         if {![file exists $deck] || ![file exists $log]} {
             puts stderr "Error: $run has no deck or no log"
             exit 1

@@ -1,15 +1,48 @@
-# Simulation steps and times
-
-## Step sizes of the long transients
-
-The long transients run with a 4 ps largest step. Each was checked by halving it on the same deck and corner, and the figure moved by far less than 0.05 dB.
-
-| Bench | Corner | Netlist | Figure at 8 ps | at 4 ps | at 2 ps |
-|---|---|---|---|---|---|
-| gain | ss_cold | schematic, R0 = 2.4 kohm, before the park pair and PMOS pair were resized | 16.345 dB | 16.386 dB | 16.376 dB |
-| power | tt | extracted core, 96/0.35 PMOS pair | | 4.2715 mW | 4.2706 mW |
-| rectification | tt | extracted core, 64/0.25 PMOS pair | | a2_seen 5.0717 mA/V2, ratio 1.0097 | a2_seen 5.0656 mA/V2, ratio 1.0082 |
-
-Going from 4 ps to 2 ps moves the gain by 0.010 dB, a2_seen by 0.01 dB and the power by 0.02 %. The 8 ps step moves the gain by 0.041 dB from 4 ps, which is too close to 0.05 dB to keep. The noise bench's gain transient uses the same 4 ps. The runs were made by ngspice on the decks that `signoff sim` wrote, with only the `tran` line changed.
-
-The calibration bench (100 ps smallest, 1 ns largest step, static LO), the op bench's 20 ns running-LO transient (2 ps) and the start-up and park benches were not part of this check.
+| Bench | Corner | Runs | Seconds |
+|---|---|---|---|
+| bandwidth | ff_hot | 1 | 1 |
+| bandwidth | ss_cold | 1 | 2 |
+| bandwidth | tt | 1 | 1 |
+| bias | ff_hot | 1 | 0 |
+| bias | ss_cold | 1 | 0 |
+| bias | tt | 1 | 0 |
+| bias_startup | ff_hot | 1 | 2 |
+| bias_startup | ss_cold | 1 | 3 |
+| bias_startup | tt | 1 | 2 |
+| calibration | ff_hot | 8 | 797 |
+| calibration | ss_cold | 8 | 875 |
+| calibration | tt | 8 | 864 |
+| cmfb | ff_hot | 9 | 111 |
+| cmfb | ss_cold | 9 | 152 |
+| cmfb | tt | 9 | 130 |
+| comparator | ff_hot | 9 | 283 |
+| comparator | ss_cold | 9 | 260 |
+| comparator | tt | 9 | 233 |
+| cosim | tt | 1 | 39 |
+| gain | ff_hot | 1 | 408 |
+| gain | ss_cold | 1 | 397 |
+| gain | tt | 1 | 406 |
+| legs | ff_hot | 8 | 2 |
+| legs | ss_cold | 8 | 3 |
+| legs | tt | 8 | 2 |
+| logic | tt | 1 | 1 |
+| noise | ff_hot | 1 | 476 |
+| noise | ss_cold | 1 | 505 |
+| noise | tt | 1 | 488 |
+| op | ff_hot | 1 | 134 |
+| op | ss_cold | 1 | 146 |
+| op | tt | 1 | 117 |
+| park | ff_hot | 1 | 10 |
+| park | ss_cold | 1 | 9 |
+| park | tt | 1 | 11 |
+| power | tt | 1 | 179 |
+| rectification | ff_hot | 1 | 618 |
+| rectification | ss_cold | 1 | 621 |
+| rectification | tt | 1 | 629 |
+| startup | ff_hot | 1 | 8 |
+| startup | ss_cold | 1 | 10 |
+| startup | tt | 1 | 10 |
+| trim | ff_hot | 1 | 1 |
+| trim | ss_cold | 1 | 1 |
+| trim | tt | 1 | 0 |
+| all | | | 8947 |

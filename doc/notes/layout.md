@@ -17,7 +17,7 @@ Failures met while drawing mixer_core with `layout/mixer_core.tcl`, with cause a
 | The planted fault's build failed | the patch tested a transconductor size that is not yet set while the quad is drawn | it tests the edit cell instead |
 | sp_cap still 212 fF after the tracks were shortened | the narrow Metal3 tracks of SP and SN ran 0.2 to 0.3 um from the wide VSS, VDD and gate tracks for the whole row | SP and SN go up a stack of vias to 0.3 um Metal5 over the pair rows and the error amplifier's gate bars, with 0.3 um columns one slot apart: 188 fF, then 204 fF with the later 96/0.35 PMOS pair, whose devices alone give 160.6 fF |
 | M2.b at the PMOS pair's dummies after its source moved to the degeneration nodes | with no VDD track in the row, the dummy's plate was tied to one bulk stack and ended 0.16 um from the other | the tie runs across the whole top of the dummy's ring and takes both stacks |
-| LVS against the main tree's cells/mixer_core.spice fails | its estimated wire loads (CWSP and ten more) are ideal capacitors, which signoff's LVS refuses | LVS used layout/mixer_core.spice, the same netlist without them, until the schematic dropped its wire loads. It now compares with cells/mixer_core.spice |
+| LVS against cells/mixer_core.spice fails | its estimated wire loads (CWSP and ten more) are ideal capacitors, which signoff's LVS refuses | LVS used layout/mixer_core.spice, the same netlist without them, until the schematic dropped its wire loads. It now compares with cells/mixer_core.spice |
 | The 4/0.13 park-tail switch drawn as two fingers of 2 um has no room for its two tracks | each track over the stripes needs 0.72 um so that its metal2 pieces reach the minimum area, and 2 um fingers leave 1.62 um | one finger of 4 um, with via2 on the gate pad and both gate pads extended over the guard ring |
 | The divider units (0.5/115) cannot stand beside the amplifier's rows | their tracks run to the columns at the height of the units' ends, and with the 120/1 load-sense pair the rows reach past those heights | the dividers sit above the rows, and the load above them |
 | LVS after R0 went to 2.4 kohm: XRZ 1/11.3 against 1/6, XRBP and XRBN 4/23.8 against 4/33, load caps of 6635.5 um2 a side against 4976.6 | the script still drew the earlier zero resistor, lower segments and eight caps a side | `CM_ZL 6.0`, `LD_LB 33.0`, and `CAP_COLS {P N N P}` with `CAP_ROWS 3`, so six units a side stay in interleaved columns |
