@@ -66,7 +66,7 @@ XMLD SENSE SENSE VSS VSS sg13_lv_nmos w=12u l=1.5u ng=4 ad=2.04p as=3.06p pd=14.
 XMLO PG SENSE VSS VSS sg13_lv_nmos w=12u l=1.5u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
 
 * load common-mode sense
-* 60 kohm from each load node (33 R0, 0.25 dB of gain) and 30 kohm to VSS halve the common mode; the
+* 60 kohm from each load node (25 R0, 0.3 dB of gain) and 30 kohm to VSS halve the common mode; the
 * feed-forward caps, against the sense pair's gates, make a lead near the load pole
 XRSP BBP XS VSS rppd w=0.5u l=115u b=0
 XRSN BBN XS VSS rppd w=0.5u l=115u b=0
