@@ -34,7 +34,7 @@ Matched devices are split into units of two or four fingers and placed in one ro
 |---|---|---|
 | transconductor NMOS pair | 72/0.2, ng 24 a side | 6 units of 4 fingers of 3 um a side |
 | transconductor PMOS pair | 64/0.25, ng 16 a side | 4 units of 4 fingers of 4 um a side |
-| degeneration rppd | 12/4.2 a side | 4 parallel units of 3/4.2 a side, ABBA |
+| degeneration rppd | 24/0.5 a side | 4 parallel units of 6/0.5 a side, ABBA |
 | switch pairs (on SP, on SN) | 16/0.13, ng 4 each | 2 units of 2 fingers of 4 um each |
 | park pair (SP, SN) | 8/0.25, ng 4 a side | 2 units of 2 fingers of 2 um a side |
 | load-sense pair | 60/0.5, ng 12 a side | 3 units of 4 fingers of 5 um a side |
@@ -45,23 +45,23 @@ Matched devices are split into units of two or four fingers and placed in one ro
 | load caps | 6 units of 28.8 um a side | columns P N N P, three units high |
 | trim bit switches | 2^k fingers of 12 um | one device a bit; bit 0 and the half step as 2 fingers of 6 um |
 
-The park pair's reference device (32/0.5) is four units of two fingers of 4 um, and the compensation is two MIM units of 28.8 um with a 1/9 rppd.
+The park pair's reference device (32/0.5) is four units of two fingers of 4 um, and the compensation is three MIM units of 28.8 um with a 1/6 rppd.
 
 LVS compares W and L after parallel devices are merged, so the drawn finger counts pass. Where they differ from the schematic's `ng` (the 2/1 devices, bit 0 and the half step, XSP as one finger of 4 um) the schematic's junction areas are a little off.
 
 ## Sign-off
 
-`make layout && signoff run signoff/mixer_core.toml` ends in SIGNOFF OPEN. DRC (the kit's KLayout deck) finds no error, LVS matches, and the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair left open) fails LVS as it should. The only open row is sp_cap. `signoff extract signoff/mixer_core.toml mixer_core` redoes the extraction and match in seconds.
+`make layout && signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no error, LVS matches, and the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair left open) fails LVS as it should. The row sp_cap is met at the three corners. `signoff extract signoff/mixer_core.toml mixer_core` redoes the extraction and match in seconds.
 
-The figures below come from `signoff run signoff/mixer_core.toml` on the extracted layout, after the park pair became 8/0.25 and the PMOS pair 64/0.25 (`build/signoff/mixer_core/report.json` and `spec/values.csv`).
+The figures below come from the `signoff run signoff/mixer_core.toml` that `bash .ci/run` made in a fresh clone of commit 722ed16, on the extracted layout (`build/signoff/mixer_core/report.json` and `spec/values.csv`). At the commit before the degeneration was cut to 24/0.5 and the compensation given its third unit, the same run read 157.1, 156.7 and 160.9 fF.
 
 | Figure | Value |
 |---|---|
-| Bounding box | 139,407 um2 |
-| Extracted wiring capacitance, all nets | 3258 fF |
-| SP capacitance at 100 MHz, tt | 157.1 fF |
-| SP capacitance at 100 MHz, ss_cold | 156.7 fF |
-| SP capacitance at 100 MHz, ff_hot | 160.9 fF, 0.9 fF over the 160 fF budget |
+| Bounding box | 138,631 um2 |
+| Extracted wiring capacitance, all nets | 3285 fF |
+| SP capacitance at 100 MHz, tt | 157.8 fF |
+| SP capacitance at 100 MHz, ss_cold | 158.1 fF |
+| SP capacitance at 100 MHz, ff_hot | 158.4 fF |
 
 The sp_cap bench (`benches/sp_cap.sp`) holds every port at the whole circuit's DC levels, lets a free copy of the core settle SP, SN, PG and the baseband nodes, holds a second copy there and drives SP (then SN) with 1 V of AC at 100 MHz. The capacitance is the imaginary part of the current divided by the angular frequency.
 
