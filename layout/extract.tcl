@@ -32,6 +32,29 @@ proc scaled {value factor} {
     return "[expr {$number * $factor}]$unit"
 }
 
+# Magic gives each rppd body a node of its own, joined to the circuit by capacitance alone: the
+# body's capacitance would float, and the operating point would find a singular matrix. Each
+# capacitor at a body is split in halves to the resistor's two ends, as a pi section.
+set ends [dict create]
+set input [open mixer_core_flat.ext r]
+foreach line [split [read $input] \n] {
+    if {[regexp {^device rsubckt rppd \S+ \S+ \S+ \S+ \S+ \S+ "[^"]*" "([^"]*)" \S+ \S+ "([^"]*)" \S+ \S+ "([^"]*)"} \
+            $line -> body first second]} {
+        dict set ends $body [list $first $second]
+    }
+}
+close $input
+if {[dict size $ends] == 0} {
+    puts stderr "Error: no rppd body found in mixer_core_flat.ext"
+    exit 1
+}
+proc halves {node} {
+    if {[dict exists $::ends $node]} {
+        return [lmap end [dict get $::ends $node] {list $end 0.5}]
+    }
+    return [list [list $node 1.0]]
+}
+
 set input [open mixer_core_flat.spice r]
 set text [string map [list "\n+" ""] [read $input]]
 close $input
@@ -61,7 +84,34 @@ foreach line [split $text \n] {
         }
         set line [join $fields " "]
     }
+    if {[regexp {^(C[0-9]+) (\S+) (\S+) ([0-9.eE+-]+)([fpn]?)( \$ \*\*FLOATING)?$} $line -> name a b value unit]} {
+        set k 0
+        foreach pa [halves $a] {
+            foreach pb [halves $b] {
+                lassign $pa na wa
+                lassign $pb nb wb
+                if {$na ne $nb} {
+                    puts $output "${name}_$k $na $nb [expr {$value * $wa * $wb}]$unit"
+                }
+                incr k
+            }
+        }
+        continue
+    }
+    if {[regexp {^C} $line]} {
+        puts stderr "Error: unparsed capacitor line: $line"
+        exit 1
+    }
     puts $output $line
 }
 close $output
+set input [open mixer_core.sim.spice r]
+set written [read $input]
+close $input
+foreach token [regexp -all -inline {\S+} $written] {
+    if {[dict exists $ends $token]} {
+        puts stderr "Error: rppd body $token is still in the simulation netlist"
+        exit 1
+    }
+}
 quit -noprompt

@@ -125,8 +125,8 @@ check final_code_known {*}[near $found final_code 21 0]
 lassign [simulate cycles_no_done.sp] status output
 check cycles_no_done_fails [expr {![dict exists [figures $output] cycles] || [regexp {(?i)error} $output]}] "cycles were given without DONE"
 
-# loop margin and attenuation, with the worse state on either side
-foreach deck {loop_static_better loop_park_better} {
+# loop margin and attenuation from held and closed runs, with the worse state on either side
+foreach deck {clamp_static_better clamp_park_better} {
     lassign [simulate $deck.sp] status output
     set found [figures $output]
     set static [state_parameters $deck.sp s]
@@ -136,13 +136,12 @@ foreach deck {loop_static_better loop_park_better} {
     check ${deck}_pm_static {*}[near $found pm_static $margin_static 0.2]
     check ${deck}_pm_park {*}[near $found pm_park $margin_park 0.2]
     check ${deck}_worst {*}[near $found phase_margin_deg [expr {min($margin_static, $margin_park)}] 0.2]
-    set text [read [set channel [open $deck.sp]]][close $channel]
-    regexp {let att_park = (\S+)} $text -> injected_park
-    set expected [expr {min([attenuation $static], [attenuation $park], 100, $injected_park)}]
-    check ${deck}_attenuation {*}[near $found attenuation_db $expected 0.05]
+    check ${deck}_attenuation {*}[near $found attenuation_db [expr {min([attenuation $static], [attenuation $park])}] 0.05]
 }
-lassign [simulate loop_positive.sp] status output
-check loop_positive_no_margin [expr {![dict exists [figures $output] phase_margin_deg] && [regexp {positive at low frequency} $output]}] "a positive loop was given a margin"
+lassign [simulate clamp_positive.sp] status output
+check clamp_positive_no_margin [expr {![dict exists [figures $output] phase_margin_deg] && [regexp {positive at low frequency} $output]}] "a positive loop was given a margin"
+lassign [simulate clamp_missing.sp] status output
+check clamp_missing_fails [regexp {Error: RHS "vd_park/vc_park - 1" invalid} $output] "a missing held run raised no error"
 
 # trim array: a linear one with the smallest drop at bit 0, then one with it at bit 5 and two codes
 # that fail to fall

@@ -1,10 +1,8 @@
 * phase margin and common-mode attenuation of the static-LO and park loops
-* in: vectors t_static and t_park (loop gain, Middlebrook's double injection) and att_static and att_park
-* (dB, injected common-mode current over that reaching the switches, at 1 MHz)
-* out: phase_margin_deg and attenuation_db, the worse of the two states. A state's attenuation is the
-* smaller of |1 + T| and the injected ratio at 1 MHz, because a loop that has latched to a rail starves
-* the switches and shows a large injected ratio. A state whose loop is positive at low frequency, or
-* never crosses unity, gives no margin and says so.
+* in: vectors t_static and t_park (loop gain against frequency)
+* out: phase_margin_deg and attenuation_db (|1 + T| at 1 MHz), the worse of the two states. A loop
+* that has latched to a rail has no gain left, so its |1 + T| is near 0 dB. A state whose loop is
+* positive at low frequency, or never crosses unity, gives no margin and says so.
 let worst_pm = 1e9
 foreach state static park
   let tl = t_$state
@@ -46,12 +44,8 @@ foreach state static park
   let one_plus_t = mag(1 + t_$state)
   meas ac loop_att_$state find one_plus_t at=1e6
   let att_loop = 20*log10(loop_att_$state)
-  let att_both = att_$state
-  if att_loop < att_both
-    let att_both = att_loop
-  end
-  if att_both < attenuation_db
-    let attenuation_db = att_both
+  if att_loop < attenuation_db
+    let attenuation_db = att_loop
   end
 end
 print attenuation_db
