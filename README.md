@@ -22,7 +22,7 @@ The transconductor with its loop, the quad, the load and the trim array are draw
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/huenull.toml` of commit 45faf3d plus the cosim bench's longer transient (run alone at tt afterwards); the `bash .ci/run` of commit 722ed16 in a fresh clone repeated every figure, cosim included, to the digits shown. mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The cmfb and op benches build the core from its parts' schematics, because they break the loop at PG or probe devices by name; the extraction adds only capacitance, so the op bench's DC state is the same. Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
+Every figure below comes from one `signoff run signoff/huenull.toml` of commit 45faf3d plus the cosim bench's longer transient (run alone at tt afterwards); the `bash .ci/run` of commit 722ed16 in a fresh clone repeated every figure, cosim included, to the digits shown. mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
