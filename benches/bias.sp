@@ -53,6 +53,7 @@ set high = "$&v(vdd)"
 
 * CAL and TEST high
 .include include/bias_on.sp
+.include include/vrefo_drop.sp
 
 * gain term from a 1 mV gate step on one side
 .include include/gm_step.sp

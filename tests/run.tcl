@@ -164,17 +164,17 @@ foreach deck {trim_short trim_missing} {
     check ${deck}_fails [expr {[llength $given] == 0 && [regexp {Error: trim measure needs 64 codes} $output]}] "gave $given"
 }
 
-# bias cell on ideal sources, then with the switch copy, the IBPRE diode and the gate step missing
+# bias cell on ideal sources, then with the switch copy, the IBPRE diode, VREFO and the gate step missing
 lassign [simulate bias_known.sp] status output
 set found [figures $output]
 foreach {name expected} {gm_current_ma 1.475 vrefs_v 0.35 vblo_v 0.7 vbgm_v 0.55 switch_current_ma 0.32
     ibcm_ua 10 ibpre_ua 20 leg_current_ua 105 leg_vds_v 0.4 gm_ms 3 gm_r0 4.5 ibpre_off_ua 0.05
-    bias_current_ua 120 leg_off_na 3} {
+    bias_current_ua 120 leg_off_na 3 vrefo_drop_v 0.42} {
     check bias_known_$name {*}[near $found $name $expected [expr {1e-4 * $expected}]]
 }
 lassign [simulate bias_missing.sp] status output
 set found [figures $output]
-foreach name {switch_current_ma ibpre_off_ua gm_ms} {
+foreach name {switch_current_ma ibpre_off_ua gm_ms vrefo_drop_v} {
     check bias_missing_${name}_fails [expr {![dict exists $found $name]}] "$name was given without its source"
 }
 check bias_missing_step_refused [regexp {Error: the 1 mV gate step did not reach gn} $output] "no refusal of the missing step"

@@ -15,6 +15,7 @@ rcell vddb 0 8k
 vrefs vrefs 0 0.35
 vblo vblo 0 0.7
 vbgm vbgm 0 0.55
+vrefo vrefo 0 0.78
 xbias vrefs legcell
 
 * transconductor copy: 1.3 mA fixed on P, 3 mS on N
@@ -48,6 +49,7 @@ iln bbn 0 110u
 set num_threads=1
 op
 .include ../../benches/include/bias_on.sp
+.include ../../benches/include/vrefo_drop.sp
 .include ../../benches/include/gm_step.sp
 alter ipre dc = 0.05u
 alter rcell = 10k

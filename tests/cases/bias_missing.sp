@@ -1,4 +1,4 @@
-Bias measures with the switch copy, the IBPRE diode and the gate step source missing, which must fail
+Bias measures with the switch copy, the IBPRE diode, VREFO and the gate step source missing, which must fail
 
 .subckt legcell top
 rtop top dp 1k
@@ -43,6 +43,7 @@ iln bbn 0 110u
 set num_threads=1
 op
 .include ../../benches/include/bias_on.sp
+.include ../../benches/include/vrefo_drop.sp
 .include ../../benches/include/gm_step.sp
 alter rcell = 10k
 op
