@@ -31,10 +31,11 @@ XPC2 PGC PGC VDD VDD sg13_lv_pmos w=4u l=1u ng=4 as=0.91p ad=0.91p ps=2.82u pd=2
 * start-up
 * The weak long pull-ups hold SUA and SUC high until the loops carry current.
 * XSKC feeds CB rather than VSS, because pulling PGC to VSS leaves XMC2 without drain voltage and the loop stays off.
-XSUA SUA VSS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+* 0.15/20 for 0.3 uA at tt, since SUA and SUC only drive a kick gate
+XSUA SUA VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.83u pd=0.83u
 XSDA SUA VBGM VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 XSKA PGA SUA VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
-XSUC SUC VSS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+XSUC SUC VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.83u pd=0.83u
 * wide, since CB is only 0.28 V at ff_hot
 XSDC SUC CB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=1.82p ad=1.82p ps=3.82u pd=3.82u
 XSKC PGC SUC CB VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
@@ -62,11 +63,12 @@ XCV VREFS VSS cap_cmim w=25.8u l=25.8u
 * the rppd replica is flat over temperature and tracks R0 over the passive corners
 XPOA IRO PGA VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 XPOC IRO PGC VDD VDD sg13_lv_pmos w=3u l=1u ng=3 as=0.72p ad=0.72p ps=2.44u pd=2.44u
-XNOD IRO IRO VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=3.06u pd=3.06u
+* twice the mirror's width, so that the mirror and the rppd carry about 5 uA
+XNOD IRO IRO VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.82p ps=3.82u pd=3.82u
 XNOO VREFO IRO VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=3.06u pd=3.06u
-* 33 kohm drops 0.42 V at tt and 0.39 V at ss_cold with the mix and the error amplifier's reference
+* 50 kohm drops 0.42 V at tt and 0.39 V at ss_cold with the mix and the error amplifier's reference
 * divider, which keeps the on switch 150 mV above VDSAT at ss_cold
-XRO VDD VREFO VSS rppd w=1u l=127u b=0
+XRO VDD VREFO VSS rppd w=1u l=194.4u b=0
 XCO VREFO VDD cap_cmim w=25.8u l=25.8u
 
 * error amplifier tail
