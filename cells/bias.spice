@@ -9,11 +9,13 @@ XPA1 VBGM PGA VDD VDD sg13_lv_pmos w=16u l=1u ng=16 as=3.19p ad=3.19p ps=7.38u p
 XRG VBGM DG VSS rppd w=1u l=12.31u b=0
 * one finger of the transconductor device
 XMA1 DG VBGM VSS VSS sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=3.68u pd=3.68u
-* a quarter of the current in four times the width; 11.1 kohm sets 62.5 uA in XMA1 at tt
-XMA2 PGA VBGM SA VSS sg13_lv_nmos w=12u l=0.2u ng=4 as=2.73p ad=2.73p ps=4.82u pd=4.82u
-XRSA SA VSS VSS rppd w=2u l=85.38u b=0
+* an eighth of the current in twice the width, a density ratio of 16
+* two 11.1 kohm units in series set 62.5 uA in XMA1 at tt
+XMA2 PGA VBGM SA VSS sg13_lv_nmos w=6u l=0.2u ng=2 as=1.59p ad=1.59p ps=4.06u pd=4.06u
+XRSA1 SA SB VSS rppd w=2u l=85.38u b=0
+XRSA2 SB VSS VSS rppd w=2u l=85.38u b=0
 * 3.9 uA a finger, the unit of every PGA copy
-XPA2 PGA PGA VDD VDD sg13_lv_pmos w=4u l=1u ng=4 as=0.91p ad=0.91p ps=2.82u pd=2.82u
+XPA2 PGA PGA VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.53p ad=0.53p ps=2.06u pd=2.06u
 * 2 pF keeps VBGM quiet against the replica's 5 kohm
 XCG VBGM VSS cap_cmim w=36.5u l=36.5u
 
