@@ -68,9 +68,9 @@ XPOC IRO PGC VDD VDD sg13_lv_pmos w=3u l=1u ng=3 as=0.72p ad=0.72p ps=2.44u pd=2
 * twice the mirror's width, so that the mirror and the rppd carry about 5 uA
 XNOD IRO IRO VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.82p ps=3.82u pd=3.82u
 XNOO VREFO IRO VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=3.06u pd=3.06u
-* 50 kohm drops 0.42 V at tt and 0.39 V at ss_cold with the mix and the error amplifier's reference
+* 49.9 kohm drops 0.42 V at tt and 0.39 V at ss_cold with the mix and the error amplifier's reference
 * divider, which keeps the on switch 150 mV above VDSAT at ss_cold
-XRO VDD VREFO VSS rppd w=1u l=194.4u b=0
+XRO VDD VREFO VSS rppd w=1u l=193.8u b=0
 XCO VREFO VDD cap_cmim w=25.8u l=25.8u
 
 * error amplifier tail
@@ -86,11 +86,12 @@ XPPR PPR PGC VDD VDD sg13_lv_pmos w=16u l=1u ng=16 as=3.19p ad=3.19p ps=7.38u pd
 XSPR IBPRE CALB PPR VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u
 
 * test leg bias
-* 5 uA from 4 threshold fingers
-XPL GL PGC VDD VDD sg13_lv_pmos w=4u l=1u ng=4 as=0.91p ad=0.91p ps=2.82u pd=2.82u
-* 1/20 of a leg, with 20 times its resistor
-XML GL GL SL VSS sg13_lv_nmos w=20u l=12u ng=2 as=5.3p ad=5.3p ps=11.06u pd=11.06u
-XRL SL VSS VSS rppd w=1u l=230.8u b=0
+* 2.6 uA from 2 threshold fingers
+XPL GL PGC VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.53p ad=0.53p ps=2.06u pd=2.06u
+* one finger, 1/40 of a leg, with 40 times its resistor
+XML GL GL SL VSS sg13_lv_nmos w=10u l=12u ng=1 as=3.4p ad=3.4p ps=10.68u pd=10.68u
+XRL1 SL RL VSS rppd w=1u l=230.8u b=0
+XRL2 RL VSS VSS rppd w=1u l=230.8u b=0
 XCL GL VSS cap_cmim w=25.8u l=25.8u
 
 * test legs
