@@ -71,4 +71,4 @@ The design as built (64/0.25 with about 15 ohm, needed for PG's range) reads 1.5
 
 ## Bias cell current over its 150 uA budget
 
-VREFO adds a branch to the bias cell: one constant-gm and three threshold fingers into an NMOS diode, its mirror, and the rppd replica. With two and six fingers the cell drew 178 uA at tt (bias bench); with one and three it draws 162 uA. The budget of 150 uA was set before VREFO existed. One attempt so far; the row is open, and the power row (4.29 mW against 5 mW) is not at risk.
+VREFO adds a branch to the bias cell: one constant-gm and three threshold fingers into an NMOS diode, its mirror, and the rppd replica. With two and six fingers the cell drew 178 uA at tt (bias bench); with one and three it draws 162 uA. The budget of 150 uA was set before VREFO existed. Three more attempts, recorded in the bias notes, brought the cell to 144.6 uA at tt (bias bench, schematic) with a 2:1 VREFO mirror into a 50 kohm replica, the constant-gm loop's second branch at an eighth of the replica current, and a one-finger test leg replica; the row is met.
