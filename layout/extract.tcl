@@ -18,6 +18,24 @@ select top cell
 extract no resistance
 extract do aliases
 extract all
+
+# Magic writes the coupling lines in a different order from run to run, and ext2spice then names
+# nets and orders elements differently, which moves the simulator's pivoting. Sorted, the netlist
+# is the same every time.
+set input [open mixer_core_flat.ext r]
+set lines [split [string trimright [read $input] \n] \n]
+close $input
+set couplings [lsort [lsearch -all -inline -glob $lines {cap *}]]
+set first [lsearch -glob $lines {cap *}]
+if {$first < 0 || [lsearch -glob [lrange $lines [expr {$first + [llength $couplings]}] end] {cap *}] >= 0} {
+    puts stderr "Error: the coupling lines of mixer_core_flat.ext are not one block"
+    exit 1
+}
+set lines [lreplace $lines $first [expr {$first + [llength $couplings] - 1}] {*}$couplings]
+set output [open mixer_core_flat.ext w]
+puts $output [join $lines \n]
+close $output
+
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
@@ -60,6 +78,7 @@ set text [string map [list "\n+" ""] [read $input]]
 close $input
 set output [open mixer_core.sim.spice w]
 puts $output "* mixer_core from layout/extract.tcl (generated, not committed)"
+set capacitors {}
 foreach line [split $text \n] {
     if {[string match ".subckt mixer_core_flat*" $line]} {
         foreach port $ports {
@@ -84,19 +103,24 @@ foreach line [split $text \n] {
         }
         set line [join $fields " "]
     }
-    if {[regexp {^(C[0-9]+) (\S+) (\S+) ([0-9.eE+-]+)([fpn]?)( \$ \*\*FLOATING)?$} $line -> name a b value unit]} {
-        set k 0
+    if {[regexp {^C[0-9]+ (\S+) (\S+) ([0-9.eE+-]+)([fpn]?)( \$ \*\*FLOATING)?$} $line -> a b value unit]} {
         foreach pa [halves $a] {
             foreach pb [halves $b] {
                 lassign $pa na wa
                 lassign $pb nb wb
                 if {$na ne $nb} {
-                    puts $output "${name}_$k $na $nb [expr {$value * $wa * $wb}]$unit"
+                    lappend capacitors "$na $nb [expr {$value * $wa * $wb}]$unit"
                 }
-                incr k
             }
         }
         continue
+    }
+    if {[string match .ends* $line]} {
+        # ext2spice also orders the capacitors differently from run to run
+        set count 0
+        foreach capacitor [lsort $capacitors] {
+            puts $output "C[incr count] $capacitor"
+        }
     }
     if {[regexp {^C} $line]} {
         puts stderr "Error: unparsed capacitor line: $line"

@@ -24,3 +24,4 @@ Failures met while drawing mixer_core with `layout/mixer_core.tcl`, with cause a
 | sp_cap 210.1 fF at tt after that change, 52.5 fF of it wiring | about 31 fF of the SP wiring was inside the generated devices, mostly the drain stripes' Metal1 beside the source stripes and gates along the whole finger, and the SP/SN tracks ran to the end of their rows | narrow bands 0.3 um apart over the stripes of the SP/SN rows, with the contacts cut to the bands (`diffcov`): 201.0 fF. SP and SN stop at their last via, the SN column goes to Metal5, the quad's pair on SP moves next to the transconductor and the bands close to 0.25 um: 197.7 fF. A free slot beside each of the SP and SN columns: 196.7 fF |
 | pSD.i (8), V2.c1 (4) and M2.b (8) at the park pair, drawn with one gate contact a unit (`botc 0` on the units gated from above, `topc 0` on the others) to take 1.3 fF off SP and SN | the open poly ends lack pSD, as at the trim inverters. The Metal2 rules fail where the gate's via2 meets the single bar, which was not analysed further | both gate contacts kept |
 | The cmfb bench's operating point hit a singular matrix on the extracted core and fell back to ngspice's transient start | Magic gives each rppd body a node of its own, joined to the rest by capacitance alone, so 122 nodes floated and their substrate capacitance was lost | `layout/extract.tcl` splits every capacitor at a body in halves to the resistor's two ends |
+| The extracted netlist differed from run to run in its net names and element order, though not in its devices or capacitances, so two builds of one commit could pivot and converge differently | Magic writes the coupling lines of the .ext in a varying order, and ext2spice orders its capacitors from a hash | `layout/extract.tcl` sorts the .ext coupling block before ext2spice and the capacitors on output; two builds now give the same file byte for byte |
