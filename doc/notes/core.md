@@ -72,3 +72,17 @@ The design as built (64/0.25 with about 15 ohm, needed for PG's range) reads 1.5
 ## Bias cell current over its 150 uA budget
 
 VREFO adds a branch to the bias cell: one constant-gm and three threshold fingers into an NMOS diode, its mirror, and the rppd replica. With two and six fingers the cell drew 178 uA at tt (bias bench); with one and three it draws 162 uA. The budget of 150 uA was set before VREFO existed. Three more attempts, recorded in the bias notes, brought the cell to 144.6 uA at tt (bias bench, schematic) with a 2:1 VREFO mirror into a 50 kohm replica, the constant-gm loop's second branch at an eighth of the replica current, and a one-finger test leg replica; the row is met.
+
+## Gain margin at ss_cold
+
+The design target is 1.5 dB over the 15 dB limit at every corner. The extracted core reads 15.65 dB at ss_cold (gain bench, `signoff run signoff/huenull.toml`), a margin of 0.65 dB, and 15.46 dB at the ss, 1.08 V, 85 C crossing with bcs passives. Most of the shortfall is gm R0, which the bias bench (schematic) gives as 21.32 at tt and 18.91 at ss_cold, or -1.05 dB. Of that, about -0.5 dB comes from the 1.08 V supply (20.05 at ss_cold with 1.2 V, `--at vdd=1.2`), and the rest from the ss process and -40 C (21.00 at tt and -40 C).
+
+The loads cannot take the difference. A larger load drop costs the switch headroom that the row holds at ss_cold with 11 mV to spare, and SP/SN already carry 158 fF against the 160 fF of the sp_cap row, so a wider transconductor (more gm for the current) has no room either. Three attempts:
+
+| Attempt | Result |
+|---|---|
+| Smaller park pair (8/0.25) and PMOS pair (64/0.25), to take capacitance off SP/SN | +0.9 dB and +0.8 dB at ss_cold on the schematic, kept (see above); 15.65 dB extracted |
+| Switches of 12/0.13 rather than 16/0.13, for less SP/SN capacitance | -0.3 dB at ss_cold on the schematic, not kept |
+| A cascode on the constant-gm loop's second branch (XMA2), to take the 1.08 V supply out of gm R0 | With its gate from a 1/4 diode, XMA2 kept only 37 mV of VDS and gm R0 fell to 14.5 at ss_cold. With a 0.5/20 diode it kept 0.31 V, but gm R0 at ss_cold moved only from 18.91 to 18.82, and the step from 1.2 V to 1.08 V from -0.51 to -0.37 dB (bias bench at ss_cold, with and without `--at vdd=1.2`, schematic). XMA2's DIBL is not the main supply term, so this was not kept |
+
+The margin stays at 0.65 dB and is listed as open. The supply term is the next thing to look at, starting with the PMOS mirrors of the constant-gm loop, whose VSD differs between XPA1 and XPA2 by the supply change.
