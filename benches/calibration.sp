@@ -57,11 +57,13 @@ let w_from = 1u
 let w_to = 2u
 .include include/imbalance.sp
 let imbalance_untrimmed_db = imbalance
+let imbalance_untrimmed_pct = imbalance_pct
 let w_from = 6.4u
 let w_to = 7.4u
 .include include/imbalance.sp
 let imbalance_db = imbalance
-print imbalance_untrimmed_db imbalance_db
+let imbalance_trimmed_pct = imbalance_pct
+print imbalance_untrimmed_db imbalance_db imbalance_untrimmed_pct imbalance_trimmed_pct
 
 * operating conversion of a common-mode current at SP/SN, made by the RF common-mode tone, at the
 * two static-LO polarities

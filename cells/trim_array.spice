@@ -127,13 +127,12 @@ XRN_29 SN TOPN VSS rppd w=0.5u l=37.53u b=0
 XRN_30 SN TOPN VSS rppd w=0.5u l=37.53u b=0
 XRN_31 SN TOPN VSS rppd w=0.5u l=37.53u b=0
 
-* half-step shunt on N while CAL is high
-* Two units in series across the N top segment lower R_N by half a step, so the search ends on the
-* code nearest balance rather than on the highest code that leaves R_P above R_N.
-XINH GH CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XIPH GH CAL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* half-unit shunt on P while CAL is low
+* Two units in series add half a unit to the P top segment in operation and none while the search
+* decides, so operation sits halfway into the step past the last code read as R_P above R_N, whatever
+* that step is. CAL drives the gate directly, since the PMOS is to be on while CAL is low.
 * a bit 0 switch, whose 1 % of a unit is half as much against two
-XSWH SH GH VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XSWH SH CAL VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XRH_0 SH HM VSS rppd w=0.5u l=37.53u b=0
-XRH_1 HM TOPN VSS rppd w=0.5u l=37.53u b=0
+XRH_1 HM TOPP VSS rppd w=0.5u l=37.53u b=0
 .ends trim_array

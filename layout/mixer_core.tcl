@@ -687,8 +687,9 @@ save load
 
 # ================================================================ trim_array
 # bit switches: PMOS, fingers of TR_SWW at TR_SWL, 2^k fingers for bit k (bit 0: two of half
-# width); fixed N switch as bit 5. Shunt units rppd TR_RW / TR_RL, 2^k for bit k, 32 on N.
-# Inverters: NMOS TR_INW, PMOS TR_IPW, one finger each.
+# width); fixed N switch as bit 5. Shunt units rppd TR_RW / TR_RL, 2^k for bit k, 32 on N, and a
+# series pair on P behind a bit 0 switch whose gate is CAL. Inverters: NMOS TR_INW, PMOS TR_IPW,
+# one finger each.
 set TR_SWW 12.0
 set TR_SWL 0.13
 set TR_RW 0.5
@@ -747,8 +748,8 @@ foreach {net cnt top} $groups {
     R via3 [expr {$xd - 0.3}] [expr {$yb - 0.15}] [expr {$xd + 0.3}] [expr {$yb + 0.15}]
     lappend drops $net $xd
 }
-# half-step pair, SH to HM to TOPN: tops joined on metal2 under the TOPP track, the second
-# unit's lower end taken up to TOPN on metal4
+# half-unit pair, SH to HM to TOPP: tops joined on metal2 under the TOPP track, the second
+# unit's lower end taken up to TOPP on metal4
 set xa [expr {$TR_XR + $i * $rpitch}]
 set xb [expr {$xa + $rpitch}]
 foreach xc [list $xa $xb] {
@@ -760,15 +761,15 @@ foreach xc [list $xa $xb] {
 }
 R metal2 [expr {$xa - $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.055}] [expr {$xb + $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.5}]
 lappend drops SH $xa
-R metal4 [expr {$xb - 0.3}] [expr {$yb - 0.15}] [expr {$xb + 0.3}] [expr {$ytf + 0.15}]
-R via3 [expr {$xb - 0.3}] [expr {$ytf - 0.15}] [expr {$xb + 0.3}] [expr {$ytf + 0.15}]
+R metal4 [expr {$xb - 0.3}] [expr {$yb - 0.15}] [expr {$xb + 0.3}] [expr {$yt + 0.15}]
+R via3 [expr {$xb - 0.3}] [expr {$yt - 0.15}] [expr {$xb + 0.3}] [expr {$yt + 0.15}]
 
 # --- switch row: one device a bit, inner tracks over all, gate tracks above, bulk below
 set swdevs {}
 lappend swdevs S0 G0 2 [expr {$TR_SWW / 2.0}]
 for {set k 1} {$k < 6} {incr k} { lappend swdevs S$k G$k [expr {1 << $k}] $TR_SWW }
 lappend swdevs SNT VSS 32 $TR_SWW
-lappend swdevs SH GH 2 [expr {$TR_SWW / 2.0}]
+lappend swdevs SH CAL 2 [expr {$TR_SWW / 2.0}]
 set inner {S5 S4 S3 S0 VDD SH S1 S2 SNT}
 set p [expr {$TR_SWL + 0.38}]
 set span [expr {$TR_SWW / 2.0 - 0.19}]
@@ -780,7 +781,7 @@ foreach net $inner {
     track $net $XL $TR_XEND [expr {$ytop - $t}] $ytop
     incr i
 }
-set gnets {G0 G1 G2 G3 G4 G5 GH VSS}
+set gnets {G0 G1 G2 G3 G4 G5 CAL VSS}
 set i 0
 foreach net $gnets {
     set y [expr {$TR_YS + $TR_SWW / 2.0 + 0.9 + $i * 0.55}]
@@ -835,8 +836,8 @@ foreach {net xd} $drops {
 
 # --- inverters, their outputs rising to the gate tracks over the switch row
 set rise {}
-foreach out {G0 G1 G2 G3 G4 G5 GH} { dict set rise $out $gy($out) }
-inverters $X0 $TR_YN $TR_YP $TR_INW $TR_IPW $TR_IL {T0 G0 T1 G1 T2 G2 T3 G3 T4 G4 T5 G5 CAL GH} $rise
+foreach out {G0 G1 G2 G3 G4 G5} { dict set rise $out $gy($out) }
+inverters $X0 $TR_YN $TR_YP $TR_INW $TR_IPW $TR_IL {T0 G0 T1 G1 T2 G2 T3 G3 T4 G4 T5 G5} $rise
 save trim_array
 
 

@@ -37,51 +37,37 @@ module calibration_tb;
     real imbalance_percent = 0.0;
     real offset_mv = 0.0;
 
-    function automatic real top_segment(input int code);
+    // shunt units across the 400 ohm top segment, half units included
+    function automatic real top_segment(input real units);
         real shunt;
-        if (code == 0) return 400.0;
-        shunt = 19.2e3 / code;
+        if (units == 0.0) return 400.0;
+        shunt = 19.2e3 / units;
         return 400.0 * shunt / (400.0 + shunt);
     endfunction
 
-    function automatic real load_p(input int code);
-        return (top_segment(code) + 1260.0) * (1.0 + imbalance_percent / 100.0);
+    // The half unit on P is on in operation and off while CAL is high.
+    function automatic real load_p(input int code, input logic calibrating);
+        real units;
+        units = calibrating ? code : code + 0.5;
+        return (top_segment(units) + 2160.0) * (1.0 + imbalance_percent / 100.0);
     endfunction
 
     function automatic real load_n();
-        return 240.0 + 1260.0;
+        return 240.0 + 2160.0;
     endfunction
 
-    // We take the step at a code as the one from the code below, so the half-step shunt puts
-    // the decision exactly halfway between the trial code and the next lower one. Trial codes
-    // always have a bit set, so code 0 is never strobed.
-    function automatic real half_step(input int code);
-        if (code == 0) return 0.0;
-        return (load_p(code - 1) - load_p(code)) / 2.0;
+    // what the comparator decides on at a code, offset included
+    function automatic real seen(input int code);
+        return load_p(code, 1'b1) - load_n() + offset_mv * 1e-3 / TEST_CURRENT;
     endfunction
 
-    function automatic real load_n_seen(input int code, input logic calibrating);
-        return calibrating ? load_n() - half_step(code) : load_n();
-    endfunction
-
-    // What the comparator would have to balance, offset included, with the shunt off.
+    // the same in operation, which the search can only balance to its own offset
     function automatic real residual(input int code);
-        return load_p(code) - load_n() + offset_mv * 1e-3 / TEST_CURRENT;
+        return load_p(code, 1'b0) - load_n() + offset_mv * 1e-3 / TEST_CURRENT;
     endfunction
 
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
-    endfunction
-
-    function automatic int best_code();
-        real smallest;
-        best_code = 0;
-        smallest = 1e9;
-        for (int code = 0; code < 64; code++)
-            if (magnitude(residual(code)) < smallest) begin
-                smallest = magnitude(residual(code));
-                best_code = code;
-            end
     endfunction
 
     // Comparator with an SR output: the old decision holds until the latch has regenerated.
@@ -90,7 +76,7 @@ module calibration_tb;
     logic decision;
 
     always @(posedge strobe) begin
-        step_mv = TEST_CURRENT * (load_p(trim) - load_n_seen(trim, cal)) * 1e3;
+        step_mv = TEST_CURRENT * (load_p(trim, cal) - load_n()) * 1e3;
         decision = (step_mv + offset_mv) > 0.0;
         #(LATCH_DELAY) cmp = decision;
     end
@@ -147,13 +133,12 @@ module calibration_tb;
     // one calibration from a rising start
     task automatic calibrate(input real imbalance, input real offset);
         int cycles;
-        int expected;
         int code;
         real step;
+        real gap;
 
         imbalance_percent = imbalance;
         offset_mv = offset;
-        expected = best_code();
         strobes = 0;
 
         @(negedge clk) start = 1'b1;
@@ -175,37 +160,47 @@ module calibration_tb;
         else if (cycles > CYCLE_LIMIT) fail($sformatf("DONE after %0d cycles", cycles));
         if (strobes != 6) fail($sformatf("%0d strobes in one run", strobes));
 
-        // nearest code, with exact ties between two codes left to the search
+        // the highest code still read as R_P above R_N, with exact ties left to the search
         code = trim;
-        if (magnitude(residual(code)) > magnitude(residual(expected)) + TIE_OHM)
-            fail($sformatf("imbalance %0.5f %%, offset %0.2f mV: code %0d against nearest %0d",
-                           imbalance, offset, code, expected));
+        if (code > 0 && seen(code) < -TIE_OHM)
+            fail($sformatf("imbalance %0.5f %%, offset %0.2f mV: code %0d reads R_P below R_N",
+                           imbalance, offset, code));
+        if (code < 63 && seen(code + 1) > TIE_OHM)
+            fail($sformatf("imbalance %0.5f %%, offset %0.2f mV: code %0d above %0d still reads R_P above R_N",
+                           imbalance, offset, code + 1, code));
 
-        // residual within half a step wherever balance lies inside the range
-        if (residual(0) >= 0.0 && residual(63) <= 0.0) begin
-            if (residual(code) >= 0.0) step = load_p(code) - load_p(code + 1);
-            else step = load_p(code - 1) - load_p(code);
+        // In operation no neighbour may be nearer balance. The 2 % of the step between them
+        // allows for the curvature of R_P, which moves the true halfway point a little.
+        for (int neighbour = code - 1; neighbour <= code + 1; neighbour += 2)
+            if (neighbour >= 0 && neighbour < 64) begin
+                gap = magnitude(load_p(code, 1'b0) - load_p(neighbour, 1'b0));
+                if (magnitude(residual(code)) > magnitude(residual(neighbour)) + 0.02 * gap + TIE_OHM)
+                    fail($sformatf("imbalance %0.5f %%, offset %0.2f mV: code %0d leaves %0.3f ohm, code %0d %0.3f ohm",
+                                   imbalance, offset, code, residual(code), neighbour, residual(neighbour)));
+            end
+
+        // largest residual against the search's step, wherever balance lies inside the range
+        if (seen(0) > 0.0 && seen(63) <= 0.0) begin
+            step = load_p(code, 1'b1) - load_p(code + 1, 1'b1);
             if (magnitude(residual(code)) / step > worst_residual_steps)
                 worst_residual_steps = magnitude(residual(code)) / step;
-            if (magnitude(residual(code)) > step / 2.0 + TIE_OHM)
-                fail($sformatf("imbalance %0.5f %%, offset %0.2f mV: residual %0.3f ohm, step %0.3f ohm",
-                               imbalance, offset, residual(code), step));
         end
 
         repeat (5) @(negedge clk);
         if (trim != code || !done) fail("code or DONE not held after the run");
     endtask
 
-    // imbalance that puts balance at a given share of the way from code - 1 to code
+    // imbalance that puts balance, as the search sees it, a given share of the way from code - 1
+    // to code
     function automatic real imbalance_between(input int code, input real share, input real offset);
         real target, base;
         target = load_n() - offset * 1e-3 / TEST_CURRENT;
-        base = top_segment(code - 1) + share * (top_segment(code) - top_segment(code - 1)) + 1260.0;
+        base = top_segment(code - 1) + share * (top_segment(code) - top_segment(code - 1)) + 2160.0;
         return (target / base - 1.0) * 100.0;
     endfunction
 
     real offsets[3] = '{-0.1, 0.0, 0.1};
-    real shares[3] = '{0.45, 0.5, 0.55};
+    real shares[4] = '{0.02, 0.5, 0.98, 1.0};
 
     initial begin
         #(2.2 * CLOCK_PERIOD) rst_n = 1'b1;
@@ -223,7 +218,7 @@ module calibration_tb;
             calibrate(imbalance_between(63, 1.0, offsets[k]), offsets[k]);
         end
 
-        // balance at every code boundary and 5 % of a step either side
+        // balance on every code, 2 % of a step either side and halfway
         for (int code = 1; code < 64; code++)
             foreach (offsets[k]) foreach (shares[j])
                 calibrate(imbalance_between(code, shares[j], offsets[k]), offsets[k]);

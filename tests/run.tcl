@@ -95,10 +95,13 @@ lassign [simulate f3db_rc.sp] status output
 check f3db_rc {*}[near [figures $output] f3db_mhz [expr {1 / (2 * acos(-1) * 1e3 * 1e-9) / 1e6}] 2e-4]
 
 # imbalance
-lassign [simulate imbalance_known.sp] status output
-check imbalance_known {*}[near [figures $output] imbalance -40.0 0.05]
-lassign [simulate imbalance_double.sp] status output
-check imbalance_double {*}[near [figures $output] imbalance [expr {20 * log10(0.02)}] 0.05]
+foreach {deck decibels percent} [list imbalance_known -40.0 0.8 imbalance_double [expr {20 * log10(0.02)}] 1.6 \
+    imbalance_negative -40.0 -0.8] {
+    lassign [simulate $deck.sp] status output
+    set found [figures $output]
+    check $deck {*}[near $found imbalance $decibels 0.05]
+    check ${deck}_pct {*}[near $found imbalance_pct $percent 0.001]
+}
 lassign [simulate imbalance_window.sp] status output
 check imbalance_window_fails [expr {![dict exists [figures $output] imbalance] && [regexp {Error: imbalance window} $output]}] "a window past the run gave a figure"
 
@@ -162,6 +165,22 @@ foreach deck {trim_short trim_missing} {
     set found [figures $output]
     set given [lmap name $trim_figures {if {[dict exists $found $name]} {set name} else continue}]
     check ${deck}_fails [expr {[llength $given] == 0 && [regexp {Error: trim measure needs 64 codes} $output]}] "gave $given"
+}
+
+# half-step share: one low and one high code in both orders, then a flat search step, a missing
+# and a short vector
+foreach deck {half_share_known half_share_reversed} {
+    lassign [simulate $deck.sp] status output
+    set found [figures $output]
+    check ${deck}_min {*}[near $found half_share_min 0.3 1e-6]
+    check ${deck}_max {*}[near $found half_share_max 0.7 1e-6]
+}
+foreach {deck message} {half_share_flat {flat or rising steps of R_P with CAL high: 1}
+    half_share_missing {half-step measure needs 64 codes} half_share_short {half-step measure needs 64 codes}} {
+    lassign [simulate $deck.sp] status output
+    set found [figures $output]
+    set given [lmap name {half_share_min half_share_max} {if {[dict exists $found $name]} {set name} else continue}]
+    check ${deck}_fails [expr {[llength $given] == 0 && [string first "Error: $message" $output] >= 0}] "gave $given"
 }
 
 # bias cell on ideal sources, then with the switch copy, the IBPRE diode and the gate step missing

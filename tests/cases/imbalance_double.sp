@@ -13,6 +13,6 @@ let fcm = 1e6
 let w_from = 1u
 let w_to = 2u
 .include ../../benches/include/imbalance.sp
-print imbalance
+print imbalance imbalance_pct
 .endc
 .end

@@ -41,11 +41,11 @@ When PARK falls the LO starts again and the operating common-mode loop takes ove
 
 ## Search residual
 
-On its own, a successive-approximation search ends on the highest code that still leaves R_P above R_N, so up to one whole trim step (0.20 % of R0 at code 32) can remain. To bring that within half a step, the trim array puts a shunt of half a trim step across the N top segment while CAL is high. R_N is then seen half a step low during every decision, so each decision is offset by half a step and the search ends on the code nearest balance. The shunt is off once CAL falls, and the final code is used against the true R_N. The logic itself needs nothing for this.
+On its own, a successive-approximation search ends on the highest code k that still leaves R_P above R_N, so balance lies between k and k + 1 and operating at k would leave up to a whole trim step (0.12 % of R0 at code 32). The trim array therefore adds half a unit of shunt to the P top segment in operation and takes it off while CAL is high. Every decision is made on the bare code's R_P, and once CAL falls the final code sits halfway into the step from k to k + 1, so the residual is at most half of that step. The logic itself needs nothing for this.
 
-For example, with the P load 3 % low in the testbench's load model, the MSB trial (32) leaves R_P below R_N, so cmp is 0 and bit 5 is cleared. Code 19 (010011) leaves R_P 0.2 ohm above R_N and code 20 leaves it 3.9 ohm below. The plain search ends on 19 because it is the highest code above balance, and the offset search ends on 19 because it is the nearer. Had the imbalance put R_P 3.0 ohm above R_N at code 19 and 0.9 ohm below at code 20, the plain search would still end on 19 while the offset search ends on 20.
+The step of the trim array is not the same at every code, because each unit shunts a top segment that the other units have already lowered. It is 8.1 ohm from code 0 to 1 and 2.9 ohm at code 32 (trim bench at tt), and about 1.6 ohm at code 63. A half unit on the segment scales with it, where a fixed resistance change would be half a step at one code only. The trim bench measures where the operating R_P sits in each step of the search, 0.502 to 0.508 of the way over every code and the three corners.
 
-The step of the trim array is not the same at every code, because each unit shunts a top segment that the other units have already lowered. It is 8.1 ohm from code 0 to 1 and 2.9 ohm at code 32 (trim bench at tt), and about 1.6 ohm at code 63 by the nominal values. A fixed shunt of half a unit across the N top segment (240 ohm) lowers R_N by 1.5 ohm, which is half a step at code 32 but about 0.19 of a step at code 1 and 0.97 at code 63, so the nearest code is only found near the middle of the range.
+For example, with the P load 3 % low in the testbench's load model, the MSB trial (32) leaves R_P 72 ohm below R_N, so cmp is 0 and bit 5 is cleared. Code 13 (001101) leaves R_P 0.51 ohm above R_N and code 14 leaves it 4.41 ohm below, so the search ends on 13. In operation the half unit brings R_P at code 13 down by 2.48 ohm, which leaves it 1.97 ohm below R_N, 0.40 of the 4.92 ohm step.
 
 ## Build
 
@@ -61,30 +61,30 @@ ngspice's `ivlng` library and its VPI module are found in ngspice's own library 
 
 tb/run.tcl builds and runs both Icarus benches from the project root and prints `failures` and `reset_unknowns`. It exits non-zero when a build or a run fails or a figure line is missing. tb/run_test.tcl tests its figure reader.
 
-The self-checking testbench (tb/calibration_tb.sv) wraps the logic in a behavioural load and comparator. The P load is (1 + eps)(1260 ohm + 400 ohm in parallel with 19.2 kohm/code), and the N load is 1500 ohm. While CAL is high the N load is lowered by half the step at the current code, which the model takes as the step from the code below to the current one, so the decision falls exactly halfway between the two. The comparator sees 100 uA times R_P - R_N plus an offset of -0.1, 0 or +0.1 mV, with a 3 ns latch delay.
+The self-checking testbench (tb/calibration_tb.sv) wraps the logic in a behavioural load and comparator. The P load is (1 + eps)(2160 ohm + 400 ohm in parallel with 19.2 kohm/n), where n is the code while CAL is high and the code plus one half in operation, and the N load is 2400 ohm. The comparator sees 100 uA times R_P - R_N plus an offset of -0.1, 0 or +0.1 mV, with a 3 ns latch delay.
 
 The imbalances are:
 
 - eps from -15 % to +8 % in 0.1 % steps, which runs past both ends of the range,
 - the two values that put balance exactly on code 0 and on code 63,
-- for every pair of neighbouring codes, balance at 45 %, 50 % and 55 % of the way from the lower code to the higher one,
+- balance, as the search sees it, exactly on every code from 1 to 63, 2 % of a step to either side of each of them, and halfway between every pair of neighbours,
 
-each with all three offsets, 1267 calibrations in all with the runs of the special cases below. A run passes when the final code is the one nearest balance of what the comparator sees (R_P - R_N + offset / 100 uA, with the shunt off), because the search can only balance that. When balance lies exactly halfway, within 1 uohm, either neighbour passes. Where balance lies inside the range, the residual must also be within half the step between the final code and its neighbour on the side of balance.
+each with all three offsets, 1456 calibrations in all with the runs of the special cases below. The search can only balance what the comparator sees (R_P - R_N + offset / 100 uA), so every check includes the offset. A run passes when the final code is the highest one read as R_P above R_N with CAL high, and the code above it is read below, with exact ties (within 1 uohm) left to the search. In operation no neighbouring code may leave a smaller residual than the final one, to within 2 % of the step between them. That margin allows for the curvature of R_P, which moves the point halfway between two operating codes by up to 1 % of a step at the low codes.
 
 The testbench also checks the sequence on every cycle (AZ never high with TEST, STROBE only after three cycles of TEST, the code held for 8 cycles before a strobe, six strobes a run, AZ, TEST and STROBE only under CAL and PARK, the code held once CAL is low, DONE within 64 cycles), checks that DONE rises at least 400 ns after PARK falls, and covers a start pulse during a run, an asynchronous reset in mid-run, and `start` held high through reset release.
 
 The reset test (tb/reset_tb.sv) holds rst_n low with X on `start` and `cmp` and samples every output bit before the first clock edge and after several. It then releases reset with known inputs, runs one calibration and samples every cycle up to well past DONE. It counts the output bits that were X or Z at any sample, so a flop that is left out of the reset and reaches an output is caught.
 
-tests/faults/comparator_inverted.patch inverts the comparator decision. Applied to a copy of the tree, it makes every one of the 1267 calibrations end away from the nearest code.
+tests/faults/comparator_inverted.patch inverts the comparator decision. Applied to a copy of the tree, it makes every one of the 1456 calibrations end on a wrong code and leave a nearer neighbour.
 
 | Run | Result |
 |---|---|
-| tclsh tb/run.tcl | failures = 0 (1267 calibrations, longest 60 cycles, largest residual 0.500 of a step, at the exact halfway cases), reset_unknowns = 0 |
-| tclsh tb/run.tcl, comparator_inverted.patch applied to a copy | failures = 2270 (1267 calibrations off the nearest code, 1003 of them also outside half a step) |
-| the testbench with the half-step shunt left out of the model | failures = 820, largest residual 1.000 of a step |
+| tclsh tb/run.tcl | failures = 0 (1456 calibrations, longest 60 cycles, largest residual 0.503 of the search's step within the range), reset_unknowns = 0 |
+| tclsh tb/run.tcl, comparator_inverted.patch applied to a copy | failures = 2912 (every calibration ends on a wrong code, and every one leaves a nearer neighbour) |
+| tclsh tb/run.tcl on a copy with the half unit left out of the model | failures = 509 (a nearer neighbour in operation), largest residual 1.000 of a step |
 | tclsh tb/run_test.tcl | all 10 cases pass |
 | Yosys synth | 22 flops, no latches |
-| signoff run signoff/huenull.toml, calibration bench (extracted core with this logic, 8 samples at each of tt, ss_cold and ff_hot) | cycles = 60 in every sample, final codes 27 to 39 |
+| signoff run signoff/huenull.toml, calibration bench (extracted core with this logic and the earlier N-side shunt, 8 samples at each of tt, ss_cold and ff_hot) | cycles = 60 in every sample, final codes 27 to 39 |
 
 ## Co-simulation in ngspice
 
