@@ -2,7 +2,7 @@
 
 Huenull is the I-channel downconverter of a zero-IF cellular FDD receiver on IHP SG13G2. It is a 2.14 GHz active mixer built from sg13_lv devices, for 1.08 to 1.32 V and -40 to 85 C, whose IIP2 is to reach 60 dBm after a start-up calibration, so that transmitter leakage needs no external SAW filter.
 
-A pseudo-differential common-source transconductor drives a double-balanced NMOS quad into rppd and cap_cmim loads. Its common-mode current is returned by shunt-shunt feedback: a PMOS pair at the transconductor drains, driven by a single-stage error amplifier, sinks the baseband common-mode products before they reach the switches, and carries about 85 % of the DC current so that the loads drop little. In operation the amplifier senses the load nodes' common mode, through matched rppd dividers, against VREFO, a replica of the load drop; at park (PARK high) its tail is steered to a second pair that holds the SP/SN common mode at VREFS while the switches are off. At start-up a successive-approximation search in SystemVerilog trims the P load against the N load with a six-bit rppd array, sensing the step that two matched 100 uA test currents make through an auto-zeroed preamplifier and a StrongARM latch, with a half-step shunt on the N side while CAL is high so that the search ends on the nearest code.
+A pseudo-differential common-source transconductor drives a double-balanced NMOS quad into rppd and cap_cmim loads. Its common-mode current is returned by shunt-shunt feedback: a PMOS pair at the transconductor drains, driven by a single-stage error amplifier, sinks the baseband common-mode products before they reach the switches, and carries about 85 % of the DC current so that the loads drop little. In operation the amplifier senses the load nodes' common mode, through matched rppd dividers, against VREFO, a replica of the load drop; at park (PARK high) its tail is steered to a second pair that holds the SP/SN common mode at VREFS while the switches are off. At start-up a successive-approximation search in SystemVerilog trims the P load against the N load with a six-bit rppd array, sensing the step that two matched 100 uA test currents make through an auto-zeroed preamplifier and a StrongARM latch, with half a trim unit added on the P side once CAL falls, so that operation sits halfway into the step where the search ended, at every code.
 
 ```
             VDD --+--------------+--------------+---------------+
@@ -95,7 +95,7 @@ On a fresh machine these two commands do all the set-up and the work:
 | cmfb_amp | VDD VSS SP SN BBP BBN VREFS VREFO PG IBIAS PARK | PMOS-input error amplifier with two pairs on one mirror: the load-sense pair (60/0.5, 160 uA, divided load common mode against divided VREFO) and the park pair (8/0.25, 120 uA, SP/SN against VREFS), PARK steering the tail; 3.7 pF and 1.6 kohm on PG, the resistor shorted at park; PARK-enabled 250 uA sources into SP/SN |
 | switch_quad | SP SN LOP LON BBP BBN VSS | four 16/0.13 NMOS switches |
 | load | VDD TOPP TOPN BBP BBN VSS | R0 = 2.4 kohm (400 ohm top segment, 2160 ohm lower), CL = 7.5 pF per side in six 28.8 um MIM units |
-| trim_array | VDD VSS TOPP TOPN T0..T5 CAL | six binary-weighted 19.2 kohm rppd shunts on the P top segment, a fixed 32-unit shunt on the N side, and a half-step shunt on N while CAL is high |
+| trim_array | VDD VSS TOPP TOPN T0..T5 CAL | six binary-weighted 19.2 kohm rppd shunts on the P top segment, a fixed 32-unit shunt on the N side, and half a unit on P while CAL is low |
 | mixer_core | VDD VSS RFP RFN LOP LON BBP BBN T0..T5 VREFS VREFO IBCM PARK CAL | the five parts above, drawn as one cell |
 | bias | VDD VSS CAL TEST BBP BBN VBGM VREFS VREFO VBLO IBCM IBPRE | constant-gm and threshold references with start-up, VBGM, VREFS, VREFO and VBLO replicas, test legs |
 | preamp | VDD VSS INP INN OUTP OUTN AZ CAL IBPRE | auto-zeroed, resistor-loaded cascoded NMOS pair |
