@@ -85,11 +85,11 @@ XPPR PPR PGC VDD VDD sg13_lv_pmos w=16u l=1u ng=16 as=3.19p ad=3.19p ps=7.38u pd
 * series switch, on while CAL is high
 XSPR IBPRE CALB PPR VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u
 
-* test leg bias
+* test leg replica
 * 2.6 uA from 2 threshold fingers
-XPL GL PGC VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.53p ad=0.53p ps=2.06u pd=2.06u
+XPL GR PGC VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.53p ad=0.53p ps=2.06u pd=2.06u
 * one finger, 1/40 of a leg, with 40 times its resistor
-XML GL GL SL VSS sg13_lv_nmos w=10u l=12u ng=1 as=3.4p ad=3.4p ps=10.68u pd=10.68u
+XML GR GR SL VSS sg13_lv_nmos w=10u l=12u ng=1 as=3.4p ad=3.4p ps=10.68u pd=10.68u
 XRL1 SL RL VSS rppd w=1u l=230.8u b=0
 XRL2 RL VSS VSS rppd w=1u l=230.8u b=0
 XCL GL VSS cap_cmim w=25.8u l=25.8u
@@ -112,4 +112,21 @@ XSLP BBP TEST DP VSS sg13_lv_nmos w=80u l=0.13u ng=8 as=11.38p ad=11.38p ps=12.7
 XDLP VDD TESTB DP VSS sg13_lv_nmos w=80u l=0.13u ng=8 as=11.38p ad=11.38p ps=12.76u pd=12.76u
 XSLN BBN TEST DN VSS sg13_lv_nmos w=80u l=0.13u ng=8 as=11.38p ad=11.38p ps=12.76u pd=12.76u
 XDLN VDD TESTB DN VSS sg13_lv_nmos w=80u l=0.13u ng=8 as=11.38p ad=11.38p ps=12.76u pd=12.76u
+
+* gate line driver
+* The amplifier copies GR onto GL, so the replica no longer charges the legs' 68 pF itself.
+* GL is the dominant pole. XRGL limits the first stage's gain, so that its output pole stays well
+* above the 1 MHz crossover, and no current flows in it at balance, so it adds no offset.
+* 1.3 uA tail and 1.3 uA sink, each a quarter of XMC1
+XGT GT CB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+* wide pair in weak inversion for gm
+XGIL GX GL GT VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.82p ps=3.82u pd=3.82u
+XGIR GY GR GT VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.82p ps=3.82u pd=3.82u
+XGPX GX GX VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
+XGPY GY GX VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
+* 1.5 Mohm
+XRGL GX GY VSS rhigh w=0.5u l=500u b=0
+* twice a load device, so that it carries the sink current with GY at GX
+XGPO GL GY VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.53p ad=0.53p ps=2.06u pd=2.06u
+XGS GL CB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 .ends bias
