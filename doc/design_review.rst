@@ -138,3 +138,83 @@ specification alone, and each finding was fixed in the plan before the circuit w
      - A PARK-enabled source in the amplifier supplies the switches' share into SP/SN, so the pair
        carries the same current in both states.
      - ``op`` prints ``pg_static_v``, ``pg_park_v`` and ``park_switch_ua`` at every corner
+
+Third round: the test step at the comparator
+--------------------------------------------
+
+The first whole-circuit calibrations left some samples two or three trim steps off. The cause was
+the comparator's offset in the circuit: with R0 at 2.4 kohm the test current pulls BBP and BBN down
+by about 0.24 V, where the plan had 0.15 V and the comparator bench 0.12 V through the first load.
+A revised sequence was drawn up (the test current on through the whole search, the preamp's inputs
+tied together during auto-zero) and read against the specification alone. Its first finding showed
+why the specification toggles the test current, so that revision was not built. The cases below
+are the review's findings and two faults found while checking them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 20. With the test current on through the search, the decision sees the parked switches'
+       leakage through the loads as well as the loads. The op bench reads 0.64, 2.4 and 4.5 uA a
+       switch at ss_cold, tt and ff_hot; at about 5 % mismatch that is several trim steps at ff_hot.
+     - high
+     - The revision was not built. The test current is toggled, as the specification has it, so
+       the leakage is in both the stored and the decided level; the comparator has to take the
+       common-mode step instead (case 21).
+     - ``calibration`` rows ``load_imbalance`` and ``cal_cycles``, 8 samples at every corner;
+       ``op`` prints ``park_switch_ua``
+   * - 21. The comparator bench stepped its inputs by 0.12 V through 1.2 kohm and 16 pF, so it missed
+       the circuit's 0.24 V step. With the real step the single-stage preamp's gain fell to 10.5,
+       5.9 and 9.1 at tt, ss_cold and ff_hot, because its tail left saturation when the gates fell,
+       and its offset in the circuit reached 0.49 mV sigma at ff_hot.
+     - high
+     - The bench takes the step from an rppd copy of R0 at code 32 with 100 uA, and drives each
+       input through 2.4 kohm and 9 pF. The preamp has a second auto-zeroed stage and holds its
+       tail current through the step by feedback from the first stage's drains.
+     - ``comparator`` rows ``comparator_decides``, ``comparator_offset`` and ``preamp_gain``,
+       8 samples at every corner
+   * - 22. The test legs' gate line (68 pF) was set by a 2.6 uA replica and settled about 14 us
+       after power-up, so the calibration bench's search ran with the legs at 25 to 55 % of their
+       current, and the comparator saw a step of 67 to 129 mV rather than 0.24 V.
+     - high
+     - A small amplifier copies the replica's gate onto the line, so it settles within 2 us of the
+       supply ramp at every corner.
+     - ``startup`` lists the gate line among its settled nodes (row ``startup``); the amplifier's
+       margin (74 deg or more) is from a probe deck, listed in ``signoff/pending``
+   * - 23. The plan's current split and gain budget predate R0 = 2.4 kohm. At a 0.40 V load drop the
+       switch carries about 0.17 mA, its gm falls, and more of the RF current stays in g_SP.
+     - medium
+     - No change to the circuit; the gain margin at ss_cold is 0.65 dB against the 1.5 dB target,
+       listed in ``signoff/pending`` with three attempts.
+     - ``gain`` rows ``function_tt`` and ``conv_gain``; ``op`` rows ``pmos_share`` and
+       ``switch_headroom``; the crossings
+   * - 24. The plan's test-leg figure, 0.04 % sigma with three sigma half a step, is one whole step
+       at R0 = 2.4 kohm (step 0.122 %).
+     - medium
+     - No change. The legs read 0.042 % sigma at tt, and the calibration notes count them at one
+       step in the error budget.
+     - ``legs`` row ``legs_matched`` (within 0.12 %), 8 samples at every corner
+   * - 25. The load's time constant with the preamp's caps and parasitics is about 22 to 26 ns,
+       not 18 ns, which lowers the bandwidth and moves the load pole against the loop's zero.
+     - medium
+     - No change; the benches hold the real loads.
+     - ``bandwidth`` row (7.2 MHz or more); ``cmfb`` rows ``cmfb_phase_margin`` and
+       ``loop_attenuation_mismatch``
+   * - 26. The plan's after-trim budget mixes millivolts and per cent, counts a whole step of
+       quantization, and gives 53 cycles.
+     - low
+     - The calibration notes give the budget in trim steps with the half unit; the search takes
+       60 cycles.
+     - ``calibration`` row ``cal_cycles``
+   * - 27. The model's imbalance for each code must be taken with CAL low, with the half unit on,
+       or it is off by up to half a step.
+     - low
+     - The model is not built yet; the point is listed in ``signoff/pending``.
+     - the ``iip2`` row, once the model exists
+
+The review's other case, the size of the input short, applies only to the revision that was not
+built.
