@@ -55,7 +55,7 @@ ACMP [cmp] [cmpd] adc_cmp
 
 * The preamp's gates and outputs float until the first AZ. With the larger latch pair the
 * operating point failed for some samples at ss_cold, so they start at 0 V as at power-up.
-.ic v(outp)=0 v(outn)=0 v(xpre.gp)=0 v(xpre.gn)=0
+.ic v(outp)=0 v(outn)=0 v(xpre.gp)=0 v(xpre.gn)=0 v(xpre.hp)=0 v(xpre.hn)=0
 
 .options method=gear reltol=1e-4
 

@@ -1,4 +1,4 @@
-* Huenull comparator preamplifier, auto-zeroed
+* Huenull comparator preamplifier, two auto-zeroed stages
 .subckt preamp VDD VSS INP INN OUTP OUTN AZ CAL IBPRE
 
 * input caps
@@ -31,38 +31,65 @@ XRLN VDD DN VSS rppd w=0.5u l=87.2u b=0
 XMBP DP PB VDD VDD sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMBN DN PB VDD VDD sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* kickback caps
-* 0.4 pF on each output gives the latch's kickback a real capacitance to work against.
-* Without them the kickback through the latch's gate-drain capacitance reversed a 3 mV input.
-XCDP DP VSS cap_cmim w=16.3u l=16.3u
-XCDN DN VSS cap_cmim w=16.3u l=16.3u
+* first offset storage
+* HP is taken from the INN side, so that HP follows INP. The drains carry no other caps,
+* because they must settle within the 4 AZ cycles at ss_cold. With 0.6 pF here and 0.4 pF
+* to ground, part of the previous bit was left, and single samples read 0.2 mV off.
+XCHP HP DN cap_cmim w=14.1u l=14.1u
+XCHN HN DP cap_cmim w=14.1u l=14.1u
 
-* output offset storage
-* OUTP is taken from the INN side, so that OUTP follows INP
-* 0.6 pF against the latch input (about 60 fF); with the kickback caps the outputs settle
-* with about 33 ns during AZ
-XCOP OUTP DN cap_cmim w=20u l=20u
-XCON OUTN DP cap_cmim w=20u l=20u
+* second stage
+* Its own offset is stored on the output caps, so the pair is small for a light load on
+* HP/HN. The latch offset is divided by both stages' gain.
+XM21 EN HP TAIL2 VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XM22 EP HN TAIL2 VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* 20 kohm, 0.4 V at 20 uA
+XRLEP VDD EP VSS rppd w=0.5u l=38.61u b=0
+XRLEN VDD EN VSS rppd w=0.5u l=38.61u b=0
+* kickback caps
+* 0.4 pF each, which the single-stage cut needed on its drains against the latch's kickback
+XCEP EP VSS cap_cmim w=16.3u l=16.3u
+XCEN EN VSS cap_cmim w=16.3u l=16.3u
+
+* second offset storage
+* 0.6 pF against the latch input
+XCOP OUTP EP cap_cmim w=20u l=20u
+XCON OUTN EN cap_cmim w=20u l=20u
 
 * bias mirror
 * IBPRE (20 uA) ends in this diode. L = 2 um because the mirror outputs sit at other VDS.
 XMN0 IBPRE IBPRE VSS VSS sg13_lv_nmos w=20u l=2u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-* 80 uA tail, four times the diode
-XMT TAIL IBPRE VSS VSS sg13_lv_nmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+* 80 uA tail, four times the diode, with its gate sampled on TG
+XMT TAIL TG VSS VSS sg13_lv_nmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+* 40 uA second-stage tail, twice the diode
+XMT2 TAIL2 IBPRE VSS VSS sg13_lv_nmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 * 10 uA for the PMOS side, half the diode
 XMN1 PB IBPRE VSS VSS sg13_lv_nmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 * PMOS diode at 10 uA; the bleed devices are 2.5 and the reference leg 4 times its width
 XMP0 PB PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
+* tail common-mode feedback
+* The test step lowers the gates' common mode by 0.11 V, and the tail's output resistance
+* (about 25 kohm) then lost 4 % of its current. The drains rose by 70 mV, so the pair, load
+* and bleed offsets stored during AZ no longer matched those read out. TG follows IBPRE
+* during AZ and is then held by two caps from the drains, so a rise of the drains' common
+* mode raises the tail current.
+XSTG TG AZ IBPRE VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 0.3 pF each, small against the tail's gate
+XCTP DP TG cap_cmim w=14.1u l=14.1u
+XCTN DN TG cap_cmim w=14.1u l=14.1u
+
 * reset and cascode references
 * VB is one pair device's VGS above 0.25 V, so the tail keeps 0.14 V after the 0.11 V
-* common-mode fall that the test step couples onto the gates. VCAS sits 0.2 V above VB.
+* common-mode fall that the test step couples onto the gates. VCAS sits 0.25 V above VB.
+* With 0.2 V the pair sat at the edge of saturation during AZ, and its output resistance
+* rose after the fall.
 * The leg runs at 40 uA because VB has to charge both input caps from 0 V in the first AZ.
-* VB still settles with about 45 ns (6.25 kohm against 7 pF), so AZ must be held from the
-* rise of CAL through the first bit.
+* VB still settles with some 50 ns, so AZ must be held from the rise of CAL through the
+* first bit.
 XMP1 VCAS PB VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-* 5 kohm at 40 uA
-XRC VCAS VB VSS rppd w=0.5u l=9.46u b=0
+* 6.25 kohm at 40 uA
+XRC VCAS VB VSS rppd w=0.5u l=11.9u b=0
 * a pair device at its own current and source voltage
 XMR VB VB NS VSS sg13_lv_nmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
 * 6.25 kohm at 40 uA sets the 0.25 V
@@ -70,20 +97,24 @@ XRS NS VSS VSS rppd w=0.5u l=11.9u b=0
 
 * input-side reset
 * Equal transmission gates on both sides, so the injected charge is common mode. At ss_cold
-* VB (0.64 V) leaves the NMOS off and the PMOS with about 0.1 V of overdrive, so the PMOS is
+* VB (0.62 V) leaves the NMOS off and the PMOS with about 0.1 V of overdrive, so the PMOS is
 * wide. With 2 um the 2 pF gates kept a mismatch-dependent part of the previous bit.
 XSGPN GP AZ VB VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSGPP GP AZB VB VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XSGNN GN AZ VB VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSGNP GN AZB VB VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* latch-side reset
-* half the input side's width for a third of its capacitance, driven from the delayed
-* AZD/AZDB so they open last
-XSOPN OUTP AZD VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSOPP OUTP AZDB VB VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSONN OUTN AZD VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSONP OUTN AZDB VB VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* output-side resets
+* half the input side's width for a third of its capacitance, opened in order from the
+* input (AZ, then AZD, then AZE)
+XSHPN HP AZD VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSHPP HP AZDB VB VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSHNN HN AZD VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSHNP HN AZDB VB VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSOPN OUTP AZE VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSOPP OUTP AZEB VB VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSONN OUTN AZE VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSONP OUTN AZEB VB VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * AZ phases
 * standard-cell inverter sizes throughout
@@ -93,6 +124,10 @@ XIA2N AZD AZB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd
 XIA2P AZD AZB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
 XIA3N AZDB AZD VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
 XIA3P AZDB AZD VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+XIA4N AZE AZDB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+XIA4P AZE AZDB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+XIA5N AZEB AZE VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+XIA5P AZEB AZE VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
 
 * idle clamps
 * With CAL low every bias node is tied off, so the cell draws only leakage.
@@ -102,4 +137,5 @@ XICP CALB CAL VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd
 XCLN IBPRE CALB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCLP PB CAL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCLV VB CALB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XCLT TG CALB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends preamp
