@@ -28,12 +28,37 @@ The gain is lowest at ff_hot because the pair runs in weak inversion, where gm/I
 
 With 49 kohm loads the gain at ff_hot was 19.8 and the offset sigma there 0.078 mV, but at ss_cold 7 of 30 samples read beyond 0.3 mV, up to -0.96 mV (`signoff sim signoff/huenull.toml comparator --corner ss_cold --samples 30`, schematic). During AZ the gates sit at VB and the tail takes its full current, so the drains are lowest then. For the worst sample, with VCAS already lowered to 0.14 V above VB as a first try, the drains were 0.42 V and 0.36 V during AZ, which left the cascodes 0.10 V and 0.05 V (ngspice run of that sample's deck, schematic). The output offset was stored with the cascodes in triode and read out in saturation after the common-mode fall, so it was no longer cancelled. The lower VCAS alone brought that sample only to -0.61 mV and cost gain at ff_hot, so VCAS is back at 0.2 V. With 41 kohm loads the same sample read 0.06 mV, but the gain at ff_hot fell to 15.8 and the sigma there rose to 0.12 mV over 30 samples. The loads are now 45 kohm, between the two.
 
-## Open: margin at ff_hot
+## Offset margin at ff_hot
 
-With 45 kohm loads every one of the default draw's 30 samples holds at each corner, but three sigma at ff_hot just reaches the 0.3 mV limit. Another draw (`--seed 2 --samples 10` at ff_hot) had one sample at 0.36 mV that decided +0.3 mV wrong, so the row is not yet robust. More gain at ff_hot needs more headroom for the cascodes during AZ at ss_cold, or a second gain stage. These figures are from `signoff sim signoff/huenull.toml comparator --corner CORNER --samples 30` (schematic), except tt, which ran CI's 8 samples only.
+With 45 kohm loads and a single stage, every one of the default draw's 30 samples held at each corner, but three sigma at ff_hot (0.099 mV sigma over 30 samples) just reached the 0.3 mV limit. Another draw (`--seed 2 --samples 10` at ff_hot) had one sample at 0.36 mV that decided +0.3 mV wrong. We aimed for three sigma within 0.25 mV at every corner, checked on draws other than CI's.
 
-| Corner | Samples | Sigma (mV) | Worst (mV) | Gain at the strobe | Latch delay (ns) |
-|---|---|---|---|---|---|
-| tt | 8 | 0.040 | 0.06 | 24.2 | 1.05 |
-| ss_cold | 30 | 0.069 | -0.19 | 32.9 | 1.44 |
-| ff_hot | 30 | 0.099 | 0.24 | 17.8 | 1.04 |
+We split the offset again as above, with ngspice runs of the testbench deck that signoff writes for `--seed 2` (samples 20001 to 20010, ff_hot, schematic). The latch alone gave 0.078 mV over 10 samples and the preamp alone 0.068 mV over 8, so the preamp's own residual had grown as large as the latch's share.
+
+### Attempt 1: a second stage and a larger pair
+
+A second auto-zeroed stage was placed between the first stage's output caps (now on HP/HN) and the latch. It is a 16/0.5 pair at 20 uA per side with 20 kohm loads, 0.4 pF kickback caps and its own 0.6 pF output caps. The resets open in order from the input (AZ, AZD, then AZE two inverters later). The latch's offset is then divided by about 70 at ff_hot instead of 18. The first pair went to 128/1 for half its offset. `signoff sim signoff/huenull.toml comparator --corner ff_hot --samples 30 --seed 2 -j 2` (schematic) gave a sigma of 0.072 mV, a mean of 0.037 mV and a worst sample of 0.19 mV, with a gain of 68. With mismatch on the first pair alone the sigma was 0.019 mV, and with mismatch on every other preamp device 0.043 mV (6 samples each, ngspice as above), so most of it came from neither the pair nor the latch.
+
+The cause is the test step's common-mode fall. It lowers the gates and the tail node by 0.11 V, and the 80/2 tail, whose output resistance is only about 25 kohm at ff_hot (the kit's NMOS at L = 2 um and 4 um alike), loses about 4 % of its current. The drains then rise by 70 mV during the bit (ngspice run without mismatch, ff_hot), so the pair, load and bleed offsets stored during AZ are not those read out. Without mismatch, a 3 mV source in series with one pair gate moved the offset at ff_hot by 0.25 mV with the 64/0.5 pair and by 0.13 mV with the 128/1 pair, which is 8 % and 4 % of the source.
+
+### Attempt 2: feedback on the tail, VCAS and VB
+
+The tail's gate (TG) was separated from IBPRE. It follows IBPRE through a switch during AZ and is then held by 0.3 pF from each drain, so a rise of the drains' common mode raises the tail current. The drains' rise at ff_hot fell from 70 mV to 16 mV, but the 3 mV source then moved the offset by -0.18 mV. That part came from the pair itself. Its VDS during AZ was only about 0.13 V, at the edge of saturation in weak inversion, so its output resistance rose after the fall. With VCAS 0.25 V above VB instead of 0.2 V, the offset with the 3 mV source was -0.04 mV. NS was also raised from 0.25 V to 0.3 V, for more headroom on the tail.
+
+Over samples 20001 to 20010 at ff_hot (ngspice as above) the sigma was then 0.032 mV and the worst -0.06 mV. At ss_cold, however, `signoff sim signoff/huenull.toml comparator --corner ss_cold --samples 30 --seed 2 -j 2` (schematic) gave a sigma of 0.19 mV, and two samples at 0.39 mV and 0.49 mV decided a bit wrong. Their gain read 60 and 31 against about 170, which pointed to memory of the previous bit. Back at the 64/0.5 pair and an NS of 0.25 V, the same two samples read 0.16 mV and -0.21 mV (ngspice, samples 20001 to 20012 at ss_cold, sigma 0.105 mV over 8). In a run of sample 20010 the first stage's drains moved by 21 mV during a bit of -0.3 mV, where the gain gives 9 mV. They carried the 0.4 pF kickback caps, the 0.6 pF output caps and the 0.3 pF feedback caps against 45 kohm, and we took the excess for the -3 mV bit before, not erased within the 4 AZ cycles.
+
+### Attempt 3: lighter drains
+
+The first stage no longer drives the latch, so its kickback caps were removed, and its output caps went from 0.6 pF to 0.3 pF, still about ten times the second pair's gate. The pair stays at 64/0.5 and NS at 0.25 V. Without mismatch the 3 mV source moves the offset at ff_hot from 0.01 mV to -0.01 mV, which is the search's resolution. Each row below is one `signoff sim signoff/huenull.toml comparator --corner CORNER --samples N --seed SEED -j 2` on the schematic. CI's draw is the run without `--seed`. Three sigma is taken about the mean.
+
+| Corner | Draw | Samples | Mean (mV) | Sigma (mV) | Worst (mV) | Three sigma (mV) | Wrong decisions | Gain at the strobe | Latch delay (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | CI | 8 | -0.006 | 0.026 | -0.06 | 0.08 | 0 | 113 | 1.01 |
+| tt | `--seed 2` | 30 | 0.000 | 0.030 | 0.06 | 0.09 | 0 | 113 | 1.01 |
+| ss_cold | CI | 8 | 0.000 | 0.023 | -0.04 | 0.07 | 0 | 169 | 1.35 |
+| ss_cold | `--seed 2` | 30 | 0.000 | 0.033 | 0.06 | 0.10 | 0 | 169 | 1.35 |
+| ss_cold | `--seed 3` | 30 | -0.005 | 0.028 | -0.06 | 0.08 | 0 | 169 | 1.35 |
+| ff_hot | CI | 8 | -0.003 | 0.019 | -0.04 | 0.06 | 0 | 75 | 1.04 |
+| ff_hot | `--seed 2` | 30 | 0.004 | 0.028 | 0.06 | 0.08 | 0 | 75 | 1.04 |
+| ff_hot | `--seed 3` | 30 | 0.005 | 0.034 | -0.06 | 0.10 | 0 | 75 | 1.04 |
+
+The gain and the latch delay are those of the run without mismatch. The search resolves 0.025 mV, so every sigma holds about 0.007 mV of rounding, and no sample of these draws read beyond 0.0625 mV. The preamp's supply current with CAL high is 169 uA at tt, 150 uA at ss_cold and 179 uA at ff_hot (ngspice runs of the testbench circuit without mismatch, schematic). With CAL low it is 0.50 uA at ff_hot, against 0.34 uA for the single stage and the 1 uA limit. Which of the added devices leaks most was not checked.
