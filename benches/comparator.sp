@@ -7,14 +7,21 @@ VMP vdd vddp 0
 VML vdd vddl 0
 
 * load nodes
-* BBP falls by 0.12 V + vd/2 and BBN by 0.12 V - vd/2 while TEST is high, so vd > 0 means
-* BBP below BBN and CMP must go high. Each node is the load's 1.2 kohm and 16 pF.
-BSP srcp 0 V = {vdd - 0.02} - v(tst)*(0.12 + v(vd)/2)
-BSN srcn 0 V = {vdd - 0.02} - v(tst)*(0.12 - v(vd)/2)
-RSP srcp bbp 1.2k
-RSN srcn bbn 1.2k
-CBP bbp 0 16p
-CBN bbn 0 16p
+* With TEST high the legs' 100 uA each pull both loads down by 100 uA times R0, and BBP falls by
+* vd/2 more and BBN by vd/2 less, so vd > 0 means BBP below BBN and CMP must go high. The step is
+* taken from an rppd copy of R0 at code 32 (400 ohm top segment with 32 units across it, and the
+* 2160 ohm lower segment), so that it follows the corner. Each node is R0 with CL and the 1.5 pF
+* of switch and trim parasitics, ideal so that the loads add no offset of their own.
+ISTEP rstep 0 100u
+XRST vdd rtop 0 rppd w=4u l=5.9u b=0
+XRSH vdd rtop 0 rppd w=16u l=37.53u b=0
+XRSB rtop rstep 0 rppd w=4u l=33.0u b=0
+BSP srcp 0 V = {vdd - 0.02} - v(tst)*(v(vdd) - v(rstep) + v(vd)/2)
+BSN srcn 0 V = {vdd - 0.02} - v(tst)*(v(vdd) - v(rstep) - v(vd)/2)
+RSP srcp bbp 2.4k
+RSN srcn bbn 2.4k
+CBP bbp 0 9p
+CBN bbn 0 9p
 
 * differential step
 * -3 mV sets CMP low, then vtrial (+0.3 mV) and -0.3 mV. The offset search reruns the first
