@@ -6,6 +6,15 @@
 XCIP GP INP cap_cmim w=36.5u l=36.5u
 XCIN GN INN cap_cmim w=36.5u l=36.5u
 
+* input dividers
+* The test legs lower both inputs by up to 0.26 V (ss_cold), which left the tail in triode.
+* Two 1.25 pF caps to ground on each gate cut the fall to about 0.11 V on the gates. The
+* signal is divided alike, by about 2.3.
+XCGP1 GP VSS cap_cmim w=28.9u l=28.9u
+XCGP2 GP VSS cap_cmim w=28.9u l=28.9u
+XCGN1 GN VSS cap_cmim w=28.9u l=28.9u
+XCGN2 GN VSS cap_cmim w=28.9u l=28.9u
+
 * input pair
 * 64/0.5 keeps 40 uA per side in weak inversion (gm/Id near 24 at tt, 20 at ff_hot)
 XM1 CP GP TAIL VSS sg13_lv_nmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
@@ -65,7 +74,7 @@ XMT TAIL TG VSS VSS sg13_lv_nmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps
 XMT2 TAIL2 IBPRE VSS VSS sg13_lv_nmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 * 10 uA for the PMOS side, half the diode
 XMN1 PB IBPRE VSS VSS sg13_lv_nmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-* PMOS diode at 10 uA; the bleed devices are 2.5 and the reference leg 4 times its width
+* PMOS diode at 10 uA; the bleed devices are 2.5 and the reference leg 8 times its width
 XMP0 PB PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * tail common-mode feedback
@@ -84,16 +93,21 @@ XCTN DN TG cap_cmim w=14.1u l=14.1u
 * common-mode fall that the test step couples onto the gates. VCAS sits 0.25 V above VB.
 * With 0.2 V the pair sat at the edge of saturation during AZ, and its output resistance
 * rose after the fall.
-* The leg runs at 40 uA because VB has to charge both input caps from 0 V in the first AZ.
-* VB still settles with some 50 ns, so AZ must be held from the rise of CAL through the
-* first bit.
+* The leg runs at 80 uA because VB has to charge both gates (about 4.7 pF each with the
+* dividers) from 0 V in the first AZ, and again after each test step. At 40 uA it was still
+* 45 mV low at the end of the first AZ at ss_cold. AZ must be held from the rise of CAL
+* through the first bit.
 XMP1 VCAS PB VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-* 6.25 kohm at 40 uA
-XRC VCAS VB VSS rppd w=0.5u l=11.9u b=0
-* a pair device at its own current and source voltage
-XMR VB VB NS VSS sg13_lv_nmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
-* 6.25 kohm at 40 uA sets the 0.25 V
-XRS NS VSS VSS rppd w=0.5u l=11.9u b=0
+XMP2 VCAS PB VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* 6.25 kohm each, 3.1 kohm at 80 uA
+XRC1 VCAS VB VSS rppd w=0.5u l=11.9u b=0
+XRC2 VCAS VB VSS rppd w=0.5u l=11.9u b=0
+* pair devices at their own current and source voltage
+XMR1 VB VB NS VSS sg13_lv_nmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
+XMR2 VB VB NS VSS sg13_lv_nmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
+* 3.1 kohm at 80 uA sets the 0.25 V
+XRS1 NS VSS VSS rppd w=0.5u l=11.9u b=0
+XRS2 NS VSS VSS rppd w=0.5u l=11.9u b=0
 
 * input-side reset
 * Equal transmission gates on both sides, so the injected charge is common mode. At ss_cold
@@ -103,6 +117,11 @@ XSGPN GP AZ VB VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XSGPP GP AZB VB VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XSGNN GN AZ VB VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSGNP GN AZB VB VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* gate equalizer
+* VB still rises during AZ after the step, and the two resets lagged it by unequal amounts
+* (3 mV apart at ss_cold for one sample). A direct switch between the gates removes that.
+XSGEN GP AZ GN VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSGEP GP AZB GN VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * output-side resets
 * half the input side's width for a third of its capacitance, opened in order from the
