@@ -120,8 +120,12 @@ XSGNP GN AZB VB VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps
 * gate equalizer
 * VB still rises during AZ after the step, and the two resets lagged it by unequal amounts
 * (3 mV apart at ss_cold for one sample). A direct switch between the gates removes that.
+* The PMOS is split in two of opposite orientation, so both gates carry equal junctions.
+* One 8 um device put 1.2 fF more on GN, which the common-mode step turned into a
+* systematic offset.
 XSGEN GP AZ GN VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSGEP GP AZB GN VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XSGEP1 GP AZB GN VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSGEP2 GN AZB GP VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * output-side resets
 * half the input side's width for a third of its capacitance, opened in order from the
