@@ -173,8 +173,9 @@ are the review's findings and two faults found while checking them.
        and its offset in the circuit reached 0.49 mV sigma at ff_hot.
      - high
      - The bench takes the step from an rppd copy of R0 at code 32 with 100 uA, and drives each
-       input through 2.4 kohm and 9 pF. The preamp has a second auto-zeroed stage and holds its
-       tail current through the step by feedback from the first stage's drains.
+       input through 2.4 kohm and 9 pF. The preamp has a second auto-zeroed stage, divides the
+       step on its first gates with capacitors to ground, and holds its tail current through the
+       step by feedback from the first stage's drains.
      - ``comparator`` rows ``comparator_decides``, ``comparator_offset`` and ``preamp_gain``,
        8 samples at every corner
    * - 22. The test legs' gate line (68 pF) was set by a 2.6 uA replica and settled about 14 us

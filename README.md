@@ -98,7 +98,7 @@ On a fresh machine these two commands do all the set-up and the work:
 | trim_array | VDD VSS TOPP TOPN T0..T5 CAL | six binary-weighted 19.2 kohm rppd shunts on the P top segment, a fixed 32-unit shunt on the N side, and half a unit on P while CAL is low |
 | mixer_core | VDD VSS RFP RFN LOP LON BBP BBN T0..T5 VREFS VREFO IBCM PARK CAL | the five parts above, drawn as one cell |
 | bias | VDD VSS CAL TEST BBP BBN VBGM VREFS VREFO VBLO IBCM IBPRE | constant-gm and threshold references with start-up, VBGM, VREFS, VREFO and VBLO replicas, test legs whose gate line an amplifier copies from their replica |
-| preamp | VDD VSS INP INN OUTP OUTN AZ CAL IBPRE | two auto-zeroed stages: a resistor-loaded cascoded NMOS pair whose tail current is held through the test step by feedback from its drains, then a resistor-loaded NMOS pair |
+| preamp | VDD VSS INP INN OUTP OUTN AZ CAL IBPRE | two auto-zeroed stages: input caps with capacitive dividers on the gates against the test step, a resistor-loaded cascoded NMOS pair whose tail current is held through the step by feedback from its drains, then a resistor-loaded NMOS pair |
 | latch | VDD VSS INP INN STROBE CMP | StrongARM latch with SR output |
 | huenull | VDD VSS RFP RFN LOP LON BBP BBN VBGM VBLO T0..T5 CAL TEST AZ STROBE PARK CMP | mixer_core, bias, preamp, latch |
 | calibration (RTL) | clk rst_n start cmp trim[5:0] test az strobe cal park done | successive-approximation search, DONE 8 cycles after PARK falls, 60 cycles in all |
