@@ -48,7 +48,7 @@ Over samples 20001 to 20010 at ff_hot (ngspice as above) the sigma was then 0.03
 
 ### Attempt 3: lighter drains
 
-The first stage no longer drives the latch, so its kickback caps were removed, and its output caps went from 0.6 pF to 0.3 pF, still about ten times the second pair's gate. The pair stays at 64/0.5 and NS at 0.25 V. Without mismatch the 3 mV source moves the offset at ff_hot from 0.01 mV to -0.01 mV, which is the search's resolution. Each row below is one `signoff sim signoff/huenull.toml comparator --corner CORNER --samples N --seed SEED -j 2` on the schematic. CI's draw is the run without `--seed`. Three sigma is taken about the mean.
+The first stage no longer drives the latch, so its kickback caps were removed, and its output caps went from 0.6 pF to 0.3 pF, still about ten times the second pair's gate. The pair stays at 64/0.5 and NS at 0.25 V. Without mismatch the 3 mV source moves the offset at ff_hot from 0.01 mV to -0.01 mV, which is the search's resolution. Each row below is one `signoff sim signoff/huenull.toml comparator --corner CORNER --samples N --seed SEED -j 2` on the schematic. CI's draw is the run without `--seed`. Three sigma is taken about the mean. These runs used the testbench's earlier load nodes, a 0.12 V common-mode step through 1.2 kohm and 16 pF, which is less than half the circuit's step (see below).
 
 | Corner | Draw | Samples | Mean (mV) | Sigma (mV) | Worst (mV) | Three sigma (mV) | Wrong decisions | Gain at the strobe | Latch delay (ns) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -62,3 +62,49 @@ The first stage no longer drives the latch, so its kickback caps were removed, a
 | ff_hot | `--seed 3` | 30 | 0.005 | 0.034 | -0.06 | 0.10 | 0 | 75 | 1.04 |
 
 The gain and the latch delay are those of the run without mismatch. The search resolves 0.025 mV, so every sigma holds about 0.007 mV of rounding, and no sample of these draws read beyond 0.0625 mV. The preamp's supply current with CAL high is 169 uA at tt, 150 uA at ss_cold and 179 uA at ff_hot (ngspice runs of the testbench circuit without mismatch, schematic). With CAL low it is 0.50 uA at ff_hot, against 0.34 uA for the single stage and the 1 uA limit. Which of the added devices leaks most was not checked.
+
+## Common-mode step of the test legs
+
+In the circuit each load node is R0 (2.4 kohm) with 7.5 pF and about 1.5 pF of parasitics, and the two 100 uA test legs lower both nodes by 100 uA times R0 while TEST is high. That is 0.24 V at tt and 0.26 V at ss_cold, settling with about 22 ns. The testbench now takes the step from an rppd copy of R0 at code 32, so it follows the corner.
+
+The single-stage preamp failed at this step. Its gain fell to 10.5, 5.9 and 9.1 at tt, ss_cold and ff_hot, because the tail left saturation when the gates fell with the inputs. With the reset level raised the gain came back, but the offset under mismatch reached several mV, because the tail and the drains moved between AZ and the decision. Those runs were made on the comparator testbench with the circuit's load nodes (schematic), and their commands were not kept.
+
+The two-stage cut above fails in the same way. At ss_cold without mismatch the gates fell by 0.25 V, and the tail node went from 0.23 V during AZ to 0.023 V at the strobe (ngspice run of the deck that `signoff sim signoff/huenull.toml comparator --corner ss_cold --samples 0` writes, schematic). With CI's 8 samples (`signoff sim signoff/huenull.toml comparator --corner CORNER -j 2`, schematic) it read -0.09 mV to 0.11 mV at tt (sigma 0.063 mV) and -0.14 mV to 0.26 mV at ff_hot (sigma 0.14 mV), and at ss_cold 4 of the 8 samples failed (negative gain in three, -1.16 mV in one, a missed CMP edge in one).
+
+### Attempt 1: capacitive dividers on the gates
+
+Raising VB does not fit the cascoded stack at 1.08 V, so the fall was divided instead. Two 1.25 pF caps from each gate to ground, against the 2 pF input cap, divide the input by about 2.3, so the gates fall by about 0.11 V at ss_cold, as on the earlier testbench. The signal is divided alike, and the gain at the strobe fell to 72 at ss_cold. Without mismatch the tail then kept 0.12 V at the strobe at ss_cold. With CI's 8 samples at ss_cold, however, 2 runs ended outside the search range and the others read -1.04 mV to 1.39 mV.
+
+In sample 5 of that run the gates were still 9 mV below VB at the end of the second AZ, and 3 mV apart (ngspice run of that sample's deck). VB has to charge about 4.7 pF on each gate now. At 40 uA its leg slewed, so VB was 45 mV low at the end of the first AZ, and after each step it rose slowly through the AZ. The two resets, with little overdrive at ss_cold, lagged it by amounts that their mismatch made unequal, and the first stage's drains were still moving by tens of mV when AZ opened.
+
+### Attempt 2: a stronger reference and a gate equalizer
+
+The reference leg went to 80 uA, with two pair devices and two rppd units in parallel in each place, so VB's level is kept and its source resistance halved. A transmission gate between GP and GN, closed with AZ, removes what difference the two resets leave. The same sample's gates were then within 0.02 mV of each other during AZ. Each row is one run of the command given, schematic, and three sigma is taken about the mean.
+
+| Corner | Command | Samples | Mean (mV) | Sigma (mV) | Worst (mV) | Wrong decisions | Gain | Latch delay (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | `signoff sim signoff/huenull.toml comparator --corner tt -j 2` | 8 | -0.044 | 0.042 | -0.09 | 0 | 53.0 | 1.10 |
+| ss_cold | `signoff sim signoff/huenull.toml comparator --corner ss_cold -j 2` | 8 | -0.041 | 0.054 | -0.11 | 0 | 78.1 | 1.43 |
+| ff_hot | `signoff sim signoff/huenull.toml comparator --corner ff_hot -j 2` | 8 | -0.038 | 0.044 | -0.11 | 0 | 35.3 | 1.14 |
+| ss_cold | `signoff sim signoff/huenull.toml comparator --corner ss_cold --samples 30 --seed 2 -j 2` | 30 | -0.055 | 0.076 | -0.21 | 0 | 78.1 | 1.43 |
+| ff_hot | `signoff sim signoff/huenull.toml comparator --corner ff_hot --samples 30 --seed 2 -j 2` | 30 | -0.058 | 0.068 | -0.21 | 0 | 35.3 | 1.14 |
+
+The gain and the latch delay are those of the run without mismatch. Every corner read -0.0625 mV without mismatch, which pointed to an asymmetry in the new parts. The equalizer's 8 um PMOS had its two-finger drain on GP and its sources on GN, so GN carried about 1.2 fF more junction, and the step turned that into a difference of about 30 uV at the gates.
+
+### Attempt 3: a symmetric equalizer
+
+The equalizer's PMOS is now two 4 um devices of opposite orientation. Without mismatch tt then read -0.0125 mV, which is the search's resolution, with +-15.9 mV at the output for the +-0.3 mV bits (`signoff sim signoff/huenull.toml comparator --corner tt --samples 0 -j 2`, schematic).
+
+The mean is now near zero. Over 30 samples the sigma at ss_cold is that of attempt 2, but at ff_hot it is 0.089 mV against 0.068 mV, which was not traced. The draws are not those of attempt 2, because the added device shifts the draws of every device after it, and the larger sigma of CI's 8 samples is within what 8 samples scatter. This is the cut on the branch.
+
+| Corner | Command | Samples | Mean (mV) | Sigma (mV) | Worst (mV) | Wrong decisions | Gain | Latch delay (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | `signoff sim signoff/huenull.toml comparator --corner tt -j 2` | 8 | 0.031 | 0.072 | 0.11 | 0 | 53.0 | 1.10 |
+| ss_cold | `signoff sim signoff/huenull.toml comparator --corner ss_cold -j 2` | 8 | 0.019 | 0.080 | 0.11 | 0 | 78.4 | 1.43 |
+| ff_hot | `signoff sim signoff/huenull.toml comparator --corner ff_hot -j 2` | 8 | 0.031 | 0.062 | 0.11 | 0 | 35.3 | 1.14 |
+| ss_cold | `signoff sim signoff/huenull.toml comparator --corner ss_cold --samples 30 --seed 2 -j 2` | 30 | 0.019 | 0.079 | 0.16 | 0 | 78.4 | 1.43 |
+| ff_hot | `signoff sim signoff/huenull.toml comparator --corner ff_hot --samples 30 --seed 2 -j 2` | 30 | 0.021 | 0.089 | -0.19 | 0 | 35.3 | 1.14 |
+
+Three sigma is at most 0.27 mV (ff_hot, `--seed 2`), and with the mean added 0.29 mV, so the margin to the 0.3 mV limit is small. Most of the sigma now comes from dividing the signal by 2.3 ahead of a preamp whose own residual was about 0.03 mV on the earlier testbench. Larger input caps would win some of it back at the cost of area and of VB's settling, which was not tried.
+
+The preamp's idle current with CAL low is 0.015 uA at tt, 0.00007 uA at ss_cold and 0.51 uA at ff_hot (the runs above). The reference leg adds 40 uA while CAL is high, and the supply current with CAL high was not measured again. Because of the dividers the input-referred kT/C noise of the gates rises from about 45 uV to about 70 uV rms at tt, which the transient runs do not include.
