@@ -23,6 +23,10 @@ IINJN 0 xdut.xmix.sn dc 0 ac 1
 RHOLD xdut.xmix.pg PGH {rhold}
 VHOLD PGH 0 dc {pgdc}
 
+* Every node gets 1 Tohm to ground, because nodes that only capacitors hold left the
+* transient start of the later operating points stuck at ss_cold in some samples
+.options rshunt=1e12
+
 .control
 set num_threads=1
 * static LO: closed, then held
