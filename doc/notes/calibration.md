@@ -51,3 +51,15 @@ At ff_hot the comparator bench gives a sigma of 0.067 mV with the 0.12 V step bu
 To find which term moved ff_hot sample 1 (final code 35 against an ideal 32), its calibration deck was rerun in ngspice with the differential and common-mode steps read before each strobe. The trials at codes 34 and 35 put BBP 0.10 mV and 0.28 mV above BBN, which means R_P below R_N, and the comparator still answered "P larger". With the kit's mismatch turned off (mm_ok=0) on every preamp and latch device, and every other draw unchanged, the search ended on 32. With it turned off on the bias cell instead, the search still ended on 34. The same run of tt sample 3 (final code 33 against 32) decided code 33 wrong with 0.077 mV of input, and ended on 32 without the comparator's mismatch.
 
 The comparator bench applies a 0.12 V common-mode step with 1.2 kohm, 16 pF load nodes, which was the first load. With R0 at 2.4 kohm the test current now makes 0.11 to 0.21 V at the decisions, and the auto-zeroed preamp converts part of that common-mode step into differential offset (1.16 mV for 0.20 V in the worst ff_hot sample, about 0.6 %). This conversion and the trim step both scale with the test current, so a smaller current would not help. The preamp's rejection of the test step, or a decision that cancels it, is what would shrink the budget.
+
+## After the leg gate line and the two-stage preamp
+
+Two faults sat under the figures above. The legs' gate line settled about 14 us after power-up, so the search ran with the legs at 25 to 55 % of their current and the comparator saw a step of 67 to 129 mV (bias notes). And the comparator bench stepped its inputs by 0.12 V, where the settled legs make about 0.24 V (preamp notes). With the gate line driven by its own amplifier and the preamp rebuilt for the full step, a `signoff run signoff/huenull.toml` of the cells of commit c713605 (extracted core, the other blocks as schematics) gave:
+
+| Corner | Untrimmed (dB) | Calibrated (dB) | Worse after trim | Final codes |
+|---|---|---|---|---|
+| tt | -71.4 to -50.9 | -75.5 to -59.0 | 1 of 8 | 30 to 34 |
+| ss_cold | -73.1 to -52.2 | -72.1 to -54.8 | 5 of 8 | 29 to 35 |
+| ff_hot | -75.7 to -50.5 | -75.7 to -59.0 | 0 of 8 | 30 to 34 |
+
+Every sample took 60 cycles. The worst calibrated figure moved from -41.9 dB to -54.8 dB. At ss_cold the samples that end worse are those whose untrimmed imbalance is already under about -63 dB, less than a step from code 32.
