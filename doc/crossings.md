@@ -57,3 +57,7 @@ The second run, after the degeneration was cut (`signoff sim signoff/crossings/h
 The preamp gain lies between 16.3 and 29.6 and the latch delay between 0.70 and 1.73 ns over the seven; the comparator's offset rows have mismatch samples and were not run at the crossings.
 
 The loop now holds at every crossing. The conversion gain's lowest figure is 15.46 dB at ss, 1.08 V, 85 C with bcs passives, 0.46 dB over the limit and under the 1.5 dB design margin. The switch headroom misses at the three 1.08 V crossings, worst at ss, 85 C, bcs (73 mV above VDSAT). There the switch carries about 0.19 mA through the lower bcs load, its VDSAT is near 0.2 V at 85 C, and SP sits at 0.39 V because VBLO is made for the switch at the 0.3 mA of the bias cell's replica. Lowering VBLO with the switch current, or the load drop further, would mend it at some gain; both are open in signoff/pending (switch_headroom_crossings).
+
+## Since the second run
+
+The preamp (a second stage, input dividers and tail feedback), the bias cell (the current cut and the amplifier on the legs' gate line) and the trim array (the half unit on the P side) changed after the second run, and the crossings were not run again for them. The preamp and latch figures of the second run belong to the earlier preamp, and the bias and trim figures to the earlier cells. A third run is listed in signoff/pending.
