@@ -22,42 +22,42 @@ The transconductor with its loop, the quad, the load and the trim array are draw
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/huenull.toml` of commit 45faf3d plus the cosim bench's longer transient (run alone at tt afterwards); the `bash .ci/run` of commit 722ed16 in a fresh clone repeated every figure, cosim included, to the digits shown. mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
+Every figure below comes from the `bash .ci/run` of commit 1fc5f3b in a fresh clone, with an empty HOME (exit 0, SIGNOFF OPEN for huenull with every miss on the pending list, SIGNOFF PASS for mixer_core). mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain (function_tt, conv_gain) | at least 15 dB | 16.88 | 15.65 | 17.70 | extracted core |
-| Baseband -3 dB bandwidth | at least 4.5 MHz | 8.71 | 7.25 | 10.73 | extracted core |
-| Load imbalance after calibration, parked, 8 samples (worst) | at most -40 dB | -54.99 | -41.87 | -45.75 | extracted core with the logic |
-| Load imbalance before trim, parked, 8 samples (worst, printed) | printed | -51.65 | -51.80 | -51.82 | extracted core |
+| Conversion gain (function_tt, conv_gain) | at least 15 dB | 16.89 | 15.62 | 17.73 | extracted core |
+| Baseband -3 dB bandwidth | at least 4.5 MHz | 7.97 | 6.49 | 9.87 | extracted core |
+| Load imbalance after calibration, parked, 8 samples (worst) | at most -40 dB | -58.97 | -54.76 | -59.01 | extracted core with the logic |
+| Load imbalance before trim, parked, 8 samples (worst, printed) | printed | -50.85 | -52.22 | -50.45 | extracted core |
 | Calibration cycles, 8 samples | at most 64 | 60 | 60 | 60 | extracted core with the logic |
-| Loop attenuation at 1 MHz, worse of static LO and park | at least 30 dB | 36.96 | 38.01 | 35.76 | parts' schematics |
-| Loop phase margin, worse of static LO and park | at least 50 deg | 56.35 | 58.34 | 54.43 | parts' schematics |
-| Start-up after a 1 us supply ramp | at most 10 us | 1.11 | 1.06 | 1.08 | extracted core |
-| Power, comparator idle | at most 5 mW | 4.29 | | | extracted core |
-| Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.8 | 33.9 | 36.2 | extracted core, .noise estimate |
+| Loop attenuation at 1 MHz, worse of static LO and park | at least 30 dB | 37.15 | 38.21 | 35.84 | extracted core, PG held |
+| Loop phase margin, worse of static LO and park | at least 50 deg | 54.42 | 56.25 | 52.34 | extracted core, PG held |
+| Start-up after a 1 us supply ramp | at most 10 us | 1.30 | 1.71 | 1.35 | extracted core |
+| Power, comparator idle | at most 5 mW | 4.28 | | | extracted core |
+| Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.7 | 34.1 | 36.0 | extracted core, .noise estimate |
 | IIP2 after calibration | at least 60 dBm | | | | model not built |
 | Model against transistors, gain | within 1 dB | | | | not built |
 | Calibration logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus |
 | Routed logic, violations and slack | 0, at least 0 ns | | | | flow not built |
-| Area of mixer_core (stretch) | printed | 138,630 um2 | | | layout |
+| Area of mixer_core (stretch) | printed | 138,489 um2 | | | layout |
 
 The project's own rows, from the same run:
 
 | Row | Bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| PMOS pair's share of the transconductor current | at least 60 % | 88.8 | 84.3 | 91.7 |
-| On switch VDS above VDSAT, worst of static and running LO | at least 150 mV | 210.5 | 161.3 | 257.1 |
+| PMOS pair's share of the transconductor current | at least 60 % | 88.8 | 84.4 | 91.6 |
+| On switch VDS above VDSAT, worst of static and running LO | at least 150 mV | 209.8 | 163.9 | 253.8 |
 | Output conductance g_SP at SP | at most 1.5 mS | 1.10 | 0.78 | 1.56 (open) |
-| IM2 at the loads over a2 / \|1 + T\| at 10 MHz (loop bypass) | at most 2.0 | 1.20 | 1.04 | 1.31 |
-| Loop attenuation under mismatch, 8 samples | at least 30 dB | 36.48 | 37.36 | 35.22 |
-| Load common mode within 2 mV after PARK falls | at most 300 ns | 221 | 215 | 206 |
-| Trim step at code 32 | 0.1 to 0.35 % | 0.123 | 0.123 | 0.123 |
-| Test legs' mismatch, 8 samples | within 0.12 % | -0.041 to 0.087 | -0.043 to 0.093 | -0.041 to 0.084 |
-| Comparator offset, 8 samples | within 0.3 mV | -0.06 to 0.06 | -0.19 to -0.01 | -0.06 to 0.16 |
-| Bias cell current | at most 150 uA | 162 (open) | | |
+| IM2 at the loads over a2 / \|1 + T\| at 10 MHz (loop bypass) | at most 2.0 | 1.23 | 1.06 | 1.32 |
+| Loop attenuation under mismatch, 8 samples | at least 30 dB | 36.51 | 36.61 | 35.42 |
+| Load common mode within 2 mV after PARK falls | at most 300 ns | 234 | 223 | 218 |
+| Trim step at code 32 | 0.1 to 0.35 % | 0.122 | 0.122 | 0.122 |
+| Test legs' mismatch, 8 samples | within 0.12 % | -0.083 to 0.033 | -0.082 to 0.039 | -0.085 to 0.029 |
+| Comparator offset, 8 samples | within 0.3 mV | -0.06 to 0.11 | -0.09 to 0.11 | -0.06 to 0.11 |
+| Bias cell current | at most 150 uA | 147.0 | | |
 
-The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.3 mA/V2), the a2 that the loads see with two tones and the LO running (5.1 mA/V2), and |1 + T| at 10 MHz (18.3 dB); the calibration bench prints the operating conversion of SP/SN common mode, averaged over the two static-LO polarities (-17 to -43 dB over the samples). `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads 157.8 to 158.4 fF on SP (row sp_cap, at most 160 fF). The corner crossings are in doc/crossings.md, the simulation steps and bench times in doc/simulation.md.
+The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB); the calibration bench prints the operating conversion of SP/SN common mode, averaged over the two static-LO polarities (-17 to -43 dB over the samples). `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads 157.8 to 158.4 fF on SP (row sp_cap, at most 160 fF). The corner crossings are in doc/crossings.md (run before the latest preamp, bias and trim changes), the simulation steps and bench times in doc/simulation.md.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

@@ -29,53 +29,53 @@ At ss_cold the comparison run held PG with a 1 F capacitor, and the static-LO op
 
 ## Bench times
 
-Seconds of each bench at each corner in the CI run of commit 722ed16 (`tclsh doc/scripts/bench_times.tcl build/signoff/huenull/spec`, which writes the table below). Each run is one single-threaded ngspice.
+Seconds of each bench at each corner in the CI run of commit 1fc5f3b (`tclsh doc/scripts/bench_times.tcl build/signoff/huenull/spec`, which writes the table below). Each run is one single-threaded ngspice. That run took 1217 s on 8 cores, with 7325 s of user CPU in all (about 122 CPU-minutes).
 
 | Bench | Corner | Runs | Seconds |
 |---|---|---|---|
 | bandwidth | ff_hot | 1 | 1 |
-| bandwidth | ss_cold | 1 | 2 |
+| bandwidth | ss_cold | 1 | 3 |
 | bandwidth | tt | 1 | 1 |
 | bias | ff_hot | 1 | 0 |
-| bias | ss_cold | 1 | 0 |
+| bias | ss_cold | 1 | 1 |
 | bias | tt | 1 | 0 |
-| bias_startup | ff_hot | 1 | 2 |
+| bias_startup | ff_hot | 1 | 3 |
 | bias_startup | ss_cold | 1 | 3 |
-| bias_startup | tt | 1 | 2 |
-| calibration | ff_hot | 8 | 797 |
-| calibration | ss_cold | 8 | 875 |
-| calibration | tt | 8 | 864 |
-| cmfb | ff_hot | 9 | 111 |
-| cmfb | ss_cold | 9 | 152 |
-| cmfb | tt | 9 | 130 |
-| comparator | ff_hot | 9 | 283 |
-| comparator | ss_cold | 9 | 260 |
-| comparator | tt | 9 | 233 |
+| bias_startup | tt | 1 | 3 |
+| calibration | ff_hot | 8 | 706 |
+| calibration | ss_cold | 8 | 726 |
+| calibration | tt | 8 | 693 |
+| cmfb | ff_hot | 9 | 50 |
+| cmfb | ss_cold | 9 | 43 |
+| cmfb | tt | 9 | 53 |
+| comparator | ff_hot | 9 | 248 |
+| comparator | ss_cold | 9 | 268 |
+| comparator | tt | 9 | 249 |
 | cosim | tt | 1 | 39 |
-| gain | ff_hot | 1 | 408 |
-| gain | ss_cold | 1 | 397 |
-| gain | tt | 1 | 406 |
-| legs | ff_hot | 8 | 2 |
+| gain | ff_hot | 1 | 347 |
+| gain | ss_cold | 1 | 352 |
+| gain | tt | 1 | 345 |
+| legs | ff_hot | 8 | 3 |
 | legs | ss_cold | 8 | 3 |
 | legs | tt | 8 | 2 |
 | logic | tt | 1 | 1 |
-| noise | ff_hot | 1 | 476 |
-| noise | ss_cold | 1 | 505 |
-| noise | tt | 1 | 488 |
-| op | ff_hot | 1 | 134 |
-| op | ss_cold | 1 | 146 |
-| op | tt | 1 | 117 |
-| park | ff_hot | 1 | 10 |
-| park | ss_cold | 1 | 9 |
-| park | tt | 1 | 11 |
-| power | tt | 1 | 179 |
-| rectification | ff_hot | 1 | 618 |
-| rectification | ss_cold | 1 | 621 |
-| rectification | tt | 1 | 629 |
+| noise | ff_hot | 1 | 383 |
+| noise | ss_cold | 1 | 390 |
+| noise | tt | 1 | 377 |
+| op | ff_hot | 1 | 104 |
+| op | ss_cold | 1 | 131 |
+| op | tt | 1 | 107 |
+| park | ff_hot | 1 | 8 |
+| park | ss_cold | 1 | 11 |
+| park | tt | 1 | 8 |
+| power | tt | 1 | 166 |
+| rectification | ff_hot | 1 | 466 |
+| rectification | ss_cold | 1 | 488 |
+| rectification | tt | 1 | 474 |
 | startup | ff_hot | 1 | 8 |
-| startup | ss_cold | 1 | 10 |
-| startup | tt | 1 | 10 |
+| startup | ss_cold | 1 | 9 |
+| startup | tt | 1 | 8 |
 | trim | ff_hot | 1 | 1 |
 | trim | ss_cold | 1 | 1 |
-| trim | tt | 1 | 0 |
-| all | | | 8947 |
+| trim | tt | 1 | 1 |
+| all | | | 7284 |
