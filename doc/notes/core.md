@@ -86,3 +86,7 @@ The loads cannot take the difference. A larger load drop costs the switch headro
 | A cascode on the constant-gm loop's second branch (XMA2), to take the 1.08 V supply out of gm R0 | With its gate from a 1/4 diode, XMA2 kept only 37 mV of VDS and gm R0 fell to 14.5 at ss_cold. With a 0.5/20 diode it kept 0.31 V, but gm R0 at ss_cold moved only from 18.91 to 18.82, and the step from 1.2 V to 1.08 V from -0.51 to -0.37 dB (bias bench at ss_cold, with and without `--at vdd=1.2`, schematic). XMA2's DIBL is not the main supply term, so this was not kept |
 
 The margin stays at 0.65 dB and is listed as open. The supply term is the next thing to look at, starting with the PMOS mirrors of the constant-gm loop, whose VSD differs between XPA1 and XPA2 by the supply change.
+
+## cmfb operating points at ss_cold after the preamp change
+
+With the two-stage preamp and the leg gate amplifier, the cmfb bench's later operating points at ss_cold failed in the nominal run and in two of the eight samples (`signoff run signoff/huenull.toml` of the cells of commit c713605): gmin and source stepping failed, and the transient start stopped on too small a step. In the parked states the preamp's gates and tail line are held by capacitors alone, and the bench redoes the operating point after each change. Gear integration made it worse (six of 24 runs failed). Fix: `.options rshunt=1e12` in the cmfb deck, a 1 Tohm path from every node to ground. All 27 runs then converge, 26 of them without the transient start, and the figures moved by under 0.01 dB and 0.01 degree at the three corners.
