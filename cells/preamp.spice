@@ -2,7 +2,7 @@
 .subckt preamp VDD VSS INP INN OUTP OUTN AZ CAL IBPRE
 
 * input caps
-* 2 pF each, large against the cascoded pair's gate, and 45 uV of kT/C
+* 2 pF each, against the dividers' 2.5 pF and the cascoded pair's gate on each side
 XCIP GP INP cap_cmim w=36.5u l=36.5u
 XCIN GN INN cap_cmim w=36.5u l=36.5u
 

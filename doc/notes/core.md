@@ -75,7 +75,7 @@ VREFO adds a branch to the bias cell: one constant-gm and three threshold finger
 
 ## Gain margin at ss_cold
 
-The design target is 1.5 dB over the 15 dB limit at every corner. The extracted core reads 15.65 dB at ss_cold (gain bench, `signoff run signoff/huenull.toml`), a margin of 0.65 dB, and 15.46 dB at the ss, 1.08 V, 85 C crossing with bcs passives. Most of the shortfall is gm R0, which the bias bench (schematic) gives as 21.32 at tt and 18.91 at ss_cold, or -1.05 dB. Of that, about -0.5 dB comes from the 1.08 V supply (20.05 at ss_cold with 1.2 V, `--at vdd=1.2`), and the rest from the ss process and -40 C (21.00 at tt and -40 C).
+The design target is 1.5 dB over the 15 dB limit at every corner. The extracted core reads 15.65 dB at ss_cold (gain bench, `signoff run signoff/huenull.toml` of commit 2c1f3b1), a margin of 0.65 dB, and 15.62 dB in the CI run of commit 1fc5f3b, and 15.46 dB at the ss, 1.08 V, 85 C crossing with bcs passives. Most of the shortfall is gm R0, which the bias bench (schematic) gives as 21.32 at tt and 18.91 at ss_cold, or -1.05 dB. Of that, about -0.5 dB comes from the 1.08 V supply (20.05 at ss_cold with 1.2 V, `--at vdd=1.2`), and the rest from the ss process and -40 C (21.00 at tt and -40 C).
 
 The loads cannot take the difference. A larger load drop costs the switch headroom that the row holds at ss_cold with 11 mV to spare, and SP/SN already carry 158 fF against the 160 fF of the sp_cap row, so a wider transconductor (more gm for the current) has no room either. Three attempts:
 
