@@ -1,4 +1,4 @@
-// Self-checking testbench of the calibration logic around a behavioural load and comparator
+// Self-checking testbench of the calibration logic around the model, loaded with the nominal loads
 
 `timescale 1ns / 1ps
 
@@ -6,7 +6,6 @@ module calibration_tb;
 
     localparam real CLOCK_PERIOD      = 50.0;
     localparam real TEST_CURRENT      = 100e-6;
-    localparam real LATCH_DELAY       = 3.0;
     localparam real LOOP_SETTLE_TIME  = 400.0;
     localparam real TIE_OHM           = 1e-6;
     localparam int  CYCLE_LIMIT       = 64;
@@ -15,7 +14,7 @@ module calibration_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
-    logic       cmp = 1'b0;
+    logic       cmp;
     logic [5:0] trim;
     logic       test, az, strobe, cal, park, done;
 
@@ -70,16 +69,17 @@ module calibration_tb;
         return value < 0.0 ? -value : value;
     endfunction
 
-    // Comparator with an SR output: the old decision holds until the latch has regenerated.
-    // The legs pull BBP further down when the P load is the larger, which reads as cmp = 1.
-    real  step_mv;
-    logic decision;
+    // The model decides at each STROBE on the legs' step at the present code, and the legs pull
+    // BBP further down when the P load is the larger, which reads as cmp = 1.
+    huenull_model model (.trim(trim), .strobe(strobe), .cmp(cmp));
 
-    always @(posedge strobe) begin
-        step_mv = TEST_CURRENT * (load_p(trim, cal) - load_n()) * 1e3;
-        decision = (step_mv + offset_mv) > 0.0;
-        #(LATCH_DELAY) cmp = decision;
-    end
+    task automatic load_model();
+        for (int code = 0; code < 64; code++) begin
+            model.search_step[code] = TEST_CURRENT * (load_p(code, 1'b1) - load_n());
+            model.imbalance[code] = (load_p(code, 1'b0) - load_n()) / load_n();
+        end
+        model.comparator_offset = -offset_mv * 1e-3;
+    endtask
 
     // settling of the operating loop before DONE
     realtime park_fall = 0.0;
@@ -139,6 +139,7 @@ module calibration_tb;
 
         imbalance_percent = imbalance;
         offset_mv = offset;
+        load_model();
         strobes = 0;
 
         @(negedge clk) start = 1'b1;
@@ -225,6 +226,7 @@ module calibration_tb;
 
         // start pulses during a run
         imbalance_percent = 3.0;
+        load_model();
         @(negedge clk) start = 1'b1;
         repeat (20) @(negedge clk);
         start = 1'b0;

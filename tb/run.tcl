@@ -17,7 +17,7 @@ proc simulate {bench name build} {
     set image [file join $build $bench.vvp]
     set log [file join $build $bench.log]
     file delete -force $image
-    if {[catch {exec iverilog -g2012 -Wall -o $image rtl/calibration.sv tb/$bench.sv 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -o $image rtl/calibration.sv model/huenull_model.sv tb/$bench.sv 2>@1} message]} {
         error "build of $bench failed:\n$message"
     }
     set status [catch {exec vvp -n $image 2>@1} output]

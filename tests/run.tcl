@@ -293,5 +293,70 @@ check offset_negative {*}[near [figures $output] offset_mv -0.23 0.0125]
 lassign [simulate offset_stuck.sp] status output
 check offset_stuck_fails [expr {![dict exists [figures $output] offset_mv] && [regexp {Error: offset below the search range} $output]}] "a comparator stuck high gave an offset"
 
+# model measures, on synthetic signals
+source [file join $root model measures.tcl]
+
+proc fails {script pattern} {
+    set status [catch {uplevel 1 $script} message]
+    return [list [expr {$status == 1 && [regexp $pattern $message]}] "gave '$message'"]
+}
+
+check model_log_figure {*}[near [dict create value [log_figure "a = 1\nc_dd = 5.5E-12\n" c_dd]] value 5.5e-12 1e-18]
+check model_log_figure_missing {*}[fails {log_figure "a = 1\n" c_dd} {found 0}]
+check model_log_figure_twice {*}[fails {log_figure "c_dd = 1\nc_dd = 2\n" c_dd} {found 2}]
+check model_log_figure_garbled {*}[fails {log_figure "c_dd = 1.2.3\n" c_dd} {garbled}]
+check model_log_figure_nan {*}[fails {log_figure "c_dd = nan\n" c_dd} {garbled}]
+
+set rows [read_table [file join $cases model_table.dat] 2]
+check model_table {*}[near [dict create value [lindex $rows 2 1]] value -3e-3 0]
+check model_table_second {*}[near [dict create value [lindex $rows 1 2]] value 0.245 0]
+check model_table_garbled {*}[fails {read_table [file join $cases model_table_garbled.dat] 2} {unparsed}]
+check model_table_columns {*}[fails {read_table [file join $cases model_table.dat] 1} {expected 2 columns}]
+check model_table_missing {*}[fails {read_table [file join $cases no_such.dat] 2} {no table}]
+
+# 0.3 V at 20 MHz beside 0.1 V at 40 MHz, read over the last 50 ns of 75 ns
+set times {}
+set values {}
+for {set k 0} {$k <= 7500} {incr k} {
+    set t [expr {$k * 1e-11}]
+    lappend times $t
+    lappend values [expr {0.3 * sin(2 * acos(-1) * 20e6 * $t + 0.4) + 0.1 * cos(2 * acos(-1) * 40e6 * $t)}]
+}
+check model_tone_amplitude {*}[near [dict create value [tone_amplitude $times $values 20e6 25e-9 75e-9]] value 0.3 1e-4]
+check model_tone_window {*}[fails {tone_amplitude $times $values 20e6 25e-9 80e-9} {outside the run}]
+
+# a 10 uA step into 4 kohm and 5 pF that starts from 20 mV, read before it settles, both signs
+foreach current {10e-6 -10e-6} {
+    set values {}
+    foreach t $times {
+        set decay [expr {exp(-$t / (4e3 * 5e-12))}]
+        lappend values [expr {4e3 * $current * (1 - $decay) + 20e-3 * $decay}]
+    }
+    check model_baseband_current_$current {*}[near [dict create value [baseband_current $times $values 4e3 5e-12 25e-9 75e-9]] value $current 2e-8]
+}
+
+# sign changes of a swept line
+check model_zero_crossing {*}[near [dict create value [zero_crossing {-2e-3 0 2e-3 4e-3 6e-3} {-10 -6 -2 2 6}]] value 3e-3 1e-12]
+check model_zero_crossing_falling {*}[near [dict create value [zero_crossing {-2e-3 0 2e-3} {2 -2 -6}]] value -1e-3 1e-12]
+check model_zero_crossing_none {*}[fails {zero_crossing {0 1 2} {1 2 3}} {found 0}]
+check model_zero_crossing_two {*}[fails {zero_crossing {0 1 2 3} {-1 1 -1 -2}} {found 2}]
+
+# 1 mV on the SP pair alone, against 24 V/ns and a 467 ps period, then on the SN pair alone
+check model_switch_term_sp {*}[near [dict create value [switch_term 1e-3 0 24e9 467e-12]] value [expr {-4e-3 / (24e9 * 467e-12)}] 1e-12]
+check model_switch_term_sn {*}[near [dict create value [switch_term 0 1e-3 24e9 467e-12]] value [expr {4e-3 / (24e9 * 467e-12)}] 1e-12]
+
+# the model's IIP2 equation and comparator in Icarus
+file mkdir [file join $root build tests]
+set image [file join $root build tests model_known.vvp]
+set status [catch {exec iverilog -g2012 -o $image [file join $root model huenull_model.sv] [file join $cases model_known_tb.sv] 2>@1} output]
+if {!$status} {
+    set status [catch {exec vvp -n $image 2>@1} output]
+}
+set found [figures $output]
+check model_iip2_known {*}[near $found iip2_same_sign [expr {10 * log10(8000.0 ** 2 / 200 / 1e-3)}] 1e-4]
+check model_iip2_magnitude {*}[near $found iip2_opposite_sign [expr {10 * log10(8000.0 ** 2 / 200 / 1e-3)}] 1e-4]
+check model_cmp_above {*}[near $found cmp_above 1 0]
+check model_cmp_below {*}[near $found cmp_below 0 0]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,61 @@
+* core with its transconductor and PMOS pair off, each side's switches fed alone: the LO
+* differential at which each pair splits its current equally, drains held at VREFO
+.param vlo_diff=0 isp=1n isn=1n
+
+VSUP VDD 0 {vdd}
+
+* RF gates at ground and PG at the supply, so only the test current reaches SP or SN
+RRFP RFP 0 50
+RRFN RFN 0 50
+RHOLD xmix.pg PGH 1m
+VHOLD PGH 0 dc {vdd}
+ISP xmix.sp 0 {isp}
+ISN xmix.sn 0 {isn}
+
+* LO around VBLO
+VDIFF LOD 0 dc {vlo_diff}
+ELOP LOP VBLO LOD 0 0.5
+ELON LON VBLO LOD 0 -0.5
+
+* loads' nodes held at VREFO
+EREF REF 0 VREFO 0 1
+VBBP REF BBP dc 0
+VBBN REF BBN dc 0
+
+XMIX VDD 0 RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS VREFO IBCM PARK CAL mixer_core
+XBIAS VDD 0 CAL TEST BIASP BIASN VBGM VREFS VREFO VBLO IBCM IBPRE bias
+RLEGP VDD BIASP 2.4k
+RLEGN VDD BIASN 2.4k
+
+* code 32, calibration idle
+RT0 T0 0 1k
+RT1 T1 0 1k
+RT2 T2 0 1k
+RT3 T3 0 1k
+RT4 T4 0 1k
+RT5 T5 VDD 1k
+RCAL CAL 0 1k
+RTEST TEST 0 1k
+RPARK PARK 0 1k
+RIBPRE IBPRE 0 1meg
+
+.options reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+
+* the loads' own currents, then each side in turn
+dc vdiff -30m 30m 0.5m
+let base = i(vbbp) - i(vbbn)
+alterparam isp = 190u
+reset
+dc vdiff -30m 30m 0.5m
+let split_a = i(vbbp) - i(vbbn) - dc1.base
+wrdata pair_sp.dat split_a
+alterparam isp = 1n
+alterparam isn = 190u
+reset
+dc vdiff -30m 30m 0.5m
+let split_b = i(vbbn) - i(vbbp) + dc1.base
+wrdata pair_sn.dat split_b
+.endc
+.end
