@@ -15,5 +15,10 @@ let out = mag(v(bbp) - v(bbn))
 let outdb = db(out)
 meas ac static_gain_db find outdb at=10e3
 .include include/f3db.sp
+
+* response for the datasheet, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata baseband.dat out
 .endc
 .end

@@ -64,5 +64,12 @@ let vd_park = vd
 meas ac t0_static_db find vdb(t_static) at=1e3
 meas ac t0_park_db find vdb(t_park) at=1e3
 .include include/loop_margin.sp
+
+* static-LO loop gain for the datasheet, in the run folder
+let loop_db = db(t_static)
+let loop_phase_deg = 180/pi*cph(t_static)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop_db loop_phase_deg
 .endc
 .end
