@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout main test measures logic signoff crossings clean
+.PHONY: all rtl layout main test measures logic signoff crossings plots clean
 
 all: rtl layout
 
@@ -44,6 +44,15 @@ CROSSINGS := ss_hot_low_bcs,ff_hot_low,ff_cold_high,ss_cold_low_bcs,ff_hot_high_
 crossings: rtl layout
 	$(SIGNOFF) sim signoff/crossings/huenull.toml op bandwidth cmfb gain bias bias_startup trim comparator \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# the datasheet's plots from one whole sign-off run, outside CI. LABEL names that run (its commit),
+# and PLOTS=gain,baseband,loop,imbalance draws a part of the set.
+RUN ?= build/signoff/huenull
+PLOTS_DIR ?= doc/plots
+plots:
+	@test -n "$(LABEL)" || { echo "make plots needs LABEL, the run's commit" >&2; exit 1; }
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	tclsh doc/scripts/plots.tcl $(if $(PLOTS),-only $(PLOTS)) $(RUN) $(PLOTS_DIR) "$(LABEL)"
 
 clean:
 	rm -rf build rtl/*.vvp

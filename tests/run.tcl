@@ -293,5 +293,65 @@ check offset_negative {*}[near [figures $output] offset_mv -0.23 0.0125]
 lassign [simulate offset_stuck.sp] status output
 check offset_stuck_fails [expr {![dict exists [figures $output] offset_mv] && [regexp {Error: offset below the search range} $output]}] "a comparator stuck high gave an offset"
 
+# readers of the datasheet's plots: values.csv, a wrdata file and the limits, each known, garbled and missing
+source [file join $root doc scripts plots.tcl]
+
+proc refused {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return [list 0 "no error, gave $message"]
+    }
+    return [list [string match $pattern $message] $message]
+}
+
+proc same_numbers {found expected} {
+    set flat [concat {*}$found]
+    set wanted [concat {*}$expected]
+    if {[llength $flat] != [llength $wanted]} {
+        return [list 0 "gave $found, expected $expected"]
+    }
+    foreach value $flat target $wanted {
+        if {[string is double -strict $target] ? abs($value - $target) > 1e-9 : $value ne $target} {
+            return [list 0 "gave $found, expected $expected"]
+        }
+    }
+    return [list 1 ""]
+}
+
+set values [read_values values_known.csv]
+check values_gain {*}[same_numbers [row_points $values conv_gain dB] {{tt 0 16.5} {ss_cold 0 15.25} {ff_hot 0 17.75}}]
+check values_samples {*}[same_numbers [row_points $values load_imbalance dB] {{tt 2 -61.5} {tt 1 -70} {ff_hot 1 -55}}]
+check values_exponent {*}[same_numbers [row_points $values iip2 dBm] {{tt 1 62.5}}]
+check values_quoted_place [expr {[dict get $values area] eq {{{the bounding box of mixer_core, drawn} 138489.164 um2 configured}}}] \
+    "gave [dict get $values area]"
+check values_unit_refused {*}[refused {row_points $values conv_gain dBm} "row conv_gain at tt is in 'dB', not in dBm"]
+check values_no_row_refused {*}[refused {row_points $values iip2_stretch dBm} "no row iip2_stretch *"]
+check values_garbled_refused {*}[refused {read_values values_garbled.csv} "values_garbled.csv:3: unparsed value 'n/a' *"]
+check values_short_refused {*}[refused {read_values values_short.csv} "values_short.csv:3: unparsed line*"]
+check values_missing_refused {*}[refused {read_values values_none.csv} "values_none.csv: no such file"]
+
+set points {{ff_hot 1 -55} {tt 2 -61.5} {tt 1 -70} {ff_hot 2 -50}}
+set sorted {{tt 1 -70} {tt 2 -61.5} {ff_hot 1 -55} {ff_hot 2 -50}}
+check places_sorted {*}[same_numbers [every_place $points load_imbalance {tt ff_hot}] $sorted]
+check places_sorted_reversed {*}[same_numbers [every_place [lreverse $points] load_imbalance {tt ff_hot}] $sorted]
+check places_no_corner_refused {*}[refused {every_place $points load_imbalance {tt ss_cold ff_hot}} \
+    "row load_imbalance has no value at ss_cold"]
+check places_other_corner_refused {*}[refused {every_place $points load_imbalance {tt}} \
+    "row load_imbalance at ff_hot, which is not a corner of the limits"]
+check places_uneven_refused {*}[refused {every_place [row_points $values load_imbalance dB] load_imbalance {tt ff_hot}} \
+    "row load_imbalance has other samples at ff_hot than at tt"]
+
+set rows [read_columns loop_known.dat {loop_db loop_phase_deg}]
+check columns_known {*}[same_numbers $rows {{1e3 40 -1} {1e6 20 -45} {1e8 -10 -135}}]
+check columns_garbled_refused {*}[refused {read_columns loop_garbled.dat {loop_db loop_phase_deg}} "loop_garbled.dat:3: unparsed line*"]
+check columns_header_refused {*}[refused {read_columns loop_known.dat {out}} "loop_known.dat: the header is not 'frequency out'"]
+check columns_missing_refused {*}[refused {read_columns loop_none.dat {out}} "loop_none.dat: no such file"]
+
+set limits [read_limits limits_known.toml]
+check limits_corners [expr {[dict get $limits corners] eq {tt ss_cold}}] "gave [dict get $limits corners]"
+check limits_min {*}[same_numbers [limit_of $limits conv_gain min] 15]
+check limits_max {*}[same_numbers [limit_of $limits load_imbalance max] -40]
+check limits_both {*}[same_numbers [list [limit_of $limits trim_step min] [limit_of $limits trim_step max]] {0.1 0.35}]
+check limits_no_bound_refused {*}[refused {limit_of $limits conv_gain max} "the limits give row conv_gain no max"]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

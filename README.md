@@ -72,7 +72,7 @@ On a fresh machine these two commands do all the set-up and the work:
 | `make main` | builds the logic and the drawn core, and runs the whole circuit at typical: the conversion gain transient, then the calibration with the logic in the loop (8 mismatch samples), printing their figures |
 | `make test` | the tests: known-answer tests of the benches' measurements, the logic benches, then `signoff run` on every configuration in signoff/ (the whole circuit, and the drawn core's DRC, LVS and extraction) |
 
-`bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys, magic), calls `make test` and prints its CPU time. To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench once at the corner crossings outside CI (doc/crossings.md).
+`bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys, magic), calls `make test` and prints its CPU time. To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench once at the corner crossings outside CI (doc/crossings.md). `make plots LABEL=<commit>` draws the datasheet's plots with gnuplot from the whole sign-off run in build/signoff/huenull into doc/plots/, with the commit that made the run in each title. The bandwidth and cmfb benches leave the curves it needs (baseband.dat, loop.dat) in their run folders. Until the model bench exists, the IIP2 plot stops it with an error, and `PLOTS=gain,baseband,loop,imbalance` draws the others.
 
 ## Layout of the project
 
