@@ -94,16 +94,22 @@ proc interpolate {times values at} {
 }
 
 # peak amplitude of one frequency over a window of whole periods, by trapezoidal correlation
+# after the window's mean is taken off, so that a large DC level cannot leak in
 proc tone_amplitude {times values frequency from to} {
     lassign [window $times $values $from $to] ts vs
+    set area 0.0
+    for {set k 1} {$k < [llength $ts]} {incr k} {
+        set area [expr {$area + 0.5 * ([lindex $ts $k] - [lindex $ts [expr {$k - 1}]]) * ([lindex $vs $k] + [lindex $vs [expr {$k - 1}]])}]
+    }
+    set mean [expr {$area / ($to - $from)}]
     set w [expr {2 * acos(-1) * $frequency}]
     set in_phase 0.0
     set quadrature 0.0
     for {set k 1} {$k < [llength $ts]} {incr k} {
         set t0 [lindex $ts [expr {$k - 1}]]
         set t1 [lindex $ts $k]
-        set v0 [lindex $vs [expr {$k - 1}]]
-        set v1 [lindex $vs $k]
+        set v0 [expr {[lindex $vs [expr {$k - 1}]] - $mean}]
+        set v1 [expr {[lindex $vs $k] - $mean}]
         set in_phase [expr {$in_phase + 0.5 * ($t1 - $t0) * ($v0 * cos($w * $t0) + $v1 * cos($w * $t1))}]
         set quadrature [expr {$quadrature + 0.5 * ($t1 - $t0) * ($v0 * sin($w * $t0) + $v1 * sin($w * $t1))}]
     }

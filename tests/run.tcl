@@ -314,16 +314,16 @@ check model_table_garbled {*}[fails {read_table [file join $cases model_table_ga
 check model_table_columns {*}[fails {read_table [file join $cases model_table.dat] 1} {expected 2 columns}]
 check model_table_missing {*}[fails {read_table [file join $cases no_such.dat] 2} {no table}]
 
-# 0.3 V at 20 MHz beside 0.1 V at 40 MHz, read over the last 50 ns of 75 ns
+# 0.3 V at 20 MHz beside 0.1 V at 40 MHz on 0.78 V, read over 50 ns that miss the samples, in 80 ns
 set times {}
 set values {}
-for {set k 0} {$k <= 7500} {incr k} {
+for {set k 0} {$k <= 8000} {incr k} {
     set t [expr {$k * 1e-11}]
     lappend times $t
-    lappend values [expr {0.3 * sin(2 * acos(-1) * 20e6 * $t + 0.4) + 0.1 * cos(2 * acos(-1) * 40e6 * $t)}]
+    lappend values [expr {0.78 + 0.3 * sin(2 * acos(-1) * 20e6 * $t + 0.4) + 0.1 * cos(2 * acos(-1) * 40e6 * $t)}]
 }
-check model_tone_amplitude {*}[near [dict create value [tone_amplitude $times $values 20e6 25e-9 75e-9]] value 0.3 1e-4]
-check model_tone_window {*}[fails {tone_amplitude $times $values 20e6 25e-9 80e-9} {outside the run}]
+check model_tone_amplitude {*}[near [dict create value [tone_amplitude $times $values 20e6 25.003e-9 75.003e-9]] value 0.3 1e-4]
+check model_tone_window {*}[fails {tone_amplitude $times $values 20e6 40e-9 90e-9} {outside the run}]
 
 # a 10 uA step into 4 kohm and 5 pF that starts from 20 mV, read before it settles, both signs
 foreach current {10e-6 -10e-6} {
