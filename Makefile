@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout main test measures logic signoff crossings clean
+.PHONY: all rtl layout main test measures logic flow signoff crossings clean
 
 all: rtl layout
 
@@ -31,6 +31,10 @@ measures:
 logic:
 	tclsh tb/run_test.tcl
 	tclsh tb/run.tcl
+
+# the logic through the kit's stock OpenROAD flow, then timed at slow and fast (doc/flow.md)
+flow:
+	tclsh flow/run.tcl
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do \

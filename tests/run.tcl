@@ -293,5 +293,45 @@ check offset_negative {*}[near [figures $output] offset_mv -0.23 0.0125]
 lassign [simulate offset_stuck.sp] status output
 check offset_stuck_fails [expr {![dict exists [figures $output] offset_mv] && [regexp {Error: offset below the search range} $output]}] "a comparator stuck high gave an offset"
 
+# flow: router DRC reports and OpenSTA logs, worst of two in both orders, garbled and missing inputs
+source [file join $root flow run.tcl]
+
+proc refused {script pattern} {
+    set status [catch {uplevel 1 $script} message]
+    return [list [expr {$status == 1 && [regexp $pattern $message]}] "gave '$message'"]
+}
+
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} result]} {
+        return "error: $result"
+    }
+    return $result
+}
+
+proc equal {script expected} {
+    set result [uplevel 1 [list outcome $script]]
+    return [list [expr {$result == $expected}] "gave '$result', expected $expected"]
+}
+
+check flow_drc_known {*}[equal {drc_violations flow_drc_known.rpt} 3]
+check flow_drc_clean {*}[equal {drc_violations flow_drc_clean.rpt} 0]
+check flow_drc_worst_first {*}[equal {worst_violations {flow_drc_known.rpt flow_drc_clean.rpt}} 3]
+check flow_drc_worst_second {*}[equal {worst_violations {flow_drc_clean.rpt flow_drc_known.rpt}} 3]
+check flow_drc_garbled_fails {*}[refused {drc_violations flow_drc_garbled.rpt} {^garbled line}]
+check flow_drc_cut_fails {*}[refused {drc_violations flow_drc_cut.rpt} {without a bbox}]
+check flow_drc_missing_fails {*}[refused {drc_violations flow_drc_missing.rpt} {^missing file}]
+check flow_drc_none_fails {*}[refused {worst_violations {}} {no DRC reports}]
+
+check flow_setup_slow {*}[equal {worst_slack flow_sta_slow.log max} 38.2915]
+check flow_hold_fast {*}[equal {worst_slack flow_sta_fast.log min} -0.042]
+foreach {name logs} {first {flow_sta_slow.log flow_sta_fast.log} second {flow_sta_fast.log flow_sta_slow.log}} {
+    check flow_slacks_${name}_setup {*}[equal {lindex [corner_slacks $logs] 0} 38.2915]
+    check flow_slacks_${name}_hold {*}[equal {lindex [corner_slacks $logs] 1} -0.042]
+}
+check flow_sta_unconstrained_fails {*}[refused {worst_slack flow_sta_unconstrained.log max} {^garbled slack 'INF'}]
+check flow_sta_twice_fails {*}[refused {worst_slack flow_sta_twice.log max} {found 2}]
+check flow_sta_missing_fails {*}[refused {corner_slacks {flow_sta_slow.log flow_sta_missing.log}} {^missing file}]
+check flow_sta_none_fails {*}[refused {corner_slacks {}} {no timing logs}]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
