@@ -29,7 +29,7 @@ The runner stops with a message on stderr and a non-zero exit if the flow fails,
 
 ## Results
 
-From `NUM_CORES=2 signoff sim signoff/huenull.toml flow --corner tt --out /tmp/flow/run1`, on the routed and extracted layout:
+From `NUM_CORES=2 signoff sim signoff/huenull.toml flow --corner tt --out /tmp/flow/run1` at commit dcd8394, on the routed and extracted layout (two runs gave the same figures):
 
 | Figure | Value | Row's limit | Corner of the worst |
 |---|---|---|---|
@@ -45,7 +45,7 @@ The worst setup path runs from `start` through the next-state logic into `trim[1
 | Routed, without fillers | 164 (5 clock buffers, 1 clock inverter, 27 port, placement and hold buffers) | 2,415 |
 | Fillers | 1,001 | 3,500 |
 
-The die is 113.8 um square with a 5,915 um2 core (41 % used), most of it the margin that the platform keeps for its power ring. The whole run, flow and both timing sessions, took 68 s of wall time on 2 cores (67 s of user CPU). Detailed routing is the longest step at about 23 s.
+The die is 113.8 um square with a 5,915 um2 core (41 % used), most of it the margin that the platform keeps for its power ring. The whole run, flow and both timing sessions, took 68 to 75 s of wall time on 2 cores (67 to 74 s of user CPU), so on the 2-core machine that CI may get it stays near a minute. Detailed routing is the longest step at about 23 s.
 
 ## What is not checked here
 
