@@ -417,5 +417,40 @@ check limits_max {*}[same_numbers [limit_of $limits load_imbalance max] -40]
 check limits_both {*}[same_numbers [list [limit_of $limits trim_step min] [limit_of $limits trim_step max]] {0.1 0.35}]
 check limits_no_bound_refused {*}[refused {limit_of $limits conv_gain max} "the limits give row conv_gain no max"]
 
+# flow: router DRC reports and OpenSTA logs, worst of two in both orders, garbled and missing inputs
+source [file join $root flow run.tcl]
+
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} result]} {
+        return "error: $result"
+    }
+    return $result
+}
+
+proc equal {script expected} {
+    set result [uplevel 1 [list outcome $script]]
+    return [list [expr {$result == $expected}] "gave '$result', expected $expected"]
+}
+
+check flow_drc_known {*}[equal {drc_violations flow_drc_known.rpt} 3]
+check flow_drc_clean {*}[equal {drc_violations flow_drc_clean.rpt} 0]
+check flow_drc_worst_first {*}[equal {worst_violations {flow_drc_known.rpt flow_drc_clean.rpt}} 3]
+check flow_drc_worst_second {*}[equal {worst_violations {flow_drc_clean.rpt flow_drc_known.rpt}} 3]
+check flow_drc_garbled_fails {*}[fails {drc_violations flow_drc_garbled.rpt} {^garbled line}]
+check flow_drc_cut_fails {*}[fails {drc_violations flow_drc_cut.rpt} {without a bbox}]
+check flow_drc_missing_fails {*}[fails {drc_violations flow_drc_missing.rpt} {^missing file}]
+check flow_drc_none_fails {*}[fails {worst_violations {}} {no DRC reports}]
+
+check flow_setup_slow {*}[equal {worst_slack flow_sta_slow.log max} 38.2915]
+check flow_hold_fast {*}[equal {worst_slack flow_sta_fast.log min} -0.042]
+foreach {name logs} {first {flow_sta_slow.log flow_sta_fast.log} second {flow_sta_fast.log flow_sta_slow.log}} {
+    check flow_slacks_${name}_setup {*}[equal {lindex [corner_slacks $logs] 0} 38.2915]
+    check flow_slacks_${name}_hold {*}[equal {lindex [corner_slacks $logs] 1} -0.042]
+}
+check flow_sta_unconstrained_fails {*}[fails {worst_slack flow_sta_unconstrained.log max} {^garbled slack 'INF'}]
+check flow_sta_twice_fails {*}[fails {worst_slack flow_sta_twice.log max} {found 2}]
+check flow_sta_missing_fails {*}[fails {corner_slacks {flow_sta_slow.log flow_sta_missing.log}} {^missing file}]
+check flow_sta_none_fails {*}[fails {corner_slacks {}} {no timing logs}]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
