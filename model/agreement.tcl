@@ -1,0 +1,24 @@
+#!/usr/bin/env tclsh
+# Conversion gain of the model's block simulations against the gain transient of the whole circuit
+
+source [file join [file dirname [info script]] blocks.tcl]
+
+proc main {} {
+    cd [need SIGNOFF_DIR]
+    kit_init
+
+    set figures [core_figures]
+    set model_db [expr {20 * log10([dict get $figures gain])}]
+
+    set log [simulate gain {} benches/gain.sp]
+    set transistor_db [log_figure $log gain_db]
+
+    puts "model_gain_db = $model_db"
+    puts "transistor_gain_db = $transistor_db"
+    puts "gain_error_db = [expr {$model_db - $transistor_db}]"
+}
+
+if {[catch main message]} {
+    puts stderr "agreement: $message"
+    exit 1
+}
