@@ -100,7 +100,7 @@ proc core_figures {} {
     global lo_frequency window_from window_to im2_frequency
     set log [simulate core]
     set figures [dict create]
-    foreach name {sp_v pg_v a2_own y_in y_mag r_dd c_dd z_closed_1m z_closed_20m z_held_1m z_held_20m} {
+    foreach name {sp_v pg_v a2_own gm_own y_in y_mag r_dd c_dd z_closed_1m z_closed_20m z_held_1m z_held_20m} {
         dict set figures $name [log_figure $log $name]
     }
     dict with figures {}

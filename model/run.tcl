@@ -68,6 +68,8 @@ proc main {} {
 
     say gain_db [expr {20 * log10($gain)}]
     say in_phase_ms [expr {1e3 * $y_in}]
+    say gm_ms [expr {1e3 * $gm_own}]
+    say re_k [expr {2 * $y_in / $gm_own}]
     say commutation $commutation
     say baseband_ohm $r_dd
     say loop_attenuation_db [expr {20 * log10($loop_attenuation)}]

@@ -72,7 +72,9 @@ alterparam rhold = 1m
 reset
 dc vrf -20m 20m 20m
 let a2_own = 2*(i(vsph)[0] + i(vsph)[2] - 2*i(vsph)[1])/(20m)^2
+let gm_own = abs(i(vsph)[2] - i(vsph)[0])/20m
 echo "a2_own = $&a2_own"
+echo "gm_own = $&gm_own"
 alterparam rsphold = 1e15
 alterparam rhold = 1e15
 
