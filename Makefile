@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout main test measures logic flow signoff crossings plots clean
+.PHONY: all rtl layout main test measures logic flow signoff crossings seeds plots clean
 
 all: rtl layout
 
@@ -48,6 +48,13 @@ CROSSINGS := ss_hot_low_bcs,ff_hot_low,ff_cold_high,ss_cold_low_bcs,ff_hot_high_
 crossings: rtl layout
 	$(SIGNOFF) sim signoff/crossings/huenull.toml op bandwidth cmfb gain bias bias_startup trim comparator \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# IIP2 and the trimmed conversion of the model over 100 mismatch seeds at tt and at the corner
+# where CI's samples read lowest, with the yield, outside CI (doc/seeds.md)
+SEEDS_JOBS ?= 6
+seeds: rtl layout
+	$(SIGNOFF) sim signoff/huenull.toml model --corner tt,ss_cold --samples 100 -j $(SEEDS_JOBS) --out build/seeds
+	tclsh doc/scripts/seeds.tcl build/seeds/spec/model tt ss_cold
 
 # the datasheet's plots from one whole sign-off run, outside CI. LABEL names that run (its commit),
 # and PLOTS=gain,baseband,loop,imbalance draws a part of the set.

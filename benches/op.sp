@@ -75,6 +75,9 @@ print share_run headroom_run
 let lower_a = op1.share_static
 let lower_b = share_run
 .include include/lower_of.sp
+let lower_a = lower
+let lower_b = op1.share_park
+.include include/lower_of.sp
 let pmos_share_pct = lower
 let lower_a = op1.headroom_static
 let lower_b = headroom_run

@@ -8,10 +8,16 @@ source [file join $root model measures.tcl]
 set lo_frequency 2.14e9
 set lo_slope [expr {1.2 / 50e-12}]
 
-# transient windows: 50 ns holds whole periods of the 20 MHz product and of every other tone
-set window_from 25e-9
-set window_to 75e-9
-set im2_frequency 20e6
+# Transient windows. 40 ns holds whole periods of the 25 MHz product and of the baseband tones at
+# 100 and 125 MHz. The in-phase tone flips at 55 ns, so the DC current that mismatch leaves in the
+# baseband drops out of the difference of the two windows.
+set positive_from 15e-9
+set positive_to 55e-9
+set negative_from 60e-9
+set negative_to 100e-9
+set im2_from 20e-9
+set im2_to 100e-9
+set im2_frequency 25e6
 
 proc need {name} {
     global env
@@ -97,10 +103,10 @@ proc say {name value} {
 
 # static LO .ac and the running-LO transient of the core: figures of the gain and the loop
 proc core_figures {} {
-    global lo_frequency window_from window_to im2_frequency
+    global lo_frequency positive_from positive_to negative_from negative_to im2_from im2_to im2_frequency
     set log [simulate core]
     set figures [dict create]
-    foreach name {sp_v pg_v a2_own gm_own y_in y_mag r_dd c_dd z_closed_1m z_closed_20m z_held_1m z_held_20m} {
+    foreach name {sp_v pg_v a2_own gm_own y_in y_mag r_dd c_dd z_closed_1m z_closed_25m z_held_1m z_held_25m} {
         dict set figures $name [log_figure $log $name]
     }
     dict with figures {}
@@ -117,19 +123,21 @@ proc core_figures {} {
         lappend common [expr {($bbp + $bbn) / 2}]
         lappend pins [expr {$rfp - $rfn}]
     }
-    set pin_in_phase [tone_amplitude $times $pins $lo_frequency $window_from $window_to]
-    set pin_tone [tone_amplitude $times $pins [expr {$lo_frequency + 100e6}] $window_from $window_to]
-    set current [baseband_current $times $differential $r_dd $c_dd $window_from $window_to]
-    set common_im2 [tone_amplitude $times $common $im2_frequency $window_from $window_to]
+    set pin_in_phase [tone_amplitude $times $pins $lo_frequency $positive_from $positive_to]
+    set pin_tone [tone_amplitude $times $pins [expr {$lo_frequency + 100e6}] $im2_from $im2_to]
+    set positive [baseband_current $times $differential $r_dd $c_dd $positive_from $positive_to]
+    set negative [baseband_current $times $differential $r_dd $c_dd $negative_from $negative_to]
+    set common_im2 [tone_amplitude $times $common $im2_frequency $im2_from $im2_to]
 
     # the in-phase tone's DC current over the in-phase current at 2.14 GHz
-    set commutation [expr {abs($current) / $pin_in_phase / $y_in}]
+    set commutation [expr {abs($positive - $negative) / 2 / $pin_in_phase / $y_in}]
+    dict set figures baseband_offset [expr {($positive + $negative) / 2}]
     dict set figures commutation $commutation
     dict set figures gain [expr {$y_in * $commutation * $r_dd}]
 
     # second-order common mode at the loads, referred to the drains through the closed loop
     set gate [expr {$pin_tone / 2}]
-    dict set figures a2_seen [expr {$common_im2 / ($z_closed_20m * $gate * $gate)}]
+    dict set figures a2_seen [expr {$common_im2 / ($z_closed_25m * $gate * $gate)}]
     dict set figures a2_own [expr {abs($a2_own)}]
     return $figures
 }

@@ -72,6 +72,7 @@ proc main {} {
     say re_k [expr {2 * $y_in / $gm_own}]
     say commutation $commutation
     say baseband_ohm $r_dd
+    say baseband_offset_ua [expr {1e6 * $baseband_offset}]
     say loop_attenuation_db [expr {20 * log10($loop_attenuation)}]
     say a2_own_ma_v2 [expr {1e3 * $a2_own}]
     say a2_seen_ma_v2 [expr {1e3 * $a2_seen}]

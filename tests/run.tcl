@@ -452,5 +452,18 @@ check flow_sta_twice_fails {*}[fails {worst_slack flow_sta_twice.log max} {found
 check flow_sta_missing_fails {*}[fails {corner_slacks {flow_sta_slow.log flow_sta_missing.log}} {^missing file}]
 check flow_sta_none_fails {*}[fails {corner_slacks {}} {no timing logs}]
 
+# seeds summary: statistics in both orders, sample logs known, garbled and missing
+source [file join $root doc scripts seeds.tcl]
+foreach {name values} {rising {50 60 70 80} falling {80 70 60 50}} {
+    lassign [summary $values 60.0] count lowest mean sigma yield
+    check seeds_summary_$name [expr {$count == 4 && $lowest == 50 && abs($mean - 65) < 1e-12 && abs($sigma - sqrt(500.0 / 3)) < 1e-9 && $yield == 0.75}] \
+        "gave $count $lowest $mean $sigma $yield"
+}
+check seeds_summary_one {*}[fails {summary {61} 60.0} {need two values}]
+set table [sample_figures seeds tt {iip2_dbm conversion_pct}]
+check seeds_samples [expr {$table eq {{85.5 0.12} {82.25 -0.2}}}] "gave $table"
+check seeds_garbled {*}[fails {sample_figures seeds ss_cold {iip2_dbm}} {garbled}]
+check seeds_missing {*}[fails {sample_figures seeds ff_hot {iip2_dbm}} {no samples of ff_hot}]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -102,24 +102,24 @@ let c_dd = imag(1/zdd[3])/(2*pi*1e6)
 echo "r_dd = $&r_dd"
 echo "c_dd = $&c_dd"
 
-* common mode from SP/SN to the loads, closed, then PG held at its own level
+* common mode from SP/SN to the loads, closed, then PG held at its own level, 1 to 25 MHz
 alterparam iac = 0
 alterparam icm = 1
 reset
-ac lin 20 1e6 20e6
+ac lin 25 1e6 25e6
 let zc = (v(bbp) + v(bbn))/2
 let z_closed_1m = abs(zc[0])
-let z_closed_20m = abs(zc[19])
+let z_closed_25m = abs(zc[24])
 echo "z_closed_1m = $&z_closed_1m"
-echo "z_closed_20m = $&z_closed_20m"
+echo "z_closed_25m = $&z_closed_25m"
 alterparam pgdc = $pg_level
 alterparam rhold = 1m
 reset
-ac lin 20 1e6 20e6
+ac lin 25 1e6 25e6
 let zh = (v(bbp) + v(bbn))/2
 let z_held_1m = abs(zh[0])
-let z_held_20m = abs(zh[19])
+let z_held_25m = abs(zh[24])
 echo "z_held_1m = $&z_held_1m"
-echo "z_held_20m = $&z_held_20m"
+echo "z_held_25m = $&z_held_25m"
 .endc
 .end

@@ -1,0 +1,44 @@
+# IIP2 model
+
+IIP2 after calibration is too long a record for transistors in CI, so we compute it from a real-number model whose parameters come from short block simulations of the extracted core and the comparator, made at the corner and mismatch sample that sign-off gives the model bench. The model, model/huenull_model.sv, is the plan's equation. Two tones of peak A at the pins give each gate A/2, so a per-side second-order coefficient a2 makes a common-mode drain current a2 A^2 / 4 at their difference frequency. The loop divides it by A_L = |1 + T| before it reaches the loads, whose common-mode transimpedance is R0, and the common mode turns into differential output by eps + L, the switches' share and the loads' imbalance. Equating that with the fundamental G A gives
+
+    A = 4 G A_L / (a2 R0 (eps + L)),    P = A^2 / (2 x 100 ohm)
+
+with G the in-phase conversion gain. During the search the same module stands for the loads, the test legs and the comparator, so the calibration RTL runs against it in Icarus and leaves the code at which L is taken.
+
+## Parameters and the decks that give them
+
+`tclsh model/run.tcl` is the model bench. It writes each deck of model/decks/ into the run folder behind sign-off's header and netlist (the extracted mixer_core, and bias, preamp and latch as schematics), runs ngspice on it, and fails on any ngspice error or missing figure. Every deck instantiates the blocks once, so within a deck every figure comes from the same mismatch draw. Different decks are different draws of the same sample's statistics.
+
+| Parameter | Deck | How |
+|---|---|---|
+| G | core, tones | the in-phase part of the current that the RF pins push into the on switch at 2.14 GHz, with static LO (.ac, taken through the baseband node's own transimpedance at 2.14 GHz), times the commutation factor, times the baseband resistance R_dd. The commutation factor is the DC current that a 10 mV in-phase tone drives into the baseband with the LO running, over the .ac's in-phase current. The DC current comes from the differential output of a 100 ns transient as v/R_dd + C_dd dv/dt, with R_dd and C_dd from the static-LO .ac, so the load need not settle. It is averaged over 15 to 55 ns and, with the tone flipped, over 60 to 100 ns, and half the difference is taken, because mismatch leaves a DC current of its own in the baseband with the LO running (up to 3.5 uA against about 16 uA from the tone). |
+| A_L | core | common-mode current injected at SP and SN at 1 MHz: the loads' common mode with PG held at its own level, over the same with the loop closed |
+| R0 | core | the loads' common mode per injected current with PG held, 1 MHz |
+| a2 | core, tones | the larger of the transconductor's own a2 (second difference of the SP current over a +-20 mV differential sweep, SP, SN and PG held at their closed-loop levels) and the a2 that the loads see: the 25 MHz common mode of two 10 mV tones at 2.24 and 2.265 GHz with the LO running, read over 20 to 100 ns, over the closed-loop transimpedance from SP/SN at 25 MHz, which refers it back to the drains |
+| eps | switches | each pair's offset, the LO differential at which it splits 190 uA fed into its SP or SN equally (transconductor and PMOS pair off, drains at VREFO), turned into a duty error by the bench LO's slope of 24 V/ns at the crossing |
+| L (64 codes) | loads | parked core with an ideal 100 uA from each load node, CAL low so that the half unit on P is on, every code by a swept and decoded code input |
+| search steps (64 codes) | loads | parked core with the bias cell's own test legs, CAL high, the step of BBP less that of BBN when TEST rises |
+| comparator threshold | comparator | the comparator bench's rig (preamp and latch through the calibration's bit sequence), six single decisions bisecting +-1.6 mV |
+
+The model's comparator decides P larger when the search step exceeds the threshold, as the comparator bench defines its offset. The switch term follows from the pairs' offsets: a pair that splits equally at an LO differential dV conducts to its LOP side for 2 dV / slope less in each period, and a common-mode current at SP and SN reaches BBP through the SP pair's LOP switch and the SN pair's LON switch, so eps = -4 (dV_SP - dV_SN) / (slope T_LO).
+
+The IM2 frequency of the model is 1 MHz, where the specification holds the loop attenuation and the load imbalance. The tones transient reads its product at 25 MHz, because a 1 MHz product needs a window 25 times as long. It is referred to the drains through the closed loop at 25 MHz and then taken through the loop at 1 MHz, which assumes that whatever bypasses the loop enters where the transconductor's own a2 does, as the switches' rectification through g_SP does. A second-order term that entered inside the loop, at the sense network, would be attenuated less at 1 MHz than this assumes. The long two-tone transient on transistors, which would show it, is not built yet and is listed in signoff/pending.
+
+The measures in model/measures.tcl (figure and table readers, tone amplitude by correlation with the window's mean taken off, the baseband current, the zero crossing and the switch term) and the model's equation and comparator have known-answer tests in tests/run.tcl.
+
+## Choices checked while building it
+
+These were run by hand on decks that `signoff sim` wrote, at tt without mismatch unless named, on the first version of the tones deck (product at 20 MHz, tones 100 and 120 MHz off the LO, one 50 ns window from 25 to 75 ns, no flip).
+
+- Tone amplitude. With two 50 mV tones the small in-phase tone's gain fell by 3 dB and the 20 MHz common mode grew faster than the square law (over the square of the gate amplitude, 19.7 V/V2 against 14.4 V/V2 at 10 mV, on a deck with the tones 40 and 60 MHz off the LO). The bench uses 10 mV tones (about -37 dBm each), beside which the in-phase tone reads 16.77 to 16.81 dB against 16.91 dB alone, so the gain estimate is about 0.1 dB low.
+- Tone offset. Tones 40 and 60 MHz off the LO read a2 seen 97.4 mA/V2, and 100 and 120 MHz off 95.5, so the downconverted tones' own products in the baseband do not set it. The bench now uses 100 and 125 MHz.
+- Window. On a 175 ns run, 50 ns windows starting from 15 to 125 ns read a2 seen from 95.5 to 99.8 mA/V2 (windows from 5 and 10 ns read 158 and 114), and the gain estimate moved by 0.01 dB between windows.
+- Step. 8 ps against 4 ps moved the 20 MHz common mode by 0.02 % and the gain estimate by 0.06 dB (at 50 mV tones).
+- Closed-loop transimpedance. With the LO running, a 10 uA common-mode current at 20 MHz into SP and SN gave 149.7 ohm at the loads, against 149.3 ohm from the static-LO .ac.
+- Gain. The estimate gave 16.81 dB against the gain bench's 16.89 dB at tt (commit b21ba50, agreement bench).
+- Mismatch. In the sign-off run of commit b21ba50 the model's gain spread from 12.6 to 18.7 dB over the samples, where the in-phase current moved by 1 dB at most. The deck of tt sample 8 run again without the in-phase tone showed 1.83 uA of DC current in the baseband, the same in every 50 ns window from 10 to 70 ns, against 13 uA from the tone. The in-phase tone is now flipped halfway, and on the eight tt samples (`signoff sim signoff/huenull.toml model --corner tt --samples 8`) the commutation factor reads 0.484 to 0.499 with the mismatch's own current at -0.87 to 3.53 uA.
+
+## Agreement
+
+`tclsh model/agreement.tcl` is the agreement bench. It runs the core and tones decks for the model's G, then the gain bench's own deck (benches/gain.sp) on the whole circuit, and prints the model's gain less the transistors'. Its figures are in the datasheet's results table.
