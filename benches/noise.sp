@@ -23,7 +23,7 @@ print all
 setplot noise1
 print onoise_spectrum[0]
 save v(outd) v(pind)
-tran 1p 400n 0 4p
+tran 1p 400n 0 8p
 .include include/gain_measure.sp
 let gain_lin = 10^(gain_db/20)
 let vn_mean_nv = 1e9*noise2.onoise_mean/gain_lin

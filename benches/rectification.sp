@@ -48,7 +48,7 @@ alter v.xheld.vpg dc = pg_level
 print sp_level pg_level
 
 save v(xtones.cm) v(xinj.cm) i(v.xheld.vsp) i(v.xheld.vsn)
-tran 1p 200n 0 4p
+tran 1p 200n 0 8p
 
 * 100 ns is one period of the 10 MHz product and 214 LO periods
 set tone_f = 10e6

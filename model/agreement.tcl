@@ -10,7 +10,8 @@ proc main {} {
     set figures [core_figures]
     set model_db [expr {20 * log10([dict get $figures gain])}]
 
-    set log [simulate gain {} benches/gain.sp]
+    # The gain bench's deck at an 8 ps largest step, which moved its figure by 0.04 dB from 4 ps.
+    set log [simulate gain {"tran 1p 400n 0 4p" "tran 1p 400n 0 8p"} benches/gain.sp]
     set transistor_db [log_figure $log gain_db]
 
     puts "model_gain_db = $model_db"

@@ -1,16 +1,15 @@
-* core with its transconductor and PMOS pair off, each side's switches fed alone: the LO
-* differential at which each pair splits its current equally, drains held at VREFO
-.param vlo_diff=0 isp=1n isn=1n
+* core with SP and SN held in turn at VREFS, the other side high so that its switches are off:
+* the LO differential at which each pair splits its current equally, drains held at VREFO. The
+* holds take whatever the transconductor and the PMOS pair drive into SP and SN.
+.param vlo_diff=0 sp_on=0 sn_on=0
 
 VSUP VDD 0 {vdd}
 
-* RF gates at ground and PG at the supply, so only the test current reaches SP or SN
+* RF gates at ground, PG from the loop
 RRFP RFP 0 50
 RRFN RFN 0 50
-RHOLD xmix.pg PGH 1m
-VHOLD PGH 0 dc {vdd}
-ISP xmix.sp 0 {isp}
-ISN xmix.sn 0 {isn}
+BSP xmix.sp 0 V = {sp_on}*v(VREFS) + (1 - {sp_on})*v(VDD)
+BSN xmix.sn 0 V = {sn_on}*v(VREFS) + (1 - {sn_on})*v(VDD)
 
 * LO around VBLO
 VDIFF LOD 0 dc {vlo_diff}
@@ -43,16 +42,16 @@ RIBPRE IBPRE 0 1meg
 .control
 set num_threads=1
 
-* the loads' own currents, then each side in turn
+* the loads' own currents with both sides off, then each side in turn
 dc vdiff -30m 30m 0.5m
 let base = i(vbbp) - i(vbbn)
-alterparam isp = 190u
+alterparam sp_on = 1
 reset
 dc vdiff -30m 30m 0.5m
 let split_a = i(vbbp) - i(vbbn) - dc1.base
 wrdata pair_sp.dat split_a
-alterparam isp = 1n
-alterparam isn = 190u
+alterparam sp_on = 0
+alterparam sn_on = 1
 reset
 dc vdiff -30m 30m 0.5m
 let split_b = i(vbbn) - i(vbbp) + dc1.base

@@ -2,13 +2,15 @@
 
 ## Step sizes of the long transients
 
-The long transients run with a 4 ps largest step. Each was checked by halving it on the same deck and corner, and the figure moved by far less than 0.05 dB.
+The gain and power transients run with a 4 ps largest step. Each was checked by halving it on the same deck and corner, and the figure moved by far less than 0.05 dB.
 
 | Bench | Corner | Netlist | Figure at 8 ps | at 4 ps | at 2 ps |
 |---|---|---|---|---|---|
 | gain | ss_cold | schematic, R0 = 2.4 kohm, before the park pair and PMOS pair were resized | 16.345 dB | 16.386 dB | 16.376 dB |
 | power | tt | extracted core, 96/0.35 PMOS pair | | 4.2715 mW | 4.2706 mW |
 | rectification | tt | extracted core, 64/0.25 PMOS pair | | a2_seen 5.0717 mA/V2, ratio 1.0097 | a2_seen 5.0656 mA/V2, ratio 1.0082 |
+
+The rectification bench, the noise bench's gain transient and the agreement bench's run of the gain deck use 8 ps, to keep CI's CPU time within its budget once the model and agreement benches came in. At tt on commit 307433a with the new switches deck, 8 ps against the 4 ps of the same commit's earlier sign-off run moved the rectification bench's ratio from 1.2257 to 1.2284 and a2_seen from 5.3638 to 5.3696 mA/V2, and the noise figure from 34.728 to 34.887 nV/rtHz (`signoff sim signoff/huenull.toml rectification --corner tt` and the same for noise). None of these rows needs the gain to 0.05 dB. The model's tones deck uses 8 ps as well (doc/model.md).
 
 Going from 4 ps to 2 ps moves the gain by 0.010 dB, a2_seen by 0.01 dB and the power by 0.02 %. The 8 ps step moves the gain by 0.041 dB from 4 ps, which is too close to 0.05 dB to keep. The noise bench's gain transient uses the same 4 ps. The runs were made by ngspice on the decks that `signoff sim` wrote, with only the `tran` line changed.
 
