@@ -18,11 +18,11 @@ A pseudo-differential common-source transconductor drives a double-balanced NMOS
  calibration --> TRIM[5:0], TEST, AZ, STROBE, CAL, PARK (to the LO and cmfb_amp)
 ```
 
-The transconductor with its loop, the quad, the load and the trim array are drawn as one core, mixer_core, by a Magic script from the kit's device generators (doc/layout.md, picture in doc/mixer_core.png), and every whole-circuit bench simulates its extracted netlist.
+The transconductor with its loop, the quad, the load and the trim array are drawn as one core, mixer_core, by a Magic script from the kit's device generators (doc/layout.md, picture in doc/mixer_core.png), and every whole-circuit bench simulates its extracted netlist. IIP2 comes from a real-number SystemVerilog model whose parameters are block simulations of the extracted core and the comparator at each corner and mismatch sample, with the calibration logic run against it in Icarus (doc/model.md). The datasheet is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from the `bash .ci/run` of commit 1fc5f3b in a fresh clone, with an empty HOME (exit 0, SIGNOFF OPEN for huenull with every miss on the pending list, SIGNOFF PASS for mixer_core). mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
+Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c93b in the work tree (SIGNOFF OPEN, only the output_conductance row missed, and it is on the pending list), which also made the datasheet's plots. RESULTS_CI mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -35,21 +35,21 @@ Every figure below comes from the `bash .ci/run` of commit 1fc5f3b in a fresh cl
 | Loop phase margin, worse of static LO and park | at least 50 deg | 54.42 | 56.25 | 52.34 | extracted core, PG held |
 | Start-up after a 1 us supply ramp | at most 10 us | 1.30 | 1.71 | 1.35 | extracted core |
 | Power, comparator idle | at most 5 mW | 4.28 | | | extracted core |
-| Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.7 | 34.1 | 36.0 | extracted core, .noise estimate |
-| IIP2 after calibration | at least 60 dBm | | | | model not built |
-| Model against transistors, gain | within 1 dB | | | | not built |
-| Calibration logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus |
-| Routed logic, violations and slack | 0, at least 0 ns | | | | flow not built |
+| Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.9 | 34.3 | 36.2 | extracted core, .noise estimate |
+| IIP2 after calibration, 8 samples (worst; stretch 70 dBm) | at least 60 dBm | 80.19 | 79.58 | 83.04 | model, parameters from the extracted core |
+| Model's gain less the transistors' | within 1 dB | 0.30 | 0.36 | 0.22 | model against the extracted core |
+| Calibration logic bench around the model, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus |
+| Routed logic: violations, setup slack, hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29, 0.122 | | | stock OpenROAD flow |
 | Area of mixer_core (stretch) | printed | 138,489 um2 | | | layout |
 
 The project's own rows, from the same run:
 
 | Row | Bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| PMOS pair's share of the transconductor current | at least 60 % | 88.8 | 84.4 | 91.6 |
-| On switch VDS above VDSAT, worst of static and running LO | at least 150 mV | 209.8 | 163.9 | 253.8 |
+| PMOS pair's share of the transconductor current, worst of static LO, running LO and park | at least 60 % | 84.8 | 78.0 | 90.2 |
+| On switch VDS above VDSAT, worse of static and running LO | at least 150 mV | 209.8 | 163.9 | 253.8 |
 | Output conductance g_SP at SP | at most 1.5 mS | 1.10 | 0.78 | 1.56 (open) |
-| IM2 at the loads over a2 / \|1 + T\| at 10 MHz (loop bypass) | at most 2.0 | 1.23 | 1.06 | 1.32 |
+| IM2 at the loads over a2 / \|1 + T\| at 10 MHz, 50 mV tones (loop bypass) | at most 2.0 | 1.23 | 1.07 | 1.33 |
 | Loop attenuation under mismatch, 8 samples | at least 30 dB | 36.51 | 36.61 | 35.42 |
 | Load common mode within 2 mV after PARK falls | at most 300 ns | 234 | 223 | 218 |
 | Trim step at code 32 | 0.1 to 0.35 % | 0.122 | 0.122 | 0.122 |
@@ -57,7 +57,7 @@ The project's own rows, from the same run:
 | Comparator offset, 8 samples | within 0.3 mV | -0.06 to 0.11 | -0.09 to 0.11 | -0.06 to 0.11 |
 | Bias cell current | at most 150 uA | 147.0 | | |
 
-The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB); the calibration bench prints the operating conversion of SP/SN common mode, averaged over the two static-LO polarities (-17 to -43 dB over the samples). `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads 157.8 to 158.4 fF on SP (row sp_cap, at most 160 fF). The corner crossings are in doc/crossings.md (run before the latest preamp, bias and trim changes), the simulation steps and bench times in doc/simulation.md.
+The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two 50 mV tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB). The model reads the loads' a2 at small signal (10 mV tones, 25 MHz) and refers it to the drains, 93 to 124 mA/V2 at tt against the transconductor's own 41 to 43 (doc/model.md). FAULTS_CI `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads the capacitance on SP against its 160 fF row. The corner crossings are in doc/crossings.md (third run), the simulation steps and bench times in doc/simulation.md.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 
@@ -72,7 +72,14 @@ On a fresh machine these two commands do all the set-up and the work:
 | `make main` | builds the logic and the drawn core, and runs the whole circuit at typical: the conversion gain transient, then the calibration with the logic in the loop (8 mismatch samples), printing their figures |
 | `make test` | the tests: known-answer tests of the benches' measurements, the logic benches, then `signoff run` on every configuration in signoff/ (the whole circuit, and the drawn core's DRC, LVS and extraction) |
 
-`bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys, magic), calls `make test` and prints its CPU time. To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench once at the corner crossings outside CI (doc/crossings.md). `make plots LABEL=<commit>` draws the datasheet's plots with gnuplot from the whole sign-off run in build/signoff/huenull into doc/plots/, with the commit that made the run in each title. The bandwidth and cmfb benches leave the curves it needs (baseband.dat, loop.dat) in their run folders. Until the model bench exists, the IIP2 plot stops it with an error, and `PLOTS=gain,baseband,loop,imbalance` draws the others.
+`bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys, magic), calls `make test` and prints its CPU time. To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`. These make targets run outside CI, and each records its results in doc/:
+
+| Target | What it does |
+|---|---|
+| `make crossings` | each block's shortest bench once at the corner crossings (doc/crossings.md) |
+| `make seeds` | the model bench over 100 mismatch seeds at tt and ss_cold, with IIP2's yield (doc/seeds.md) |
+| `make flow` | the calibration logic through the stock OpenROAD flow alone (doc/flow.md); sign-off runs it as the flow bench |
+| `make plots LABEL=<run>` | the datasheet's plots with gnuplot (installed where missing) from the whole sign-off run in build/signoff/huenull into doc/plots/, with the run's name in each title; the bandwidth and cmfb benches leave the curves it needs (baseband.dat, loop.dat) in their run folders |
 
 ## Layout of the project
 
@@ -82,10 +89,12 @@ On a fresh machine these two commands do all the set-up and the work:
 | layout/ | the Magic script that draws mixer_core, and the one that extracts its simulation netlist |
 | rtl/ | the calibration logic |
 | tb/ | its Icarus testbenches and their runner |
+| model/ | the real-number model, its block decks (model/decks/) and the model and agreement benches |
+| flow/ | the stock OpenROAD flow's configuration, constraints and runner for the calibration logic |
 | benches/ | the ngspice benches, with shared drivers and measures in benches/include/ |
 | signoff/ | the sign-off configurations (huenull, mixer_core, and the crossings in signoff/crossings/), the locked limits and the pending list |
 | tests/ | known-answer cases of the measures (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | the design review, the calibration logic, the layout, the crossings, simulation times, and notes on design failures (doc/notes/) |
+| doc/ | the datasheet and its plots (doc/plots/), the model, the design review, the calibration logic, the flow, the layout, the crossings, simulation times, and notes on design failures (doc/notes/) |
 
 ## Blocks
 

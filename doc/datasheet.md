@@ -37,7 +37,38 @@ The three corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, 
 
 ## Results
 
-RESULTS
+Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c93b, run in the work tree (build/signoff/huenull, SIGNOFF OPEN with only output_conductance missed, which is on the pending list). "Extracted" means the drawn core's capacitance-only extraction with bias, preamp and latch as schematics with junction areas and estimated wire loads; "model" means the real-number model with its parameters from block simulations of that same netlist at the same corner and sample. Where a row has mismatch samples, the figure is the worst of the corner's 8.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Conversion gain | at least 15 dB | 16.89 | 15.62 | 17.73 | extracted |
+| Baseband -3 dB bandwidth, static LO | at least 4.5 MHz | 7.97 | 6.49 | 9.87 | extracted |
+| Load imbalance after calibration, 8 samples | at most -40 dB | -58.97 | -54.76 | -59.01 | extracted, with the logic |
+| Load imbalance before trim, 8 samples | printed | -50.85 | -52.22 | -50.45 | extracted |
+| Calibration time, 8 samples | at most 64 cycles | 60 | 60 | 60 | extracted, with the logic |
+| Common-mode loop attenuation at 1 MHz | at least 30 dB | 37.15 | 38.21 | 35.84 | extracted |
+| Common-mode loop phase margin | at least 50 deg | 54.42 | 56.25 | 52.34 | extracted |
+| Start-up after a 1 us supply ramp | at most 10 us | 1.30 | 1.71 | 1.35 | extracted |
+| Power, comparator idle | at most 5 mW | 4.28 | | | extracted |
+| IIP2 after calibration, 8 samples | at least 60 dBm (stretch 70) | 80.19 | 79.58 | 83.04 | model |
+| Model gain less transistor gain | within 1 dB | 0.30 | 0.36 | 0.22 | model and extracted |
+| Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.9 | 34.3 | 36.2 | extracted, .noise estimate |
+| Calibration logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus, around the model |
+| Routed logic: violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29 ns, 0.122 ns | | | stock OpenROAD flow, routed |
+| Area of mixer_core | printed | 138,489 um2 | | | layout |
+
+The noise figure misses the stretch goal by a factor of four and gates nothing; the PMOS pair's flicker noise leads (doc/notes/core.md). IIP2 over 100 seeds at tt and ss_cold is in doc/seeds.md, and the model's parameters and checks in doc/model.md.
+
+The IIP2 model's parameters at the three corners (same run, range over the 8 samples):
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| G, in-phase conversion gain (dB) | 16.18 to 17.62 | 14.42 to 16.63 | 17.31 to 18.21 |
+| A_L, \|1 + T\| at 1 MHz (dB) | 38.23 to 38.75 | 37.55 to 38.68 | 38.26 to 38.52 |
+| a2, seen through the loop (mA/V2) | 93.1 to 124.2 | 76.0 to 109.6 | 98.6 to 122.9 |
+| a2, the transconductor's own (mA/V2) | 41.1 to 42.9 | 45.1 to 48.4 | 33.9 to 35.0 |
+| eps + L at the final code (%) | -0.327 to 0.335 | -0.280 to 0.296 | -0.328 to 0.290 |
+| Final code | 28 to 34 | 29 to 33 | 28 to 34 |
 
 ## Calibration sequence
 
@@ -57,4 +88,28 @@ The whole calibration takes 60 cycles (3 us) against the specification's 64. doc
 
 ## Curves
 
-PLOTS
+The plots are drawn by `make plots LABEL="sign-off run of b39c93b"` (doc/scripts/plots.tcl with gnuplot) from the values and run folders of the same sign-off run, and each names it in its title. The layout picture is drawn by doc/scripts/render_layout.py from the GDS that sign-off wrote (doc/layout.md).
+
+Conversion gain over the corners (extracted):
+
+![conversion gain](plots/gain.png)
+
+Baseband response with static LO, normalised (extracted):
+
+![baseband response](plots/baseband.png)
+
+Common-mode loop gain and phase with static LO (extracted, PG held against closed):
+
+![loop gain](plots/loop.png)
+
+Load imbalance before and after calibration over the mismatch samples (extracted, with the logic):
+
+![load imbalance](plots/imbalance.png)
+
+IIP2 after calibration over the mismatch samples (model):
+
+![IIP2](plots/iip2.png)
+
+The drawn core, mixer_core:
+
+![mixer_core](mixer_core.png)

@@ -36,9 +36,27 @@ These were run by hand on decks that `signoff sim` wrote, at tt without mismatch
 - Window. On a 175 ns run, 50 ns windows starting from 15 to 125 ns read a2 seen from 95.5 to 99.8 mA/V2 (windows from 5 and 10 ns read 158 and 114), and the gain estimate moved by 0.01 dB between windows.
 - Step. 8 ps against 4 ps moved the 20 MHz common mode by 0.02 % and the gain estimate by 0.06 dB (at 50 mV tones).
 - Closed-loop transimpedance. With the LO running, a 10 uA common-mode current at 20 MHz into SP and SN gave 149.7 ohm at the loads, against 149.3 ohm from the static-LO .ac.
-- Gain. The estimate gave 16.81 dB against the gain bench's 16.89 dB at tt (commit b21ba50, agreement bench).
+- Gain. The estimate gave 16.81 dB against the gain bench's 16.89 dB at tt (commit b21ba50, agreement bench). With the flip below it reads 17.15 dB, because the nominal core too leaves 0.68 uA of DC current in the baseband with the LO running, against the tone's.
 - Mismatch. In the sign-off run of commit b21ba50 the model's gain spread from 12.6 to 18.7 dB over the samples, where the in-phase current moved by 1 dB at most. The deck of tt sample 8 run again without the in-phase tone showed 1.83 uA of DC current in the baseband, the same in every 50 ns window from 10 to 70 ns, against 13 uA from the tone. The in-phase tone is now flipped halfway, and on the eight tt samples (`signoff sim signoff/huenull.toml model --corner tt --samples 8`) the commutation factor reads 0.484 to 0.499 with the mismatch's own current at -0.87 to 3.53 uA.
 
 ## Agreement
 
-`tclsh model/agreement.tcl` is the agreement bench. It runs the core and tones decks for the model's G, then the gain bench's own deck (benches/gain.sp) on the whole circuit, and prints the model's gain less the transistors'. Its figures are in the datasheet's results table.
+`tclsh model/agreement.tcl` is the agreement bench. It runs the core and tones decks for the model's G, then the gain bench's own deck (benches/gain.sp, at an 8 ps largest step) on the whole circuit, and prints the model's gain less the transistors'. In the sign-off run of commit b39c93b, without mismatch, the model reads 17.15, 15.93 and 17.91 dB against the transistors' 16.85, 15.56 and 17.70 dB at tt, ss_cold and ff_hot, so the model is 0.30, 0.36 and 0.22 dB high. The model's first-order baseband and the static-LO baseband resistance are the likely causes, and the 10 mV tones beside the in-phase tone take about 0.1 dB the other way.
+
+## Results
+
+From the same run, over the 8 samples of each corner (the datasheet has the table of parameters):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IIP2 (dBm) | 80.19 to 86.06 | 79.58 to 92.35 | 83.04 to 88.62 |
+| a2 seen, referred to the drains (mA/V2) | 93.1 to 124.2 | 76.0 to 109.6 | 98.6 to 122.9 |
+| a2 of the transconductor alone (mA/V2) | 41.1 to 42.9 | 45.1 to 48.4 | 33.9 to 35.0 |
+| eps, from the switch offsets (%) | -0.342 to 0.231 | -0.332 to 0.246 | -0.363 to 0.216 |
+| eps + L at the final code (%) | -0.327 to 0.335 | -0.280 to 0.296 | -0.328 to 0.290 |
+
+The plan budgeted a2 seen at 80 mA/V2 at most and eps + L at 0.7 %. The model reads up to 124 mA/V2, about 3.8 dB over, and eps + L of 0.34 % at most, which wins back 6.3 dB, so IIP2 stays about 20 dB above the specification's 60 dBm. The switch pairs' offsets now set most of eps + L, since the search trims L to within half a step (about 0.06 %).
+
+The seen a2 is 2.2 to 2.9 times the transconductor's own, where the rectification bench's loop_bypass row reads 1.07 to 1.33. That row takes 50 mV tones and a 10 MHz product, and the tones deck here found the common mode compressing at 50 mV. At small signal more of the switches' rectification reaches the loads than the row shows. This is listed in signoff/pending.
+
+The calibration bench's operating conversion of SP/SN common mode into differential output with static LO, averaged over both polarities, reads -43 to -17.7 dB over the same run's samples, against eps + L of -63.5 to -49.5 dB here. The two do not measure the same thing: the bench's common-mode tone enters at the RF gates, so the transconductor's own gm mismatch makes a differential current that the loop does not attenuate, over a common mode that it does (by about 38 dB), and the polarity average cancels it only to the extent that the two static states match. With the LO running that differential current is chopped to the LO frequency and never reaches the baseband, which is why the model uses eps + L. The comparison therefore does not check eps + L, and it is listed in signoff/pending.

@@ -10,9 +10,9 @@ The gain and power transients run with a 4 ps largest step. Each was checked by 
 | power | tt | extracted core, 96/0.35 PMOS pair | | 4.2715 mW | 4.2706 mW |
 | rectification | tt | extracted core, 64/0.25 PMOS pair | | a2_seen 5.0717 mA/V2, ratio 1.0097 | a2_seen 5.0656 mA/V2, ratio 1.0082 |
 
-The rectification bench, the noise bench's gain transient and the agreement bench's run of the gain deck use 8 ps, to keep CI's CPU time within its budget once the model and agreement benches came in. At tt on commit 307433a with the new switches deck, 8 ps against the 4 ps of the same commit's earlier sign-off run moved the rectification bench's ratio from 1.2257 to 1.2284 and a2_seen from 5.3638 to 5.3696 mA/V2, and the noise figure from 34.728 to 34.887 nV/rtHz (`signoff sim signoff/huenull.toml rectification --corner tt` and the same for noise). None of these rows needs the gain to 0.05 dB. The model's tones deck uses 8 ps as well (doc/model.md).
+The rectification bench, the noise bench's gain transient and the agreement bench's run of the gain deck use 8 ps, to keep CI's CPU time within its budget once the model and agreement benches came in. At tt, 8 ps (commit 307433a) against 4 ps (the sign-off run of commit b21ba50, the same decks otherwise) moved the rectification bench's ratio from 1.2257 to 1.2284 and a2_seen from 5.3638 to 5.3696 mA/V2, and the noise figure from 34.728 to 34.887 nV/rtHz (`signoff sim signoff/huenull.toml rectification --corner tt` and the same for noise). None of these rows needs the gain to 0.05 dB. The model's tones deck uses 8 ps as well (doc/model.md).
 
-Going from 4 ps to 2 ps moves the gain by 0.010 dB, a2_seen by 0.01 dB and the power by 0.02 %. The 8 ps step moves the gain by 0.041 dB from 4 ps, which is too close to 0.05 dB to keep. The noise bench's gain transient uses the same 4 ps. The runs were made by ngspice on the decks that `signoff sim` wrote, with only the `tran` line changed.
+Going from 4 ps to 2 ps moves the gain by 0.010 dB, a2_seen by 0.01 dB and the power by 0.02 %. The 8 ps step moves the gain by 0.041 dB from 4 ps, which is too close to 0.05 dB to keep. The runs were made by ngspice on the decks that `signoff sim` wrote, with only the `tran` line changed.
 
 The calibration bench (100 ps smallest, 1 ns largest step, static LO), the op bench's 20 ns running-LO transient (2 ps) and the start-up and park benches were not part of this check.
 
