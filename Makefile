@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout main test measures logic flow signoff crossings plots clean
+.PHONY: all rtl layout main test measures logic flow signoff crossings two-tone plots clean
 
 all: rtl layout
 
@@ -48,6 +48,10 @@ CROSSINGS := ss_hot_low_bcs,ff_hot_low,ff_cold_high,ss_cold_low_bcs,ff_hot_high_
 crossings: rtl layout
 	$(SIGNOFF) sim signoff/crossings/huenull.toml op bandwidth cmfb gain bias bias_startup trim comparator \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# the two-tone IM2 transient at typical, at the calibrated code and at code 0, outside CI (doc/two_tone.md)
+two-tone: rtl layout
+	$(SIGNOFF) sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --at code=32,0 -j 2 --out build/two_tone
 
 # the datasheet's plots from one whole sign-off run, outside CI. LABEL names that run (its commit),
 # and PLOTS=gain,baseband,loop,imbalance draws a part of the set.

@@ -42,6 +42,8 @@ module model_tb;
         $display("cycles = %0d", cycles);
         $display("conversion_pct = %0.6f", 100.0 * model.conversion(code));
         $display("iip2_dbm = %0.4f", model.iip2_dbm(code));
+        $display("iip2_code0_dbm = %0.4f", model.iip2_dbm(0));
+        $display("iip2_code63_dbm = %0.4f", model.iip2_dbm(63));
         $finish;
     end
 

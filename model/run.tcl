@@ -75,14 +75,19 @@ proc main {} {
     say loop_attenuation_db [expr {20 * log10($loop_attenuation)}]
     say a2_own_ma_v2 [expr {1e3 * $a2_own}]
     say a2_seen_ma_v2 [expr {1e3 * $a2_seen}]
+    say a2_ma_v2 [expr {1e3 * $a2}]
     say load_cm_ohm $z_held_1m
     say switch_offset_sp_mv [expr {1e3 * $offset_sp}]
     say switch_offset_sn_mv [expr {1e3 * $offset_sn}]
     say switch_term_pct [expr {100 * $switch}]
     say comparator_offset_mv [expr {1e3 * $offset}]
-    foreach name {code cycles conversion_pct iip2_dbm} {
+    foreach name {code cycles conversion_pct iip2_dbm iip2_code0_dbm iip2_code63_dbm} {
         say $name [log_figure $output $name]
     }
+
+    # 1 MHz load common mode for two tones of 10 mV peak each at the pins, the two-tone bench's drive
+    set gate [expr {10e-3 / 2}]
+    say im2_cm_uv [expr {1e6 * $a2 * $gate * $gate * $z_closed_1m}]
 }
 
 if {[catch main message]} {
