@@ -3,8 +3,8 @@ Huenull two-tone IM2 at 1 MHz with the LO running, at a trim code given by a par
 * Two tones 100 and 101 MHz above the LO land far outside the baseband, so only their 1 MHz
 * product is read, over 0.5 to 1.5 us. The tones then stop, and an in-phase tone at the LO
 * frequency, flipped at 1.7 us, gives the conversion gain as the gain bench does. Each tone is
-* 10.65 mV at the source, because the gates' capacitance against 50 ohm per side leaves 9.39 mV
-* of it at the pins at 2.24 GHz.
+* 10.65 mV at the source so that the pins see 10 mV, since the gates' capacitance against 50 ohm
+* per side leaves 94 % of it there at 2.24 GHz.
 .param code=32
 .param flo=2.14e9 tlo={1/flo} tedge=50p vlo=0.3 rs=50
 .param tpeak={tedge/2 + tlo/4}

@@ -90,3 +90,7 @@ The margin stays at 0.65 dB and is listed as open. The supply term is the next t
 ## cmfb operating points at ss_cold after the preamp change
 
 With the two-stage preamp and the leg gate amplifier, the cmfb bench's later operating points at ss_cold failed in the nominal run and in two of the eight samples (`signoff run signoff/huenull.toml` of the cells of commit c713605): gmin and source stepping failed, and the transient start stopped on too small a step. In the parked states the preamp's gates and tail line are held by capacitors alone, and the bench redoes the operating point after each change. Gear integration made it worse (six of 24 runs failed). Fix: `.options rshunt=1e12` in the cmfb deck, a 1 Tohm path from every node to ground. All 27 runs then converge, 26 of them without the transient start, and the figures moved by under 0.01 dB and 0.01 degree at the three corners.
+
+## IIP2 on transistors far below the model
+
+The two-tone transient at tt without mismatch (`make two-tone`, extracted core, commit a33dc5f) reads IIP2 41.9 dBm at the calibrated code 32, where the model gives 96.3 dBm and the limit is 60 dBm. The 1 MHz common mode at the loads is within 1.1 dB of the model, so the transconductor's a2 and the loop do what the model says. The differential product is what misses. On the schematic the same bench reads 64.9 dBm at code 32, so about 23 dB is lost to the drawn core's asymmetric capacitances (LOP 20.4 fF against LON 10.2 fF, RFP 31.0 fF against RFN 20.6 fF). A mis-trim to code 0 also turns about 12 times more of the common mode into differential output than the loads' imbalance alone, mostly ahead of the load pole. No fix has been tried yet. A symmetric LO and RF route in the core is the first candidate, and the model needs a switching-stage term measured with the LO running (Two-tone check of the IIP2 model).
