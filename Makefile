@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout main test measures logic flow signoff crossings seeds plots clean
+.PHONY: all rtl layout main test measures logic flow signoff crossings seeds two-tone plots clean
 
 all: rtl layout
 
@@ -55,6 +55,10 @@ SEEDS_JOBS ?= 6
 seeds: rtl layout
 	$(SIGNOFF) sim signoff/huenull.toml model --corner tt,ss_cold --samples 100 -j $(SEEDS_JOBS) --out build/seeds
 	tclsh doc/scripts/seeds.tcl build/seeds/spec/model tt ss_cold
+
+# the two-tone IM2 transient at typical, at the calibrated code and at code 0, outside CI (doc/two_tone.md)
+two-tone: rtl layout
+	$(SIGNOFF) sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --at code=32,0 -j 2 --out build/two_tone
 
 # the datasheet's plots from one whole sign-off run, outside CI. LABEL names that run (its commit),
 # and PLOTS=gain,baseband,loop,imbalance draws a part of the set.
