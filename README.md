@@ -37,6 +37,7 @@ Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c9
 | Power, comparator idle | at most 5 mW | 4.28 | | | extracted core |
 | Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.9 | 34.3 | 36.2 | extracted core, .noise estimate |
 | IIP2 after calibration, 8 samples (worst; stretch 70 dBm) | at least 60 dBm | 80.19 | 79.58 | 83.04 | model, parameters from the extracted core |
+| IIP2 at code 32 without mismatch, long two-tone transient (record, not a row) | at least 60 dBm | 41.9 (missed) | | | extracted core, `make two-tone` at a33dc5f |
 | Model's gain less the transistors' | within 1 dB | 0.30 | 0.36 | 0.22 | model against the extracted core |
 | Calibration logic bench around the model, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus |
 | Routed logic: violations, setup slack, hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29, 0.122 | | | stock OpenROAD flow |
@@ -58,6 +59,8 @@ The project's own rows, from the same run:
 | Bias cell current | at most 150 uA | 147.0 | | |
 
 The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two 50 mV tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB). The model reads the loads' a2 at small signal (10 mV tones, 25 MHz) and refers it to the drains, 93 to 124 mA/V2 at tt against the transconductor's own 41 to 43 (doc/model.md). FAULTS_CI `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads the capacitance on SP against its 160 fF row. The corner crossings are in doc/crossings.md (third run), the simulation steps and bench times in doc/simulation.md.
+
+The iip2 row is judged on the model, as the specification sets it, and passes. The long two-tone transient on the extracted core does not confirm it: at tt it reads 41.9 dBm after calibration against the model's 95.5 dBm, because the drawn core's unequal LO and RF line capacitances and the switching stage make a differential product that the model's eps + L does not hold (doc/two_tone.md). IIP2 on transistors is therefore not met, and this stands in signoff/pending.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

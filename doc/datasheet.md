@@ -51,11 +51,14 @@ Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c9
 | Start-up after a 1 us supply ramp | at most 10 us | 1.30 | 1.71 | 1.35 | extracted |
 | Power, comparator idle | at most 5 mW | 4.28 | | | extracted |
 | IIP2 after calibration, 8 samples | at least 60 dBm (stretch 70) | 80.19 | 79.58 | 83.04 | model |
+| IIP2 at code 32 without mismatch, long two-tone transient (not a sign-off row) | at least 60 dBm | 41.9 | | | extracted, `make two-tone` at commit a33dc5f |
 | Model gain less transistor gain | within 1 dB | 0.30 | 0.36 | 0.22 | model and extracted |
 | Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.9 | 34.3 | 36.2 | extracted, .noise estimate |
 | Calibration logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus, around the model |
 | Routed logic: violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29 ns, 0.122 ns | | | stock OpenROAD flow, routed |
 | Area of mixer_core | printed | 138,489 um2 | | | layout |
+
+IIP2 is judged on the model, as the specification sets it, and the model's row passes with about 20 dB to spare. The long two-tone transient of the whole circuit on the extracted core does not confirm it: at tt without mismatch, at the code that calibration finds there, it reads 41.9 dBm, 54 dB below the model, while the 1 MHz common mode at the loads agrees with the model within about 2 dB. The differential product comes from terms that the model's eps + L does not hold: the drawn core's unequal LO and RF line capacitances (the schematic reads 64.9 dBm) and a conversion in the switching stage that grows with a mis-trim (doc/two_tone.md). The IP therefore does not reach 60 dBm on transistors at tt as drawn, and this stands in signoff/pending. A symmetric LO and RF route in the core and a model term for the direct differential product are the next steps.
 
 The noise figure misses the stretch goal by a factor of four and gates nothing; the PMOS pair's flicker noise leads (doc/notes/core.md). IIP2 over 100 seeds at tt and ss_cold is in doc/seeds.md, and the model's parameters and checks in doc/model.md.
 

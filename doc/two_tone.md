@@ -64,3 +64,7 @@ The schematic runs are `signoff sim signoff/records/huenull.toml two_tone --corn
 - The differential product has the same phase within 3 degrees in every run where it is large (extracted at both codes, schematic at code 0), so the layout's term and the code's term add.
 
 The calibration trims L to its DC zero and does not see these terms, so on the extracted core at tt the circuit reads 41.9 dBm after calibration against the specification's 60 dBm, even without mismatch. The iip2 row, judged on the model, passes.
+
+## The model after its gain fix
+
+The model bench changed after these runs: its in-phase tone is flipped halfway, so that the DC current that mismatch leaves in the baseband drops out, and the two tones sit 25 MHz apart (doc/model.md). `signoff sim signoff/huenull.toml model --corner tt --samples 0 -j 1` on the tree of the merge that brought this page reads G = 17.15 dB, a2 = 108.05 mA/V2, a predicted 1 MHz load common mode of 45.5 uV (2.1 dB above the transistors' 35.57 uV), and IIP2 of 95.55 dBm at code 32 and 55.56 dBm at code 0. The differential product is still missed by about 54 dB at code 32 and 22 dB at code 0, so the finding stands.
