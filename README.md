@@ -22,7 +22,7 @@ The transconductor with its loop, the quad, the load and the trim array are draw
 
 ## Results
 
-Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c93b in the work tree (SIGNOFF OPEN, only the output_conductance row missed, and it is on the pending list), which also made the datasheet's plots. RESULTS_CI mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
+Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c93b in the work tree (SIGNOFF OPEN, only the output_conductance row missed, and it is on the pending list), which also made the datasheet's plots. `bash .ci/run` of commit f2e4392 in a fresh clone, with an empty HOME and a read-only copy of the shared documents beside it, gave the same figures (exit 0, SIGNOFF OPEN for huenull with every miss on the pending list, SIGNOFF PASS for mixer_core, 2106 s on 8 cores and 177 CPU-minutes). mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The project's own rows, from the same run:
 | Comparator offset, 8 samples | within 0.3 mV | -0.06 to 0.11 | -0.09 to 0.11 | -0.06 to 0.11 |
 | Bias cell current | at most 150 uA | 147.0 | | |
 
-The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two 50 mV tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB). The model reads the loads' a2 at small signal (10 mV tones, 25 MHz) and refers it to the drains, 93 to 124 mA/V2 at tt against the transconductor's own 41 to 43 (doc/model.md). FAULTS_CI `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads the capacitance on SP against its 160 fF row. The corner crossings are in doc/crossings.md (third run), the simulation steps and bench times in doc/simulation.md.
+The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two 50 mV tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB). The model reads the loads' a2 at small signal (10 mV tones, 25 MHz) and refers it to the drains, 93 to 124 mA/V2 at tt against the transconductor's own 41 to 43 (doc/model.md). The three planted faults of the whole circuit are caught: the error amplifier's inputs swapped (cmfb_attenuation), the PMOS pair's gates on VREFO in place of PG (iip2, 18.2 to 30.7 dBm on the model over all 24 samples), and the comparator's decision inverted in the search (logic_bench). `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads 157.8 to 158.4 fF on SP and SN (row sp_cap, at most 160 fF). The corner crossings are in doc/crossings.md (third run), the simulation steps and bench times in doc/simulation.md.
 
 The iip2 row is judged on the model, as the specification sets it, and passes. The long two-tone transient on the extracted core does not confirm it: at tt it reads 41.9 dBm after calibration against the model's 95.5 dBm, because the drawn core's unequal LO and RF line capacitances and the switching stage make a differential product that the model's eps + L does not hold (doc/two_tone.md). IIP2 on transistors is therefore not met, and this stands in signoff/pending.
 

@@ -31,53 +31,60 @@ At ss_cold the comparison run held PG with a 1 F capacitor, and the static-LO op
 
 ## Bench times
 
-Seconds of each bench at each corner in the CI run of commit 1fc5f3b (`tclsh doc/scripts/bench_times.tcl build/signoff/huenull/spec`, which writes the table below). Each run is one single-threaded ngspice. That run took 1217 s on 8 cores, with 7325 s of user CPU in all (about 122 CPU-minutes).
+Seconds of each bench at each corner in the CI run of commit f2e4392 (`tclsh doc/scripts/bench_times.tcl build/signoff/huenull/spec`, which writes the table below). Each run is one single-threaded ngspice, or one command bench that runs its decks one after another. That run took 2106 s on 8 cores, with 10,608 s of user CPU in all (about 177 CPU-minutes), faults and the drawn core's configuration included. The model bench runs again under the planted pmos_gates_fixed fault, so it counts twice in the CPU time.
 
 | Bench | Corner | Runs | Seconds |
 |---|---|---|---|
+| agreement | ff_hot | 1 | 260 |
+| agreement | ss_cold | 1 | 286 |
+| agreement | tt | 1 | 260 |
 | bandwidth | ff_hot | 1 | 1 |
 | bandwidth | ss_cold | 1 | 3 |
 | bandwidth | tt | 1 | 1 |
-| bias | ff_hot | 1 | 0 |
-| bias | ss_cold | 1 | 1 |
+| bias | ff_hot | 1 | 1 |
+| bias | ss_cold | 1 | 0 |
 | bias | tt | 1 | 0 |
-| bias_startup | ff_hot | 1 | 3 |
+| bias_startup | ff_hot | 1 | 2 |
 | bias_startup | ss_cold | 1 | 3 |
 | bias_startup | tt | 1 | 3 |
-| calibration | ff_hot | 8 | 706 |
-| calibration | ss_cold | 8 | 726 |
-| calibration | tt | 8 | 693 |
-| cmfb | ff_hot | 9 | 50 |
+| calibration | ff_hot | 8 | 803 |
+| calibration | ss_cold | 8 | 813 |
+| calibration | tt | 8 | 785 |
+| cmfb | ff_hot | 9 | 43 |
 | cmfb | ss_cold | 9 | 43 |
-| cmfb | tt | 9 | 53 |
-| comparator | ff_hot | 9 | 248 |
+| cmfb | tt | 9 | 51 |
+| comparator | ff_hot | 9 | 262 |
 | comparator | ss_cold | 9 | 268 |
-| comparator | tt | 9 | 249 |
-| cosim | tt | 1 | 39 |
-| gain | ff_hot | 1 | 347 |
-| gain | ss_cold | 1 | 352 |
-| gain | tt | 1 | 345 |
+| comparator | tt | 9 | 244 |
+| cosim | tt | 1 | 36 |
+| flow | tt | 1 | 78 |
+| gain | ff_hot | 1 | 392 |
+| gain | ss_cold | 1 | 402 |
+| gain | tt | 1 | 395 |
 | legs | ff_hot | 8 | 3 |
 | legs | ss_cold | 8 | 3 |
-| legs | tt | 8 | 2 |
-| logic | tt | 1 | 1 |
-| noise | ff_hot | 1 | 383 |
-| noise | ss_cold | 1 | 390 |
-| noise | tt | 1 | 377 |
-| op | ff_hot | 1 | 104 |
-| op | ss_cold | 1 | 131 |
-| op | tt | 1 | 107 |
+| legs | tt | 8 | 3 |
+| logic | tt | 1 | 2 |
+| model | ff_hot | 8 | 476 |
+| model | ss_cold | 8 | 511 |
+| model | tt | 8 | 510 |
+| noise | ff_hot | 1 | 211 |
+| noise | ss_cold | 1 | 246 |
+| noise | tt | 1 | 222 |
+| op | ff_hot | 1 | 105 |
+| op | ss_cold | 1 | 127 |
+| op | tt | 1 | 101 |
 | park | ff_hot | 1 | 8 |
 | park | ss_cold | 1 | 11 |
 | park | tt | 1 | 8 |
-| power | tt | 1 | 166 |
-| rectification | ff_hot | 1 | 466 |
-| rectification | ss_cold | 1 | 488 |
-| rectification | tt | 1 | 474 |
-| startup | ff_hot | 1 | 8 |
-| startup | ss_cold | 1 | 9 |
-| startup | tt | 1 | 8 |
+| power | tt | 1 | 170 |
+| rectification | ff_hot | 1 | 283 |
+| rectification | ss_cold | 1 | 311 |
+| rectification | tt | 1 | 289 |
+| startup | ff_hot | 1 | 9 |
+| startup | ss_cold | 1 | 10 |
+| startup | tt | 1 | 10 |
 | trim | ff_hot | 1 | 1 |
-| trim | ss_cold | 1 | 1 |
-| trim | tt | 1 | 1 |
-| all | | | 7284 |
+| trim | ss_cold | 1 | 2 |
+| trim | tt | 1 | 2 |
+| all | | | 9069 |
