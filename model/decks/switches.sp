@@ -26,17 +26,7 @@ XBIAS VDD 0 CAL TEST BIASP BIASN VBGM VREFS VREFO VBLO IBCM IBPRE bias
 RLEGP VDD BIASP 2.4k
 RLEGN VDD BIASN 2.4k
 
-* code 32, calibration idle
-RT0 T0 0 1k
-RT1 T1 0 1k
-RT2 T2 0 1k
-RT3 T3 0 1k
-RT4 T4 0 1k
-RT5 T5 VDD 1k
-RCAL CAL 0 1k
-RTEST TEST 0 1k
-RPARK PARK 0 1k
-RIBPRE IBPRE 0 1meg
+.include include/idle.sp
 
 .options reltol=1e-4 rshunt=1e12
 .control

@@ -28,17 +28,9 @@ RLON LONX LON {rs}
 XMIX VDD 0 RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS VREFO IBCM PARK CAL mixer_core
 XBIAS VDD 0 CAL TEST BBP BBN VBGM VREFS VREFO VBLO IBCM IBPRE bias
 
-* code 32, calibration idle, preamp input caps and channel filter
-RT0 T0 0 1k
-RT1 T1 0 1k
-RT2 T2 0 1k
-RT3 T3 0 1k
-RT4 T4 0 1k
-RT5 T5 VDD 1k
-RCAL CAL 0 1k
-RTEST TEST 0 1k
-RPARK PARK 0 1k
-RIBPRE IBPRE 0 1meg
+.include include/idle.sp
+
+* preamp input caps and channel filter
 CFP BBP 0 3p
 CFN BBN 0 3p
 
