@@ -21,6 +21,8 @@ with G the in-phase conversion gain. During the search the same module stands fo
 | search steps (64 codes) | loads | parked core with the bias cell's own test legs, CAL high, the step of BBP less that of BBN when TEST rises |
 | comparator threshold | comparator | the comparator bench's rig (preamp and latch through the calibration's bit sequence), six single decisions bisecting +-1.6 mV |
 
+The core and tones decks load BBP and BBN with 3 pF each in place of the preamp's input caps (about 2.5 pF with their dividers) and the channel filter's 0.5 pF, so the preamp itself, with its AZ switches, is not in them. The gain estimate takes R_dd and C_dd from the same deck, so the load drops out of it, but the common-mode transimpedances see bare caps. This stand-in is listed in signoff/pending.
+
 The model's comparator decides P larger when the search step exceeds the threshold, as the comparator bench defines its offset. The switch term follows from the pairs' offsets: a pair that splits equally at an LO differential dV conducts to its LOP side for 2 dV / slope less in each period, and a common-mode current at SP and SN reaches BBP through the SP pair's LOP switch and the SN pair's LON switch, so eps = -4 (dV_SP - dV_SN) / (slope T_LO).
 
 The long two-tone transient of the whole circuit (doc/two_tone.md) confirms the common-mode part of this equation within about 2 dB but not the conversion: on the extracted core at tt it reads 41.9 dBm at the calibrated code against the model's 95.5 dBm, because the differential product there comes mostly from the drawn core's asymmetric LO and RF line capacitances and from the switching stage, which eps + L from DC offsets and DC loads cannot see. This is listed in signoff/pending.
