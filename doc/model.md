@@ -35,7 +35,7 @@ The measures in model/measures.tcl (figure and table readers, tone amplitude by 
 
 These were run by hand on decks that `signoff sim` wrote, at tt without mismatch unless named, on the first version of the tones deck (product at 20 MHz, tones 100 and 120 MHz off the LO, one 50 ns window from 25 to 75 ns, no flip).
 
-- Tone amplitude. With two 50 mV tones the small in-phase tone's gain fell by 3 dB and the 20 MHz common mode grew faster than the square law (over the square of the gate amplitude, 19.7 V/V2 against 14.4 V/V2 at 10 mV, on a deck with the tones 40 and 60 MHz off the LO). The bench uses 10 mV tones (about -37 dBm each), beside which the in-phase tone reads 16.77 to 16.81 dB against 16.91 dB alone, so the gain estimate is about 0.1 dB low.
+- Tone amplitude. With two 50 mV tones the small in-phase tone's gain fell by 3 dB and the 20 MHz common mode grew faster than the square law (over the square of the gate amplitude, 19.7 V/V2 against 14.4 V/V2 at 10 mV, on a deck with the tones 40 and 60 MHz off the LO). The bench uses 10 mV tones (about -33.5 dBm each at the pins), beside which the in-phase tone reads 16.77 to 16.81 dB against 16.91 dB alone, so the gain estimate is about 0.1 dB low.
 - Tone offset. Tones 40 and 60 MHz off the LO read a2 seen 97.4 mA/V2, and 100 and 120 MHz off 95.5, so the downconverted tones' own products in the baseband do not set it. The bench now uses 100 and 125 MHz.
 - Window. On a 175 ns run, 50 ns windows starting from 15 to 125 ns read a2 seen from 95.5 to 99.8 mA/V2 (windows from 5 and 10 ns read 158 and 114), and the gain estimate moved by 0.01 dB between windows.
 - Step. 8 ps against 4 ps moved the 20 MHz common mode by 0.02 % and the gain estimate by 0.06 dB (at 50 mV tones).
