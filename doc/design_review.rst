@@ -219,3 +219,76 @@ are the review's findings and two faults found while checking them.
 
 The review's other case, the size of the input short, applies only to the revision that was not
 built.
+
+Fourth round: the drawn core's IIP2 on transistors
+--------------------------------------------------
+
+The two-tone transient on the first drawn core read 41.9 dBm after calibration at tt without
+mismatch, where the model read 96 dBm, and its devices without the wiring read 64.9 dBm. The plan
+was revised: the core is to be redrawn about one axis of mirror symmetry, the transistors' two-tone
+after calibration runs in CI, and the model gets a direct term. The revision was read against the
+specification alone. Its findings are below; cases 28 and 34 were then worked further on the
+circuit (doc/two_tone.md, section on the switching stage's product).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 28. The drawn core at tt, no mismatch, code 32: 12.46 uV of product at 1 MHz for 10 mV
+       tones (41.9 dBm) against 1.12 uV without its wiring capacitors. PG couples 10.25 fF to BBN
+       and none to BBP, the reference divider's node 6.1 fF to BBP and 1.1 fF to BBN. Neither the
+       load trim nor the model's DC switch offsets see it.
+     - high
+     - The core is to be redrawn about one axis of mirror symmetry, with the loop's single nets on
+       the axis. Not built yet; the two-tone after calibration on the extracted core is now a CI row
+       and stands in ``signoff/pending`` with its figure until the redrawn core meets it.
+     - ``two_tone`` rows ``iip2_transistors`` and ``iip2_transistors_mismatch`` at tt in CI;
+       ``pair_symmetry`` is listed in ``signoff/pending`` until the core is redrawn
+   * - 29. Code 0 on the schematic: L 5.9 % and 21 mV of output offset give 26.5 uV, twelve times L
+       times the loads' common mode, so at a leftover offset of 0.7 % of the load drop the direct
+       term alone is near 53 dBm where the model reads over 70.
+     - high
+     - The model is to carry a direct term (k V_os + D0) A^2 with V_os per sample from a short
+       running-LO transient and k, D0 per corner. Not built yet.
+     - listed in ``signoff/pending`` (``model_direct_term``); the transistors' two-tone in CI reads
+       the whole product meanwhile
+   * - 30. The numerical floor near 0.3 uV lies within a few dB of 71 dBm for 10 mV tones, so an
+       agreement at the calibrated code passes or fails on the floor.
+     - high
+     - The two-tone bench reads the floor from the bin at twice the product frequency in the same
+       run, and prints a product within 10 dB of it as a bound.
+     - ``two_tone`` bench, its floor and bound figures and their known-answer tests in
+       ``tests/run.tcl``
+   * - 31. One seed draws different circuits in mixer_core alone and in huenull, because the kit
+       draws mismatch in netlist order, so the model's sample s and the transistors' sample s differ.
+     - high
+     - Every comparison of model and transistors is to use one netlist order or no mismatch. The
+       CI row without mismatch is the comparison's anchor; the model comparison is not built yet.
+     - ``iip2_transistors`` (no mismatch); ``model_direct_term`` in ``signoff/pending``
+   * - 32. CI was already at 202 CPU-minutes against 180, and an injected-current eps run costs about
+       18 CPU-minutes a sample.
+     - high
+     - The two-tone runs in CI at tt only, nominal and one sample; the fault that reran the whole
+       model bench is aimed at the loop's attenuation; doc/simulation.md sums the CPU-minutes.
+     - ``.ci/run`` prints its CPU-minutes; the table in doc/simulation.md
+   * - 33. A symmetry row comparing C(X, Z) with C(X', Z) fails a correct mirror and misses cross
+       terms, and the P/N mirror maps each LO line onto itself.
+     - medium
+     - ``pair_symmetry`` is to take, for each of the two symmetries, the largest
+       \|C(X, Z) - C(s(X), s(Z))\| over all pairs of nets, at most 0.2 fF.
+     - listed in ``signoff/pending`` until the core is redrawn
+   * - 34. Mismatch at tt, code 32, devices only: 19 to 42 uV of product for 10 mV tones (31 to
+       38 dBm), which neither the loads' leftover imbalance nor the output offset explains.
+     - high
+     - Found to be the switch pairs' offset under the LO's sharp edges (5 to 6 uV per mV of
+       running-LO output offset, nearly independent of SP/SN capacitance and switch size). Switch area,
+       LO edges and level, and the common source node were tried (three recorded attempts); none
+       reaches 60 dBm without losing conv_gain or sp_cap. The circuit is unchanged, and a trim of
+       the switch pairs' offset, with the anchor's inductor at SP/SN, is named as the architecture
+       change, not built.
+     - ``iip2_transistors_mismatch`` in CI; the runs in doc/two_tone.md; ``iip2_switch_mismatch`` in
+       ``signoff/pending``

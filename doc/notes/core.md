@@ -94,3 +94,9 @@ With the two-stage preamp and the leg gate amplifier, the cmfb bench's later ope
 ## IIP2 on transistors far below the model
 
 The two-tone transient at tt without mismatch (`make two-tone`, extracted core, commit a33dc5f) reads IIP2 41.9 dBm at the calibrated code 32, where the model gives 96.3 dBm and the limit is 60 dBm. The 1 MHz common mode at the loads is within 1.1 dB of the model, so the transconductor's a2 and the loop do what the model says. The differential product is what misses. On the schematic the same bench reads 64.9 dBm at code 32, so about 23 dB is lost to the drawn core's asymmetric capacitances (LOP 20.4 fF against LON 10.2 fF, RFP 31.0 fF against RFN 20.6 fF). A mis-trim to code 0 also turns about 12 times more of the common mode into differential output than the loads' imbalance alone, mostly ahead of the load pole. No fix has been tried yet. A symmetric LO and RF route in the core is the first candidate, and the model needs a switching-stage term measured with the LO running (Two-tone check of the IIP2 model).
+
+## The switch pairs' offset makes the product under mismatch
+
+With mismatch the two-tone read 19 to 42 uV at code 32 on the devices alone, far above the 1.1 uV without mismatch. Scratch runs of the two-tone deck at tt (schematic core, 2 MHz product, doc/two_tone.md, section on the switching stage's product) showed that it is all the switches' mismatch: seed 1 falls from 45.2 to 0.48 uV when only the four switches are drawn without it, 1 mV on a transconductor or PMOS device moves nothing, and 3 mV on one switch makes 5 to 6 uV per mV of the output offset that it causes with the LO running. The coefficient does not depend on the switch size or on the SP/SN capacitance, but on the LO's shape: slower edges lower it and a sine LO reverses its sign.
+
+Three attempts are recorded there. Four times the switch area halves the offset (about 5 dB) but, by estimate, does not fit the 160 fF SP/SN budget; slower LO edges cut the product but take conv_gain at ss_cold to 14.5 dB at 90 ps and 12.8 dB at 150 ps; a sine LO with its crossing raised keeps 15.35 dB but lowers the product on seed 1 by 5 dB only and brings the parked switches nearer to conduction. None reaches 1.6 uV (60 dBm), so the circuit was left as it was. A trim of the switch pairs' offset, set by a second calibration search on the running-LO output offset, cut seed 1 by 13.6 dB in a scratch run, and is named as the architecture change, with the anchor's inductor and draining capacitor at SP/SN; neither is built.
