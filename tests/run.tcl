@@ -481,5 +481,49 @@ check seeds_samples [expr {$table eq {{85.5 0.12} {82.25 -0.2}}}] "gave $table"
 check seeds_garbled {*}[fails {sample_figures seeds ss_cold {iip2_dbm}} {garbled}]
 check seeds_missing {*}[fails {sample_figures seeds ff_hot {iip2_dbm}} {no samples of ff_hot}]
 
+# bench times: a run tree with known file times, faults and command benches, the CI line, and broken inputs
+source [file join $root doc scripts bench_times.tcl]
+
+proc timed_run {folder deck log seconds} {
+    file mkdir $folder
+    close [open [file join $folder $deck] w]
+    close [open [file join $folder $log] w]
+    file mtime [file join $folder $deck] 1000000
+    file mtime [file join $folder $log] [expr {1000000 + $seconds}]
+}
+
+set tree [file join /tmp bench_times_[pid]]
+file delete -force $tree
+timed_run $tree/huenull/spec/gain/tt run.sp run.log 385
+timed_run $tree/huenull/spec/gain/ss_cold run.sp run.log 402
+timed_run $tree/huenull/spec/calibration/tt_sample_1 run.sp run.log 100
+timed_run $tree/huenull/spec/calibration/tt_sample_2 run.sp run.log 120
+timed_run $tree/huenull/spec/model/tt_sample_1 command.log.cmd command.log 60
+timed_run $tree/huenull/faults/pmos_gates_fixed/run/spec/cmfb/tt run.sp run.log 5
+timed_run $tree/mixer_core/spec/sp_cap/tt run.sp run.log 2
+set times [bench_times [list $tree/huenull $tree/mixer_core]]
+check times_corners [expr {[dict get $times {huenull gain}] eq {runs 2 ss_cold 402 tt 385}}] "gave [dict get $times {huenull gain}]"
+check times_samples [expr {[dict get $times {huenull calibration}] eq {runs 2 tt 220}}] "gave [dict get $times {huenull calibration}]"
+check times_command [expr {[dict get $times {huenull model}] eq {runs 1 tt 60}}] "gave [dict get $times {huenull model}]"
+check times_fault [expr {[dict get $times {{fault pmos_gates_fixed} cmfb}] eq {runs 1 tt 5}}] "gave [dict get $times {{fault pmos_gates_fixed} cmfb}]"
+check times_other_configuration [expr {[dict get $times {mixer_core sp_cap}] eq {runs 1 tt 2}}] "gave [dict get $times {mixer_core sp_cap}]"
+set lines [split [table $times] \n]
+check times_total [expr {[lindex $lines end] eq "| all | | | | 17.9 |"}] "gave '[lindex $lines end]'"
+check times_row [expr {[lindex $lines 3] eq "| huenull | gain | 2 | ss_cold 402, tt 385 | 13.1 |"}] "gave '[lindex $lines 3]'"
+set lines [split [table $times [ci_seconds ci_time_known.log]] \n]
+check times_ci_rest [expr {[lindex $lines end-1] eq "| rest of CI | builds, tests, DRC, LVS, extraction, signoff itself | | | 2.7 |"}] \
+    "gave '[lindex $lines end-1]'"
+check times_ci_total [expr {[lindex $lines end] eq "| all | | | | 20.6 |"}] "gave '[lindex $lines end]'"
+check times_ci_garbled {*}[fails {ci_seconds ci_time_garbled.log} {^garbled CI time line}]
+check times_ci_none {*}[fails {ci_seconds limits_known.toml} {found 0}]
+check times_ci_missing {*}[fails {ci_seconds ci_time_none.log} {^missing file}]
+check times_ci_short {*}[fails {table $times 100} {less than the benches}]
+timed_run $tree/huenull/spec/power/tt run.sp run.log -5
+check times_log_older {*}[fails {bench_times [list $tree/huenull]} {log older than its deck}]
+file delete $tree/huenull/spec/power/tt/run.log
+check times_log_missing {*}[fails {bench_times [list $tree/huenull]} {no deck or no log}]
+check times_no_spec {*}[fails {bench_times [list $tree]} {holds no spec folder}]
+file delete -force $tree
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

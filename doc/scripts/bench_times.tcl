@@ -1,52 +1,125 @@
 #!/usr/bin/env tclsh
-# Seconds each bench took at each corner in a sign-off run folder, from its run folders' times
-# usage: tclsh doc/scripts/bench_times.tcl build/signoff/huenull/spec
-# Each run is one single-threaded ngspice (or a command), so on a machine with a free core per run
-# the time from its deck to the end of its log is close to its CPU time.
+# CPU time of each bench in sign-off run folders, faults included, as a table for doc/simulation.md
+# usage: tclsh doc/scripts/bench_times.tcl [-ci CI_LOG] build/signoff/huenull build/signoff/mixer_core
 
-set top [lindex $argv 0]
-if {$top eq "" || ![file isdirectory $top]} {
-    puts stderr "Error: no run folder given, or $top is not a folder"
-    exit 1
+# Each run is one single-threaded ngspice or one command, so on a machine with a free core per run
+# the time from its deck to the end of its log is its CPU time.
+proc run_seconds {run} {
+    set deck [file join $run run.sp]
+    set log [file join $run run.log]
+    if {![file exists $deck]} {
+        set deck [file join $run command.log.cmd]
+        set log [file join $run command.log]
+    }
+    if {![file exists $deck] || ![file exists $log]} {
+        error "$run has no deck or no log"
+    }
+    set seconds [expr {[file mtime $log] - [file mtime $deck]}]
+    if {$seconds < 0} {
+        error "$run has a log older than its deck"
+    }
+    return $seconds
 }
 
-array set seconds {}
-array set runs {}
-foreach bench [lsort [glob -nocomplain -types d -directory $top *]] {
-    foreach run [glob -nocomplain -types d -directory $bench *] {
-        # a deck and its log, or a command bench's command line and its log
-        set deck [file join $run run.sp]
-        set log [file join $run run.log]
-        if {![file exists $deck]} {
-            set deck [file join $run command.log.cmd]
-            set log [file join $run command.log]
+# seconds and runs by bench and corner, keyed by a label of the configuration or fault and the bench
+proc bench_times {folders} {
+    set times [dict create]
+    foreach folder $folders {
+        if {![file isdirectory [file join $folder spec]]} {
+            error "$folder holds no spec folder"
         }
-        if {![file exists $deck] || ![file exists $log]} {
-            puts stderr "Error: $run has no deck or no log"
-            exit 1
+        set configuration [file tail [file normalize $folder]]
+        set sources [list $configuration [file join $folder spec]]
+        foreach fault [lsort [glob -nocomplain -types d -directory [file join $folder faults] *]] {
+            set spec [file join $fault run spec]
+            if {[file isdirectory $spec]} {
+                lappend sources "fault [file tail $fault]" $spec
+            }
         }
-        regsub {_sample_[0-9]+$} [file tail $run] {} corner
-        set key "[file tail $bench] $corner"
-        set elapsed [expr {[file mtime $log] - [file mtime $deck]}]
-        if {![info exists seconds($key)]} {
-            set seconds($key) 0
-            set runs($key) 0
+        foreach {label spec} $sources {
+            foreach bench [lsort [glob -nocomplain -types d -directory $spec *]] {
+                foreach run [lsort [glob -nocomplain -types d -directory $bench *]] {
+                    regsub {_sample_[0-9]+$} [file tail $run] {} corner
+                    set key [list $label [file tail $bench]]
+                    dict update times $key entry {
+                        dict incr entry runs
+                        dict incr entry $corner [run_seconds $run]
+                    }
+                }
+            }
         }
-        incr seconds($key) $elapsed
-        incr runs($key)
+    }
+    if {[dict size $times] == 0} {
+        error "no bench runs under $folders"
+    }
+    return $times
+}
+
+# user and system seconds from the CI log's time line
+proc ci_seconds {path} {
+    if {![file isfile $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found [regexp -all -inline -line {^CI time: .*$} $text]
+    if {[llength $found] != 1} {
+        error "expected one CI time line in $path, found [llength $found]"
+    }
+    set number {[0-9]+(?:\.[0-9]+)?}
+    if {![regexp "^CI time: $number s elapsed, ($number) s user, ($number) s system" [lindex $found 0] -> user system]} {
+        error "garbled CI time line in $path: [lindex $found 0]"
+    }
+    return [expr {$user + $system}]
+}
+
+proc minutes {seconds} {
+    return [format %.1f [expr {$seconds / 60.0}]]
+}
+
+proc table {times {ci ""}} {
+    set lines [list "| Configuration or fault | Bench | Runs | Seconds at each corner | CPU-minutes |" "|---|---|---|---|---|"]
+    set total 0
+    dict for {key entry} $times {
+        lassign $key label bench
+        set corners {}
+        set seconds 0
+        foreach corner [lsort [dict keys $entry]] {
+            if {$corner ne "runs"} {
+                lappend corners "$corner [dict get $entry $corner]"
+                incr seconds [dict get $entry $corner]
+            }
+        }
+        lappend lines "| $label | $bench | [dict get $entry runs] | [join $corners {, }] | [minutes $seconds] |"
+        incr total $seconds
+    }
+    if {$ci ne ""} {
+        if {$ci < $total} {
+            error "the CI log gives [minutes $ci] CPU-minutes, less than the benches' [minutes $total]"
+        }
+        lappend lines "| rest of CI | builds, tests, DRC, LVS, extraction, signoff itself | | | [minutes [expr {$ci - $total}]] |"
+        set total $ci
+    }
+    lappend lines "| all | | | | [minutes $total] |"
+    return [join $lines \n]
+}
+
+proc main {arguments} {
+    set ci ""
+    if {[lindex $arguments 0] eq "-ci"} {
+        set ci [ci_seconds [lindex $arguments 1]]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $arguments] == 0} {
+        error "no sign-off run folder given"
+    }
+    puts [table [bench_times $arguments] $ci]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "Error: $message"
+        exit 1
     }
 }
-if {[array size seconds] == 0} {
-    puts stderr "Error: no runs under $top"
-    exit 1
-}
-
-set total 0
-puts "| Bench | Corner | Runs | Seconds |"
-puts "|---|---|---|---|"
-foreach key [lsort [array names seconds]] {
-    lassign $key bench corner
-    puts "| $bench | $corner | $runs($key) | $seconds($key) |"
-    incr total $seconds($key)
-}
-puts "| all | | | $total |"
