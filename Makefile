@@ -32,9 +32,13 @@ logic:
 	tclsh tb/run_test.tcl
 	tclsh tb/run.tcl
 
-# the logic through the kit's stock OpenROAD flow, then timed at slow and fast (doc/flow.md)
+# the logic through the kit's stock OpenROAD flow, then timed at slow and fast (doc/flow.md), in a
+# folder of its own, so that a sign-off run beside it is left alone
+FLOW_RUN ?= build/flow
+FLOW_CORES ?= 2
 flow:
-	tclsh flow/run.tcl
+	rm -rf $(FLOW_RUN)
+	tclsh flow/run.tcl $(FLOW_RUN) $(FLOW_CORES)
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do \

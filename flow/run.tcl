@@ -80,18 +80,42 @@ proc openroad {script log cores} {
     }
 }
 
-proc main {} {
+# The run folder is the first argument, else the one that signoff gives. The thread count is the
+# second argument, else the cores that signoff grants a command bench (it sets OMP_NUM_THREADS).
+proc run_settings {arguments} {
+    global env
+    set work [lindex $arguments 0]
+    if {$work eq ""} {
+        if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+            error "no run folder: give one, or run under signoff"
+        }
+        set work $env(SIGNOFF_DIR)
+    }
+    set cores [lindex $arguments 1]
+    if {$cores eq ""} {
+        set cores [expr {[info exists env(OMP_NUM_THREADS)] ? $env(OMP_NUM_THREADS) : 1}]
+    }
+    if {![string is integer -strict $cores] || $cores < 1} {
+        error "bad thread count '$cores'"
+    }
+    return [list [file normalize $work] $cores]
+}
+
+proc main {arguments} {
     global env
     set root [file normalize [file join [file dirname [info script]] ..]]
-    set work [file join $root build flow]
     if {![info exists env(FLOW_HOME)]} {
         error "FLOW_HOME is not set"
     }
-    set cores [expr {[info exists env(NUM_CORES)] ? $env(NUM_CORES) : [exec nproc]}]
+    lassign [run_settings $arguments] work cores
 
-    # flow, from scratch
-    file delete -force $work
+    # Two runs in one folder would overwrite each other's results, so a used folder is refused.
     file mkdir $work
+    foreach name {logs objects reports results} {
+        if {[file exists [file join $work $name]]} {
+            error "$work already holds a flow run ($name)"
+        }
+    }
     cd $work
     set log [file join $work make.log]
     set command [list make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file join $root flow config.mk] \
@@ -131,7 +155,7 @@ proc main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch main message]} {
+    if {[catch {main $argv} message]} {
         puts stderr $message
         exit 1
     }
