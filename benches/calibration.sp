@@ -46,8 +46,16 @@ CWCMP CMP 0 5f
 
 .control
 set num_threads=1
+
+* The logic's clock stops 65 cycles after the edge that takes START, because each of its edges cuts
+* the time step, and after the search the logic only holds its outputs. A search that has not ended
+* by then leaves DONE low, so that the cycles measure fails.
+let supply_levels = @vsup[coeffs]
+let clock_high = supply_levels[3]
+alter @vclk[pulse] = [ 0 $&clock_high 25n 1n 1n 24n 50n 110 ]
+
 save v(VDD) v(bbp) v(bbn) v(START) v(DONE) v(CLK) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5)
-tran 100p 11.5u 0 1n uic
+tran 100p 11.5u 0 2n uic
 
 * loads alone, parked, before and after the calibration
 let vd = v(bbp) - v(bbn)

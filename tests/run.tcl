@@ -96,7 +96,7 @@ check f3db_rc {*}[near [figures $output] f3db_mhz [expr {1 / (2 * acos(-1) * 1e3
 
 # imbalance
 foreach {deck decibels percent} [list imbalance_known -40.0 0.8 imbalance_double [expr {20 * log10(0.02)}] 1.6 \
-    imbalance_negative -40.0 -0.8] {
+    imbalance_negative -40.0 -0.8 imbalance_offset -40.0 0.8] {
     lassign [simulate $deck.sp] status output
     set found [figures $output]
     check $deck {*}[near $found imbalance $decibels 0.05]
@@ -252,6 +252,8 @@ lassign [simulate conversion_flip.sp] status output
 check conversion_flip {*}[near [figures $output] operating_conversion_db -60.0 0.05]
 lassign [simulate conversion_same.sp] status output
 check conversion_same {*}[near [figures $output] operating_conversion_db [expr {20 * log10(0.011)}] 0.05]
+lassign [simulate conversion_offset.sp] status output
+check conversion_offset {*}[near [figures $output] operating_conversion_db [expr {20 * log10(0.011)}] 0.05]
 lassign [simulate conversion_window.sp] status output
 check conversion_window_fails [expr {![dict exists [figures $output] operating_conversion_db] && [regexp {Error: conversion window} $output]}] "a window past the run gave a figure"
 
