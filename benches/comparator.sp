@@ -40,10 +40,11 @@ let read_neg = 1449n
 .include include/preamp_gain.sp
 
 * offset search
-* Seven single-shot decisions of the second bit, each after its own AZ, bisect +-1.6 mV.
-set lower = -1.6e-3
-set upper = 1.6e-3
-set search_steps = 7
+* Six single-shot decisions of the second bit, each after its own AZ, bisect +-0.8 mV to 25 uV.
+* The range is over twice the row's 0.3 mV, and an offset outside it gives no figure.
+set lower = -0.8e-3
+set upper = 0.8e-3
+set search_steps = 6
 set trial_tran = ( 0.1n 1100n 0 1n )
 set read_trial = 1090n
 set supply = $&supply_v

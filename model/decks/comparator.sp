@@ -5,10 +5,10 @@
 .control
 set num_threads=1
 
-* Six decisions bisect +-1.6 mV to 50 uV.
-set lower = -1.6e-3
-set upper = 1.6e-3
-set search_steps = 6
+* Five decisions bisect +-0.8 mV to 50 uV, on the comparator bench's grid.
+set lower = -0.8e-3
+set upper = 0.8e-3
+set search_steps = 5
 set trial_tran = ( 0.1n 1100n 0 1n )
 set read_trial = 1090n
 set supply = @VDD@
