@@ -62,7 +62,7 @@ let r_degen = (v(vdd) - v(xstatic.xdut.xmix.xgm.sdp))/abs(p_static)
 * running LO, averaged over whole LO periods after 10 ns
 save @n.xrun.xdut.xmix.xgm.xmnp.nsg13_lv_nmos[ids] @n.xrun.xdut.xmix.xgm.xmpp.nsg13_lv_pmos[ids]
 save v(xrun.bbp) v(xrun.xdut.xmix.sp)
-tran 1p 20n 0 2p
+tran 1p 20n 0 4p
 meas tran n_run avg @n.xrun.xdut.xmix.xgm.xmnp.nsg13_lv_nmos[ids] from=10.28n to=19.626n
 meas tran p_run avg @n.xrun.xdut.xmix.xgm.xmpp.nsg13_lv_pmos[ids] from=10.28n to=19.626n
 meas tran bb_run avg v(xrun.bbp) from=10.28n to=19.626n
