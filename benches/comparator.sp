@@ -6,8 +6,11 @@ Huenull comparator: preamp and latch through the calibration's bit sequence
 
 .control
 set num_threads=1
+* The logic input's XSPICE bridge makes ngspice cut trtol to 1 for the whole circuit, and xtrtol
+* puts back the default of 7 that the other benches run with.
+set xtrtol=7
 save v(vdd) v(bbp) v(bbn) v(outp) v(outn) v(cmp) v(strobe) i(vmp)
-tran 0.1n 1850n 0 1n
+tran 0.1n 1850n 0 2n
 
 let supply_v = v(vdd)[0]
 
@@ -45,7 +48,7 @@ let read_neg = 1449n
 set lower = -0.8e-3
 set upper = 0.8e-3
 set search_steps = 6
-set trial_tran = ( 0.1n 1100n 0 1n )
+set trial_tran = ( 0.1n 1100n 0 2n )
 set read_trial = 1090n
 set supply = $&supply_v
 .include include/offset_search.sp
