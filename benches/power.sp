@@ -13,7 +13,7 @@ XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROB
 .control
 set num_threads=1
 save i(vsup) v(vdd)
-tran 1p 200n 0 4p
+tran 1p 200n 0 8p
 * 100 ns is 214 whole LO periods
 let supply_v = v(vdd)[0]
 let w_from = 100n
