@@ -46,6 +46,9 @@ CWCMP CMP 0 5f
 
 .control
 set num_threads=1
+* The logic's XSPICE bridges make ngspice cut trtol to 1 for the whole circuit, and xtrtol puts
+* back the default of 7 that the other benches run with.
+set xtrtol=7
 
 * The logic's clock stops 65 cycles after the edge that takes START, because each of its edges cuts
 * the time step, and after the search the logic only holds its outputs. A search that has not ended
