@@ -58,7 +58,7 @@ The project's own rows, from the same run:
 | Comparator offset, 8 samples | within 0.3 mV | -0.06 to 0.11 | -0.09 to 0.11 | -0.06 to 0.11 |
 | Bias cell current | at most 150 uA | 147.0 | | |
 
-The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two 50 mV tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB). The model reads the loads' a2 at small signal (10 mV tones, 25 MHz) and refers it to the drains, 93 to 124 mA/V2 at tt against the transconductor's own 41 to 43 (doc/model.md). The three planted faults of the whole circuit are caught: the error amplifier's inputs swapped (cmfb_attenuation), the PMOS pair's gates on VREFO in place of PG (iip2, 18.2 to 30.7 dBm on the model over all 24 samples), and the comparator's decision inverted in the search (logic_bench). `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads 157.8 to 158.4 fF on SP and SN (row sp_cap, at most 160 fF). The corner crossings are in doc/crossings.md (third run), the simulation steps and bench times in doc/simulation.md.
+The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two 50 mV tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB). The model reads the loads' a2 at small signal (10 mV tones, 25 MHz) and refers it to the drains, 93 to 124 mA/V2 at tt against the transconductor's own 41 to 43 (doc/model.md). The three planted faults of the whole circuit are caught: the error amplifier's inputs swapped (cmfb_attenuation), the PMOS pair's gates on VREFO in place of PG (cmfb_attenuation, 0 dB at tt, which opens the loop; it also takes the model's IIP2 to 18.2 to 30.7 dBm over all 24 samples, as the CI run of f2e4392 showed when the fault was aimed at iip2), and the comparator's decision inverted in the search (logic_bench). `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads 157.8 to 158.4 fF on SP and SN (row sp_cap, at most 160 fF). The corner crossings are in doc/crossings.md (third run), the simulation steps and bench times in doc/simulation.md.
 
 The iip2 row is judged on the model, as the specification sets it, and passes. The long two-tone transient on the extracted core does not confirm it: at tt it reads 41.9 dBm after calibration against the model's 95.5 dBm, because the drawn core's unequal LO and RF line capacitances and the switching stage make a differential product that the model's eps + L does not hold (doc/two_tone.md). IIP2 on transistors is therefore not met, and this stands in signoff/pending.
 
@@ -75,13 +75,13 @@ On a fresh machine these two commands do all the set-up and the work:
 | `make main` | builds the logic and the drawn core, and runs the whole circuit at typical: the conversion gain transient, then the calibration with the logic in the loop (8 mismatch samples), printing their figures |
 | `make test` | the tests: known-answer tests of the benches' measurements, the logic benches, then `signoff run` on every configuration in signoff/ (the whole circuit, and the drawn core's DRC, LVS and extraction) |
 
-`bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys, magic), calls `make test` and prints its CPU time. To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`. These make targets run outside CI, and each records its results in doc/:
+`bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys, magic), calls `make test` and prints its CPU time, also in CPU-minutes (doc/simulation.md gives the budget). To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`. These make targets run outside CI, and each records its results in doc/:
 
 | Target | What it does |
 |---|---|
 | `make crossings` | each block's shortest bench once at the corner crossings (doc/crossings.md) |
 | `make seeds` | the model bench over 100 mismatch seeds at tt and ss_cold, with IIP2's yield (doc/seeds.md) |
-| `make flow` | the calibration logic through the stock OpenROAD flow alone (doc/flow.md); sign-off runs it as the flow bench |
+| `make flow` | the calibration logic through the stock OpenROAD flow alone, in build/flow on 2 threads (doc/flow.md); sign-off runs it as the flow bench in that bench's own run folder |
 | `make plots LABEL=<run>` | the datasheet's plots with gnuplot (installed where missing) from the whole sign-off run in build/signoff/huenull into doc/plots/, with the run's name in each title; the bandwidth and cmfb benches leave the curves it needs (baseband.dat, loop.dat) in their run folders |
 
 ## Layout of the project

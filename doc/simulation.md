@@ -2,19 +2,24 @@
 
 ## Step sizes of the long transients
 
-The gain and power transients run with a 4 ps largest step. Each was checked by halving it on the same deck and corner, and the figure moved by far less than 0.05 dB.
+The gain transient runs with a 4 ps largest step. It was checked by halving the step on the same deck and corner, and the figure moved by far less than 0.05 dB.
 
 | Bench | Corner | Netlist | Figure at 8 ps | at 4 ps | at 2 ps |
 |---|---|---|---|---|---|
 | gain | ss_cold | schematic, R0 = 2.4 kohm, before the park pair and PMOS pair were resized | 16.345 dB | 16.386 dB | 16.376 dB |
 | power | tt | extracted core, 96/0.35 PMOS pair | | 4.2715 mW | 4.2706 mW |
+| power | tt | extracted core, 64/0.25 PMOS pair (commit 8eb8834) | 4.2772 mW | 4.2757 mW | |
+| op, running LO | tt | parts' schematics (commit 8eb8834) | | share 88.768 %, headroom 225.54 mV | share 88.761 %, headroom 225.81 mV |
+| op, running LO | ss_cold | parts' schematics (commit 8eb8834) | | share 84.434 %, headroom 178.47 mV | share 84.426 %, headroom 178.73 mV |
 | rectification | tt | extracted core, 64/0.25 PMOS pair | | a2_seen 5.0717 mA/V2, ratio 1.0097 | a2_seen 5.0656 mA/V2, ratio 1.0082 |
+
+The power bench now runs at 8 ps, which moves its figure by 0.04 % against a row with 14 % of margin. The op bench's 20 ns running-LO transient runs at 4 ps. Its share and headroom are printed beside the static and park figures, which set both rows and come from the operating point, so the rows do not move at all.
 
 The rectification bench, the noise bench's gain transient and the agreement bench's run of the gain deck use 8 ps, to keep CI's CPU time within its budget once the model and agreement benches came in. At tt, 8 ps (commit 307433a) against 4 ps (the sign-off run of commit b21ba50, the same decks otherwise) moved the rectification bench's ratio from 1.2257 to 1.2284 and a2_seen from 5.3638 to 5.3696 mA/V2, and the noise figure from 34.728 to 34.887 nV/rtHz (`signoff sim signoff/huenull.toml rectification --corner tt` and the same for noise). None of these rows needs the gain to 0.05 dB. The model's tones deck uses 8 ps as well (doc/model.md).
 
 Going from 4 ps to 2 ps moves the gain by 0.010 dB, a2_seen by 0.01 dB and the power by 0.02 %. The 8 ps step moves the gain by 0.041 dB from 4 ps, which is too close to 0.05 dB to keep. The runs were made by ngspice on the decks that `signoff sim` wrote, with only the `tran` line changed.
 
-The calibration bench (100 ps smallest, 1 ns largest step, static LO), the op bench's 20 ns running-LO transient (2 ps) and the start-up and park benches were not part of this check.
+The calibration and comparator benches are covered in the next section. The start-up and park benches were not part of this check.
 
 ## Loop gain of the common-mode loop
 
@@ -29,62 +34,70 @@ The method was compared with the earlier Middlebrook double injection at PG, whi
 
 At ss_cold the comparison run held PG with a 1 F capacitor, and the static-LO operating point there needed ngspice's transient fallback, in which the capacitor pinned PG near 0 V. That is why the hold is now a source at the closed-loop level. On the extracted core the bench reads 53.9, 53.8 and 52.1 degrees and 37.1, 38.2 and 35.8 dB at tt, ss_cold and ff_hot (no mismatch, same command without `--schematic`).
 
+## CI's CPU budget
+
+CI must end within 120 minutes on a machine that may have only 2 cores, so the whole of .ci/run must stay within 180 CPU-minutes. We aim at about 150 with the two-tone bench in, so that a slower host still fits. .ci/run prints the total on its last line (`CI time: ... CPU-minutes`, user plus system CPU over 60). The CI run of commit be952d0 read 12,142 s of user CPU (202 CPU-minutes), and the run of f2e4392, with the same benches and figures, 10,608 s (177), so one host can be about 15 % slower than another.
+
+The cuts below keep every row, limit, corner and mismatch sample, and every bench still runs the netlists it ran before (the extracted core wherever it did). Each was run at tt, once on the tree of commit 8eb8834 and once with the change, side by side so that both met the same load from other jobs, with `signoff sim signoff/huenull.toml BENCH --corner tt --samples 0 -j 1 --out FOLDER`. The seconds are the user CPU of that command. All figures are from the extracted core, bias, preamp and latch as in CI, except the comparator's, which has no core.
+
+| Change | Figures at tt before | after | CPU before | after |
+|---|---|---|---|---|
+| The planted pmos_gates_fixed fault is caught by cmfb_attenuation, in place of iip2 | attenuation 37.15 dB, clean tree | 0 dB, on a copy with the patch (its loop is open, and the phase margin is not printed) | the model bench at 3 corners and 8 samples, 1,497 s in the CI run of f2e4392 | the cmfb bench at 3 corners, 9.6 s at tt |
+| Calibration: the logic's clock stops 65 cycles after START is taken, 2 ns largest step in place of 1 ns, trtol back to 7, and the window means taken off in the imbalance and conversion measures | imbalance before trim -64.288 dB, after -64.262 dB, operating conversion -60.557 dB, 60 cycles, code 31 | -64.138 dB, -64.270 dB, -60.563 dB, 60 cycles, code 31 | 96.5 s | 50.8 s |
+| Comparator: offset search over +-0.8 mV in 6 decisions (was +-1.6 mV in 7, the same 25 uV grid), trtol back to 7, 2 ns largest step | offset -0.0125 mV, latch delay 1.0996 ns, preamp gain 52.992, no wrong decision | -0.0125 mV, 1.0956 ns, 52.994, none | 24.9 s | 13.6 s |
+| Model: the comparator deck's search over +-0.8 mV in 5 decisions (was +-1.6 mV in 6, the same 50 uV grid), trtol 7 and 2 ns as above | samples 1 and 2: comparator offset -0.025 and 0.075 mV, IIP2 84.960 and 84.348 dBm | the same, every printed figure equal | 21.7 s for the deck | 9.7 s (the whole model run about 62 s before) |
+| Op: running-LO transient at 4 ps (was 2 ps) | see the step sizes above; rows 84.785 % and 209.84 mV | rows unchanged | 288 s with ss_cold | 176 s with ss_cold |
+| Power: 8 ps (was 4 ps) | 4.2757 mW | 4.2772 mW | 166 s | 106 s |
+
+The fault's runs were the cmfb bench on this tree and on a copy of commit 8eb8834 with tests/faults/pmos_gates_fixed.patch applied and `make rtl layout` run there. The fault still moves a figure of the model, as the specification asks of one circuit fault: the model read 18.2 to 30.7 dBm of IIP2 under it over all 24 samples in the CI run of f2e4392, where it was aimed at iip2. The model's runs were `signoff sim signoff/huenull.toml model --corner tt --samples 2`, and its deck times come from running the comparator deck of each run folder again side by side. The op runs took tt and ss_cold together (`--corner tt,ss_cold`), one tree after the other.
+
+The calibration change was also run at tt samples 1 to 3 (`--samples 3`), since the nominal circuit has no imbalance worth the name:
+
+| tt sample | Before trim (dB), before / after | After trim (dB) | Operating conversion (dB) | Code | Cycles |
+|---|---|---|---|---|---|
+| 1 | -66.83 / -69.71 | -69.784 / -69.786 | -19.59 / -19.57 | 32 / 32 | 60 / 60 |
+| 2 | -59.02 / -58.90 | -75.510 / -75.515 | -23.13 / -23.11 | 31 / 31 | 60 / 60 |
+| 3 | -71.44 / -71.76 | -60.325 / -60.326 | -43.06 / -42.95 | 33 / 33 | 60 / 60 |
+
+Only the imbalance before trim moves by more than 0.1 dB, and the old figure was the wrong one. The old measure correlated the whole signal, DC level included (the differential sits at 1.9 mV at sample 1), and meas avg does not integrate exactly from and to the window's edges, so part of that level leaked into the product, by an amount that depends on where the time points fall. We wrote sample 1's waveforms from both runs and correlated them in a script, interpolated exactly at the window edges, and both give -69.69 dB before trim. With the mean taken off first, the measure reads within 0.02 dB of that. A larger step makes the leak worse, which is why the 2 ns step came with the measure fix. The sign-off runs before this change (the README and the datasheet) printed the imbalance before trim with the old measure.
+
+The comparator change was also run at tt samples 1 to 4 (`--samples 4`). The offsets (-0.0375, 0.0875, 0.0125 and 0.0625 mV) and decisions were equal, the preamp gain moved by 0.01 % at most and the latch delay by 4.5 ps at most (1.1192 to 1.1147 ns), against a 5 ns limit.
+
 ## Bench times
 
-Seconds of each bench at each corner in the CI run of commit f2e4392 (`tclsh doc/scripts/bench_times.tcl build/signoff/huenull/spec`, which writes the table below). Each run is one single-threaded ngspice, or one command bench that runs its decks one after another. That run took 2106 s on 8 cores, with 10,608 s of user CPU in all (about 177 CPU-minutes), faults and the drawn core's configuration included. The model bench runs again under the planted pmos_gates_fixed fault, so it counts twice in the CPU time.
+doc/scripts/bench_times.tcl writes the table below from sign-off run folders: `tclsh doc/scripts/bench_times.tcl -ci CI_LOG build/signoff/huenull build/signoff/mixer_core`. It takes each run's seconds from its deck to the end of its log, adds the runs of the planted faults, and with `-ci` adds the rest of CI (builds, tests, DRC, LVS, extraction and signoff's own work) as the CI log's CPU total less the runs. Each run is one single-threaded ngspice, or one command bench that runs its decks one after another, so on a machine with a core for each run its seconds are its CPU time.
 
-| Bench | Corner | Runs | Seconds |
-|---|---|---|---|
-| agreement | ff_hot | 1 | 260 |
-| agreement | ss_cold | 1 | 286 |
-| agreement | tt | 1 | 260 |
-| bandwidth | ff_hot | 1 | 1 |
-| bandwidth | ss_cold | 1 | 3 |
-| bandwidth | tt | 1 | 1 |
-| bias | ff_hot | 1 | 1 |
-| bias | ss_cold | 1 | 0 |
-| bias | tt | 1 | 0 |
-| bias_startup | ff_hot | 1 | 2 |
-| bias_startup | ss_cold | 1 | 3 |
-| bias_startup | tt | 1 | 3 |
-| calibration | ff_hot | 8 | 803 |
-| calibration | ss_cold | 8 | 813 |
-| calibration | tt | 8 | 785 |
-| cmfb | ff_hot | 9 | 43 |
-| cmfb | ss_cold | 9 | 43 |
-| cmfb | tt | 9 | 51 |
-| comparator | ff_hot | 9 | 262 |
-| comparator | ss_cold | 9 | 268 |
-| comparator | tt | 9 | 244 |
-| cosim | tt | 1 | 36 |
-| flow | tt | 1 | 78 |
-| gain | ff_hot | 1 | 392 |
-| gain | ss_cold | 1 | 402 |
-| gain | tt | 1 | 395 |
-| legs | ff_hot | 8 | 3 |
-| legs | ss_cold | 8 | 3 |
-| legs | tt | 8 | 3 |
-| logic | tt | 1 | 2 |
-| model | ff_hot | 8 | 476 |
-| model | ss_cold | 8 | 511 |
-| model | tt | 8 | 510 |
-| noise | ff_hot | 1 | 211 |
-| noise | ss_cold | 1 | 246 |
-| noise | tt | 1 | 222 |
-| op | ff_hot | 1 | 105 |
-| op | ss_cold | 1 | 127 |
-| op | tt | 1 | 101 |
-| park | ff_hot | 1 | 8 |
-| park | ss_cold | 1 | 11 |
-| park | tt | 1 | 8 |
-| power | tt | 1 | 170 |
-| rectification | ff_hot | 1 | 283 |
-| rectification | ss_cold | 1 | 311 |
-| rectification | tt | 1 | 289 |
-| startup | ff_hot | 1 | 9 |
-| startup | ss_cold | 1 | 10 |
-| startup | tt | 1 | 10 |
-| trim | ff_hot | 1 | 1 |
-| trim | ss_cold | 1 | 2 |
-| trim | tt | 1 | 2 |
-| all | | | 9069 |
+The seconds and CPU-minutes below are those of the CI run of commit f2e4392 (2106 s on 8 cores), which left only the spec folder's times, so the three faults are estimates: pmos_gates_fixed reran the model at every corner and sample, as long as the model row itself, and the other two rerun the cmfb bench at 3 corners and the logic bench once. The last column is our estimate for this tree. It scales the CI run's figure by the single-bench runs above, and the two-tone bench, which is not in CI yet, is counted as two runs of about 10 CPU-minutes (tt without mismatch and one sample). On the host of the f2e4392 run this tree should read about 120 CPU-minutes, and 140 with the two-tone bench. The same cuts on the be952d0 host would give about 138 and 158.
+
+| Configuration or fault | Bench | Runs | Seconds at each corner (f2e4392) | CPU-minutes (f2e4392) | CPU-minutes, this tree (estimate) |
+|---|---|---|---|---|---|
+| huenull | agreement | 3 | ff_hot 260, ss_cold 286, tt 260 | 13.4 | 13.4 |
+| huenull | bandwidth | 3 | ff_hot 1, ss_cold 3, tt 1 | 0.1 | 0.1 |
+| huenull | bias | 3 | ff_hot 1, ss_cold 0, tt 0 | 0.0 | 0.0 |
+| huenull | bias_startup | 3 | ff_hot 2, ss_cold 3, tt 3 | 0.1 | 0.1 |
+| huenull | calibration | 24 | ff_hot 803, ss_cold 813, tt 785 | 40.0 | 21.1 (x 0.53, calibration at tt) |
+| huenull | cmfb | 27 | ff_hot 43, ss_cold 43, tt 51 | 2.3 | 2.3 |
+| huenull | comparator | 27 | ff_hot 262, ss_cold 268, tt 244 | 12.9 | 7.1 (x 0.55, comparator at tt) |
+| huenull | cosim | 1 | tt 36 | 0.6 | 0.6 |
+| huenull | flow | 1 | tt 78 | 1.3 | 1.3 |
+| huenull | gain | 3 | ff_hot 392, ss_cold 402, tt 395 | 19.8 | 19.8 |
+| huenull | legs | 24 | ff_hot 3, ss_cold 3, tt 3 | 0.2 | 0.2 |
+| huenull | logic | 1 | tt 2 | 0.0 | 0.0 |
+| huenull | model | 24 | ff_hot 476, ss_cold 511, tt 510 | 25.0 | 21.0 (x 0.84, the model's comparator deck at tt) |
+| huenull | noise | 3 | ff_hot 211, ss_cold 246, tt 222 | 11.3 | 11.3 |
+| huenull | op | 3 | ff_hot 105, ss_cold 127, tt 101 | 5.6 | 3.4 (x 0.61, op at tt and ss_cold) |
+| huenull | park | 3 | ff_hot 8, ss_cold 11, tt 8 | 0.5 | 0.5 |
+| huenull | power | 1 | tt 170 | 2.8 | 1.8 (x 0.64, power at tt) |
+| huenull | rectification | 3 | ff_hot 283, ss_cold 311, tt 289 | 14.7 | 14.7 |
+| huenull | startup | 3 | ff_hot 9, ss_cold 10, tt 10 | 0.5 | 0.5 |
+| huenull | trim | 3 | ff_hot 1, ss_cold 2, tt 2 | 0.1 | 0.1 |
+| huenull | two_tone | 2 | | | 20.0 (not measured yet) |
+| fault pmos_gates_fixed | model, now cmfb | 24, now 3 | | 25.0 (as the model row) | 0.5 (cmfb at tt, single-bench run) |
+| fault cmfb_inputs_swapped | cmfb | 3 | | 0.5 (estimate) | 0.5 |
+| fault comparator_inverted | logic | 1 | | 0.0 (estimate) | 0.0 |
+| rest of CI | builds, tests, DRC, LVS, extraction, signoff itself | | | 0.2 | 0.2 |
+| all | | | | 176.8 | 140.4 |
+
+The rest of CI comes out at only 10 s, which cannot cover the builds, DRC and LVS, so the runs' seconds, which are wall time, must have run somewhat ahead of their CPU time on that host. The total is the CI log's own, so the estimate's scale holds even where the split does not. The mixer_core configuration's sp_cap bench was not timed in that run, so it sits in the rest too.
+
+What was not run: no whole `signoff run` or .ci/run on this tree, so the last column is an estimate from single-bench runs at tt. The agreement, noise, rectification and gain benches were not changed, and they are now about 59 of the 140 CPU-minutes.

@@ -6,7 +6,7 @@ The first sign-off run of the model (commit b21ba50) gave its gain from 12.6 to 
 
 ## Planted fault crashed the switch deck
 
-The pmos_gates_fixed fault was first not caught, because 3 of 24 runs at ff_hot stopped with no sign change in the switch pairs' split. Cause: the deck fed each side a 190 uA current and turned the PMOS pair off by holding PG, but with the gates on VREFO the pair kept sourcing into SP and SN, so the switches carried no test current. Fix: the deck holds SP and SN at VREFS in turn with the other side high, so the holds take whatever the transconductor and the PMOS pair drive. The fault then read 18.2 to 30.7 dBm on iip2 at every corner and sample (CI run of f2e4392).
+The pmos_gates_fixed fault was first not caught, because 3 of 24 runs at ff_hot stopped with no sign change in the switch pairs' split. Cause: the deck fed each side a 190 uA current and turned the PMOS pair off by holding PG, but with the gates on VREFO the pair kept sourcing into SP and SN, so the switches carried no test current. Fix: the deck holds SP and SN at VREFS in turn with the other side high, so the holds take whatever the transconductor and the PMOS pair drive. The fault then read 18.2 to 30.7 dBm on iip2 at every corner and sample (CI run of f2e4392). It has since been aimed at cmfb_attenuation, which reads 0 dB under it and costs seconds where the model took about 25 CPU-minutes (doc/simulation.md).
 
 ## Tones in compression
 
