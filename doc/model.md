@@ -19,7 +19,7 @@ with G the in-phase conversion gain. During the search the same module stands fo
 | eps | switches | each pair's offset, the LO differential at which it splits 190 uA fed into its SP or SN equally (transconductor and PMOS pair off, drains at VREFO), turned into a duty error by the bench LO's slope of 24 V/ns at the crossing |
 | L (64 codes) | loads | parked core with an ideal 100 uA from each load node, CAL low so that the half unit on P is on, every code by a swept and decoded code input |
 | search steps (64 codes) | loads | parked core with the bias cell's own test legs, CAL high, the step of BBP less that of BBN when TEST rises |
-| comparator threshold | comparator | the comparator bench's rig (preamp and latch through the calibration's bit sequence), six single decisions bisecting +-1.6 mV |
+| comparator threshold | comparator | the comparator bench's rig (preamp and latch through the calibration's bit sequence), five single decisions bisecting +-0.8 mV to 50 uV |
 
 The core and tones decks load BBP and BBN with 3 pF each in place of the preamp's input caps (about 2.5 pF with their dividers) and the channel filter's 0.5 pF, so the preamp itself, with its AZ switches, is not in them. The gain estimate takes R_dd and C_dd from the same deck, so the load drops out of it, but the common-mode transimpedances see bare caps. This stand-in is listed in signoff/pending.
 
