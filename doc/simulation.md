@@ -67,7 +67,7 @@ The comparator change was also run at tt samples 1 to 4 (`--samples 4`). The off
 
 doc/scripts/bench_times.tcl writes the table below from sign-off run folders: `tclsh doc/scripts/bench_times.tcl -ci CI_LOG build/signoff/huenull build/signoff/mixer_core`. It takes each run's seconds from its deck to the end of its log, adds the runs of the planted faults, and with `-ci` adds the rest of CI (builds, tests, DRC, LVS, extraction and signoff's own work) as the CI log's CPU total less the runs. Each run is one single-threaded ngspice, or one command bench that runs its decks one after another, so on a machine with a core for each run its seconds are its CPU time.
 
-The seconds and CPU-minutes below are those of the CI run of commit f2e4392 (2106 s on 8 cores), which left only the spec folder's times, so the three faults are estimates: pmos_gates_fixed reran the model at every corner and sample, as long as the model row itself, and the other two rerun the cmfb bench at 3 corners and the logic bench once. The last column is our estimate for this tree. It scales the CI run's figure by the single-bench runs above, and the two-tone bench, which is not in CI yet, is counted as two runs of about 10 CPU-minutes (tt without mismatch and one sample). On the host of the f2e4392 run this tree should read about 120 CPU-minutes, and 140 with the two-tone bench. The same cuts on the be952d0 host would give about 138 and 158.
+The seconds and CPU-minutes below are those of the CI run of commit f2e4392 (2106 s on 8 cores), which left only the spec folder's times, so the three faults are estimates: pmos_gates_fixed reran the model at every corner and sample, as long as the model row itself, and the other two rerun the cmfb bench at 3 corners and the logic bench once. The last column is our estimate for this tree. It scales the CI run's figure by the single-bench runs above, and the two-tone bench, which is not in CI yet, is counted as two runs of about 10 CPU-minutes (tt without mismatch and one sample). On the host of the f2e4392 run this tree should read about 120 CPU-minutes, and 140 with the two-tone bench. The same cuts on the be952d0 host would give about 138 and 158. Huenull architecture (section Benches) gives the two-tone bench about 20 CPU-minutes for each of its two runs, and at that the totals would be 160 and 178.
 
 | Configuration or fault | Bench | Runs | Seconds at each corner (f2e4392) | CPU-minutes (f2e4392) | CPU-minutes, this tree (estimate) |
 |---|---|---|---|---|---|
