@@ -17,9 +17,9 @@ The power bench now runs at 8 ps, which moves its figure by 0.04 % against a row
 
 The rectification bench, the noise bench's gain transient and the agreement bench's run of the gain deck use 8 ps, to keep CI's CPU time within its budget once the model and agreement benches came in. At tt, 8 ps (commit 307433a) against 4 ps (the sign-off run of commit b21ba50, the same decks otherwise) moved the rectification bench's ratio from 1.2257 to 1.2284 and a2_seen from 5.3638 to 5.3696 mA/V2, and the noise figure from 34.728 to 34.887 nV/rtHz (`signoff sim signoff/huenull.toml rectification --corner tt` and the same for noise). None of these rows needs the gain to 0.05 dB. The model's tones deck uses 8 ps as well (doc/model.md).
 
-Going from 4 ps to 2 ps moves the gain by 0.010 dB, a2_seen by 0.01 dB and the power by 0.02 %. The 8 ps step moves the gain by 0.041 dB from 4 ps, which is too close to 0.05 dB to keep. The runs were made by ngspice on the decks that `signoff sim` wrote, with only the `tran` line changed.
+Going from 4 ps to 2 ps moves the gain by 0.010 dB, a2_seen by 0.01 dB and the power by 0.02 %. The 8 ps step moves the gain by 0.041 dB from 4 ps, which is too close to 0.05 dB to keep. The earlier runs were made by ngspice on the decks that `signoff sim` wrote, with only the `tran` line changed. The power and op rows of commit 8eb8834 are `signoff sim` runs of the bench with its `tran` line changed.
 
-The calibration and comparator benches are covered in the next section. The start-up and park benches were not part of this check.
+The calibration and comparator benches' steps are covered under CI's CPU budget below. The start-up and park benches were not part of this check.
 
 ## Loop gain of the common-mode loop
 
