@@ -6,8 +6,11 @@ Huenull comparator: preamp and latch through the calibration's bit sequence
 
 .control
 set num_threads=1
+* The logic input's XSPICE bridge makes ngspice cut trtol to 1 for the whole circuit, and xtrtol
+* puts back the default of 7 that the other benches run with.
+set xtrtol=7
 save v(vdd) v(bbp) v(bbn) v(outp) v(outn) v(cmp) v(strobe) i(vmp)
-tran 0.1n 1850n 0 1n
+tran 0.1n 1850n 0 2n
 
 let supply_v = v(vdd)[0]
 
@@ -40,11 +43,12 @@ let read_neg = 1449n
 .include include/preamp_gain.sp
 
 * offset search
-* Seven single-shot decisions of the second bit, each after its own AZ, bisect +-1.6 mV.
-set lower = -1.6e-3
-set upper = 1.6e-3
-set search_steps = 7
-set trial_tran = ( 0.1n 1100n 0 1n )
+* Six single-shot decisions of the second bit, each after its own AZ, bisect +-0.8 mV to 25 uV.
+* The range is over twice the row's 0.3 mV, and an offset outside it gives no figure.
+set lower = -0.8e-3
+set upper = 0.8e-3
+set search_steps = 6
+set trial_tran = ( 0.1n 1100n 0 2n )
 set read_trial = 1090n
 set supply = $&supply_v
 .include include/offset_search.sp
