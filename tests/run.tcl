@@ -218,8 +218,8 @@ set found [figures $output]
 check tone_amplitude_10m {*}[near $found amplitude_10m 3e-3 3e-5]
 check tone_amplitude_20m {*}[near $found amplitude_20m 5e-3 5e-5]
 
-# two-tone IM2: unequal tones, a 1 MHz product on an offset and on 0.75 V, then a missing output and
-# a window past the run
+# two-tone IM2: unequal tones, a 1 MHz product on an offset and on 0.75 V, then a missing output,
+# a window past the run and two tones at one frequency
 lassign [simulate two_tone_known.sp] status output
 set found [figures $output]
 check two_tone_a {*}[near $found tone_a_mv 10.0 1e-3]
@@ -229,10 +229,26 @@ check two_tone_cm {*}[near $found im2_cm_uv 0.04 1e-3]
 check two_tone_empty_diff {*}[near $found diff_2x_uv 0 1e-3]
 check two_tone_empty_cm {*}[near $found cm_2x_uv 0 1e-3]
 check two_tone_iip2 {*}[near $found iip2_dbm [expr {10 * log10((4 * 10e-3 * 12e-3 / 1.5e-6) ** 2 / 200 / 1e-3)}] 0.01]
+check two_tone_reading {*}[near $found iip2_bound 0 0]
+
 lassign [simulate two_tone_missing.sp] status output
 check two_tone_missing_fails [expr {![dict exists [figures $output] iip2_dbm] && [regexp {Error: two-tone measure needs} $output]}] "an intercept was given without the output"
 lassign [simulate two_tone_window.sp] status output
 check two_tone_window_fails [expr {![dict exists [figures $output] iip2_dbm] && [regexp {Error: two-tone window} $output]}] "a window past the run gave a figure"
+lassign [simulate two_tone_same.sp] status output
+check two_tone_same_fails [expr {![dict exists [figures $output] iip2_dbm] && [regexp {Error: two-tone tones} $output]}] "tones at one frequency gave a figure"
+
+# the floor's 10 dB line: a product 11.5 dB above the 2x bin is read, one 8 dB above it is a bound
+lassign [simulate two_tone_bound_above.sp] status output
+set found [figures $output]
+check two_tone_above_floor {*}[near $found iip2_dbm [expr {10 * log10((4 * 10e-3 * 12e-3 / 1.5e-6) ** 2 / 200 / 1e-3)}] 0.01]
+check two_tone_above_floor_reading {*}[near $found iip2_bound 0 0]
+check two_tone_above_floor_2x {*}[near $found diff_2x_uv 0.4 1e-3]
+lassign [simulate two_tone_bound_below.sp] status output
+set found [figures $output]
+check two_tone_below_floor {*}[near $found iip2_dbm [expr {10 * log10((4 * 10e-3 * 12e-3 / (sqrt(10) * 0.4e-6)) ** 2 / 200 / 1e-3)}] 0.01]
+check two_tone_below_floor_bound {*}[near $found iip2_bound 1 0]
+check two_tone_below_floor_product {*}[near $found im2_diff_uv 1.0 1e-3]
 
 # loop bypass: 2 mV against 4 mV for 10 uA against 40 uA gives 2, swapped gives 8
 lassign [simulate bypass_known.sp] status output
