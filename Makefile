@@ -17,10 +17,9 @@ layout:
 rtl/calibration.vvp: rtl/calibration.sv
 	iverilog -g2012 -o $@ $<
 
-# the whole circuit at typical: gain, then calibration with the logic in the loop
+# the whole circuit at typical: calibration and the two-tone after it, side by side
 main: rtl layout
-	$(SIGNOFF) sim signoff/huenull.toml gain --corner tt
-	$(SIGNOFF) sim signoff/huenull.toml calibration --corner tt
+	tclsh benches/main.tcl $(SIGNOFF) build/main
 
 # the project's own tests, then sign-off on every configuration
 test: rtl layout measures logic signoff
