@@ -9,19 +9,20 @@ Huenull two-tone IM2 after calibration, the logic's search first and then the LO
 .param tpeak={tedge/2 + tlo/4}
 
 * Tones 100 and 102 MHz above the LO land far outside the baseband, and only their product is read,
-* over one period of it after w_from. The tones then stop, and an in-phase tone at the LO frequency
-* gives the conversion gain against the window's mean output. Each tone is 10.65 mV at the source so
-* that the pins see 10 mV, since the gates' capacitance against 50 ohm per side leaves 94 % of it
-* there at 2.24 GHz. The in-phase tone starts 1 ns after the window, because its output step, once
-* half a nanosecond of it fell inside the window, read as 2.5 % of the product.
+* over one period of it after w_from. The tones then stop, and an in-phase tone at the LO frequency,
+* flipped halfway, gives the conversion gain. Each tone is 10.65 mV at the source so that the pins
+* see 10 mV, since the gates' capacitance against 50 ohm per side leaves 94 % of it there at 2.24 GHz.
+* The in-phase tone starts 1 ns after the window, because its output step, once half a nanosecond of
+* it fell inside the window, read as 2.5 % of the product.
 .param atone=10.65m fa=2.24e9 fb=2.242e9 ain=10m
-.param w_from=150n w_to={w_from + 1/(fb - fa)} ton={w_to + 1n} tstop={ton + 140n}
+.param w_from=150n w_to={w_from + 1/(fb - fa)} ton={w_to + 1n} tflip={ton + 120n} tstop={tflip + 120n}
 .csparam code_forced={code}
 .csparam tone_a_hz={fa}
 .csparam tone_b_hz={fb}
 .csparam window_from={w_from}
 .csparam window_to={w_to}
 .csparam tone_off={ton}
+.csparam tone_flip={tflip}
 .csparam run_end={tstop}
 
 .if (search == 1)
@@ -49,7 +50,7 @@ VTA TA 0 SIN(0 1 {fa})
 VTB TB 0 SIN(0 1 {fb})
 VTONE TONE 0 SIN(0 1 {flo} 0 0 {90 - 360*flo*tpeak})
 VGATE GATE 0 PWL(0 1 {ton - 0.5n} 1 {ton + 0.5n} 0)
-VPOL POL 0 PWL(0 0 {ton - 0.5n} 0 {ton + 0.5n} 1)
+VPOL POL 0 PWL(0 0 {ton - 0.5n} 0 {ton + 0.5n} 1 {tflip - 0.5n} 1 {tflip + 0.5n} -1)
 BRF RFD 0 V = {atone}*v(GATE)*(v(TA) + v(TB)) + {ain}*v(POL)*v(TONE)
 ERFP RFPS 0 VBGM 0 1
 ERFN RFNS 0 VBGM 0 1
@@ -136,17 +137,16 @@ if applied ne $trim_code
   echo "Error: code $&applied on the T pins, not $trim_code"
 end
 
-* In-phase conversion gain from the settled output with the in-phase tone against the mean of the
-* two-tone window. The tones' own rectified output is a few uV of the 65 mV step.
-let g_from = const.run_end - 15n
-let g_to = const.run_end - 1n
+* in-phase conversion gain from the two polarities, after the tones
+let g_pos_from = const.tone_flip - 15n
+let g_pos_to = const.tone_flip - 1n
+let g_neg_from = const.run_end - 15n
+let g_neg_to = const.run_end - 1n
 let g_pin_from = const.tone_off + 50n
-let window_from = const.window_from
-let window_to = const.window_to
-meas tran vout_tone avg v(outd) from=$&g_from to=$&g_to
-meas tran vout_off avg v(outd) from=$&window_from to=$&window_to
-meas tran rf_pp pp v(pind) from=$&g_pin_from to=$&g_to
-let gain = abs(vout_tone - vout_off)/(rf_pp/2)
+meas tran vout_pos avg v(outd) from=$&g_pos_from to=$&g_pos_to
+meas tran vout_neg avg v(outd) from=$&g_neg_from to=$&g_neg_to
+meas tran rf_pp pp v(pind) from=$&g_pin_from to=$&g_pos_to
+let gain = abs(vout_pos - vout_neg)/rf_pp
 let gain_db = 20*log10(gain)
 print gain_db
 
