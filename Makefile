@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout main test measures logic flow signoff crossings seeds two-tone plots clean
+.PHONY: all rtl layout main test measures logic flow signoff crossings seeds two-tone two-tone-1mhz two-tone-transmitter plots clean
 
 all: rtl layout
 
@@ -55,9 +55,17 @@ seeds: rtl layout
 	$(SIGNOFF) sim signoff/huenull.toml model --corner tt,ss_cold --samples 100 -j $(SEEDS_JOBS) --out build/seeds
 	tclsh doc/scripts/seeds.tcl build/seeds/spec/model tt ss_cold
 
-# the two-tone IM2 transient at typical, at the calibrated code and at code 0, outside CI (doc/two_tone.md)
-two-tone: rtl layout
-	$(SIGNOFF) sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --at code=32,0 -j 2 --out build/two_tone
+# the two-tone bench's longer variants at typical without mismatch, outside CI (doc/two_tone.md): the 1 MHz
+# product, and tones at the transmitter's frequency 190 MHz below the LO, about 15 CPU-minutes each. signoff sim
+# exits non-zero while the iip2_transistors row misses, so make -k -j 2 two-tone runs both.
+two-tone: two-tone-1mhz two-tone-transmitter
+
+two-tone-1mhz: rtl layout
+	$(SIGNOFF) sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --at fb=2.241e9 --out build/two_tone/1mhz
+
+two-tone-transmitter: rtl layout
+	$(SIGNOFF) sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --at fa=1.95e9 --at fb=1.951e9 \
+	    --at atone=10.5m --out build/two_tone/transmitter
 
 # the datasheet's plots from one whole sign-off run, outside CI. LABEL names that run (its commit),
 # and PLOTS=gain,baseband,loop,imbalance draws a part of the set.

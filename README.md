@@ -37,7 +37,7 @@ Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c9
 | Power, comparator idle | at most 5 mW | 4.28 | | | extracted core |
 | Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.9 | 34.3 | 36.2 | extracted core, .noise estimate |
 | IIP2 after calibration, 8 samples (worst; stretch 70 dBm) | at least 60 dBm | 80.19 | 79.58 | 83.04 | model, parameters from the extracted core |
-| IIP2 at code 32 without mismatch, long two-tone transient (record, not a row) | at least 60 dBm | 41.9 (missed) | | | extracted core, `make two-tone` at a33dc5f |
+| IIP2 on transistors after the logic's search, without mismatch and over 2 samples (project rows iip2_transistors and iip2_transistors_mismatch, not from that run) | at least 60 dBm | 41.65, 28.88 (missed) | | | extracted core with the logic, `signoff sim` of ecf0f50 |
 | Model's gain less the transistors' | within 1 dB | 0.30 | 0.36 | 0.22 | model against the extracted core |
 | Calibration logic bench around the model, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus |
 | Routed logic: violations, setup slack, hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29, 0.122 | | | stock OpenROAD flow |
@@ -60,7 +60,7 @@ The project's own rows, from the same run:
 
 The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two 50 mV tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB). The model reads the loads' a2 at small signal (10 mV tones, 25 MHz) and refers it to the drains, 93 to 124 mA/V2 at tt against the transconductor's own 41 to 43 (doc/model.md). The three planted faults of the whole circuit are caught: the error amplifier's inputs swapped (cmfb_attenuation), the PMOS pair's gates on VREFO in place of PG (iip2, 18.2 to 30.7 dBm on the model over all 24 samples), and the comparator's decision inverted in the search (logic_bench). `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads 157.8 to 158.4 fF on SP and SN (row sp_cap, at most 160 fF). The corner crossings are in doc/crossings.md (third run), the simulation steps and bench times in doc/simulation.md.
 
-The iip2 row is judged on the model, as the specification sets it, and passes. The long two-tone transient on the extracted core does not confirm it: at tt it reads 41.9 dBm after calibration against the model's 95.5 dBm, because the drawn core's unequal LO and RF line capacitances and the switching stage make a differential product that the model's eps + L does not hold (doc/two_tone.md). IIP2 on transistors is therefore not met, and this stands in signoff/pending.
+The iip2 row is judged on the model, as the specification sets it, and passes. The two-tone bench on the extracted core does not confirm it. After the logic's own search (code 31) at tt without mismatch it reads 41.7 dBm against the model's 95.5 dBm, 28.9 and 29.4 dBm on two mismatch samples, and 33.5 dBm with the tones at the transmitter's frequency, 190 MHz below the LO. The drawn core's unequal LO and RF line capacitances and the switching stage make a differential product that the model's eps + L does not hold (doc/two_tone.md). IIP2 on transistors is therefore not met. The project rows iip2_transistors (without mismatch) and iip2_transistors_mismatch (two samples), both at tt in CI, miss and stand in signoff/pending.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 
@@ -72,7 +72,7 @@ On a fresh machine these two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make main` | builds the logic and the drawn core, and runs the whole circuit at typical: the conversion gain transient, then the calibration with the logic in the loop (8 mismatch samples), printing their figures |
+| `make main` | builds the logic and the drawn core, and runs the whole circuit at typical without mismatch: the calibration bench and the two-tone bench after the logic's search, side by side on two cores (about 10 minutes), showing their progress and then the conversion gain, the load imbalance and IIP2 on transistors; it exits non-zero while a row that it runs misses, as iip2_transistors does now |
 | `make test` | the tests: known-answer tests of the benches' measurements, the logic benches, then `signoff run` on every configuration in signoff/ (the whole circuit, and the drawn core's DRC, LVS and extraction) |
 
 `bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys, magic), calls `make test` and prints its CPU time. To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`. These make targets run outside CI, and each records its results in doc/:
@@ -82,6 +82,7 @@ On a fresh machine these two commands do all the set-up and the work:
 | `make crossings` | each block's shortest bench once at the corner crossings (doc/crossings.md) |
 | `make seeds` | the model bench over 100 mismatch seeds at tt and ss_cold, with IIP2's yield (doc/seeds.md) |
 | `make flow` | the calibration logic through the stock OpenROAD flow alone (doc/flow.md); sign-off runs it as the flow bench |
+| `make -k -j 2 two-tone` | the two-tone bench at typical without mismatch with a 1 MHz product, and with the tones at the transmitter's frequency (doc/two_tone.md) |
 | `make plots LABEL=<run>` | the datasheet's plots with gnuplot (installed where missing) from the whole sign-off run in build/signoff/huenull into doc/plots/, with the run's name in each title; the bandwidth and cmfb benches leave the curves it needs (baseband.dat, loop.dat) in their run folders |
 
 ## Layout of the project
@@ -94,7 +95,7 @@ On a fresh machine these two commands do all the set-up and the work:
 | tb/ | its Icarus testbenches and their runner |
 | model/ | the real-number model, its block decks (model/decks/) and the model and agreement benches |
 | flow/ | the stock OpenROAD flow's configuration, constraints and runner for the calibration logic |
-| benches/ | the ngspice benches, with shared drivers and measures in benches/include/ |
+| benches/ | the ngspice benches, with shared drivers and measures in benches/include/, and the runner of `make main` |
 | signoff/ | the sign-off configurations (huenull, mixer_core, and the crossings in signoff/crossings/), the locked limits and the pending list |
 | tests/ | known-answer cases of the measures (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | the datasheet and its plots (doc/plots/), the model, the design review, the calibration logic, the flow, the layout, the crossings, simulation times, and notes on design failures (doc/notes/) |

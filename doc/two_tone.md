@@ -1,29 +1,78 @@
 # Two-tone check of the IIP2 model
 
-The sign-off judges IIP2 after calibration from the real-number model (model bench), which computes the intercept from block simulations as A = 4 G A_L / (a2 R0 (eps + L)) at an IM2 frequency of 1 MHz. The common-mode part of that equation, a2 R0 / A_L, is the IM2 common mode that the loads see through the closed loop. The conversion eps + L turns it into differential output, with eps from both switch pairs' DC offsets and L from the loads' DC imbalance at the code. This page checks the equation against one long two-tone transient of the whole circuit with the extracted core, at tt without mismatch, at the calibrated code 32 and at the mis-trimmed code 0.
+The specification judges IIP2 after calibration on the real-number model (model bench), which computes the intercept from block simulations as A = 4 G A_L / (a2 R0 (eps + L)). The two-tone bench measures it on the whole circuit instead: huenull with the extracted mixer_core (bias, preamp and latch as schematics) first runs the calibration logic's own search, and then takes two RF tones with the LO running at the code that the search found. Two project rows hold it to the specification's 60 dBm at tt in CI, iip2_transistors without mismatch and iip2_transistors_mismatch over two mismatch samples (seeds 1 and 2, the fewest that signoff accepts for a sampled row). Both miss at present and stand in signoff/pending.
+
+The earlier runs further down held the code fixed and compared the transistors with the model's equation, which is how the gap between the two was found.
 
 ## Bench
 
-The two-tone bench (benches/two_tone.sp) drives huenull with the LO running, as the gain bench does, and sets the trim code from `.param code` through the T pins with 1 kohm, with CAL, TEST and PARK low. Two RF tones at 2.24 and 2.241 GHz land at 100 and 101 MHz after the quad, where the 8 MHz load pole filters them, so the 1 MHz product stands alone at baseband. The bench reads over 0.5 to 1.5 us, which holds whole periods of both tones and of the product, with gear integration, reltol 1e-4 and an 8 ps largest step.
+benches/two_tone.sp runs two transients from one deck. The first is the calibration bench's search: the supply ramps over 0.2 us, the calibration RTL runs in d_cosim through the logic include, PARK comes straight from the logic's buffer, and the LO model is static until PARK rises and then holds both outputs at VBLO. The RF pins sit at VBGM through 50 ohm. This run uses a 1 ns largest step and ends at 5.4 us, after DONE. The calibration bench's cycles measure then reads the cycles and the code from the T pins' logic levels, so the code is always a whole number from 0 to 63.
 
-Each tone is 10.65 mV peak at the source. The gates' capacitance against 50 ohm per side leaves 9.39 mV of a 10 mV source at the pins at 2.24 GHz (a 40 ns run of the same deck), so the source was scaled to give 10.0 mV at the pins (9.99 to 10.00 mV read in the runs below).
+The deck is then changed with `alterparam` (search = 0 and trim = the code) and `reset`. Its `.if` block swaps the logic and the parked LO for the running LO (0.30 V peak per side around VBLO, 50 ohm per side, 50 ps edges), the two RF tones and the code on T0 to T5 through 1 kohm, with CAL, TEST, PARK, AZ and STROBE low through 1 kohm. The second run starts from its operating point and uses an 8 ps largest step. At its end the deck checks that the T pins carry the code. The logic is left out of the second run, rather than held idle, because a d_cosim instance does not survive a reset (Icarus then reports mismatched input counts, 4 against 0). The sample's mismatch is kept across the reset, as signoff states. A scratch deck of two mismatched NMOS read the same drain current before and after a reset, and a different one for seeds 1 and 2.
 
-After 1.5 us the two tones stop and an in-phase tone at the LO frequency, 10 mV at the source and flipped at 1.7 us, gives the in-phase conversion gain G from the same deck and code, read as the gain bench reads it. The intercept is then A_ip = G A_a A_b / V_IM2, with A_a and A_b the tones at the pins and V_IM2 the differential output at 1 MHz, and IIP2 is the power of A_ip from a 100 ohm differential source, as in the model.
+| Run | Largest step | Length | What happens |
+|---|---|---|---|
+| search | 1 ns | 5.4 us | supply ramp to 0.2 us, reset released at 0.3 us, START at 2.2 us, PARK high from 2.23 to 4.83 us, DONE at 5.23 us (60 cycles) |
+| two-tone | 8 ps | 0.891 us | LO and tones from 0, product read over 0.15 to 0.65 us, in-phase tone from 0.651 us and flipped at 0.771 us, gain read over the last 15 ns of each polarity |
 
-The tones and the product are read by the tone_amplitude include, which correlates over the window. ngspice's `meas ... integ` interpolates at both window ends, so a DC level leaks into the product only if the window is not whole periods. Control variables keep six significant digits, so the window ends must be round numbers. The load common mode sits at 0.776 V, and on a plain 0.75 V level a window 1 ps off read 1.5 uV at 1 MHz (a scratch deck), so the measure takes the window's mean off first. Its known-answer test reads 40 nV at 1 MHz on 0.75 V exactly.
+The tones sit at 2.24 and 2.242 GHz, 100 and 102 MHz above the LO, so they land at 100 and 102 MHz after the quad, where the 8 MHz load pole filters them, and their 2 MHz product stands alone at baseband. It is read over one period, 0.15 to 0.65 us, which also holds whole periods of both tones and of the LO. By 150 ns the circuit has settled from its operating point: in one run the product read 12.81 uV from 150 ns on and 12.85 uV from 200 or 250 ns on. Each tone is 10.65 mV peak at the source, which leaves 10.0 mV at the pins at 2.24 GHz because of the gates' capacitance against 50 ohm per side (9.995 mV read in the runs below).
+
+After the window the tones stop and an in-phase tone at the LO frequency, 10 mV at the source, runs for 120 ns at each polarity. The in-phase conversion gain G is the difference of the settled differential outputs over the last 15 ns of each polarity, over the tone's peak-to-peak at the pins, as the gain bench reads it with 200 ns for each polarity. The output settles with a time constant of about 17 ns, so 120 ns reads about 0.02 dB low (16.823 dB at tt against 16.841 dB from 150 ns for each polarity in an earlier version of the deck). A version that read a single polarity against the window's mean output saved about a minute of CPU and agreed within 0.02 dB, also on mismatch sample 2 (17.526 against 17.506 dB), but the pair is kept because it is the specification's reading. The in-phase tone starts 1 ns after the window. In an earlier version it started at the window's end, with half a nanosecond of its ramp inside, and its output step read as 2.5 % of the product (12.53 uV, against 12.85 uV re-read from the same run over 250 to 750 ns).
+
+The intercept is A_ip = G A_a A_b / V_IM2, with A_a and A_b the tones at the pins and V_IM2 the differential product, and IIP2 is the power of A_ip from a 100 ohm differential source, as in the model. The tones and the product are read by the tone_amplitude include, which correlates over the window after taking the window's mean off. ngspice's `meas ... integ` interpolates at both window ends, so a DC level leaks into the product only if the window is not whole periods. Control variables keep six significant digits, so the window ends must be round numbers. On a plain 0.75 V level a window 1 ps off read 1.5 uV at 1 MHz without the mean taken off (a scratch deck).
+
+The bin at twice the product frequency, where no second-order product lands, gives the numerical floor (diff_2x_uv). A product less than 10 dB above it can't be told from that floor, so the measure then takes the product at the 10 dB line, 3.16 times diff_2x_uv, prints iip2_bound = 1, and iip2_dbm is a lower bound. Otherwise iip2_bound is 0 and iip2_dbm comes from the product itself. The bound is never higher than the figure from the product alone, and the rows judge iip2_dbm either way. The known-answer tests put a product 11.5 dB and 8.0 dB above the floor, on each side of the line.
 
 | Figure | Meaning |
 |---|---|
+| code | the code found, from the T pins' logic levels after the search |
+| cycles, final_code | the search's cycles and code, as the calibration bench reads them |
 | tone_a_mv, tone_b_mv | each tone's peak at the pins (differential) |
-| im2_diff_uv | differential output at 1 MHz |
-| im2_cm_uv | load common mode at 1 MHz |
-| diff_2x_uv, cm_2x_uv | the same at 2 MHz, where no second-order product lands |
-| gain_db | in-phase conversion gain, from the flipped tone |
-| iip2_dbm | intercept from im2_diff_uv |
+| im2_diff_uv | differential output at the difference frequency |
+| im2_cm_uv | load common mode at the difference frequency |
+| diff_2x_uv, cm_2x_uv | the same at twice that frequency, the floor |
+| gain_db | in-phase conversion gain |
+| iip2_dbm | intercept, from im2_diff_uv or, where iip2_bound is 1, from the floor's 10 dB line |
+| iip2_bound | 1 where the product lies within 10 dB of the floor |
 
-## Runs
+Parameters that `--at` can set: `code` forces a code from 0 to 63 in place of the one found (the search still runs and prints its own), `fa` and `fb` set the tones, and the window follows them as one period of fb - fa from `w_from`, and `atone` sets each tone's peak at the source.
 
-The transistor figures come from `make two-tone`, which runs `signoff sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --at code=32,0 -j 2 --out build/two_tone` on the extracted core (bias, preamp and latch as schematics). The model's figures come from `signoff sim signoff/huenull.toml model --corner tt --samples 0 -j 1 --out /tmp/twotone/model`, whose block decks also simulate the extracted core. Both ran on commit a33dc5f. Each two-tone run took about 18 minutes of one core.
+## Product at 2 MHz
+
+A 1 MHz product needs a window of 1 us, and the run would then take about 15 CPU-minutes. CI therefore reads the product at 2 MHz, because one run of each on the same netlist and deck agree within 1 dB. The two runs were made on commit b898a9b, at tt without mismatch, where the search found code 31. Both read from 200 ns on, as that version of the deck did, and its gain came from two polarities of 120 ns each.
+
+| Tones (GHz) | Window (us) | Differential (uV) | Common mode (uV) | Floor, differential (uV) | Gain (dB) | IIP2 (dBm) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| 2.24 and 2.241 | 0.2 to 1.2 | 13.310 | 36.59 | 0.225 | 16.805 | 41.30 | 17.3 |
+| 2.24 and 2.242 | 0.2 to 0.7 | 12.844 | 56.81 | 0.188 | 16.804 | 41.61 | 11.9 |
+
+The commands were `signoff sim signoff/huenull.toml two_tone --corner tt --samples 0 --at fb=2.241e9` and the same without `--at`, each with its own `--out` folder. The differential product reads 0.31 dB lower at 2 MHz. The load common mode reads 3.8 dB higher, because the loop's attenuation falls with frequency, while the differential product comes mostly from paths that bypass the loop (section Difference).
+
+## Runs after calibration
+
+All runs are at tt on the extracted core, with bias, preamp and latch as schematics. The tones are 10 mV at the pins, 1 MHz or 2 MHz apart. Every run took 60 cycles to DONE.
+
+| Run | Commit | Mismatch | Tones (GHz) | Code found | Gain (dB) | Differential (uV) | Common mode (uV) | Floor (uV) | IIP2 (dBm) |
+|---|---|---|---|---|---|---|---|---|---|
+| iip2_transistors | ecf0f50 | none | 2.24 and 2.242 | 31 | 16.823 | 12.808 | 59.13 | 0.171 | 41.65 |
+| iip2_transistors_mismatch | ecf0f50 | seed 1 | 2.24 and 2.242 | 32 | 16.699 | 54.951 | 57.81 | 0.163 | 28.88 |
+| iip2_transistors_mismatch | ecf0f50 | seed 2 | 2.24 and 2.242 | 33 | 17.506 | 56.325 | 52.11 | 1.370 | 29.44 |
+| `make main` | ac3aac5 | none | 2.24 and 2.242 | 31 | 16.845 | 12.808 | 59.13 | 0.171 | 41.68 |
+| transmitter's frequency | ac3aac5 | none | 1.950 and 1.951 | 31 | 16.840 | 32.749 | 38.09 | 0.072 | 33.47 |
+
+The first three rows are one run of `signoff sim signoff/huenull.toml two_tone --corner tt --samples 2 -j 2`, which runs both rows as CI does. `make main` ran `signoff sim signoff/huenull.toml calibration two_tone --corner tt --samples 0 -j 2 --out build/main`, and the calibration bench beside it read a parked load imbalance of -64.26 dB. It and the run at the transmitter's frequency ran on commit ac3aac5, whose deck read the gain from one polarity. The run at the transmitter's frequency is `make two-tone-transmitter`, which runs `signoff sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --at fa=1.95e9 --at fb=1.951e9 --at atone=10.5m --out build/two_tone/transmitter` (it ran with another `--out` folder). Its tones lie 190 MHz below the LO, where the transmitter's leakage lands in the FDD band, and 10.5 mV at the source gives 9.97 mV at the pins there. None of the products is near its floor, so every figure above is a reading.
+
+Under mismatch the product is 4.3 and 4.4 times the nominal one, and IIP2 falls to 28.9 and 29.4 dBm. The codes found (32 and 33) sit next to the nominal 31, and the load common mode stays within 1.1 dB of the nominal run, so mismatch raises the conversion of the product into differential output, which the calibration does not see because it trims the loads' DC resistance at park. The conversion gain of sample 2 is 0.7 dB above the nominal one, with both polarities alike about its 4.5 mV output offset.
+
+At the transmitter's frequency the product is 7.8 dB larger than at 1 MHz with the tones above the LO (13.31 uV, section Product at 2 MHz), while the load common mode is within 0.4 dB of it. The tones themselves reach the loads with half the swing (4.95 mV at 190 MHz against 9.0 mV at 100 MHz, from the runs' two_tone.dat), so the extra product arises ahead of the load pole. The product therefore depends on which side of the LO the tones sit and not only on their distance from it: 200 MHz above the LO lowered it on the schematic (section Difference), 190 MHz below raises it here. IIP2 for the leakage that the specification has in mind is 33.5 dBm on transistors at tt, 26.5 dB short of 60 dBm.
+
+One run at tt took 507 to 530 CPU-seconds (8.5 to 8.8 minutes) in the run of ecf0f50, of which about 68 s are the search; other work shared the machine. The CI rows add three such runs, about 26 CPU-minutes, to a CI run that took 177 CPU-minutes on commit f2e4392 against an aim of 180. The other corners were not run.
+
+## Check of the model at codes 32 and 0
+
+These runs used the bench as it was on commit a33dc5f, without the search: the code came from `.param code` through the T pins with 1 kohm, the tones sat at 2.24 and 2.241 GHz, the 1 MHz product was read over 0.5 to 1.5 us, and the gain came from an in-phase tone flipped at 1.7 us. The in-phase tone's ramp started half a nanosecond before the window's end, which reads about 1 % low at 1 MHz (13.17 uV against 13.31 uV re-read over 490 to 1490 ns from a run of that window at code 31).
+
+The transistor figures came from `make two-tone` as it was then, which ran `signoff sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --at code=32,0 -j 2 --out build/two_tone` on the extracted core (bias, preamp and latch as schematics). The model's figures come from `signoff sim signoff/huenull.toml model --corner tt --samples 0 -j 1 --out /tmp/twotone/model`, whose block decks also simulate the extracted core. Both ran on commit a33dc5f. Each two-tone run took about 18 minutes of one core.
 
 The model at tt reads G = 16.81 dB, a2 = 95.4 mA/V2 (its a2_seen, the larger of the two), R0 = 1435 ohm, A_L = 38.6 dB, eps = 7.5e-12 and L = -0.059 % at code 32. For two tones of 10 mV it predicts 40.2 uV of 1 MHz common mode at the loads (im2_cm_uv). The predicted differential product at a code is G A^2 / A_ip from the model's IIP2 there.
 
