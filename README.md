@@ -22,6 +22,8 @@ The transconductor with its loop, the quad, the load and the trim array are draw
 
 ## Results
 
+IIP2, the specification's headline, is not met on transistors. The two-tone bench runs the whole circuit with the extracted core through the logic's own search and then takes two 10 mV tones 100 and 102 MHz above the LO. At tt it reads 41.65 dBm without mismatch and 28.88 and 29.44 dBm on mismatch samples 1 and 2 (project rows iip2_transistors and iip2_transistors_mismatch, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 2` on commit ecf0f50), against 60 dBm. With the tones at the transmitter's frequency, 190 MHz below the LO, it reads 33.47 dBm (commit ac3aac5). On the schematic core, after the same search, it reads 72.55 dBm without mismatch and 30.61 to 55.86 dBm over 8 mismatch samples (`--samples 8 --schematic`, commit a9cee0c, doc/two_tone.md). The model, on which the specification's iip2 row is judged, reads 79.58 dBm at its worst corner and sample and passes. Model and transistors disagree by 40 to 50 dB because the model holds only the common-mode path, the transconductor's a2 through the loop times the leftover load imbalance and the switches' DC offsets, while the transistors' product comes from two paths that it lacks. Without mismatch the drawn core's unequal couplings between the baseband and the loop's nodes make nearly all of the 12.8 uV of product, since the schematic core reads 0.46 uV at the same code. Under mismatch the switch pairs' offset makes 5 to 6 uV per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees. Three attempts on the plain blocks did not remove it, and the architecture change that it calls for is named in doc/two_tone.md and signoff/pending, not built.
+
 Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c93b in the work tree (SIGNOFF OPEN, only the output_conductance row missed, and it is on the pending list), which also made the datasheet's plots. `bash .ci/run` of commit f2e4392 in a fresh clone, with an empty HOME and a read-only copy of the shared documents beside it, gave the same figures (exit 0, SIGNOFF OPEN for huenull with every miss on the pending list, SIGNOFF PASS for mixer_core, 2106 s on 8 cores and 177 CPU-minutes). mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
@@ -60,7 +62,7 @@ The project's own rows, from the same run:
 
 The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two 50 mV tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB). The model reads the loads' a2 at small signal (10 mV tones, 25 MHz) and refers it to the drains, 93 to 124 mA/V2 at tt against the transconductor's own 41 to 43 (doc/model.md). The three planted faults of the whole circuit are caught: the error amplifier's inputs swapped (cmfb_attenuation), the PMOS pair's gates on VREFO in place of PG (cmfb_attenuation, 0 dB at tt, which opens the loop; it also takes the model's IIP2 to 18.2 to 30.7 dBm over all 24 samples, as the CI run of f2e4392 showed when the fault was aimed at iip2), and the comparator's decision inverted in the search (logic_bench). `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads 157.8 to 158.4 fF on SP and SN (row sp_cap, at most 160 fF). The corner crossings are in doc/crossings.md (third run), the simulation steps and bench times in doc/simulation.md.
 
-The iip2 row is judged on the model, as the specification sets it, and passes. The two-tone bench on the extracted core does not confirm it. After the logic's own search (code 31) at tt without mismatch it reads 41.7 dBm against the model's 95.5 dBm, 28.9 and 29.4 dBm on two mismatch samples, and 33.5 dBm with the tones at the transmitter's frequency, 190 MHz below the LO. The drawn core's unequal LO and RF line capacitances and the switching stage make a differential product that the model's eps + L does not hold (doc/two_tone.md). IIP2 on transistors is therefore not met. The project rows iip2_transistors (without mismatch) and iip2_transistors_mismatch (two samples), both at tt in CI, miss and stand in signoff/pending.
+The iip2 row is judged on the model, as the specification sets it, and passes; the transistors do not confirm it (first paragraph of this section).
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

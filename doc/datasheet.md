@@ -35,6 +35,18 @@ The calibration logic (rtl/calibration.sv) takes clk (20 MHz), rst_n, start and 
 
 The three corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
+## IIP2
+
+| IIP2 after calibration, tt | Figure | Source |
+|---|---|---|
+| Transistors, without mismatch | 41.65 dBm (missed) | extracted core, two-tone bench after the logic's search, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 2`, commit ecf0f50 |
+| Transistors, mismatch samples 1 and 2 | 28.88, 29.44 dBm (missed) | the same run |
+| Transistors, tones at the transmitter's frequency (190 MHz below the LO) | 33.47 dBm | extracted core, commit ac3aac5 |
+| Transistors, schematic core, without mismatch and over 8 samples | 72.55 dBm, 30.61 to 55.86 dBm (missed) | schematic core, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 8 --schematic`, commit a9cee0c |
+| Model, worst sample of each corner | 80.19 (tt), 79.58 (ss_cold), 83.04 (ff_hot) dBm | model, sign-off run of commit b39c93b |
+
+The specification judges IIP2 on the model, whose row passes. The transistors do not reach 60 dBm, and the IP does not meet its headline as built. The model holds only the common-mode path (the transconductor's a2 through the loop, times the leftover load imbalance and the switches' DC offsets), and the transistors' product comes from two paths outside it. Without mismatch the drawn core's unequal couplings between the baseband and the loop's nodes make nearly all of it. Under mismatch the switch pairs' offset makes 5 to 6 uV of product per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees. The runs, the three attempts on the plain blocks and the architecture change that the mechanism calls for are in doc/two_tone.md.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c93b, run in the work tree (build/signoff/huenull, SIGNOFF OPEN with only output_conductance missed, which is on the pending list). "Extracted" means the drawn core's capacitance-only extraction with bias, preamp and latch as schematics with junction areas and estimated wire loads; "model" means the real-number model with its parameters from block simulations of that same netlist at the same corner and sample. Where a row has mismatch samples, the figure is the worst of the corner's 8.
@@ -51,14 +63,13 @@ Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c9
 | Start-up after a 1 us supply ramp | at most 10 us | 1.30 | 1.71 | 1.35 | extracted |
 | Power, comparator idle | at most 5 mW | 4.28 | | | extracted |
 | IIP2 after calibration, 8 samples | at least 60 dBm (stretch 70) | 80.19 | 79.58 | 83.04 | model |
-| IIP2 at code 32 without mismatch, long two-tone transient (not a sign-off row) | at least 60 dBm | 41.9 | | | extracted, `make two-tone` at commit a33dc5f |
 | Model gain less transistor gain | within 1 dB | 0.30 | 0.36 | 0.22 | model and extracted |
 | Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.9 | 34.3 | 36.2 | extracted, .noise estimate |
 | Calibration logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus, around the model |
 | Routed logic: violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29 ns, 0.122 ns | | | stock OpenROAD flow, routed |
 | Area of mixer_core | printed | 138,489 um2 | | | layout |
 
-IIP2 is judged on the model, as the specification sets it, and the model's row passes with about 20 dB to spare. The long two-tone transient of the whole circuit on the extracted core does not confirm it: at tt without mismatch, at the code that calibration finds there, it reads 41.9 dBm, 54 dB below the model, while the 1 MHz common mode at the loads agrees with the model within about 2 dB. The differential product comes from terms that the model's eps + L does not hold: the drawn core's unequal LO and RF line capacitances (the schematic reads 64.9 dBm) and a conversion in the switching stage that grows with a mis-trim (doc/two_tone.md). The IP therefore does not reach 60 dBm on transistors at tt as drawn, and this stands in signoff/pending. A symmetric LO and RF route in the core and a model term for the direct differential product are the next steps.
+IIP2 is judged on the model, as the specification sets it; the transistors read far lower (section IIP2 above).
 
 The noise figure misses the stretch goal by a factor of four and gates nothing; the PMOS pair's flicker noise leads (doc/notes/core.md). IIP2 over 100 seeds at tt and ss_cold is in doc/seeds.md, and the model's parameters and checks in doc/model.md.
 

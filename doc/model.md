@@ -25,9 +25,9 @@ The core and tones decks load BBP and BBN with 3 pF each in place of the preamp'
 
 The model's comparator decides P larger when the search step exceeds the threshold, as the comparator bench defines its offset. The switch term follows from the pairs' offsets: a pair that splits equally at an LO differential dV conducts to its LOP side for 2 dV / slope less in each period, and a common-mode current at SP and SN reaches BBP through the SP pair's LOP switch and the SN pair's LON switch, so eps = -4 (dV_SP - dV_SN) / (slope T_LO).
 
-The long two-tone transient of the whole circuit (doc/two_tone.md) confirms the common-mode part of this equation within about 2 dB but not the conversion: on the extracted core at tt it reads 41.9 dBm at the calibrated code against the model's 95.5 dBm, because the differential product there comes mostly from the drawn core's asymmetric LO and RF line capacitances and from the switching stage, which eps + L from DC offsets and DC loads cannot see. This is listed in signoff/pending.
+The long two-tone transient of the whole circuit (doc/two_tone.md) confirms the common-mode part of this equation within about 2 dB but not the conversion: on the extracted core at tt it reads 41.9 dBm at the calibrated code against the model's 95.5 dBm, because the differential product there comes mostly from the drawn core's unequal couplings between the baseband and the loop's nodes and, under mismatch, from the switch pairs' offset under the LO's edges, which eps + L from DC offsets and DC loads cannot see. After the logic's search the two-tone bench reads 41.65 dBm without mismatch and 28.9 and 29.4 dBm on two samples. This is listed in signoff/pending.
 
-The IM2 frequency of the model is 1 MHz, where the specification holds the loop attenuation and the load imbalance. The tones transient reads its product at 25 MHz, because a 1 MHz product needs a window 25 times as long. It is referred to the drains through the closed loop at 25 MHz and then taken through the loop at 1 MHz, which assumes that whatever bypasses the loop enters where the transconductor's own a2 does, as the switches' rectification through g_SP does. A second-order term that entered inside the loop, at the sense network, would be attenuated less at 1 MHz than this assumes. The long two-tone transient on transistors, which would show it, is not built yet and is listed in signoff/pending.
+The IM2 frequency of the model is 1 MHz, where the specification holds the loop attenuation and the load imbalance. The tones transient reads its product at 25 MHz, because a 1 MHz product needs a window 25 times as long. It is referred to the drains through the closed loop at 25 MHz and then taken through the loop at 1 MHz, which assumes that whatever bypasses the loop enters where the transconductor's own a2 does, as the switches' rectification through g_SP does. A second-order term that entered inside the loop, at the sense network, would be attenuated less at 1 MHz than this assumes. The two-tone bench on transistors reads 36.6 uV of 1 MHz load common mode at tt after calibration, 1.9 dB below the model's 45.5 uV (doc/two_tone.md), so this assumption is not contradicted there; the transistors' differential product, which the model does not hold, is a separate matter (model_direct_term in signoff/pending).
 
 The measures in model/measures.tcl (figure and table readers, tone amplitude by correlation with the window's mean taken off, the baseband current, the zero crossing and the switch term) and the model's equation and comparator have known-answer tests in tests/run.tcl.
 

@@ -68,6 +68,79 @@ At the transmitter's frequency the product is 7.8 dB larger than at 1 MHz with t
 
 One run at tt took 507 to 530 CPU-seconds (8.5 to 8.8 minutes) in the run of ecf0f50, of which about 68 s are the search; other work shared the machine. The CI rows add three such runs, about 26 CPU-minutes, to a CI run that took 177 CPU-minutes on commit f2e4392 against an aim of 180. The other corners were not run.
 
+## Runs after calibration on the schematic core
+
+The same bench with the schematic core (devices only, with junction areas), at tt, without mismatch and over 8 mismatch samples: `signoff sim signoff/huenull.toml two_tone --corner tt --samples 8 --schematic -j 6` on commit a9cee0c. Every run took 60 cycles, and no product was near its floor.
+
+| Run | Code found | Gain (dB) | Differential (uV) | Common mode (uV) | Floor (uV) | IIP2 (dBm) |
+|---|---|---|---|---|---|---|
+| no mismatch | 31 | 18.70 | 0.462 | 61.54 | 0.111 | 72.55 |
+| sample 1 | 31 | 19.26 | 16.99 | 61.42 | 0.406 | 41.81 |
+| sample 2 | 33 | 18.86 | 12.55 | 62.19 | 0.455 | 44.03 |
+| sample 3 | 32 | 19.08 | 23.93 | 60.92 | 0.286 | 38.65 |
+| sample 4 | 29 | 18.60 | 25.00 | 63.30 | 1.335 | 37.78 |
+| sample 5 | 32 | 17.52 | 50.83 | 57.85 | 0.304 | 30.61 |
+| sample 6 | 31 | 18.76 | 51.87 | 62.21 | 0.275 | 31.58 |
+| sample 7 | 32 | 19.02 | 3.279 | 60.82 | 0.504 | 55.86 |
+| sample 8 | 33 | 18.96 | 58.06 | 60.21 | 0.848 | 30.86 |
+
+Without mismatch the devices alone meet 60 dBm with 12.5 dB to spare, so nearly all of the extracted core's 12.8 uV at code 31 comes from its wiring. Every mismatch sample misses, the best at 55.9 dBm and the worst at 30.6 dBm. These samples are not those of the extracted runs above, because the two netlists differ. An earlier version of the deck on commit ac3aac5, which read the gain from one polarity against the window's mean, gave the same products and IIP2 within 0.03 dB.
+
+The search does not depend on v(code) any more: at ss_cold, without mismatch, on the extracted core the bench found code 31 in 60 cycles and read 45.13 dBm (7.43 uV, floor 0.42 uV, gain 15.48 dB), `signoff sim signoff/huenull.toml two_tone --corner ss_cold --samples 0` on commit a9cee0c. ff_hot was not run.
+
+## The switching stage's product under mismatch
+
+In earlier scratch runs with three other seeds the product at code 32 read 19 to 42 uV at 1 MHz on the devices alone (31 to 38 dBm), where 60 dBm needs about 1.6 uV. We traced it to the switch pairs' own offset under the LO's sharp edges, and found no change of the plain blocks that removes it.
+
+### Runs
+
+The runs below are scratch copies of the earlier two-tone deck, as `signoff sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --schematic` wrote it on commit 8eb8834, run by ngspice with only the named change. They use the schematic core (devices only), code 32 with CAL low and no calibration, 10 mV tones at the pins and the gain bench's LO unless named. To save time the second tone sits at 2.242 GHz, so the product is at 2 MHz, and the run stops at 0.9 us. The product, the output offset and the 4 MHz bin come from a least-squares fit over 0.4 to 0.9 us with an offset, the 2, 4 and 6 MHz terms and the 100 and 102 MHz tones (a scratch script, not committed). A linear drift term was tried and left out, because over one period of the product it is nearly collinear with it: it added about 1.4 uV at the phase of the product without mismatch and raised the 4 MHz bin from about 0.02 to 0.7 uV. Mismatch runs use the kit's mismatch sections with ngspice seeds 1 and 2 on this deck's netlist. A gate offset is a DC source in series with one device's gate, raising that gate.
+
+| Run | Output offset (mV) | Product at 2 MHz (uV) | Phase (deg) | 4 MHz bin (uV) | Load common mode at 2 MHz (uV) |
+|---|---|---|---|---|---|
+| no mismatch | 0.21 | 0.94 | -13 | 0.015 | 58.9 |
+| seed 1 | -8.73 | 45.2 | -13 | 0.071 | 58.2 |
+| seed 2 | 8.66 | 58.8 | 167 | 0.010 | 60.3 |
+| seed 1, the four switches without mismatch | 0.26 | 0.48 | -11 | 0.017 | 59.1 |
+| 3 mV on one switch of the SP pair (MSPP, LOP) | -2.78 | 17.3 | -13 | 0.023 | 59.0 |
+| 3 mV on one switch of the SN pair (MSNP, LOP) | 3.21 | 15.4 | 167 | 0.008 | 59.0 |
+| 1 mV on one transconductor device (MNP) | 0.21 | 0.95 | -13 | 0.013 | 59.1 |
+| 1 mV on one PMOS pair device (MPP) | 0.21 | 0.94 | -13 | 0.014 | 58.9 |
+| 3 mV on MSPP, tones 1 MHz apart, 1.4 us run, fit over 0.4 to 1.4 us | -2.78 | 17.6 (1 MHz) | -7 | 0.021 (2 MHz) | 38.0 (1 MHz) |
+
+The seeds' whole product goes when only the switches are drawn without mismatch (seed 1: 45.2 to 0.48 uV), and 1 mV on a transconductor or PMOS device, each about its own sigma, moves nothing. A switch offset alone gives it back: 3 mV on one switch of either pair makes 5 to 6 uV of product per mV of the output offset that it causes with the LO running, the two pairs with opposite signs, and the two seeds lie near the same line (5.2 and 6.8 uV per mV). The kit draws about 2.7 mV of threshold sigma for a 16/0.13 switch, and its fixed 2 nm length sigma adds about 1.5 % of current at 0.13 um, so a pair's offset is several millivolts. The product is the same within 0.2 dB at 1 and 2 MHz, while the load common mode falls by 3.8 dB from 2 to 1 MHz with the loop's attenuation, so the product does not pass through the loop. This is the anchor's switching-pair mechanism: a pair's offset makes its commutation unequal, and what the pair does with the RF at its common source then lands in the differential output, where neither the loop nor the load trim can see it. The calibration, which trims the loads' DC resistance at park, leaves it whole.
+
+### What moves it
+
+Each case below carries 3 mV on MSPP unless named, and its product is to be read against the 17.3 uV of that case on the present circuit. The gains are from the gain bench at ss_cold, where conv_gain has the least margin: 15.62 dB on the extracted core in the CI run of commit be952d0, and 17.85 dB on the schematic (`signoff sim signoff/huenull.toml gain --corner ss_cold --schematic`). The other gains are that command with `--at tedge=...` on the extracted core, or a scratch copy of its deck with only the named change.
+
+| Change | Product (uV) | Phase (deg) | Gain at ss_cold (dB) |
+|---|---|---|---|
+| none | 17.3 | -13 | 15.62 extracted, 17.85 schematic |
+| switches 32/0.13 (twice the area) | 20.3 | -13 | |
+| switches 32/0.26 (four times the area) | 20.3 | -14 | 18.00 schematic |
+| switches 64/0.26 (eight times) | | | 17.61 schematic |
+| switches 64/0.52 (sixteen times) | 18.4 | -13 | 15.85 schematic |
+| 50 fF more on each of SP and SN | 18.7 | -13 | |
+| LO edges 90 ps (0 to 100 %, against 50 ps) | | | 14.46 extracted |
+| LO edges 100 ps | 9.59 | -13 | |
+| LO edges 150 ps (no offset: 0.91 uV) | 0.83 | -16 | 12.76 extracted |
+| LO 0.20 V peak, crossing 0.1 V higher | 15.5 | -13 | |
+| LO edges 100 ps, 0.20 V peak, crossing 0.1 V higher | 4.64 | -13 | |
+| sine LO, 0.30 V peak (no offset: 0.91 uV at -13 deg) | 0.40 | 167 | |
+| sine LO, 0.20 V peak, crossing 0.1 V higher | 6.22 | 168 | 14.52 extracted |
+| sine LO, 0.15 V peak, crossing 0.15 V higher | 9.87 | 168 | 15.35 extracted |
+| seed 1 (no added offset), sine LO, 0.15 V peak, crossing 0.15 V higher | 25.5 (45.2 as built) | 168 | |
+| 35 nH from each of SP and SN to a 20 pF capacitor (the anchor's fix, ideal parts) | 6.23 (4 MHz bin 3.3) | -13 | |
+| seed 1 (no added offset) with -9.4 mV on MSPP, which nulls the output offset | 9.47 (offset 0.24 mV) | 166 | |
+
+- The product per millivolt of switch offset hardly depends on the switches' size (5.8 to 6.4 uV per mV of output offset from 16/0.13 to 64/0.52) or on the capacitance at SP/SN (50 fF more adds 8 %). Larger switches help only as their offset falls with the square root of their area: four times the area halves it (about 5 dB), sixteen times quarters it (about 11 dB, for 2 dB of gain on the schematic). The drawn core's SP/SN capacitance is 157.8 to 158.4 fF against its 160 fF budget (sp_cap, CI run of commit be952d0), and four times the switch area would add tens of femtofarads of gate and junction capacitance there; that was estimated, not drawn.
+- The LO's shape sets the coefficient, and even its sign. Slower edges lower it (100 ps: 9.6 against 17.3 uV; 150 ps: the product without offset), and a sine LO reverses it. But slower edges widen the dead zone at the crossing, where both switches are off, and the gain at ss_cold falls to 14.46 dB at 90 ps and 12.76 dB at 150 ps. Raising the crossing toward threshold recovers the gain (sine at 0.15 V peak: 15.35 dB) but puts the parked switches, whose gates sit at the crossing level, 0.15 V nearer to conduction, and it lowers the product on seed 1 by 5 dB only. A zero of the coefficient between two LO shapes would move with the corner and with the LO buffer, so we did not build on it.
+- The anchor's inductor with a draining capacitor cuts the 3 mV case by 8.9 dB, over a 4 MHz bin of 3.3 uV from the ideal parts' ringing.
+- Nulling the output offset with the LO running, by an offset on one switch, cuts seed 1 by 13.6 dB (45.2 to 9.5 uV at code 32, before any load trim). This is the mechanism's own handle.
+
+The two-tone after calibration therefore misses 60 dBm under mismatch on the plain blocks, by 20 to 30 dB. The smallest change of the architecture that addresses it is a trim of the switch pairs' offset: a few binary-weighted switch fingers beside one switch of each pair, or a DC step on that pair's gate line, set by a second calibration search after the load search that nulls the differential output offset with the LO running and no RF. Done at both LO polarities, the loads' own offset drops out, because it does not flip with the LO while the switches' does. The anchor's inductor with a draining capacitor at SP/SN would take what the trim leaves. Both are architecture changes that need the design review before they are built, and neither is built.
+
 ## Check of the model at codes 32 and 0
 
 These runs used the bench as it was on commit a33dc5f, without the search: the code came from `.param code` through the T pins with 1 kohm, the tones sat at 2.24 and 2.241 GHz, the 1 MHz product was read over 0.5 to 1.5 us, and the gain came from an in-phase tone flipped at 1.7 us. The in-phase tone's ramp started half a nanosecond before the window's end, which reads about 1 % low at 1 MHz (13.17 uV against 13.31 uV re-read over 490 to 1490 ns from a run of that window at code 31).
