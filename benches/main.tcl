@@ -19,18 +19,15 @@ proc minutes {seconds} {
     format "%d:%02d" [expr {$seconds / 60}] [expr {$seconds % 60}]
 }
 
+source [file join [file dirname [info script]] .. model measures.tcl]
+
 # one figure that ngspice printed as 'name = number', exactly once
 proc figure {path name} {
     if {![file exists $path]} {
         error "no run log $path"
     }
-    set found [regexp -all -inline -line "^$name = (\\S+)\\s*$" [read_text $path]]
-    if {[llength $found] != 2} {
-        error "$path prints $name [expr {[llength $found] / 2}] times, not once"
-    }
-    set value [lindex $found 1]
-    if {![string is double -strict $value]} {
-        error "$path: $name = '$value' is not a number"
+    if {[catch {log_figure [read_text $path] $name} value]} {
+        error "$path: $value"
     }
     return $value
 }
