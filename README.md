@@ -24,14 +24,14 @@ The transconductor with its loop, the quad, the load and the trim array are draw
 
 IIP2, the specification's headline, is not met on transistors. The two-tone bench runs the whole circuit with the extracted core through the logic's own search and then takes two 10 mV tones 100 and 102 MHz above the LO. At tt it reads 41.65 dBm without mismatch and 28.88 and 29.44 dBm on mismatch samples 1 and 2 (project rows iip2_transistors and iip2_transistors_mismatch, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 2` on commit ecf0f50), against 60 dBm. With the tones at the transmitter's frequency, 190 MHz below the LO, it reads 33.47 dBm (commit ac3aac5). On the schematic core, after the same search, it reads 72.55 dBm without mismatch and 30.61 to 55.86 dBm over 8 mismatch samples (`--samples 8 --schematic`, commit a9cee0c, doc/two_tone.md). The model, on which the specification's iip2 row is judged, reads 79.58 dBm at its worst corner and sample and passes. Model and transistors disagree by 40 to 50 dB because the model holds only the common-mode path, the transconductor's a2 through the loop times the leftover load imbalance and the switches' DC offsets, while the transistors' product comes from two paths that it lacks. Without mismatch the drawn core's unequal couplings between the baseband and the loop's nodes make nearly all of the 12.8 uV of product, since the schematic core reads 0.46 uV at the same code. Under mismatch the switch pairs' offset makes 5 to 6 uV per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees. Three attempts on the plain blocks did not remove it, and the architecture change that it calls for is named in doc/two_tone.md and signoff/pending, not built.
 
-Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c93b in the work tree (SIGNOFF OPEN, only the output_conductance row missed, and it is on the pending list), which also made the datasheet's plots. `bash .ci/run` of commit f2e4392 in a fresh clone, with an empty HOME and a read-only copy of the shared documents beside it, gave the same figures (exit 0, SIGNOFF OPEN for huenull with every miss on the pending list, SIGNOFF PASS for mixer_core, 2106 s on 8 cores and 177 CPU-minutes). mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
+Every figure below comes from `bash .ci/run` of commit 34704da in a fresh clone, with an empty HOME and a read-only copy of the shared documents beside it: exit 0, 232 known-answer tests passed, SIGNOFF OPEN for huenull with output_conductance, iip2_transistors and iip2_transistors_mismatch missed and on the pending list, SIGNOFF PASS for mixer_core, 1306 s on 8 cores and 136.0 CPU-minutes. The figures other than the two IIP2 rows on transistors and the imbalance before trim equal those of the sign-off run of commit b39c93b, which made the datasheet's plots, within 0.01 dB. mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Conversion gain (function_tt, conv_gain) | at least 15 dB | 16.89 | 15.62 | 17.73 | extracted core |
 | Baseband -3 dB bandwidth | at least 4.5 MHz | 7.97 | 6.49 | 9.87 | extracted core |
-| Load imbalance after calibration, parked, 8 samples (worst) | at most -40 dB | -58.97 | -54.76 | -59.01 | extracted core with the logic |
-| Load imbalance before trim, parked, 8 samples (worst, printed) | printed | -50.85 | -52.22 | -50.45 | extracted core |
+| Load imbalance after calibration, parked, 8 samples (worst) | at most -40 dB | -58.98 | -54.76 | -59.01 | extracted core with the logic |
+| Load imbalance before trim, parked, 8 samples (worst, printed) | printed | -50.79 | -52.22 | -50.45 | extracted core |
 | Calibration cycles, 8 samples | at most 64 | 60 | 60 | 60 | extracted core with the logic |
 | Loop attenuation at 1 MHz, worse of static LO and park | at least 30 dB | 37.15 | 38.21 | 35.84 | extracted core, PG held |
 | Loop phase margin, worse of static LO and park | at least 50 deg | 54.42 | 56.25 | 52.34 | extracted core, PG held |
@@ -39,7 +39,7 @@ Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c9
 | Power, comparator idle | at most 5 mW | 4.28 | | | extracted core |
 | Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.9 | 34.3 | 36.2 | extracted core, .noise estimate |
 | IIP2 after calibration, 8 samples (worst; stretch 70 dBm) | at least 60 dBm | 80.19 | 79.58 | 83.04 | model, parameters from the extracted core |
-| IIP2 on transistors after the logic's search, without mismatch and over 2 samples (project rows iip2_transistors and iip2_transistors_mismatch, not from that run) | at least 60 dBm | 41.65, 28.88 (missed) | | | extracted core with the logic, `signoff sim` of ecf0f50 |
+| IIP2 on transistors after the logic's search, without mismatch and over 2 samples (project rows iip2_transistors and iip2_transistors_mismatch) | at least 60 dBm | 41.65, 28.88 (missed) | | | extracted core with the logic, `signoff sim` of ecf0f50 |
 | Model's gain less the transistors' | within 1 dB | 0.30 | 0.36 | 0.22 | model against the extracted core |
 | Calibration logic bench around the model, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus |
 | Routed logic: violations, setup slack, hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29, 0.122 | | | stock OpenROAD flow |

@@ -39,24 +39,24 @@ The three corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, 
 
 | IIP2 after calibration, tt | Figure | Source |
 |---|---|---|
-| Transistors, without mismatch | 41.65 dBm (missed) | extracted core, two-tone bench after the logic's search, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 2`, commit ecf0f50 |
+| Transistors, without mismatch | 41.65 dBm (missed) | extracted core, two-tone bench after the logic's search, CI run of commit 34704da (the same in `signoff sim signoff/huenull.toml two_tone --corner tt --samples 2` on commit ecf0f50) |
 | Transistors, mismatch samples 1 and 2 | 28.88, 29.44 dBm (missed) | the same run |
 | Transistors, tones at the transmitter's frequency (190 MHz below the LO) | 33.47 dBm | extracted core, commit ac3aac5 |
 | Transistors, schematic core, without mismatch and over 8 samples | 72.55 dBm, 30.61 to 55.86 dBm (missed) | schematic core, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 8 --schematic`, commit a9cee0c |
-| Model, worst sample of each corner | 80.19 (tt), 79.58 (ss_cold), 83.04 (ff_hot) dBm | model, sign-off run of commit b39c93b |
+| Model, worst sample of each corner | 80.19 (tt), 79.58 (ss_cold), 83.04 (ff_hot) dBm | model, CI run of commit 34704da |
 
 The specification judges IIP2 on the model, whose row passes. The transistors do not reach 60 dBm, and the IP does not meet its headline as built. The model holds only the common-mode path (the transconductor's a2 through the loop, times the leftover load imbalance and the switches' DC offsets), and the transistors' product comes from two paths outside it. Without mismatch the drawn core's unequal couplings between the baseband and the loop's nodes make nearly all of it. Under mismatch the switch pairs' offset makes 5 to 6 uV of product per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees. The runs, the three attempts on the plain blocks and the architecture change that the mechanism calls for are in doc/two_tone.md.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/huenull.toml` on commit b39c93b, run in the work tree (build/signoff/huenull, SIGNOFF OPEN with only output_conductance missed, which is on the pending list). "Extracted" means the drawn core's capacitance-only extraction with bias, preamp and latch as schematics with junction areas and estimated wire loads; "model" means the real-number model with its parameters from block simulations of that same netlist at the same corner and sample. Where a row has mismatch samples, the figure is the worst of the corner's 8.
+Every figure below comes from `bash .ci/run` of commit 34704da in a fresh clone (SIGNOFF OPEN, with output_conductance and the two IIP2 rows on transistors missed and on the pending list). Apart from those two rows and the imbalance before trim, whose measure now takes the window's mean off first, they equal the sign-off run of commit b39c93b that made the plots below, within 0.01 dB. "Extracted" means the drawn core's capacitance-only extraction with bias, preamp and latch as schematics with junction areas and estimated wire loads; "model" means the real-number model with its parameters from block simulations of that same netlist at the same corner and sample. Where a row has mismatch samples, the figure is the worst of the corner's 8.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Conversion gain | at least 15 dB | 16.89 | 15.62 | 17.73 | extracted |
 | Baseband -3 dB bandwidth, static LO | at least 4.5 MHz | 7.97 | 6.49 | 9.87 | extracted |
-| Load imbalance after calibration, 8 samples | at most -40 dB | -58.97 | -54.76 | -59.01 | extracted, with the logic |
-| Load imbalance before trim, 8 samples | printed | -50.85 | -52.22 | -50.45 | extracted |
+| Load imbalance after calibration, 8 samples | at most -40 dB | -58.98 | -54.76 | -59.01 | extracted, with the logic |
+| Load imbalance before trim, 8 samples | printed | -50.79 | -52.22 | -50.45 | extracted |
 | Calibration time, 8 samples | at most 64 cycles | 60 | 60 | 60 | extracted, with the logic |
 | Common-mode loop attenuation at 1 MHz | at least 30 dB | 37.15 | 38.21 | 35.84 | extracted |
 | Common-mode loop phase margin | at least 50 deg | 54.42 | 56.25 | 52.34 | extracted |

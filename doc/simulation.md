@@ -67,37 +67,36 @@ The comparator change was also run at tt samples 1 to 4 (`--samples 4`). The off
 
 doc/scripts/bench_times.tcl writes the table below from sign-off run folders: `tclsh doc/scripts/bench_times.tcl -ci CI_LOG build/signoff/huenull build/signoff/mixer_core`. It takes each run's seconds from its deck to the end of its log, adds the runs of the planted faults, and with `-ci` adds the rest of CI (builds, tests, DRC, LVS, extraction and signoff's own work) as the CI log's CPU total less the runs. Each run is one single-threaded ngspice, or one command bench that runs its decks one after another, so on a machine with a core for each run its seconds are its CPU time.
 
-The seconds and CPU-minutes below are those of the CI run of commit f2e4392 (2106 s on 8 cores), which left only the spec folder's times, so the three faults are estimates: pmos_gates_fixed reran the model at every corner and sample, as long as the model row itself, and the other two rerun the cmfb bench at 3 corners and the logic bench once. The last column is our estimate for this tree. It scales the CI run's figure by the single-bench runs above, and the two-tone bench, which is not in CI yet, is counted as two runs of about 10 CPU-minutes (tt without mismatch and one sample). On the host of the f2e4392 run this tree should read about 120 CPU-minutes, and 140 with the two-tone bench. The same cuts on the be952d0 host would give about 138 and 158. Huenull architecture (section Benches) gives the two-tone bench about 20 CPU-minutes for each of its two runs, and at that the totals would be 160 and 178.
+The table is that of `bash .ci/run` of commit 34704da in a fresh clone, with an empty HOME, on 8 cores: 1306 s elapsed, 8,097 s of user and 61 s of system CPU, 136.0 CPU-minutes in all, as .ci/run printed it. The table was written from that run's folders with `-ci` on its log. The two-tone bench's three runs at tt take 25.1 CPU-minutes of it, about 500 s each. Before that run we estimated this tree at 140 CPU-minutes from single-bench runs on the host of commit f2e4392; the host of commit be952d0, about 15 % slower, would read about 156.
 
-| Configuration or fault | Bench | Runs | Seconds at each corner (f2e4392) | CPU-minutes (f2e4392) | CPU-minutes, this tree (estimate) |
-|---|---|---|---|---|---|
-| huenull | agreement | 3 | ff_hot 260, ss_cold 286, tt 260 | 13.4 | 13.4 |
-| huenull | bandwidth | 3 | ff_hot 1, ss_cold 3, tt 1 | 0.1 | 0.1 |
-| huenull | bias | 3 | ff_hot 1, ss_cold 0, tt 0 | 0.0 | 0.0 |
-| huenull | bias_startup | 3 | ff_hot 2, ss_cold 3, tt 3 | 0.1 | 0.1 |
-| huenull | calibration | 24 | ff_hot 803, ss_cold 813, tt 785 | 40.0 | 21.1 (x 0.53, calibration at tt) |
-| huenull | cmfb | 27 | ff_hot 43, ss_cold 43, tt 51 | 2.3 | 2.3 |
-| huenull | comparator | 27 | ff_hot 262, ss_cold 268, tt 244 | 12.9 | 7.1 (x 0.55, comparator at tt) |
-| huenull | cosim | 1 | tt 36 | 0.6 | 0.6 |
-| huenull | flow | 1 | tt 78 | 1.3 | 1.3 |
-| huenull | gain | 3 | ff_hot 392, ss_cold 402, tt 395 | 19.8 | 19.8 |
-| huenull | legs | 24 | ff_hot 3, ss_cold 3, tt 3 | 0.2 | 0.2 |
-| huenull | logic | 1 | tt 2 | 0.0 | 0.0 |
-| huenull | model | 24 | ff_hot 476, ss_cold 511, tt 510 | 25.0 | 21.0 (x 0.84, the model's comparator deck at tt) |
-| huenull | noise | 3 | ff_hot 211, ss_cold 246, tt 222 | 11.3 | 11.3 |
-| huenull | op | 3 | ff_hot 105, ss_cold 127, tt 101 | 5.6 | 3.4 (x 0.61, op at tt and ss_cold) |
-| huenull | park | 3 | ff_hot 8, ss_cold 11, tt 8 | 0.5 | 0.5 |
-| huenull | power | 1 | tt 170 | 2.8 | 1.8 (x 0.64, power at tt) |
-| huenull | rectification | 3 | ff_hot 283, ss_cold 311, tt 289 | 14.7 | 14.7 |
-| huenull | startup | 3 | ff_hot 9, ss_cold 10, tt 10 | 0.5 | 0.5 |
-| huenull | trim | 3 | ff_hot 1, ss_cold 2, tt 2 | 0.1 | 0.1 |
-| huenull | two_tone | 2 | | | 20.0 (not measured yet) |
-| fault pmos_gates_fixed | model, now cmfb | 24, now 3 | | 25.0 (as the model row) | 0.5 (cmfb at tt, single-bench run) |
-| fault cmfb_inputs_swapped | cmfb | 3 | | 0.5 (estimate) | 0.5 |
-| fault comparator_inverted | logic | 1 | | 0.0 (estimate) | 0.0 |
-| rest of CI | builds, tests, DRC, LVS, extraction, signoff itself | | | 0.2 | 0.2 |
-| all | | | | 176.8 | 140.4 |
+| Configuration or fault | Bench | Runs | Seconds at each corner | CPU-minutes |
+|---|---|---|---|---|
+| huenull | agreement | 3 | ff_hot 235, ss_cold 257, tt 236 | 12.1 |
+| huenull | bandwidth | 3 | ff_hot 1, ss_cold 3, tt 1 | 0.1 |
+| huenull | bias | 3 | ff_hot 0, ss_cold 1, tt 1 | 0.0 |
+| huenull | bias_startup | 3 | ff_hot 2, ss_cold 2, tt 3 | 0.1 |
+| huenull | calibration | 24 | ff_hot 329, ss_cold 381, tt 392 | 18.4 |
+| huenull | cmfb | 27 | ff_hot 41, ss_cold 40, tt 49 | 2.2 |
+| huenull | comparator | 27 | ff_hot 128, ss_cold 123, tt 122 | 6.2 |
+| huenull | cosim | 1 | tt 35 | 0.6 |
+| huenull | flow | 1 | tt 72 | 1.2 |
+| huenull | gain | 3 | ff_hot 354, ss_cold 369, tt 353 | 17.9 |
+| huenull | legs | 24 | ff_hot 2, ss_cold 3, tt 3 | 0.1 |
+| huenull | logic | 1 | tt 2 | 0.0 |
+| huenull | model | 24 | ff_hot 383, ss_cold 421, tt 414 | 20.3 |
+| huenull | noise | 3 | ff_hot 203, ss_cold 220, tt 204 | 10.4 |
+| huenull | op | 3 | ff_hot 55, ss_cold 77, tt 56 | 3.1 |
+| huenull | park | 3 | ff_hot 8, ss_cold 11, tt 7 | 0.4 |
+| huenull | power | 1 | tt 93 | 1.6 |
+| huenull | rectification | 3 | ff_hot 255, ss_cold 297, tt 261 | 13.6 |
+| huenull | startup | 3 | ff_hot 7, ss_cold 8, tt 8 | 0.4 |
+| huenull | trim | 3 | ff_hot 1, ss_cold 1, tt 2 | 0.1 |
+| huenull | two_tone | 3 | tt 1505 | 25.1 |
+| fault cmfb_inputs_swapped | cmfb | 3 | ff_hot 5, ss_cold 5, tt 5 | 0.2 |
+| fault comparator_inverted | logic | 1 | tt 1 | 0.0 |
+| fault pmos_gates_fixed | cmfb | 3 | ff_hot 5, ss_cold 4, tt 5 | 0.2 |
+| mixer_core | sp_cap | 3 | ff_hot 9, ss_cold 10, tt 9 | 0.5 |
+| rest of CI | builds, tests, DRC, LVS, extraction, signoff itself | | | 1.0 |
+| all | | | | 136.0 |
 
-The rest of CI comes out at only 10 s, which cannot cover the builds, DRC and LVS, so the runs' seconds, which are wall time, must have run somewhat ahead of their CPU time on that host. The total is the CI log's own, so the estimate's scale holds even where the split does not. The mixer_core configuration's sp_cap bench was not timed in that run, so it sits in the rest too.
-
-What was not run: no whole `signoff run` or .ci/run on this tree, so the last column is an estimate from single-bench runs at tt. The agreement, noise, rectification and gain benches were not changed, and they are now about 59 of the 140 CPU-minutes.
+The rest of CI comes out at only 1 CPU-minute, which is too little for the builds, DRC and LVS, because a run's seconds are wall time and run a little ahead of its CPU time. The total is the CI log's own, so it holds even where the split does not.
