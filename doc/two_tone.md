@@ -92,6 +92,25 @@ The search does not depend on v(code) any more: at ss_cold, without mismatch, on
 
 In earlier scratch runs with three other seeds the product at code 32 read 19 to 42 uV at 1 MHz on the devices alone (31 to 38 dBm), where 60 dBm needs about 1.6 uV. We traced it to the switch pairs' own offset under the LO's sharp edges, and found no change of the plain blocks that removes it.
 
+### Earlier runs
+
+The first runs that showed the problem used the earlier deck as `signoff sim` wrote it, at tt, code 32, 10 mV tones at the pins and a 1 MHz product, run by ngspice with only the named change. "Devices only" is the extracted mixer_core with all its wiring capacitors removed, which reads as the schematic does. The mismatch runs used the kit's mismatch sections with the seed given. Product and offset came from a least-squares fit over 0.5 to 1.5 us that included the 100 and 101 MHz tones and a linear drift (a drift term over one period of the product can bias it by about a microvolt, see below).
+
+| Run | Output offset (mV) | Product at 1 MHz (uV) | Load common mode (uV) |
+|---|---|---|---|
+| extracted core as drawn, no mismatch | 0.29 | 12.40 | 35.6 |
+| devices only, no mismatch | 0.21 | 1.40 | 37.8 |
+| devices only, code 0 (L 5.9 %), no mismatch | -21.2 | 26.1 | 38.9 |
+| devices only, code 32, 5.2 uA of DC current from BBP to BBN | -19.8 | 13.9 | 37.8 |
+| devices only, mismatch seed 110001 | 8.16 | 41.7 | 40.0 |
+| devices only, mismatch seed 120001 | -5.96 | 41.8 | 38.3 |
+| devices only, mismatch seed 130001 | -1.30 | 19.3 | 37.9 |
+| seed 110001 with the LO at 0.6 V peak per side | 5.44 | 103.9 | 49.8 |
+| seed 110001 with 20 ps LO edges | 8.39 | 50.7 | 40.5 |
+| extracted core as drawn, ss_cold, no mismatch | | 7.50 (45.1 dBm) | 39.5 |
+
+An offset made by a DC current at the loads gave 0.7 uV per mV, and the leftover imbalance at code 32 (0.15 to 0.3 %) about 1 uV by the code-0 run, so most of the product under mismatch was another term. The ss_cold run ended with the earlier deck's error 'trim code 32 is not one of 0 to 63', since its analog v(code) was not an exact integer there; the rebuilt bench reads the code from the T pins.
+
 ### Runs
 
 The runs below are scratch copies of the earlier two-tone deck, as `signoff sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --schematic` wrote it on commit 8eb8834, run by ngspice with only the named change. They use the schematic core (devices only), code 32 with CAL low and no calibration, 10 mV tones at the pins and the gain bench's LO unless named. To save time the second tone sits at 2.242 GHz, so the product is at 2 MHz, and the run stops at 0.9 us. The product, the output offset and the 4 MHz bin come from a least-squares fit over 0.4 to 0.9 us with an offset, the 2, 4 and 6 MHz terms and the 100 and 102 MHz tones (a scratch script, not committed). A linear drift term was tried and left out, because over one period of the product it is nearly collinear with it: it added about 1.4 uV at the phase of the product without mismatch and raised the 4 MHz bin from about 0.02 to 0.7 uV. Mismatch runs use the kit's mismatch sections with ngspice seeds 1 and 2 on this deck's netlist. A gate offset is a DC source in series with one device's gate, raising that gate.
