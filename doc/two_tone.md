@@ -152,13 +152,15 @@ Each case below carries 3 mV on MSPP unless named, and its product is to be read
 | seed 1 (no added offset), sine LO, 0.15 V peak, crossing 0.15 V higher | 25.5 (45.2 as built) | 168 | |
 | 35 nH from each of SP and SN to a 20 pF capacitor (the anchor's fix, ideal parts) | 6.23 (4 MHz bin 3.3) | -13 | |
 | seed 1 (no added offset) with -9.4 mV on MSPP, which nulls the output offset | 9.47 (offset 0.24 mV) | 166 | |
+| LO inverted (LOP and LON swapped) | 17.3 (offset -2.78 mV) | -13 | |
+| seed 1 (no added offset), LO inverted | 45.2 (offset -8.73 mV) | -13 | |
 
 - The product per millivolt of switch offset hardly depends on the switches' size (5.8 to 6.4 uV per mV of output offset from 16/0.13 to 64/0.52) or on the capacitance at SP/SN (50 fF more adds 8 %). Larger switches help only as their offset falls with the square root of their area: four times the area halves it (about 5 dB), sixteen times quarters it (about 11 dB, for 2 dB of gain on the schematic). The drawn core's SP/SN capacitance is 157.8 to 158.4 fF against its 160 fF budget (sp_cap, CI run of commit be952d0), and four times the switch area would add tens of femtofarads of gate and junction capacitance there; that was estimated, not drawn.
 - The LO's shape sets the coefficient, and even its sign. Slower edges lower it (100 ps: 9.6 against 17.3 uV; 150 ps: the product without offset), and a sine LO reverses it. But slower edges widen the dead zone at the crossing, where both switches are off, and the gain at ss_cold falls to 14.46 dB at 90 ps and 12.76 dB at 150 ps. Raising the crossing toward threshold recovers the gain (sine at 0.15 V peak: 15.35 dB) but puts the parked switches, whose gates sit at the crossing level, 0.15 V nearer to conduction, and it lowers the product on seed 1 by 5 dB only. A zero of the coefficient between two LO shapes would move with the corner and with the LO buffer, so we did not build on it.
 - The anchor's inductor with a draining capacitor cuts the 3 mV case by 8.9 dB, over a 4 MHz bin of 3.3 uV from the ideal parts' ringing.
 - Nulling the output offset with the LO running, by an offset on one switch, cuts seed 1 by 13.6 dB (45.2 to 9.5 uV at code 32, before any load trim). This is the mechanism's own handle.
 
-The two-tone after calibration therefore misses 60 dBm under mismatch on the plain blocks, by 20 to 30 dB. The smallest change of the architecture that addresses it is a trim of the switch pairs' offset: a few binary-weighted switch fingers beside one switch of each pair, or a DC step on that pair's gate line, set by a second calibration search after the load search that nulls the differential output offset with the LO running and no RF. Done at both LO polarities, the loads' own offset drops out, because it does not flip with the LO while the switches' does. The anchor's inductor with a draining capacitor at SP/SN would take what the trim leaves. Both are architecture changes that need the design review before they are built, and neither is built.
+The two-tone after calibration therefore misses 60 dBm under mismatch on the plain blocks, by 20 to 30 dB. The smallest change of the architecture that addresses it is a trim of the switch pairs' offset: a few binary-weighted switch fingers beside one switch of each pair, or a DC step on that pair's gate line, set by a second calibration search after the load search that nulls the differential output offset with the LO running and no RF. The loads' own leftover offset limits such a trim. Inverting the running LO does not separate the two, because with a symmetric LO it is only a half-period shift: seed 1 and the 3 mV case read the same offsets and products with the LO inverted (-8.73 mV and 45.2 uV, -2.78 mV and 17.3 uV). After the load search the loads are within half a step, about 0.06 % or 0.4 mV of offset, and a trim that nulled that too would leave about 0.5 mV of switch offset, near 3 uV of product, so the load step would have to be finer as well. The anchor's inductor with a draining capacitor at SP/SN would take what the trim leaves. Both are architecture changes that need the design review before they are built, and neither is built.
 
 ## Check of the model at codes 32 and 0
 
