@@ -202,7 +202,7 @@ The conversion into differential output does not. At code 32 the transistors rea
 The schematic runs are `signoff sim signoff/records/huenull.toml two_tone --corner tt --samples 0 --at code=32 --schematic -j 1` (and `code=0`, and for the far tones also `--at fa=2.34e9 --at fb=2.341e9`, whose IIP2 is void because the bench reads the pins at 2.24 GHz). The 20 mV run is the same command on the extracted core with `--at atone=21.3e-3`, and the 4 ps run is a copy of the bench with only its tran line changed.
 
 - The product is of second order. Doubling the tones raises the common mode by 12.4 dB and the differential by 13.4 dB, so IIP2 moves by 1.4 dB only.
-- The extracted core's own asymmetry sets most of the differential product at code 32, 12.46 uV against 1.125 uV on the schematic. Its capacitances are not symmetric: LOP carries 20.4 fF and LON 10.2 fF, RFP 31.0 fF and RFN 20.6 fF, BBP 166.9 fF and BBN 159.9 fF (summed from build/layout/mixer_core.sim.spice), while SP and SN carry 40.1 fF each. The model's eps comes from the switch pairs' DC offsets, where a capacitance-only extraction is symmetric by construction, so the model can't see any of this. Which of these capacitances matters was not isolated.
+- The extracted core's own asymmetry sets most of the differential product at code 32, 12.46 uV against 1.125 uV on the schematic. Its capacitances are not symmetric: LOP carries 20.4 fF and LON 10.2 fF, RFP 31.0 fF and RFN 20.6 fF, BBP 166.9 fF and BBN 159.9 fF (summed from build/layout/mixer_core.sim.spice), while SP and SN carry 40.1 fF each. The model's eps comes from the switch pairs' DC offsets, where a capacitance-only extraction is symmetric by construction, so the model can't see any of this. Which of these capacitances matters was not isolated in these runs. Later runs with only mixer_core's capacitors changed (recorded with the revised plan, not rerun here) found that equalising the LO lines (12.48 uV) or the RF lines (12.52 uV) to ground changes nothing, and that removing the couplings between BBP/BBN and PG or the error amplifier's nodes leaves 3.67 uV.
 - A mis-trim converts more than L alone. On the schematic, going from code 32 to code 0 (L from -0.059 % to 5.90 % in the model's loads deck) moves the differential product by 27.7 uV, about 4.6 uV per percent of L, where L times the load common mode gives 0.39 uV per percent. The switching stage, whose common-source node and drains then sit at unequal levels (21 mV of output offset at code 0), is the likely path, as in the switching-stage mechanisms of "Second-Order Intermodulation Mechanisms in CMOS Downconverters" (Manstretta, Brandolini and Svelto). Moving the tones to 200 and 201 MHz above the LO halves their swing at the loads (4.9 mV against 9.9 mV differential, from the runs' two_tone.dat) and lowers the product from 26.5 to 20.8 uV, in phase. If the baseband's share goes with the square of that swing, it is about 7.6 uV of the 26.5 uV, and the rest arises ahead of the load pole.
 - The differential product has the same phase within 3 degrees in every run where it is large (extracted at both codes, schematic at code 0), so the layout's term and the code's term add.
 

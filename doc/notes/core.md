@@ -93,7 +93,7 @@ With the two-stage preamp and the leg gate amplifier, the cmfb bench's later ope
 
 ## IIP2 on transistors far below the model
 
-The two-tone transient at tt without mismatch (`make two-tone`, extracted core, commit a33dc5f) reads IIP2 41.9 dBm at the calibrated code 32, where the model gives 96.3 dBm and the limit is 60 dBm. The 1 MHz common mode at the loads is within 1.1 dB of the model, so the transconductor's a2 and the loop do what the model says. The differential product is what misses. On the schematic the same bench reads 64.9 dBm at code 32, so about 23 dB is lost to the drawn core's asymmetric capacitances (LOP 20.4 fF against LON 10.2 fF, RFP 31.0 fF against RFN 20.6 fF). A mis-trim to code 0 also turns about 12 times more of the common mode into differential output than the loads' imbalance alone, mostly ahead of the load pole. No fix has been tried yet. A symmetric LO and RF route in the core is the first candidate, and the model needs a switching-stage term measured with the LO running (Two-tone check of the IIP2 model).
+The two-tone transient at tt without mismatch (`make two-tone`, extracted core, commit a33dc5f) reads IIP2 41.9 dBm at the calibrated code 32, where the model gives 96.3 dBm and the limit is 60 dBm. The 1 MHz common mode at the loads is within 1.1 dB of the model, so the transconductor's a2 and the loop do what the model says. The differential product is what misses. On the schematic the same bench reads 64.9 dBm at code 32, so about 23 dB is lost to the drawn core's asymmetric capacitances (LOP 20.4 fF against LON 10.2 fF, RFP 31.0 fF against RFN 20.6 fF). A mis-trim to code 0 also turns about 12 times more of the common mode into differential output than the loads' imbalance alone, mostly ahead of the load pole. No fix has been tried yet. A symmetric LO and RF route in the core is the first candidate, and the model needs a switching-stage term measured with the LO running (Two-tone check of the IIP2 model). Later runs with only mixer_core's capacitors changed (recorded with the revised plan, not rerun here) showed that equalising the LO or RF lines to ground changes nothing (12.48 and 12.52 uV against 12.46 uV) and that the baseband nodes' unequal couplings to PG and the error amplifier's nodes make most of the product, so the redraw must mirror the whole core about one axis, not only the LO and RF routes.
 
 ## The switch pairs' offset makes the product under mismatch
 
