@@ -22,7 +22,7 @@ The transconductor with its loop, the quad, the load and the trim array are draw
 
 ## Results
 
-IIP2, the specification's headline, is not met on transistors. The two-tone bench runs the whole circuit with the extracted core through the logic's own search and then takes two 10 mV tones 100 and 102 MHz above the LO. At tt it reads 41.65 dBm without mismatch and 28.88 and 29.44 dBm on mismatch samples 1 and 2 (project rows iip2_transistors and iip2_transistors_mismatch, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 2` on commit ecf0f50), against 60 dBm. With the tones at the transmitter's frequency, 190 MHz below the LO, it reads 33.47 dBm (commit ac3aac5). On the schematic core, after the same search, it reads 72.55 dBm without mismatch and 30.61 to 55.86 dBm over 8 mismatch samples (`--samples 8 --schematic`, commit a9cee0c, doc/two_tone.md). The model, on which the specification's iip2 row is judged, reads 79.58 dBm at its worst corner and sample and passes. Model and transistors disagree by 40 to 50 dB because the model holds only the common-mode path, the transconductor's a2 through the loop times the leftover load imbalance and the switches' DC offsets, while the transistors' product comes from two paths that it lacks. Without mismatch the drawn core's unequal couplings between the baseband and the loop's nodes make nearly all of the 12.8 uV of product, since the schematic core reads 0.46 uV at the same code. Under mismatch the switch pairs' offset makes 5 to 6 uV per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees. Three attempts on the plain blocks did not remove it, and the architecture change that it calls for is named in doc/two_tone.md and signoff/pending, not built.
+IIP2, the specification's headline, is not met on transistors. The two-tone bench runs the whole circuit with the extracted core through the logic's own search and then takes two 10 mV tones 100 and 102 MHz above the LO. At tt it reads 41.65 dBm without mismatch and 28.88 and 29.44 dBm on mismatch samples 1 and 2 (project rows iip2_transistors and iip2_transistors_mismatch, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 2` on commit ecf0f50), against 60 dBm. With the tones at the transmitter's frequency, 190 MHz below the LO, it reads 33.47 dBm (commit ac3aac5). On the schematic core, after the same search, it reads 72.55 dBm without mismatch and 30.61 to 55.86 dBm over 8 mismatch samples (`--samples 8 --schematic`, commit a9cee0c, doc/two_tone.md). The model, on which the specification's iip2 row is judged, reads 79.58 dBm at its worst corner and sample and passes. Compared on one circuit, without mismatch at tt, the model reads 95.5 dBm against the transistors' 41.65 dBm (the model bench's samples and the two-tone's samples are different draws, because the two netlists differ in order, so samples are not compared). They disagree because the model holds only the common-mode path, the transconductor's a2 through the loop times the leftover load imbalance and the switches' DC offsets, while the transistors' product comes from two paths that it lacks. Without mismatch the drawn core's unequal couplings between the baseband and the loop's nodes make nearly all of the 12.8 uV of product, since the schematic core reads 0.46 uV at the same code. Under mismatch the switch pairs' offset makes 5 to 6 uV per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees. Three attempts on the plain blocks did not remove it, and the architecture change that it calls for is named in doc/two_tone.md and signoff/pending, not built.
 
 Every figure below comes from `bash .ci/run` of commit 34704da in a fresh clone, with an empty HOME and a read-only copy of the shared documents beside it: exit 0, 232 known-answer tests passed, SIGNOFF OPEN for huenull with output_conductance, iip2_transistors and iip2_transistors_mismatch missed and on the pending list, SIGNOFF PASS for mixer_core, 1306 s on 8 cores and 136.0 CPU-minutes. The figures other than the two IIP2 rows on transistors and the imbalance before trim equal those of the sign-off run of commit b39c93b, which made the datasheet's plots, within 0.01 dB. mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
