@@ -91,41 +91,93 @@ XR5_29 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
 XR5_30 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
 XR5_31 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
 
-* fixed N shunt
-* an always-on copy of the bit 5 switch, so that both sides carry the same switch resistance
-XSWN SN VSS VDD VDD sg13_lv_pmos w=384u l=0.13u ng=32 as=74.8p ad=74.8p ps=24.5u pd=24.5u
-XRN_0 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_1 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_2 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_3 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_4 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_5 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_6 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_7 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_8 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_9 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_10 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_11 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_12 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_13 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_14 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_15 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_16 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_17 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_18 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_19 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_20 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_21 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_22 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_23 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_24 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_25 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_26 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_27 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_28 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_29 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_30 SN TOPN VSS rppd w=0.5u l=37.53u b=0
-XRN_31 SN TOPN VSS rppd w=0.5u l=37.53u b=0
+* N side
+* the same six-bit array and half unit, held at code 32 with the half unit off, so that TOPN sees
+* the shunts, switches and wiring that TOPP sees at the centre code
+XINN0 NG0 VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIPN0 NG0 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XINN1 NG1 VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIPN1 NG1 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XINN2 NG2 VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIPN2 NG2 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XINN3 NG3 VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIPN3 NG3 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XINN4 NG4 VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIPN4 NG4 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XINN5 NG5 VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIPN5 NG5 VDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSWN0 NS0 NG0 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XSWN1 NS1 NG1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=2 as=6.36p ad=6.36p ps=13.1u pd=13.1u
+XSWN2 NS2 NG2 VDD VDD sg13_lv_pmos w=48u l=0.13u ng=4 as=10.9p ad=10.9p ps=13.8u pd=13.8u
+XSWN3 NS3 NG3 VDD VDD sg13_lv_pmos w=96u l=0.13u ng=8 as=20p ad=20p ps=15.3u pd=15.3u
+XSWN4 NS4 NG4 VDD VDD sg13_lv_pmos w=192u l=0.13u ng=16 as=38.3p ad=38.3p ps=18.4u pd=18.4u
+XSWN5 NS5 NG5 VDD VDD sg13_lv_pmos w=384u l=0.13u ng=32 as=74.8p ad=74.8p ps=24.5u pd=24.5u
+XRN0_0 NS0 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN1_0 NS1 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN1_1 NS1 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN2_0 NS2 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN2_1 NS2 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN2_2 NS2 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN2_3 NS2 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN3_0 NS3 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN3_1 NS3 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN3_2 NS3 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN3_3 NS3 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN3_4 NS3 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN3_5 NS3 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN3_6 NS3 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN3_7 NS3 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_0 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_1 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_2 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_3 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_4 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_5 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_6 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_7 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_8 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_9 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_10 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_11 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_12 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_13 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_14 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN4_15 NS4 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_0 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_1 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_2 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_3 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_4 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_5 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_6 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_7 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_8 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_9 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_10 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_11 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_12 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_13 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_14 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_15 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_16 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_17 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_18 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_19 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_20 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_21 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_22 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_23 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_24 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_25 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_26 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_27 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_28 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_29 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_30 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XRN5_31 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
+XSWNH NSH VDD VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XRNH_0 NSH NHM VSS rppd w=0.5u l=37.53u b=0
+XRNH_1 NHM TOPN VSS rppd w=0.5u l=37.53u b=0
 
 * half-unit shunt on P while CAL is low
 * Two units in series add half a unit to the P top segment in operation and none while the search

@@ -1,6 +1,9 @@
 # Huenull mixer_core from the kit's Magic generators; run from the project's root by layout/Makefile
 # Every part is drawn at its final place and instanced untransformed, so all cells share one
 # coordinate system. Metal3 runs horizontally and Metal4 vertically.
+# The core is drawn about the axis x = 0. While MIR is set, every rectangle and device is drawn
+# again mirrored, a P net's track gives its N twin a mirrored track, and a track of a net that is
+# its own twin runs to the axis, where it meets its mirror image.
 
 set out build/layout
 file mkdir $out
@@ -11,9 +14,31 @@ cd $out
 proc edit {name} { load $name; set ::CUR $name }
 proc f {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
-# paint a rectangle in microns
+# P and N twins; every other net is its own
+foreach {a b} {SP SN RFP RFN BBP BBN TOPP TOPN SDP SDN KP KN SH NSH HM NHM CAL CALN} {
+    set TWIN($a) $b
+    set TWIN($b) $a
+}
+for {set k 0} {$k < 6} {incr k} {
+    foreach {a b} [list S$k NS$k G$k NG$k T$k TN$k] {
+        set TWIN($a) $b
+        set TWIN($b) $a
+    }
+}
+proc twin {net} { expr {[info exists ::TWIN($net)] ? $::TWIN($net) : $net} }
+set MIR 0
+
+# paint a rectangle in microns, and its mirror image while MIR is set. One centred on the axis is
+# its own image; one that ends less than 0.35 um past the axis (a tie over a guard ring that
+# meets its image there) stops at the axis.
 proc R {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$::MIR && abs($x1 + $x2) >= 0.001 && $x2 > 0.001 && $x2 < 0.35 && $x1 < -0.35} { set x2 0.0 }
     box values [f $x1] [f $y1] [f $x2] [f $y2]
+    paint $layer
+    if {!$::MIR || abs($x1 + $x2) < 0.001} { return }
+    if {$x2 > 0.001} { error "$layer from $x1 to $x2 at y $y1 crosses the axis" }
+    box values [f [expr {-$x2}]] [f $y1] [f [expr {-$x1}]] [f $y2]
     paint $layer
 }
 
@@ -37,7 +62,12 @@ proc gen {type args} {
 # place a device cell with its origin (centre) at x y
 proc place {def x y} {
     box values [f $x] [f $y] [f $x] [f $y]
-    return [getcell $def child 0 0 parent [f $x] [f $y]]
+    set inst [getcell $def child 0 0 parent [f $x] [f $y]]
+    if {$::MIR} {
+        box values [f [expr {-$x}]] [f $y] [f [expr {-$x}]] [f $y]
+        getcell $def child 0 0 parent [f [expr {-$x}]] [f $y] h
+    }
+    return $inst
 }
 
 # horizontal tracks (Metal3, or Metal5 for SP and SN), recorded by net for the columns
@@ -45,9 +75,20 @@ proc track {net x1 x2 y1 y2 {layer metal3}} {
     # a track that would start at the margin's edge starts at its net's column instead
     if {$x1 == $::XL} {
         set x1 [expr {[info exists ::CX($net)] ? $::CX($net) - 0.6 : $::X0 - 2.0}]
+        # a net that leaves an unmirrored part reaches its columns on both sides
+        if {!$::MIR && [lsearch $::WIDE $net] >= 0} { set x2 [expr {0.6 - $::CX($net)}] }
+    }
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$::MIR} {
+        if {[twin $net] eq $net} {
+            if {$x2 > -3.0} { set x2 0.0 }
+        } elseif {$x2 > -0.15} {
+            set x2 -0.15
+        }
     }
     R $layer $x1 $y1 $x2 $y2
     lappend ::TR($net) [list $x1 $x2 $y1 $y2 $layer]
+    if {$::MIR} { lappend ::TR([twin $net]) [list [expr {-$x2}] [expr {-$x1}] $y1 $y2 $layer] }
 }
 
 # a vertical Metal4 column for a net at x, with a via on each of its tracks that it crosses
@@ -64,12 +105,18 @@ proc column {net x {cw 0.6} {cl metal4}} {
             lappend ys $y1 $y2
         }
     }
-    if {[info exists ::YEXT($net)]} { lappend ys {*}$::YEXT($net) }
+    if {[info exists ::YEXT($net)]} {
+        foreach e $::YEXT($net) {
+            lassign $e ye xe
+            if {$xe eq "" || abs($xe - $x) < 0.01} { lappend ys $ye }
+        }
+    }
     if {[llength $ys] == 0} { error "column $net at $x meets no track" }
     set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     R $cl [expr {$x - $cw / 2}] $lo [expr {$x + $cw / 2}] $hi
     set ::COL($net) [list $x $lo $hi $cw $cl]
+    if {$::MIR && [twin $net] ne $net} { set ::COL([twin $net]) [list [expr {-$x}] $lo $hi $cw $cl] }
 }
 
 # a port label on a net's column, in the cell being edited
@@ -89,7 +136,8 @@ proc portlabel {net {n 0}} {
 # top side of the guard rings. Tracks start at xleft (the margin of columns).
 # bands: heights of the inner tracks, top first, gap apart. When given, the stripes' contacts are
 # cut to the middle of the fingers that the tracks need, and the pads at each via are widened.
-proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {gap 0.22}} {
+# bside: 1 for the bulk stacks and track above the row, -1 below.
+proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {gap 0.22} {bside 1}} {
     array set spec $specs
     set thintracks {}
     set p [expr {$l + 0.38}]
@@ -147,14 +195,14 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {
     set rx [expr {$nf * $p / 2 + 0.51}]
     set bx1 [expr {$x0 - $rx}]
     set bx2 [expr {$x0 + ($n - 1) * $pitch + $rx}]
-    set yb [expr {$yc + $w / 2.0}]
+    set yb [expr {$yc + $bside * $w / 2.0}]
     for {set k 0} {$k <= $n} {incr k} {
         set xb [expr {$bx1 + $k * $pitch}]
-        R metal1 [expr {$xb - 0.3}] [expr {$yb + 0.51}] [expr {$xb + 0.3}] [expr {$yb + 1.0}]
-        R via1 [expr {$xb - 0.25}] [expr {$yb + 0.6}] [expr {$xb + 0.25}] [expr {$yb + 0.9}]
-        R via2 [expr {$xb - 0.25}] [expr {$yb + 0.6}] [expr {$xb + 0.25}] [expr {$yb + 0.9}]
+        R metal1 [expr {$xb - 0.3}] [expr {$yb + $bside * 0.51}] [expr {$xb + 0.3}] [expr {$yb + $bside * 1.0}]
+        R via1 [expr {$xb - 0.25}] [expr {$yb + $bside * 0.6}] [expr {$xb + 0.25}] [expr {$yb + $bside * 0.9}]
+        R via2 [expr {$xb - 0.25}] [expr {$yb + $bside * 0.6}] [expr {$xb + 0.25}] [expr {$yb + $bside * 0.9}]
     }
-    track $bulk $xleft [expr {$bx2 + 0.2}] [expr {$yb + 0.6}] [expr {$yb + 0.9}]
+    track $bulk $xleft [expr {$bx2 + 0.2}] [tcl::mathfunc::min [expr {$yb + $bside * 0.6}] [expr {$yb + $bside * 0.9}]] [tcl::mathfunc::max [expr {$yb + $bside * 0.6}] [expr {$yb + $bside * 0.9}]]
     # units
     set k 0
     foreach u $pattern {
@@ -172,7 +220,7 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {
                 R via2 [expr {$xc - 0.1}] $y1 [expr {$xc + 0.1}] $y2
             } elseif {$net eq $bulk} {
                 # tied across the top of its guard ring to both bulk stacks
-                R metal2 [expr {$xc - $rx - 0.25}] [expr {$yc + $w / 2.0 + 0.3}] [expr {$xc + $rx + 0.25}] [expr {$yc + $w / 2.0 + 0.9}]
+                R metal2 [expr {$xc - $rx - 0.25}] [expr {$yc + $bside * ($w / 2.0 + 0.3)}] [expr {$xc + $rx + 0.25}] [expr {$yc + $bside * ($w / 2.0 + 0.9)}]
             } else {
                 error "dummy net $net has no track"
             }
@@ -323,7 +371,8 @@ proc stack {x y top} {
         R via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
     }
 }
-proc yext {net y} { lappend ::YEXT($net) $y }
+# a column's extension to y, for the column of net at x only
+proc yext {net y {x {}}} { lappend ::YEXT($net) [list $y $x] }
 
 # A row of one-finger inverters, PMOS row over NMOS row, both gate contacts. Each diffusion has a
 # via1 at its centre under a metal2 arm that reaches out over the guard ring; there a via2 takes it
@@ -343,13 +392,9 @@ proc inverters {x0 yn yp wn wp l invs rise} {
         for {set k 0} {$k < $ninv} {incr k} {
             set xc [expr {$x0 + $k * $ipitch}]
             place $def $xc $yc
-            # bulk stacks on the supply side of the ring
-            foreach xb [list [expr {$xc - $rx}] [expr {$xc + $rx}]] {
-                R metal1 [expr {$xb - 0.35}] [expr {$yc + $d * ($w / 2.0 + 0.51)}] [expr {$xb + 0.35}] [expr {$yc + $d * ($w / 2.0 + 1.0)}]
-                R metal2 [expr {$xb - 0.35}] [expr {$ybt - 0.15}] [expr {$xb + 0.35}] [expr {$ybt + 0.15}]
-                R via1 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
-                R via2 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
-            }
+            # bulk on the supply side of the ring, joined on metal1 to the next ring
+            set xe [expr {$k < $ninv - 1 ? $xc + $ipitch - $rx : $xc + $rx}]
+            R metal1 [expr {$xc - $rx - 0.35}] [expr {$yc + $d * ($w / 2.0 + 0.51)}] [expr {$xe + 0.35}] [expr {$yc + $d * ($w / 2.0 + 1.0)}]
             foreach side {-1 1} {
                 set xs [expr {$xc + $side * $ip / 2.0}]
                 set xv [expr {$xs + $side * 0.35}]
@@ -373,6 +418,14 @@ proc inverters {x0 yn yp wn wp l invs rise} {
             set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
             R metal2 [expr {$xc - 0.1}] $yg [expr {$xc + 0.1}] [expr {$ytk + $d * 0.15}]
             R via2 [expr {$xc - 0.1}] [expr {$ytk - 0.1}] [expr {$xc + 0.1}] [expr {$ytk + 0.1}]
+        }
+        # bulk stacks at the row's ends and one between each two rings
+        set stacks [list [expr {$x0 - $rx}] [expr {$x0 + ($ninv - 1) * $ipitch + $rx}]]
+        for {set k 0} {$k < $ninv - 1} {incr k} { lappend stacks [expr {$x0 + ($k + 0.5) * $ipitch}] }
+        foreach xb $stacks {
+            R metal2 [expr {$xb - 0.35}] [expr {$ybt - 0.15}] [expr {$xb + 0.35}] [expr {$ybt + 0.15}]
+            R via1 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
+            R via2 [expr {$xb - 0.25}] [expr {$ybt - 0.15}] [expr {$xb + 0.25}] [expr {$ybt + 0.15}]
         }
         for {set k 0} {$k < $ninv} {incr k} {
             set ytk [expr {$yc + $d * ($w / 2.0 + 1.45 + $k * 0.55)}]
@@ -403,84 +456,142 @@ proc unit {arr letter g o e} {
     set a($letter,e) $e
 }
 
-set XL 1.0        ;# the margin of columns runs from XL to X0
-set X0 52.0       ;# devices start here
+set XL -999.0     ;# a track from XL starts at its net's column
+set X0 -46.0      ;# where a track of a net without a column starts
 set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
 set GAP 0.25      ;# between the tracks over the stripes of the rows on SP and SN
-# one column x for each net that runs between rows, in the left margin
-set i 0
-# SP and SN nearest the devices, so that their tracks are the shortest, with free slots
-# between them and beside PG
-foreach net {VDD VSS T0 T1 T2 T3 T4 T5 CAL PARK PARKB VREFO TOPP TOPN VREFS IBCM CZ TOA TO TPA TP KP KN
-             SENSE XS XR SDP SDN LOP LON RFP RFN BBP BBN PG - SN - - SP} {
-    set CX($net) [expr {2.0 + 1.2 * $i}]
-    incr i
+set WIDE {PG SENSE TP IBCM PARKB XS VDD VSS}   ;# the error amplifier's nets that leave its block
+
+# left columns; each has its mirror image on the right
+# core rows: SP nearest, then the pairs' own nets, then the amplifier's nets that reach them
+foreach {net x} {SP -30.0 SDP -31.8 KP -33.0 RFP -34.2
+                 PG -38.0 SENSE -39.2 TP -40.4 IBCM -41.6 PARKB -42.8 VDD -44.0 VSS -45.2
+                 TOA -47.6 TO -48.8 TPA -50.0 CZ -51.2 XR -52.4 VREFO -53.6 VREFS -54.8 PARK -56.0
+                 XS -70.0 LOP -8.3 LON -9.5 BBP -12.0} {
+    set CX($net) $x
+}
+foreach {a b} [array get TWIN] { if {[info exists CX($a)]} { set CX($b) $CX($a) } }
+set SP_RISE -10.7     ;# SP's Metal5 riser from the PMOS row to the quad
+set TRIM_COLS {TOPP -124.8 VDD -126.0 VSS -127.2 T0 -129.6 T1 -130.8 T2 -132.0 T3 -133.2 T4 -134.4 T5 -135.6 CAL -136.8}
+
+# centre of the first of n units whose rings abut, the last one's ring ending gap/2 from the axis
+proc leftrow {n pitch {gap 0.0}} {
+    return [expr {-$gap / 2.0 - $pitch / 2.0 - ($n - 1) * $pitch}]
+}
+proc mospitch {nf l} { return [expr {$nf * ($l + 0.38) + 1.02}] }
+# centre of the first of n units of a row centred on the axis
+proc midrow {n pitch} { return [expr {-($n - 1) * $pitch / 2.0}] }
+# the y of a net's last track
+proc lasty {net} {
+    lassign [lindex $::TR($net) end] x1 x2 y1 y2
+    return [list $y1 $y2]
 }
 
 # ================================================================ switch_quad
-# 16/0.13 ng=4 a switch: units of 2 fingers of 4 um
+# 16/0.13 ng=4 a switch, one unit of 2 fingers of 4 um in each of two rows. Row A, from the left:
+# MSPP (LOP), MSPN (LON) | MSNN (LON), MSNP (LOP); row B: MSPN, MSPP | MSNP, MSNN. Each pair is
+# common-centroid on its side, each LO line is its own mirror image, and the rows mirror each
+# other about their midline with LOP and LON, BBP and BBN exchanged.
 set SW_W 4.0
 set SW_L 0.13
 set SW_NF 2
-set SW_UNITS 2         ;# units per switch (even)
 set SW_BANDS {0.4 0.36 0.4}
+set SW_AXIS 3.0        ;# room for the baseband crossing at the axis
+set SW_YA 6.5
+set SW_YB 0.0
+
+# BBP and BBN exchange bands at the axis. The net in the top band on the left goes to the bottom
+# band on the right on layer1, the other net the opposite way on layer2.
+proc crossing {yc layer1 layer2} {
+    set b1 [list [expr {$yc + 0.43}] [expr {$yc + 0.83}]]
+    set b3 [list [expr {$yc - 0.83}] [expr {$yc - 0.43}]]
+    foreach from [list $b1 $b3] to [list $b3 $b1] layer [list $layer1 $layer2] side {1 -1} {
+        lassign $from f1 f2
+        lassign $to t1 t2
+        set xv [expr {$side > 0 ? 0.0 : -0.3}]
+        set lo [tcl::mathfunc::min $f1 $t1]
+        set hi [tcl::mathfunc::max $f2 $t2]
+        if {$layer eq "metal3"} {
+            R metal3 -1.5 $f1 [expr {$xv + 0.3}] $f2
+            R metal3 $xv $lo [expr {$xv + 0.3}] $hi
+            R metal3 $xv $t1 1.5 $t2
+        } else {
+            R via3 -1.8 $f1 -1.6 $f2
+            R metal4 -1.9 $f1 [expr {$xv + 0.3}] $f2
+            R metal4 $xv $lo [expr {$xv + 0.3}] $hi
+            R metal4 $xv $t1 1.9 $t2
+            R via3 1.6 $t1 1.8 $t2
+        }
+    }
+}
 
 edit switch_quad
-set y 19.0
-# pair on SP: A = MSPP (LOP, SP, BBP), B = MSPN (LON, SP, BBN); inner stripes on SP
+set save_sp $CX(SP)
+set CX(SP) $SP_RISE
+set CX(SN) [expr {-$SP_RISE}]
+set pitch [mospitch $SW_NF $SW_L]
+set x0 [leftrow 3 $pitch $SW_AXIS]
+set MIR 1
 array unset sp
-unit sp A LOP SP BBP
-unit sp B LON SP BBN
+unit sp X LOP SP BBP
+unit sp Y LON SP BBN
 set sp(D) BBP
-set pat [concat D [abba $SW_UNITS] D]
-mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBP SP BBN} VSS $XL $SW_BANDS $GAP
-# pair on SN: A = MSNP (LOP, SN, BBN), B = MSNN (LON, SN, BBP)
-set y 10.0
+mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $x0 $SW_YA {D X Y} [array get sp] {X Y} {BBP SP BBN} VSS $XL $SW_BANDS $GAP 1
 array unset sp
-unit sp A LOP SN BBN
-unit sp B LON SN BBP
+unit sp X LON SP BBN
+unit sp Y LOP SP BBP
 set sp(D) BBN
-mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $X0 $y $pat [array get sp] {A B} {BBN SN BBP} VSS $XL $SW_BANDS $GAP
+mosrow sg13_lv_nmos $SW_W $SW_L $SW_NF $x0 $SW_YB {D X Y} [array get sp] {Y X} {BBP SP BBN} VSS $XL $SW_BANDS $GAP -1
+set MIR 0
+crossing $SW_YA metal4 metal3
+crossing $SW_YB metal3 metal4
+set CX(SP) $save_sp
+set CX(SN) [expr {-$save_sp}]
 save switch_quad
 
 # ================================================================ transconductor
-# NMOS pair 72/0.2 ng=24: units of 4 fingers of 3 um; PMOS pair 96/0.35 ng=16: 4 fingers of
-# 6 um; degeneration rppd 12/4.2 a side as four parallel units of 3 um
+# NMOS pair 72/0.2 ng=24: six units of 4 fingers of 3 um a side; PMOS pair 64/0.25 ng=16: four
+# units of 4 fingers of 4 um; degeneration rppd 24/0.5 a side as four parallel units of 6 um.
+# P units left of the axis, N units right, a dummy at each end.
 set GM_NW 3.0
 set GM_NL 0.2
 set GM_NNF 4
-set GM_NUNITS 6        ;# units per side (even)
+set GM_NUNITS 6
 set GM_PW 4.0
 set GM_PL 0.25
 set GM_PNF 4
-set GM_PUNITS 4        ;# units per side (even)
-set GM_NBANDS {0.36 0.72 0.36}
-set GM_PBANDS {0.36 0.8 0.8 0.36}
+set GM_PUNITS 4
+set GM_NBANDS {0.36 0.72}
+set GM_PBANDS {0.36 0.8}
 set GM_RW 6.0
 set GM_RL 0.5
-set GM_RUNITS 4        ;# parallel units per side (even)
+set GM_RUNITS 4
+set GM_YN -26.0
+set GM_YP -16.0
+set GM_YR -8.0
 
 edit transconductor
+set MIR 1
 array unset sp
 unit sp A RFP SP VSS
-unit sp B RFN SN VSS
 set sp(D) VSS
-set pat [concat D [abba $GM_NUNITS] D]
-mosrow sg13_lv_nmos $GM_NW $GM_NL $GM_NNF $X0 30.0 $pat [array get sp] {A B} {SP VSS SN} VSS $XL $GM_NBANDS $GAP
+set pat [concat D [lrepeat $GM_NUNITS A] D]
+mosrow sg13_lv_nmos $GM_NW $GM_NL $GM_NNF [leftrow [llength $pat] [mospitch $GM_NNF $GM_NL]] $GM_YN $pat [array get sp] {{} A} {SP VSS} VSS $XL $GM_NBANDS $GAP
 array unset sp
 unit sp A PG SP SDP
-unit sp B PG SN SDN
 set sp(D) VDD
-set pat [concat D [abba $GM_PUNITS] D]
-mosrow sg13_lv_pmos $GM_PW $GM_PL $GM_PNF $X0 42.0 $pat [array get sp] {A B} {SP SDP SDN SN} VDD $XL $GM_PBANDS $GAP
-resrow $GM_RW $GM_RL $X0 53.0 [abba $GM_RUNITS] {A {VDD SDP} B {VDD SDN}} {VDD SDP} $XL
-foreach net {SDP SDN} { column $net $CX($net) }
+set pat [concat D [lrepeat $GM_PUNITS A] D]
+mosrow sg13_lv_pmos $GM_PW $GM_PL $GM_PNF [leftrow [llength $pat] [mospitch $GM_PNF $GM_PL]] $GM_YP $pat [array get sp] {A} {SP SDP} VDD $XL $GM_PBANDS $GAP
+set SP_PMOS [lasty SP]
+set rp [expr {$GM_RW + 1.12}]
+resrow $GM_RW $GM_RL [expr {-0.56 - $GM_RW / 2.0 - ($GM_RUNITS - 1) * $rp}] $GM_YR [lrepeat $GM_RUNITS A] {A {VDD SDP}} {VDD SDP} $XL
+# SP rises on Metal5 from the PMOS row to the quad's rows
+R metal5 [expr {$SP_RISE - 0.15}] [lindex $SP_PMOS 0] [expr {$SP_RISE + 0.15}] [expr {$SW_YA + 0.18}]
+set MIR 0
 save transconductor
 
 # ================================================================ cmfb_amp
-# MOS sizes: per-finger width, length and fingers of one unit; units of a matched pair are
-# placed ABBA between dummies. The 2/1 tails and mirror are two fingers of 1 um; the 4/0.13
-# park-tail switch is one finger of 4 um, since two fingers of 2 um leave no room for two tracks.
+# MOS sizes: per-finger width, length and fingers of one unit
 set CM_PPW 2.0         ;# park pair 8/0.25 ng=4: two units of 2 x 2 a side
 set CM_PPL 0.25
 set CM_PPUNITS 2
@@ -500,7 +611,7 @@ set CM_KL 1.0
 set CM_KUNITS 5
 set CM_SW 4.0          ;# park source switches 8/0.13 ng=2 and XSO: 2 x 4
 set CM_SL 0.13
-set CM_SBANDS {0.36 0.36 0.36 0.36}
+set CM_SBANDS {0.36 0.36}
 set CM_SPW 4.0         ;# XSP 4/0.13: one finger
 set CM_LDW 3.0         ;# mirror load 12/1.5 ng=4: two units of 2 x 3 a side
 set CM_LDL 1.5
@@ -510,54 +621,75 @@ set CM_ZSL 0.13
 set CM_INW 0.5         ;# PARK inverter
 set CM_IPW 1.0
 set CM_IL 0.13
-set CM_RW 0.5          ;# sense and reference divider units, rppd 0.5/115
+set CM_RW 0.5          ;# divider units, rppd 0.5/115
 set CM_RL 115.0
 set CM_ZW 1.0          ;# zero resistor rppd 1/6
 set CM_ZL 6.0
-# MIM: {width top bottom}, placed left of the columns; those that reach BBP and BBN lowest, clear
-# of the load's straps
-set CM_CAPS {14.0 BBP XS 14.0 BBN XS 25.0 XR VSS
-             28.8 VDD CZ 28.8 VDD CZ 28.8 VDD CZ}
-set CM_Y 62.0          ;# bottom of the amplifier
+set CM_YPP -34.0       ;# park pair
+set CM_YPS -41.0       ;# park-source switches
+set CM_YK -49.0        ;# park sources
+set CM_TOP -66.0       ;# first row of the block, 10 um and more from every P or N net
+# MIM of the block: {width top bottom}, left of its columns
+set CM_CAPS {25.0 XR VSS 28.8 VDD CZ 28.8 VDD CZ 28.8 VDD CZ}
+set CM_SENSECAP 14.0   ;# feed-forward caps, BBP and BBN to XS, beside the sense divider
 
 edit cmfb_amp
-# rows from the bottom, the ones on SP and SN first; each row clears the last by 3.6 um
+# --- park rows, mirrored: park pair on SP/SN, park-source switches, park sources
+set MIR 1
+array unset sp
+unit sp A SP SENSE TP
+set sp(D) TP
+set pat [concat D [lrepeat $CM_PPUNITS A] D]
+mosrow sg13_lv_pmos $CM_PPW $CM_PPL 2 [leftrow [llength $pat] [mospitch 2 $CM_PPL]] $CM_YPP $pat [array get sp] {A} {SENSE TP} VDD $XL
+array unset sp
+unit sp A PARKB SP KP
+set sp(D) VDD
+mosrow sg13_lv_pmos $CM_SW $CM_SL 2 [leftrow 3 [mospitch 2 $CM_SL]] $CM_YPS {D A D} [array get sp] {A} {SP KP} VDD $XL $CM_SBANDS $GAP
+array unset sp
+unit sp A IBCM KP VDD
+set sp(D) VDD
+set pat [concat D [lrepeat $CM_KUNITS A] D]
+mosrow sg13_lv_pmos $CM_KW $CM_KL 2 [leftrow [llength $pat] [mospitch 2 $CM_KL]] $CM_YK $pat [array get sp] {A} {KP VDD} VDD $XL
+set MIR 0
+
+# --- the single-net block below, each row centred on the axis
 proc nextrow {w} {
-    set ::y [expr {$::y + $::lastw / 2.0 + $w / 2.0 + 3.6}]
+    set ::y [expr {$::y - $::lastw / 2.0 - $w / 2.0 - 3.6}]
     set ::lastw $w
     return $::y
 }
-set y [expr {$CM_Y + 5.0 - $CM_PPW / 2.0 - 3.6}]
+proc centred {nf l pattern} { return [midrow [llength $pattern] [mospitch $nf $l]] }
+set y [expr {$CM_TOP + $CM_LSW / 2.0 + 3.6}]
 set lastw 0.0
-
-array unset sp
-unit sp A SP SENSE TP
-unit sp B SN SENSE TP
-set sp(D) TP
-mosrow sg13_lv_pmos $CM_PPW $CM_PPL 2 $X0 [nextrow $CM_PPW] [concat D [abba $CM_PPUNITS] D] [array get sp] {A B} {SENSE TP} VDD $XL
-
-array unset sp
-unit sp A PARKB SP KP
-unit sp B PARKB SN KN
-set sp(D) VDD
-mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 [nextrow $CM_SW] {D A B D} [array get sp] {A B} {SP KP KN SN} VDD $XL $CM_SBANDS $GAP
-
-array unset sp
-unit sp A IBCM KP VDD
-unit sp B IBCM KN VDD
-set sp(D) VDD
-mosrow sg13_lv_pmos $CM_KW $CM_KL 2 $X0 [nextrow $CM_KW] [concat D [abba $CM_KUNITS] D] [array get sp] {A B} {KP VDD KN} VDD $XL
-
-array unset sp
-unit sp M VREFS PG TP
-set sp(D) TP
-mosrow sg13_lv_pmos $CM_MRW $CM_MRL 2 $X0 [nextrow $CM_MRW] [concat D [lrepeat $CM_MRUNITS M] D] [array get sp] {M} {PG TP} VDD $XL
 
 array unset sp
 unit sp A XS SENSE TO
 unit sp B XR PG TO
 set sp(D) TO
-mosrow sg13_lv_pmos $CM_LSW $CM_LSL $CM_LSNF $X0 [nextrow $CM_LSW] [concat D [abba $CM_LSUNITS] D] [array get sp] {A B} {SENSE TO PG} VDD $XL
+set pat [concat D [abba $CM_LSUNITS] D]
+mosrow sg13_lv_pmos $CM_LSW $CM_LSL $CM_LSNF [centred $CM_LSNF $CM_LSL $pat] [nextrow $CM_LSW] $pat [array get sp] {A B} {SENSE TO PG} VDD $XL
+
+array unset sp
+unit sp L SENSE SENSE VSS
+unit sp O SENSE PG VSS
+set sp(D) VSS
+set pat [concat D [abba $CM_LDUNITS L O] D]
+mosrow sg13_lv_nmos $CM_LDW $CM_LDL 2 [centred 2 $CM_LDL $pat] [nextrow $CM_LDW] $pat [array get sp] {L O} {PG VSS} VSS $XL
+
+array unset sp
+unit sp M VREFS PG TP
+set sp(D) TP
+set pat [concat D [lrepeat $CM_MRUNITS M] D]
+mosrow sg13_lv_pmos $CM_MRW $CM_MRL 2 [centred 2 $CM_MRL $pat] [nextrow $CM_MRW] $pat [array get sp] {M} {PG TP} VDD $XL
+
+array unset sp
+unit sp Z PARK PG CZ
+set sp(D) VSS
+mosrow sg13_lv_nmos $CM_ZSW $CM_ZSL 2 [centred 2 $CM_ZSL {D Z D}] [nextrow $CM_ZSW] {D Z D} [array get sp] {Z} {PG CZ} VSS $XL
+
+set y [expr {$y - $CM_ZSW / 2.0 - $CM_ZL / 2.0 - 4.0}]
+resrow $CM_ZW $CM_ZL 0.0 $y {A} {A {CZ PG}} {CZ PG} $XL
+set lastw [expr {$CM_ZL + 2.0}]
 
 # bias mirror in the middle of the operating tail, then the park tail
 array unset sp
@@ -565,131 +697,139 @@ unit sp T IBCM TOA VDD
 unit sp B IBCM IBCM VDD
 set sp(D) VDD
 set half [lrepeat [expr {$CM_TOS / 2}] T]
-mosrow sg13_lv_pmos $CM_TW $CM_TL 2 $X0 [nextrow $CM_TW] [concat D $half B $half D] [array get sp] {T B} {TOA VDD} VDD $XL
+set pat [concat D $half B $half D]
+mosrow sg13_lv_pmos $CM_TW $CM_TL 2 [centred 2 $CM_TL $pat] [nextrow $CM_TW] $pat [array get sp] {T B} {TOA VDD} VDD $XL
 array unset sp
 unit sp T IBCM TPA VDD
 set sp(D) VDD
-mosrow sg13_lv_pmos $CM_TW $CM_TL 2 $X0 [nextrow $CM_TW] [concat D [lrepeat $CM_TPS T] D] [array get sp] {T} {TPA VDD} VDD $XL
+set pat [concat D [lrepeat $CM_TPS T] D]
+mosrow sg13_lv_pmos $CM_TW $CM_TL 2 [centred 2 $CM_TL $pat] [nextrow $CM_TW] $pat [array get sp] {T} {TPA VDD} VDD $XL
 
 array unset sp
 unit sp O PARK TOA TO
 set sp(D) VDD
-mosrow sg13_lv_pmos $CM_SW $CM_SL 2 $X0 [nextrow $CM_SW] {D O D} [array get sp] {O} {TOA TO} VDD $XL
+mosrow sg13_lv_pmos $CM_SW $CM_SL 2 [centred 2 $CM_SL {D O D}] [nextrow $CM_SW] {D O D} [array get sp] {O} {TOA TO} VDD $XL
 
 array unset sp
 unit sp P PARKB TPA TP
 set sp(D) VDD
-mosrow sg13_lv_pmos $CM_SPW $CM_SL 1 $X0 [nextrow $CM_SPW] {D P D} [array get sp] {P} {TPA TP} VDD $XL
+mosrow sg13_lv_pmos $CM_SPW $CM_SL 1 [centred 1 $CM_SL {D P D}] [nextrow $CM_SPW] {D P D} [array get sp] {P} {TPA TP} VDD $XL
 
-# PARK inverter, its output on a track to the PARKB column
-set yn [expr {$y + $CM_SPW / 2.0 + 7.0}]
-set yp [expr {$yn + 6.0}]
+# PARK inverter, its output on a track to the PARKB columns
+set yp [expr {$y - $CM_SPW / 2.0 - 7.0}]
+set yn [expr {$yp - 6.0}]
 set ypb [expr {$yp + $CM_IPW / 2.0 + 2.6}]
-inverters $X0 $yn $yp $CM_INW $CM_IPW $CM_IL {PARK PARKB} [dict create PARKB $ypb]
-track PARKB $XL [expr {$X0 + 0.3}] [expr {$ypb - 0.15}] [expr {$ypb + 0.15}]
+set xi -10.0
+inverters $xi $yn $yp $CM_INW $CM_IPW $CM_IL {PARK PARKB} [dict create PARKB $ypb]
+track PARKB $XL [expr {$xi + 0.3}] [expr {$ypb - 0.15}] [expr {$ypb + 0.15}]
 
-set y [expr {$ypb + 5.0 + $CM_LDW / 2.0}]
-array unset sp
-unit sp L SENSE SENSE VSS
-unit sp O SENSE PG VSS
-set sp(D) VSS
-mosrow sg13_lv_nmos $CM_LDW $CM_LDL 2 $X0 $y [concat D [abba $CM_LDUNITS L O] D] [array get sp] {L O} {PG VSS} VSS $XL
+# reference divider below
+set yr [expr {$yn - $CM_INW / 2.0 - 4.0 - $CM_RL / 2.0 - 3.0}]
+set rp [expr {$CM_RW + 1.12}]
+resrow $CM_RW $CM_RL [expr {-1.5 * $rp}] $yr {a b g h} \
+    {a {VREFO RM1} b {XR RM1} g {XR RM2} h {VSS RM2}} {XR RM1} $XL
+set CM_END [expr {$yr - $CM_RL / 2.0 - 3.0}]
 
-set y [expr {$y + $CM_LDW / 2.0 + $CM_ZSW / 2.0 + 3.0}]
-array unset sp
-unit sp Z PARK PG CZ
-set sp(D) VSS
-mosrow sg13_lv_nmos $CM_ZSW $CM_ZSL 2 $X0 $y {D Z D} [array get sp] {Z} {PG CZ} VSS $XL
-
-set y [expr {$y + $CM_ZSW / 2.0 + $CM_ZL / 2.0 + 4.0}]
-resrow $CM_ZW $CM_ZL $X0 $y {A} {A {CZ PG}} {CZ PG} $XL
-
-
-# sense and reference dividers above the rows
-set yr [expr {$y + $CM_ZL / 2.0 + $CM_RL / 2.0 + 5.0}]
-set CM_END [expr {$yr + $CM_RL / 2.0 + 3.0}]
-resrow $CM_RW $CM_RL $X0 $yr {a b c d e f g h} \
-    {a {VREFO RM1} b {XR RM1} c {BBP XS} d {VSS XS} e {VSS XS} f {BBN XS} g {XR RM2} h {VSS RM2}} {VSS XS} $XL
-
-# MIM caps left of the columns: bottom plates on Metal5 straps, top plates on TopMetal1 straps
-# that step down to their columns
-set cy $CM_Y
+# block MIM caps left of its columns: bottom plates on Metal5 straps, top plates on TopMetal1
+set cy [expr {$CM_TOP - 6.0}]
 foreach {cw top bot} $CM_CAPS {
     set ch [expr {$cw / 2.0 + 0.6}]
-    set cx [expr {-3.0 - $ch}]
-    set cy [expr {$cy + $ch}]
+    set cx [expr {-58.0 - $ch}]
+    set cy [expr {$cy - $ch}]
     place [gen cap_cmim w $cw l $cw] $cx $cy
     R metal5 $cx [expr {$cy - 1.0}] [expr {$CX($bot) + 0.6}] [expr {$cy + 1.0}]
     R via4 [expr {$CX($bot) - 0.3}] [expr {$cy - 0.3}] [expr {$CX($bot) + 0.3}] [expr {$cy + 0.3}]
-    yext $bot $cy
+    yext $bot $cy $CX($bot)
     set yt [expr {$cy + 4.0}]
     R metal6 $cx [expr {$yt - 1.0}] [expr {$CX($top) + 1.0}] [expr {$yt + 1.0}]
     stack $CX($top) $yt 6
-    yext $top $yt
-    set cy [expr {$cy + $ch + 2.0}]
+    yext $top $yt $CX($top)
+    set cy [expr {$cy - $ch - 2.0}]
 }
 
-foreach net {TOA TO TPA TP KP KN SENSE XS XR CZ PARKB} { column $net $CX($net) }
+# --- sense divider and feed-forward caps, mirrored, beside the load caps: BBP to XS and XS to
+# ground, XS on top so that its columns run down to the sense pair
+set MIR 1
+set LD_BB 14.255       ;# the load's BBP track, shared with the divider's lower ends
+set ys [expr {$LD_BB + 0.245 + $CM_RL / 2.0}]
+set save_vss $CX(VSS)
+set CX(VSS) [dict get $TRIM_COLS VSS]
+resrow $CM_RW $CM_RL -67.62 $ys {b a} {a {XS BBP} b {XS VSS}} {XS BBP} $XL
+R metal3 -68.3 [expr {$LD_BB - 0.15}] -65.0 [expr {$LD_BB + 0.15}]
+# the ground of the load, the divider and the trim array joins the core's here
+track VSS -65.3 [expr {$save_vss + 0.6}] [expr {$LD_BB - 0.755}] [expr {$LD_BB - 0.455}]
+set CX(VSS) $save_vss
+set cw $CM_SENSECAP
+set cx -80.0
+# above the load caps' bottom-plate strap
+set cy [expr {$ys + $CM_RL / 2.0 - 4.0}]
+place [gen cap_cmim w $cw l $cw] $cx $cy
+R metal5 $cx [expr {$cy - 1.0}] [expr {$CX(XS) + 0.6}] [expr {$cy + 1.0}]
+R via4 [expr {$CX(XS) - 0.3}] [expr {$cy - 0.3}] [expr {$CX(XS) + 0.3}] [expr {$cy + 0.3}]
+yext XS $cy $CX(XS)
+set SENSECAP_X $cx
+set MIR 0
 save cmfb_amp
 
 # ================================================================ load
-# top segments 4/5.9 and lower segments 4/33 (rppd), each drawn as two parallel units of
-# half the width, P and N interleaved; caps: units of CAP_W, half of them on each side
-set LD_W 2.0           ;# width of one unit (two in parallel make the schematic's 4 um)
+# top segments 4/5.9 and lower segments 4/33 (rppd), each two parallel units of half the width;
+# caps: six units of CAP_W a side, two columns of three; P left of the axis, N right
+set LD_W 2.0
 set LD_LT 5.9
 set LD_LB 33.0
 set CAP_W 28.8
-set CAP_COLS {P N N P}
+set CAP_COLS 2
 set CAP_ROWS 3
-set LD_Y [expr {$CM_END + 5.0}]   ;# bottom of the load
+set CAP_Y 66.0         ;# bottom of the caps
+set BUS_Y 62.0         ;# TopMetal1 bus of the top plates, and BBP's stack to it
 
 edit load
-set ytop [expr {$LD_Y + $LD_LB + 3.0 + $LD_LT / 2.0 + 3.0}]
-set ybot [expr {$LD_Y + $LD_LB / 2.0 + 1.5}]
-resrow $LD_W $LD_LT $X0 $ytop {A B B A} {A {VDD TOPP} B {VDD TOPN}} {VDD TOPP} $XL
-resrow $LD_W $LD_LB $X0 $ybot {A B B A} {A {TOPP BBP} B {TOPN BBN}} {TOPP BBP} $XL
-# caps
+set MIR 1
+set CX(VDD) [dict get $TRIM_COLS VDD]
+set CX(TOPP) [dict get $TRIM_COLS TOPP]
+set CX(TOPN) $CX(TOPP)
+set ybot [expr {$LD_BB + 0.245 + $LD_LB / 2.0}]
+set ytop [expr {$ybot + $LD_LB / 2.0 + $LD_LT / 2.0 + 4.5}]
+set lp [expr {$LD_W + 1.12}]
+set lx0 [expr {-0.56 - $LD_W / 2.0 - $lp}]
+resrow $LD_W $LD_LT $lx0 $ytop {A A} {A {VDD TOPP}} {VDD TOPP} $XL
+resrow $LD_W $LD_LB $lx0 $ybot {A A} {A {TOPP BBP}} {TOPP BBP} $XL
 set cdef [gen cap_cmim w $CAP_W l $CAP_W]
 set cp [expr {$CAP_W + 1.45}]
 set ch [expr {$CAP_W / 2.0 + 0.6}]
-set xc0 [expr {$X0 + $ch}]
-set yc0 [expr {$ytop + $LD_LT / 2.0 + 3.0 + $ch + 2.0}]
-set ncol [llength $CAP_COLS]
-set xcl [expr {$xc0 + ($ncol - 1) * $cp}]
+set xc0 [expr {-1.0 - $ch}]
+set yc0 [expr {$CAP_Y + $ch}]
+set xcl [expr {$xc0 - ($CAP_COLS - 1) * $cp}]
 set ycl [expr {$yc0 + ($CAP_ROWS - 1) * $cp}]
-for {set c 0} {$c < $ncol} {incr c} {
+for {set c 0} {$c < $CAP_COLS} {incr c} {
     for {set r 0} {$r < $CAP_ROWS} {incr r} {
-        place $cdef [expr {$xc0 + $c * $cp}] [expr {$yc0 + $r * $cp}]
+        place $cdef [expr {$xc0 - $c * $cp}] [expr {$yc0 + $r * $cp}]
     }
 }
-# bottom plates: one Metal5 sheet, tied to the VSS column
-R metal5 [expr {$xc0 - $ch}] [expr {$yc0 - $ch}] [expr {$xcl + $ch}] [expr {$ycl + $ch}]
-R metal5 [expr {$CX(VSS) - 0.6}] [expr {$yc0 - 1.0}] [expr {$xc0 - $ch}] [expr {$yc0 + 1.0}]
-R via4 [expr {$CX(VSS) - 0.3}] [expr {$yc0 - 0.3}] [expr {$CX(VSS) + 0.3}] [expr {$yc0 + 0.3}]
-yext VSS $yc0
-# top plates: TopMetal1 straps down each column, TopMetal2 buses above (P) and below (N)
-set ybp [expr {$ycl + $ch + 4.0}]
-set ybn [expr {$yc0 - $ch - 4.0}]
-set c 0
-foreach side $CAP_COLS {
-    set x [expr {$xc0 + $c * $cp}]
-    set yb [expr {$side eq "P" ? $ybp : $ybn}]
-    R metal6 [expr {$x - 1.0}] [tcl::mathfunc::min $yc0 [expr {$yb - 1.0}]] [expr {$x + 1.0}] [tcl::mathfunc::max $ycl [expr {$yb + 1.0}]]
-    R via6 [expr {$x - 1.0}] [expr {$yb - 1.0}] [expr {$x + 1.0}] [expr {$yb + 1.0}]
-    incr c
+# bottom plates: one Metal5 sheet a side, tied to the VSS column
+set xv [dict get $TRIM_COLS VSS]
+set ym [expr {($yc0 + $ycl) / 2.0}]
+R metal5 [expr {$xcl - $ch}] [expr {$yc0 - $ch}] [expr {$xc0 + $ch}] [expr {$ycl + $ch}]
+R metal5 [expr {$xv - 0.6}] [expr {$ym - 1.0}] [expr {$xcl - $ch}] [expr {$ym + 1.0}]
+R via4 [expr {$xv - 0.3}] [expr {$ym - 0.3}] [expr {$xv + 0.3}] [expr {$ym + 0.3}]
+yext VSS $ym $xv
+# top plates: TopMetal1 straps down each column to the bus, which takes the feed-forward cap too
+for {set c 0} {$c < $CAP_COLS} {incr c} {
+    set x [expr {$xc0 - $c * $cp}]
+    R metal6 [expr {$x - 1.0}] [expr {$BUS_Y - 1.0}] [expr {$x + 1.0}] $ycl
 }
-foreach side {P N} net {BBP BBN} yb [list $ybp $ybn] {
-    R metal7 [expr {$CX($net) - 1.5}] [expr {$yb - 1.5}] [expr {$xcl + 1.5}] [expr {$yb + 1.5}]
-    stack $CX($net) $yb 7
-    yext $net $yb
-}
+R metal6 [expr {$SENSECAP_X - 1.0}] [expr {$BUS_Y - 1.0}] [expr {$SENSECAP_X + 1.0}] [expr {$ys + $CM_RL / 2.0 - 4.0}]
+R metal6 [expr {$SENSECAP_X - 1.0}] [expr {$BUS_Y - 1.0}] [expr {$CX(BBP) + 1.0}] [expr {$BUS_Y + 1.0}]
+stack $CX(BBP) $BUS_Y 6
+yext BBP $BUS_Y $CX(BBP)
+set MIR 0
 save load
 
 # ================================================================ trim_array
 # bit switches: PMOS, fingers of TR_SWW at TR_SWL, 2^k fingers for bit k (bit 0: two of half
-# width); fixed N switch as bit 5. Shunt units rppd TR_RW / TR_RL, 2^k for bit k, 32 on N, and a
-# series pair on P behind a bit 0 switch whose gate is CAL. Inverters: NMOS TR_INW, PMOS TR_IPW,
-# one finger each.
+# width). Shunt units rppd TR_RW / TR_RL, 2^k for bit k, and a series pair behind a bit 0
+# switch whose gate is CAL. Inverters: NMOS TR_INW, PMOS TR_IPW, one finger each. The N side is
+# the mirror image, its inputs tied to code 32 and its half unit off.
 set TR_SWW 12.0
 set TR_SWL 0.13
 set TR_RW 0.5
@@ -697,44 +837,40 @@ set TR_RL 37.53
 set TR_INW 0.5
 set TR_IPW 1.0
 set TR_IL 0.13
-set TR_YR -32.0        ;# centre of the shunt row
-set TR_YS -66.0        ;# centre of the switch row
-set TR_YP -84.0        ;# centre of the inverters' PMOS row
-set TR_YN -90.0        ;# centre of the inverters' NMOS row
-set TR_XR [expr {$X0 + 16.0}]   ;# shunt row start (the inverters' outputs rise left of it)
+set TR_YR 238.0        ;# centre of the shunt row
+set TR_YS 204.0        ;# centre of the switch row
+set TR_YP 186.0        ;# centre of the inverters' PMOS row
+set TR_YN 180.0        ;# centre of the inverters' NMOS row
+set TR_X0 -122.0       ;# inverters and switches start here
+set TR_XR [expr {$TR_X0 + 16.0}]   ;# shunt row start (the inverters' outputs rise left of it)
+set TR_TIE 168.0       ;# the N side's ties to code 32, under the inverters
 
 edit trim_array
-# --- shunt row: bit groups then the N shunt, tops on TOPP (near) and TOPN (far)
+set MIR 1
+set X0 $TR_X0
+foreach {net x} $TRIM_COLS { set CX($net) $x; set CX([twin $net]) $x }
+# --- shunt row: bit groups, tops on TOPP
 set rdef [gen rppd w $TR_RW l $TR_RL bar 0]
 extblock $rdef $TR_RW $TR_RL
 set rpitch [expr {$TR_RW + 1.12}]
 set groups {}
-for {set k 0} {$k < 6} {incr k} { lappend groups S$k [expr {1 << $k}] TOPP }
-lappend groups SNT 32 TOPN
-set nres 0
-foreach {net cnt top} $groups { incr nres $cnt }
-incr nres 2
+for {set k 0} {$k < 6} {incr k} { lappend groups S$k [expr {1 << $k}] }
+set nres 2
+foreach {net cnt} $groups { incr nres $cnt }
 set xrr [expr {$TR_XR + ($nres - 1) * $rpitch + 1.0}]
 set TR_XEND [expr {$xrr + 1.0}]
 set yt [expr {$TR_YR + $TR_RL / 2.0 + 0.245}]
-set ytf [expr {$TR_YR + $TR_RL / 2.0 + 0.85}]
 set yb [expr {$TR_YR - $TR_RL / 2.0 - 0.245}]
 track TOPP $XL $xrr [expr {$yt - 0.15}] [expr {$yt + 0.15}]
-track TOPN $XL $xrr [expr {$ytf - 0.15}] [expr {$ytf + 0.15}]
 set hx [expr {$TR_RW / 2.0 - 0.07}]
 set i 0
 set drops {}
-foreach {net cnt top} $groups {
+foreach {net cnt} $groups {
     set xa [expr {$TR_XR + $i * $rpitch}]
     for {set u 0} {$u < $cnt} {incr u} {
         set xc [expr {$TR_XR + $i * $rpitch}]
         place $rdef $xc $TR_YR
-        if {$top eq "TOPP"} {
-            R via2 [expr {$xc - $hx + 0.05}] [expr {$yt - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yt + 0.1}]
-        } else {
-            R metal2 [expr {$xc - 0.15}] $yt [expr {$xc + 0.15}] [expr {$ytf + 0.15}]
-            R via2 [expr {$xc - 0.15}] [expr {$ytf - 0.1}] [expr {$xc + 0.15}] [expr {$ytf + 0.1}]
-        }
+        R via2 [expr {$xc - $hx + 0.05}] [expr {$yt - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yt + 0.1}]
         R via2 [expr {$xc - $hx + 0.05}] [expr {$yb - 0.1}] [expr {$xc + $hx - 0.05}] [expr {$yb + 0.1}]
         # the generator's pads are under Metal2's minimum area at this width
         R metal2 [expr {$xc - $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.055}] [expr {$xc + $hx}] [expr {$TR_YR + $TR_RL / 2.0 + 0.5}]
@@ -768,9 +904,8 @@ R via3 [expr {$xb - 0.3}] [expr {$yt - 0.15}] [expr {$xb + 0.3}] [expr {$yt + 0.
 set swdevs {}
 lappend swdevs S0 G0 2 [expr {$TR_SWW / 2.0}]
 for {set k 1} {$k < 6} {incr k} { lappend swdevs S$k G$k [expr {1 << $k}] $TR_SWW }
-lappend swdevs SNT VSS 32 $TR_SWW
 lappend swdevs SH CAL 2 [expr {$TR_SWW / 2.0}]
-set inner {S5 S4 S3 S0 VDD SH S1 S2 SNT}
+set inner {S5 S4 S3 S0 VDD SH S1 S2}
 set p [expr {$TR_SWL + 0.38}]
 set span [expr {$TR_SWW / 2.0 - 0.19}]
 set t 0.8
@@ -781,7 +916,7 @@ foreach net $inner {
     track $net $XL $TR_XEND [expr {$ytop - $t}] $ytop
     incr i
 }
-set gnets {G0 G1 G2 G3 G4 G5 CAL VSS}
+set gnets {G0 G1 G2 G3 G4 G5 CAL}
 set i 0
 foreach net $gnets {
     set y [expr {$TR_YS + $TR_SWW / 2.0 + 0.9 + $i * 0.55}]
@@ -791,7 +926,6 @@ foreach net $gnets {
 }
 set ybk [expr {$TR_YS - $TR_SWW / 2.0 - 0.75}]
 set x [expr {$X0 - 0.6}]
-set bulkx {}
 foreach {dn gn nf w} $swdevs {
     set rx [expr {$nf * $p / 2.0 + 0.51}]
     set xc [expr {$x + $rx}]
@@ -838,6 +972,24 @@ foreach {net xd} $drops {
 set rise {}
 foreach out {G0 G1 G2 G3 G4 G5} { dict set rise $out $gy($out) }
 inverters $X0 $TR_YN $TR_YP $TR_INW $TR_IPW $TR_IL {T0 G0 T1 G1 T2 G2 T3 G3 T4 G4 T5 G5} $rise
+foreach net {T0 T1 T2 T3 T4 T5 CAL} { yext $net $TR_TIE }
+set MIR 0
+
+# the N side's inputs: bits 0 to 4 low (off), bit 5 high (on), the half unit's gate high (off)
+set yv [expr {$TR_TIE + 1.0}]
+R metal3 [expr {-$CX(VSS) - 0.3}] [expr {$yv - 0.15}] [expr {-$CX(T4) + 0.3}] [expr {$yv + 0.15}]
+foreach net {VSS T0 T1 T2 T3 T4} {
+    set x [expr {-$CX($net)}]
+    R via3 [expr {$x - 0.3}] [expr {$yv - 0.15}] [expr {$x + 0.3}] [expr {$yv + 0.15}]
+}
+yext VSS $yv $CX(VSS)
+set yd $TR_TIE
+R metal3 [expr {-$CX(VDD) - 0.3}] [expr {$yd - 0.15}] [expr {-$CX(CAL) + 0.3}] [expr {$yd + 0.15}]
+foreach net {VDD T5 CAL} {
+    set x [expr {-$CX($net)}]
+    R via3 [expr {$x - 0.3}] [expr {$yd - 0.15}] [expr {$x + 0.3}] [expr {$yd + 0.15}]
+}
+yext VDD $yd $CX(VDD)
 save trim_array
 
 
@@ -846,23 +998,23 @@ edit mixer_core
 foreach part {switch_quad transconductor cmfb_amp load trim_array} {
     getcell $part child 0 0 parent 0 0
 }
-set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS VREFO IBCM PARK CAL}
-foreach net {VSS VDD SP SN PG LOP LON RFP RFN BBP BBN TOPP TOPN T0 T1 T2 T3 T4 T5 CAL PARK VREFS VREFO IBCM} {
-    if {[info exists ::TR($net)] || [info exists ::YEXT($net)]} {
-        if {$net eq "SN"} {
-            # SN stays on Metal5 from its tracks, away from the SP column on Metal4
-            column $net $CX($net) 0.3 metal5
-        } else {
-            column $net $CX($net) [expr {[lsearch $THIN $net] >= 0 ? 0.3 : 0.6}]
-        }
-    }
+# columns: the mirrored ones, then the block's own
+set MIR 1
+foreach {net x cw} {SP -30.0 0.3 SDP -31.8 0.6 KP -33.0 0.6 RFP -34.2 0.6
+                    PG -38.0 0.6 SENSE -39.2 0.6 TP -40.4 0.6 IBCM -41.6 0.6 PARKB -42.8 0.6
+                    VDD -44.0 0.6 VSS -45.2 0.6 XS -70.0 0.6 LOP -8.3 0.6 LON -9.5 0.6 BBP -12.0 0.6} {
+    column $net $x $cw
 }
+foreach {net x} $TRIM_COLS { column $net $x }
+set MIR 0
+foreach net {TOA TO TPA CZ XR VREFO VREFS PARK} { column $net [expr {-47.6 - 1.2 * [lsearch {TOA TO TPA CZ XR VREFO VREFS PARK} $net]}] }
+set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS VREFO IBCM PARK CAL}
 set n 0
 foreach net $ports {
     incr n
-    if {[info exists ::COL($net)]} { portlabel $net $n }
+    portlabel $net $n
 }
-foreach net {SP SN PG} { if {[info exists ::COL($net)]} { portlabel $net } }
+foreach net {SP SN PG TOPP TOPN SDP SDN KP KN SENSE XS XR CZ TO TP TOA TPA PARKB} { portlabel $net }
 save mixer_core
 writeall force
 write_extblocks
