@@ -451,6 +451,47 @@ check limits_max {*}[same_numbers [limit_of $limits load_imbalance max] -40]
 check limits_both {*}[same_numbers [list [limit_of $limits trim_step min] [limit_of $limits trim_step max]] {0.1 0.35}]
 check limits_no_bound_refused {*}[refused {limit_of $limits conv_gain max} "the limits give row conv_gain no max"]
 
+# coupling symmetry of the extracted core: a symmetric netlist, one asymmetry in both orders, terms that one
+# symmetry alone sees, a trim bit and VDD, then netlists that must fail
+proc symmetry {arguments} {
+    set status [catch {exec tclsh [file join $::root layout pair_symmetry.tcl] {*}$arguments 2>@1} output]
+    return [list $status $output]
+}
+
+foreach {netlist pn lo} {symmetric 0 0 known 0.35 0.35 reversed 0.35 0.35 cross 0.3 0 lo_only 0 0.3 trim_bit 0 0 supply 0.5 0} {
+    lassign [symmetry symmetry_$netlist.spice] status output
+    set found [figures $output]
+    check symmetry_${netlist}_pn {*}[near $found pn_ff $pn 1e-9]
+    check symmetry_${netlist}_lo {*}[near $found lo_ff $lo 1e-9]
+}
+lassign [symmetry symmetry_symmetric.spice] status output
+check symmetry_symmetric_no_pair [expr {[regexp -all {worst pair: none} $output] == 2}] "gave $output"
+lassign [symmetry symmetry_known.spice] status output
+foreach name {pn lo} {
+    check symmetry_known_${name}_pair [regexp "$name worst pair: C\\(BBP, pg\\) 1.0000 fF against C\\(BBN, pg\\) 0.6500 fF" $output] "gave $output"
+}
+lassign [symmetry symmetry_reversed.spice] status output
+check symmetry_reversed_pair [regexp {pn worst pair: C\(BBP, pg\) 0.6500 fF against C\(BBN, pg\) 1.0000 fF} $output] "gave $output"
+lassign [symmetry symmetry_cross.spice] status output
+check symmetry_cross_pair [regexp {pn worst pair: C\(BBP, sp\) 0.5000 fF against C\(BBN, sn\) 0.8000 fF} $output] "gave $output"
+lassign [symmetry symmetry_lo_only.spice] status output
+check symmetry_lo_only_pair [regexp {lo worst pair: C\(LOP, sp\) 0.9000 fF against C\(LON, sp\) 0.6000 fF} $output] "gave $output"
+
+set env(SIGNOFF_NETLIST) symmetry_known.spice
+lassign [symmetry {}] status output
+unset env(SIGNOFF_NETLIST)
+check symmetry_from_environment {*}[near [figures $output] pn_ff 0.35 1e-9]
+
+foreach {netlist message} {missing {listed nets not in the netlist: xamp_parkb$} garbled {:48: unparsed capacitor: C21 BBP pg 1,0f$}
+    empty {: no capacitors$} none {can't read the netlist}} {
+    lassign [symmetry symmetry_$netlist.spice] status output
+    set given [dict keys [figures $output]]
+    check symmetry_${netlist}_fails [expr {$status == 1 && [llength $given] == 0 && [regexp -line "^Error: .*$message" $output]}] \
+        "gave $output"
+}
+lassign [symmetry {}] status output
+check symmetry_no_netlist_fails [expr {$status == 1 && [regexp {SIGNOFF_NETLIST is not set} $output]}] "gave $output"
+
 # flow: router DRC reports and OpenSTA logs, worst of two in both orders, garbled and missing inputs
 source [file join $root flow run.tcl]
 
