@@ -3,6 +3,12 @@
 
 set ports {VDD VSS RFP RFN LOP LON BBP BBN T0 T1 T2 T3 T4 T5 VREFS VREFO IBCM PARK CAL}
 
+# RF, LO, SP/SN, baseband, top and loop nets, by their labels in the top cell
+set listed {
+    RFP RFN LOP LON BBP BBN IBCM VREFO VREFS PARK
+    SP SN PG TOPP TOPN SDP SDN KP KN SENSE XS XR CZ TO TP TOA TPA PARKB
+}
+
 crashbackups stop
 drc off
 cd build/layout
@@ -13,8 +19,7 @@ flatten mixer_core_flat
 load mixer_core_flat
 select top cell
 
-# Fingers in parallel become one device, which draws the mismatch of their whole area. Coupling
-# under 0.2 fF is dropped; it is a few per cent of the total and most of the simulator's nodes.
+# Fingers in parallel become one device, which draws the mismatch of their whole area.
 extract no resistance
 extract do aliases
 extract all
@@ -40,7 +45,7 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice merge aggressive
-ext2spice cthresh 0.2
+ext2spice cthresh 0
 ext2spice -o mixer_core_flat.spice
 
 # schematic's port order on the subcircuit line, and each MOS merged by Magic as M copies written as
@@ -73,12 +78,27 @@ proc halves {node} {
     return [list [list $node 1.0]]
 }
 
+# Every capacitor at a listed net is kept, however small, because the pair symmetry of the core
+# rests on those couplings. Under 0.2 fF between two other nets it is dropped: a few per cent of
+# the total, and most of the simulator's nodes. A body counts as listed when one of its ends is.
+proc on_listed {node} {
+    foreach half [halves $node] {
+        if {[string toupper [lindex $half 0]] in $::listed} {
+            return 1
+        }
+    }
+    return 0
+}
+
 set input [open mixer_core_flat.spice r]
 set text [string map [list "\n+" ""] [read $input]]
 close $input
 set output [open mixer_core.sim.spice w]
 puts $output "* mixer_core from layout/extract.tcl (generated, not committed)"
 set capacitors {}
+set femtofarads [dict create {} 1e15 f 1 p 1e3 n 1e6]
+set kept 0
+set dropped 0
 foreach line [split $text \n] {
     if {[string match ".subckt mixer_core_flat*" $line]} {
         foreach port $ports {
@@ -104,19 +124,24 @@ foreach line [split $text \n] {
         set line [join $fields " "]
     }
     if {[regexp {^C[0-9]+ (\S+) (\S+) ([0-9.eE+-]+)([fpn]?)( \$ \*\*FLOATING)?$} $line -> a b value unit]} {
+        if {$value * [dict get $femtofarads $unit] < 0.2 && ![on_listed $a] && ![on_listed $b]} {
+            incr dropped
+            continue
+        }
+        incr kept
         foreach pa [halves $a] {
             foreach pb [halves $b] {
                 lassign $pa na wa
                 lassign $pb nb wb
                 if {$na ne $nb} {
-                    lappend capacitors "$na $nb [expr {$value * $wa * $wb}]$unit"
+                    lappend capacitors "[lsort [list $na $nb]] [expr {$value * $wa * $wb}]$unit"
                 }
             }
         }
         continue
     }
     if {[string match .ends* $line]} {
-        # ext2spice also orders the capacitors differently from run to run
+        # ext2spice also orders the capacitors, and the two ends of each, differently from run to run
         set count 0
         foreach capacitor [lsort $capacitors] {
             puts $output "C[incr count] $capacitor"
@@ -137,5 +162,14 @@ foreach token [regexp -all -inline {\S+} $written] {
         puts stderr "Error: rppd body $token is still in the simulation netlist"
         exit 1
     }
+}
+
+# A listed net without a label comes out under a cell path, so its small couplings are dropped.
+set names [lsort -unique [lmap token [regexp -all -inline {\S+} $written] {string toupper $token}]]
+set unlabelled [lmap net $listed {if {$net in $names} continue; set net}]
+puts "mixer_core.sim.spice: [llength [regexp -all -line -inline {^C} $written]] capacitors from $kept of\
+    [expr {$kept + $dropped}] extracted ($dropped under 0.2 fF between other nets dropped)"
+if {[llength $unlabelled] > 0} {
+    puts "mixer_core.sim.spice: listed nets without a label, their couplings under 0.2 fF dropped: $unlabelled"
 }
 quit -noprompt
