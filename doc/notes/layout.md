@@ -25,3 +25,29 @@ Failures met while drawing mixer_core with `layout/mixer_core.tcl`, with cause a
 | pSD.i (8), V2.c1 (4) and M2.b (8) at the park pair, drawn with one gate contact a unit (`botc 0` on the units gated from above, `topc 0` on the others) to take 1.3 fF off SP and SN | the open poly ends lack pSD, as at the trim inverters. The Metal2 rules fail where the gate's via2 meets the single bar, which was not analysed further | both gate contacts kept |
 | The cmfb bench's operating point hit a singular matrix on the extracted core and fell back to ngspice's transient start | Magic gives each rppd body a node of its own, joined to the rest by capacitance alone, so 122 nodes floated and their substrate capacitance was lost | `layout/extract.tcl` splits every capacitor at a body in halves to the resistor's two ends |
 | The extracted netlist differed from run to run in its net names and element order, though not in its devices or capacitances, so two builds of one commit could pivot and converge differently | Magic writes the coupling lines of the .ext in a varying order, and ext2spice orders its capacitors from a hash | `layout/extract.tcl` sorts the .ext coupling block before ext2spice and the capacitors on output; two builds now give the same file byte for byte |
+
+## The first core's product, coupling by coupling
+
+Without mismatch, the first drawn core's two-tone product comes from two couplings between the baseband and the loop: PG to BBN, and XR (the reference input of the load-sense pair) to BBP. Each one puts part of the tones' differential output at 100 and 102 MHz (4.5 mV a side at the loads) on PG as common mode. The PMOS pair passes that ripple on to SP and SN, and the switch pairs mix it with the RF swing at their common sources into a differential output at the tones' difference. PG's 10.25 fF to BBN makes 37.7 uV of the 2 MHz product (3.7 uV per fF). XR's 6.12 fF to BBP against 1.08 fF to BBN makes 22.4 uV (4.4 uV per fF of difference) with the opposite sign, because the sense pair inverts from XR to PG, so the drawn core reads the difference of the two. The other 20 couplings between the baseband and cmfb_amp's nodes (11.0 fF in all) move the product by 0.12 uV.
+
+All runs are at tt without mismatch with the code forced to 32, on commit 165f2a4, using the deck as it stands, which reads the product at 2 MHz (the figures recorded earlier for this core were at 1 MHz). Run 1 is `signoff sim signoff/huenull.toml two_tone --corner tt --samples 0 --at code=32 --out DIR`. Runs 2 to 11 are scratch copies of its run folder, with only the named change to mixer_core in the copy's cells.spice and with the loop's nodes saved. Each copy was run as signoff runs the deck (`SPICE_USERINIT_DIR=DIR/spice ngspice -b run.sp` in the copy), and none of these edits is committed. Product and load common mode are the deck's own im2_diff_uv and im2_cm_uv. The phase of the product and the ripple on PG come from a correlation over the same window (0.15 to 0.65 us) by a scratch script, which reproduces the deck's figures. In build/layout/mixer_core.sim.spice XR is the node cmfb_amp_0/cap_cmim_4ZU3G2_0.C1 and XS is cmfb_amp_0/cap_cmim_KESZ7F_0.C2. Each run took 480 to 566 CPU-seconds.
+
+| Run | Change in mixer_core | Product at 2 MHz (uV) | Phase (deg) | Load common mode (uV) | PG at 100 MHz (uV) |
+|---|---|---|---|---|---|
+| 1 | none | 12.10 | | 59.09 | |
+| 2 | none, loop nodes saved | 12.10 | 166 | 59.09 | 54.1 |
+| 3 | PG to BBN (10.25 fF) removed | 25.56 | -14 | 58.93 | 31.9 |
+| 4 | XR to BBP (6.12 fF) and to BBN (1.08 fF) removed | 34.48 | 166 | 58.45 | 51.2 |
+| 5 | 10.25 fF added from PG to BBP, equal to PG to BBN | 25.25 | -14 | 59.07 | 31.2 |
+| 6 | PG to BBN doubled to 20.5 fF | 48.18 | 166 | 59.26 | 100.8 |
+| 7 | the other 20 couplings from BBP and BBN to cmfb_amp's nodes removed (XS, SENSE, TP, TO, CZ, the divider midpoints, KP, KN, PARKB, IBCM, PARK) | 11.98 | 167 | 59.08 | 54.1 |
+| 8 | 30 nA at 102 MHz into PG | 25.15 | 85 | 59.05 | 54.0 (103.1 at 102 MHz) |
+| 9 | 0.5 uA at 102 MHz into each of SP and SN | 49.31 | -100 | 59.10 | 54.2 |
+| 10 | 0.2 uA at 102 MHz into each of BBP and BBN | 7.62 | -90 | 59.06 | 54.1 |
+| 11 | the couplings of runs 3 and 4 both removed | 3.41 | -10 | 58.38 | 4.3 |
+
+The PG coupling acts only through the baseband's differential swing. Equalising it (run 5) gives the product of removing it (run 3) within 0.3 uV, whereas the LO and RF-frequency ripple on BBN is common mode and would have doubled. PG does carry 1.31 mV at twice the LO frequency and 26 uV at the LO frequency, from SP/SN through the PMOS pair's gate capacitance, but no run moved either by more than 2.5 %. The product scales with the coupling (run 6 reads 48.18 uV where adding run 3's part once more gives 49.76 uV), and the parts add (run 11 reads 3.41 uV at -10 degrees where runs 3 and 4 predict 3.18 uV at -14 degrees).
+
+Every run is accounted for by the ripple on PG at the tones' offset. Fitted over runs 3 and 4, the product is 0.49 uV per uV of PG ripple at each of 100 and 102 MHz, and a tone injected at PG with no coupling changed (run 8) gives 0.488 uV per uV, at the fitted phase within 0.4 degrees. XR's coupling therefore works only through the ripple that the sense pair leaves on PG, and not through a nonlinearity of the loop itself. The injections at SP/SN and at the loads (runs 9 and 10) locate the nonlinearity. Per uV of common-mode ripple at SP/SN the product is 0.258, 0.257 and 0.268 uV in runs 8, 9 and 10, while per uV at PG it is 0.49, 1.12 and 0.50. A fit over the three gives 0.258 uV per uV at SP/SN, 0.003 per uV at PG and 0.02 per uV of load common mode. The PMOS pair only carries the ripple to SP/SN, and the switch pairs make the product: their square law multiplies the common-mode ripple at the common source with the RF swing there, 17.4 mV a side at 2.24 GHz in run 2, and the LO folds the result to the tones' difference.
+
+At this gain, 60 dBm needs the product under 1.55 uV, so PG's ripple at each tone offset must stay near 1 uV. A symmetric core must therefore hold PG's couplings to BBP and BBN equal within about 0.1 fF, and XR's as well, since each 0.1 fF of difference makes 0.4 uV. Routing the baseband clear of PG, XR and the reference divider is the simpler way to get there. Run 11 still reads 3.41 uV, where the schematic core reads 0.46 uV at code 31, so the rest of the wiring must become symmetric as well.
