@@ -93,7 +93,8 @@ XR5_31 S5 TOPP VSS rppd w=0.5u l=37.53u b=0
 
 * N side
 * the same six-bit array and half unit, held at code 32 with the half unit off, so that TOPN sees
-* the shunts, switches and wiring that TOPP sees at the centre code
+* the shunts, switches and wiring that TOPP sees at the centre code. The half unit's gate is bit 0's
+* gate line, which is high, like the P side's CAL a trim line rather than a supply.
 XINN0 NG0 VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIPN0 NG0 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINN1 NG1 VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -175,7 +176,7 @@ XRN5_28 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
 XRN5_29 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
 XRN5_30 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
 XRN5_31 NS5 TOPN VSS rppd w=0.5u l=37.53u b=0
-XSWNH NSH VDD VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XSWNH NSH NG0 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XRNH_0 NSH NHM VSS rppd w=0.5u l=37.53u b=0
 XRNH_1 NHM TOPN VSS rppd w=0.5u l=37.53u b=0
 

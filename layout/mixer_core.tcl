@@ -528,6 +528,8 @@ proc crossing {yc layer1 layer2} {
 edit switch_quad
 set save_sp $CX(SP)
 set CX(SP) $SP_RISE
+# both LO lines' tracks start at the outer column, so that they are equally long
+set CX(LOP) $CX(LON)
 set CX(SN) [expr {-$SP_RISE}]
 set pitch [mospitch $SW_NF $SW_L]
 set x0 [leftrow 3 $pitch $SW_AXIS]
@@ -547,6 +549,7 @@ crossing $SW_YA metal4 metal3
 crossing $SW_YB metal3 metal4
 set CX(SP) $save_sp
 set CX(SN) [expr {-$save_sp}]
+set CX(LOP) -8.3
 save switch_quad
 
 # ================================================================ transconductor
@@ -975,7 +978,8 @@ inverters $X0 $TR_YN $TR_YP $TR_INW $TR_IPW $TR_IL {T0 G0 T1 G1 T2 G2 T3 G3 T4 G
 foreach net {T0 T1 T2 T3 T4 T5 CAL} { yext $net $TR_TIE }
 set MIR 0
 
-# the N side's inputs: bits 0 to 4 low (off), bit 5 high (on), the half unit's gate high (off)
+# the N side's inputs: bits 0 to 4 low (off), bit 5 high (on); the half unit's gate goes to bit
+# 0's gate line, which is high, so that like CAL it is a trim line and not a supply
 set yv [expr {$TR_TIE + 1.0}]
 R metal3 [expr {-$CX(VSS) - 0.3}] [expr {$yv - 0.15}] [expr {-$CX(T4) + 0.3}] [expr {$yv + 0.15}]
 foreach net {VSS T0 T1 T2 T3 T4} {
@@ -984,12 +988,17 @@ foreach net {VSS T0 T1 T2 T3 T4} {
 }
 yext VSS $yv $CX(VSS)
 set yd $TR_TIE
-R metal3 [expr {-$CX(VDD) - 0.3}] [expr {$yd - 0.15}] [expr {-$CX(CAL) + 0.3}] [expr {$yd + 0.15}]
-foreach net {VDD T5 CAL} {
+R metal3 [expr {-$CX(VDD) - 0.3}] [expr {$yd - 0.15}] [expr {-$CX(T5) + 0.3}] [expr {$yd + 0.15}]
+foreach net {VDD T5} {
     set x [expr {-$CX($net)}]
     R via3 [expr {$x - 0.3}] [expr {$yd - 0.15}] [expr {$x + 0.3}] [expr {$yd + 0.15}]
 }
 yext VDD $yd $CX(VDD)
+set xg 123.5
+R metal4 [expr {$xg - 0.3}] [expr {$gy(G0) - 0.15}] [expr {$xg + 0.3}] [expr {$gy(CAL) + 0.15}]
+foreach net {G0 CAL} {
+    R via3 [expr {$xg - 0.3}] [expr {$gy($net) - 0.15}] [expr {$xg + 0.3}] [expr {$gy($net) + 0.15}]
+}
 save trim_array
 
 
