@@ -292,3 +292,78 @@ circuit (doc/two_tone.md, section on the switching stage's product).
        change, not built.
      - ``iip2_transistors_mismatch`` in CI; the runs in doc/two_tone.md; ``iip2_switch_mismatch`` in
        ``signoff/pending``
+
+Fifth round: the drawing about one axis
+---------------------------------------
+
+Before mixer_core was redrawn, the layout plan was written out (the P half left of the axis and its
+mirror image right, the quad in two cross-coupled rows, LO entering horizontally and RF vertically,
+the amplifier's single-net block below the core, the loop's single nets as trees that are their own
+mirror images, and the trim array's N side as the same array held at code 32) and read by one
+reviewer against the specification alone. The first finding changed the plan itself: an exact
+mirror cannot hold a pair in common centroid across the axis, because a P net crossing the axis
+would meet its N twin at the same point on the same layer, so each pair's halves are mirror images
+beside the axis and only the quad's baseband lines cross it. The review's cases follow, with what
+was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 35. 60 dBm needs at most 1.55 uV of product for 10 mV tones at this gain; the devices alone
+       give 1.12 uV, so the wiring has about 0.43 uV, under 1 fF of unequal coupling in phase.
+     - high
+     - The target for the drawing is the product itself, not the symmetry figure. The redrawn core
+       reads 0.35 uV at tt after calibration (73.5 dBm).
+     - ``iip2_transistors`` in CI; the ss_cold and ff_hot runs in doc/layout.md
+   * - 36. 0.2 fF a pair does not bound the sum over many pairs, and the couplings differ in weight.
+     - high
+     - The couplings that make the product were found first (doc/notes/layout.md, the first core
+       coupling by coupling): PG and XR against BBP and BBN, about 4 uV per fF of difference, the
+       other twenty baseband-to-loop couplings 0.12 uV in all. PG's tree and XR's block are drawn so
+       that those differences vanish by construction, and the product is the gate.
+     - ``pair_symmetry_pn``, ``pair_symmetry_lo`` print their worst pairs; ``iip2_transistors``
+   * - 37. The second symmetry cannot be exact: LOP and LON each join the quad's two rows, so their
+       joins stand at different x.
+     - medium
+     - The quad's rows are each other's mirror image with LOP and LON exchanged; the two LO lines'
+       tracks are drawn equally long, and only their joins differ in position.
+     - ``pair_symmetry_lo`` (0.12 fF)
+   * - 38. The baseband crossing at the axis breaks the mirror on one layer in each row.
+     - medium
+     - BBP crosses on Metal4 in row A and on Metal3 in row B, BBN the other way, so each line has
+       one crossing on each layer.
+     - ``pair_symmetry_pn``
+   * - 39. The N side's array matches the P side only at code 32, and in operation the P side's
+       half unit is on and the N twin off.
+     - medium
+     - Held as planned, since the calibration ends near code 32 and the half unit is part of its
+       rounding. The product at codes 0 and 63 was run once outside CI.
+     - doc/layout.md, two-tone at forced codes; ``trim_code_product`` in ``signoff/pending``
+   * - 40. XS's two columns run the core's height and add capacitance at the loop's sense node.
+     - medium
+     - XS is loaded by the two 0.3 pF feed-forward caps already; the loop's attenuation and margin
+       rows run on the extraction.
+     - ``cmfb_attenuation`` and the cmfb bench's margin in CI
+   * - 41. Mirror-placed pairs are not interdigitated, so a linear gradient adds g d of offset,
+       which the mismatch samples do not model.
+     - low
+     - At 0.1 to 1 mV per mm and 12 to 20 um between the halves' centroids the gradient gives 1 to
+       20 uV against about 1 mV of Pelgrom offset. Recorded here; the quad's switch pairs stay in
+       common centroid on each side.
+     - none beyond this estimate
+   * - 42. A tie of the N side's inputs straight to a supply counts as a supply coupling where the P
+       side's line counts as a trim line.
+     - low
+     - The N side's half-unit gate is tied to bit 0's gate line, which is high, instead of VDD
+       (this was the worst pair, 0.21 fF, before the change).
+     - ``pair_symmetry_pn``
+   * - 43. The SP capacitance budget has under 2.2 fF of margin.
+     - medium
+     - SP's tracks in the quad run from a Metal5 riser beside it, not from the core's SP column.
+       sp_cap reads about 149.5 fF at the three corners, 8.5 fF lower than the first core.
+     - ``sp_cap``

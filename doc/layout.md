@@ -8,68 +8,77 @@ LVS compares the layout with `cells/mixer_core.spice` and the five part schemati
 
 ## Floorplan
 
-The parts are stacked from the bottom up, each as rows of devices starting at x = 52 um. The margin to their left holds one vertical Metal4 column for each net that runs between rows (Metal5 for SN), and each row carries horizontal Metal3 tracks over its devices that end at their own column. A via3 is placed only where a track meets the column of its own net. LO lines (the quad's vertical columns and horizontal gate tracks) and RF lines (the transconductor's horizontal gate tracks) therefore cross other nets only at right angles and on other layers.
+The core is drawn about the vertical axis x = 0. Everything on the P side (RFP, SP, SDP, KP, BBP, TOPP and the trim array's nets) stands left of the axis, and its mirror image, with P and N exchanged, stands right of it. The script draws one half: while `MIR` is set, each rectangle and each generated device is drawn again mirrored, a track of a P net records its N twin's mirrored track, and a track of a net that is its own image (the LO lines, the supplies and the loop's single nets) runs to the axis and meets its image there. A net that would cross the axis on one side would meet its twin at the same point on the same layer, so no P or N net crosses the axis except BBP and BBN inside the quad. Metal3 runs horizontally and Metal4 vertically, and each net that runs between rows has a column on each side.
 
 | Part | y (um) | Contents, from the bottom |
 |---|---|---|
-| trim_array | -95 to -12 | inverters (PMOS over NMOS), bit switches, 98 shunt units of 0.5/37.53 |
-| switch_quad | 7 to 22 | the switch pair on SN, the one on SP |
-| transconductor | 28 to 56 | NMOS pair, PMOS pair, degeneration resistors |
-| cmfb_amp | 62 to 292 | park pair, park-source switches, park sources, reference device, load-sense pair, tails, tail switches, PARK inverter, mirror load, zero-resistor switch, zero resistor, then the 115 um divider units; its MIM caps stand left of the columns (x from -33) |
-| load | 298 to 443 | top segments, lower segments, 12 MIM units of 28.8 um |
+| cmfb_amp, single-net block | -263 to -60 | load-sense pair, mirror load, reference device, zero switch and resistor, operating and park tails, their switches, PARK inverter, then the reference divider's four 115 um units; its four MIM caps stand left of its columns |
+| cmfb_amp, park rows | -52 to -31 | park sources, park-source switches, park pair, mirrored |
+| transconductor | -28 to -7 | NMOS pair, PMOS pair, degeneration resistors, mirrored |
+| switch_quad | -3 to 9 | two rows of two units a side, crossing at the axis |
+| load | 13 to 157 | lower and top segments beside the axis, then the caps in two columns of three a side |
+| cmfb_amp, sense divider | 14 to 137 | the 60 kohm units from BBP and BBN to XS and from XS to ground, and the two feed-forward caps, left and right of the load caps |
+| trim_array | 168 to 258 | inverters, bit switches, 63 shunt units and the half-unit pair a side |
 
-SP and SN have the columns nearest the devices, with a free slot between them and another between SN and PG. The SP column is Metal4 like the others. The SN column is Metal5, since SN's tracks are Metal5 and cross the SP column above it, and this keeps the two columns on different layers. The quad's pair on SP sits next to the transconductor, which shortens the SP column by one quad row and evens out SP and SN.
+The error amplifier's single-net block touches no P or N net and stands more than 10 um below the park sources. Its nets that leave it (PG, SENSE, TP, IBCM, PARKB, XS and the supplies) cross the block on tracks that reach the columns on both sides, so each is a tree that is its own mirror image; the rest have columns on the left only. XS runs up both sides at x = 70 um to the sense divider beside the load caps, so the baseband lines stay clear of PG, XR and the reference divider.
 
-Over the pair rows and the amplifier's SP/SN rows, SP and SN run as 0.3 um Metal5 above stacked vias, clear of the Metal3 tracks beside them, and each track stops 0.3 um past its last via instead of at the end of the row. In those rows (the quad, both transconductor pairs and the park-source switches) the tracks over the stripes sit in narrow bands, 0.36 um for SP and SN and 0.25 um apart (`GAP`, with the band heights in `SW_BANDS`, `GM_NBANDS`, `GM_PBANDS` and `CM_SBANDS`). The generator's stripe contacts are cut to the height those bands need (its `diffcov`, 48 % to 77 %), because nearly half of the SP wiring was the drain stripes' Metal1 beside the source stripes and gates. The pads of Metal2 to Metal4 at each via site are widened to the minimum area. The tracks that carry the pair currents keep their earlier width (VSS 0.72 um, SDP and SDN 0.8 um), while BBP, BBN, KP and KN are now 0.36 to 0.4 um.
+SP's column stands 1.5 um left of the widest core row. The quad's SP tracks start instead at a 0.3 um Metal5 riser 10.7 um left of the axis, which runs up from the PMOS row's SP track. Over the pair rows, SP and SN run as 0.3 um Metal5 above stacked vias, in narrow bands over the stripes with the contacts cut to them, as in the first core.
 
-The load's MIM units share one Metal5 bottom-plate sheet tied to VSS, and their top plates are joined by a TopMetal1 strap down each column of units and a TopMetal2 bus above (BBP) or below (BBN) the array. The amplifier's caps are tied by a Metal5 strap (bottom plate) and a TopMetal1 strap (top plate) to the columns of their nets.
+The load's caps have one Metal5 bottom-plate sheet a side, tied to the trim array's VSS column, and their top plates are joined by TopMetal1 straps to a TopMetal1 bus under the caps, which also takes the feed-forward cap and meets BBP's column by a via stack. The trim array's N side is the same array, its inverters' inputs tied to VSS (bits 0 to 4) and VDD (bit 5) and its half-unit switch's gate to bit 0's gate line, which is high.
 
-Each guard ring is tied to its bulk through via stacks where two rings meet, under a Metal3 bulk track along the row. The port labels (every port of mixer_core, and SP, SN, PG) sit on the nets' columns in the top cell.
+## The quad
+
+Each switch is 16/0.13 as two units of two fingers of 4 um, one unit in each of two rows:
+
+| Row | Left of the axis | Right of the axis |
+|---|---|---|
+| A | MSPP (LOP), MSPN (LON) | MSNN (LON), MSNP (LOP) |
+| B | MSPN (LON), MSPP (LOP) | MSNP (LOP), MSNN (LON) |
+
+Each LO line is its own mirror image, each switch pair is in common centroid on its side, and the two rows are each other's mirror image about their midline with LOP and LON and BBP and BBN exchanged, which is the second symmetry of the pair_symmetry row. Each row's tracks over the stripes are BBP, SP (or SN) and BBN from the top, so BBP and BBN exchange bands at the axis, in a 3 um gap between the halves. In row A, BBP crosses on Metal4 and BBN on Metal3; in row B the other way round. LO enters horizontally: the gate tracks run across both halves and are joined at each end by a short column, 8.3 um (LOP) and 9.5 um (LON) from the axis, and both lines' tracks start at the outer one so that they are equally long. RF enters vertically on the RFP and RFN columns, at right angles to LO.
 
 ## Matching
 
-Matched devices are split into units of two or four fingers and placed in one row as ABBA ABBA, so both sides share a centroid, with a shorted dummy at each end. The inner diffusion of every unit is the drain (SP, SN, SENSE or PG), which keeps their junction capacitance low.
+Each pair's units stand on their own side, next to the axis, between dummies; the quad's switch pairs are in common centroid on each side. A pair can't be in common centroid across the axis without breaking the mirror (fifth round of the design review, case 41, gives the gradient's share). The amplifier's single-net block keeps the first core's ABBA rows.
 
-| Devices | Schematic | Drawn |
+| Devices | Schematic | Drawn, a side |
 |---|---|---|
-| transconductor NMOS pair | 72/0.2, ng 24 a side | 6 units of 4 fingers of 3 um a side |
-| transconductor PMOS pair | 64/0.25, ng 16 a side | 4 units of 4 fingers of 4 um a side |
-| degeneration rppd | 24/0.5 a side | 4 parallel units of 6/0.5 a side, ABBA |
-| switch pairs (on SP, on SN) | 16/0.13, ng 4 each | 2 units of 2 fingers of 4 um each |
-| park pair (SP, SN) | 8/0.25, ng 4 a side | 2 units of 2 fingers of 2 um a side |
-| load-sense pair | 60/0.5, ng 12 a side | 3 units of 4 fingers of 5 um a side |
-| park sources | 50/1, ng 10 a side | 5 units of 2 fingers of 5 um a side |
-| mirror load | 12/1.5, ng 4 a side | 2 units of 2 fingers of 3 um a side |
-| bias mirror and tails | 2/1, ng 1 each | 2 fingers of 1 um each; the diode in the middle of the 16 operating tails |
-| load segments | 4/5.9 and 4/33 a side | 2 parallel units of half width a side, P N N P in each row |
-| load caps | 6 units of 28.8 um a side | columns P N N P, three units high |
-| trim bit switches | 2^k fingers of 12 um | one device a bit; bit 0 and the half step as 2 fingers of 6 um |
+| transconductor NMOS pair | 72/0.2, ng 24 a side | 6 units of 4 fingers of 3 um, a dummy at each end |
+| transconductor PMOS pair | 64/0.25, ng 16 a side | 4 units of 4 fingers of 4 um, a dummy at each end |
+| degeneration rppd | 24/0.5 a side | 4 parallel units of 6/0.5 |
+| switch pairs | 16/0.13, ng 4 each | one unit of 2 fingers of 4 um in each row |
+| park pair | 8/0.25, ng 4 a side | 2 units of 2 fingers of 2 um, a dummy at each end |
+| park-source switches | 8/0.13, ng 2 a side | 1 unit of 2 fingers of 4 um between dummies |
+| park sources | 50/1, ng 10 a side | 5 units of 2 fingers of 5 um, a dummy at each end |
+| load segments | 4/5.9 and 4/33 a side | 2 parallel units of 2 um |
+| load caps | 6 units of 28.8 um a side | two columns of three |
+| sense divider | 0.5/115, BBP to XS and XS to ground | one unit each |
+| trim array | 63 units and the half-unit pair a side | as the first core's P side |
 
-The park pair's reference device (32/0.5) is four units of two fingers of 4 um, and the compensation is three MIM units of 28.8 um with a 1/6 rppd.
-
-LVS compares W and L after parallel devices are merged, so the drawn finger counts pass. Where they differ from the schematic's `ng` (the 2/1 devices, bit 0 and the half step, XSP as one finger of 4 um) the schematic's junction areas are a little off.
+LVS compares W and L after parallel devices are merged, so the drawn finger counts pass where they differ from the schematic's `ng`.
 
 ## Sign-off
 
-`make layout && signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no error, LVS matches, and the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair left open) fails LVS as it should. The row sp_cap is met at the three corners. `signoff extract signoff/mixer_core.toml mixer_core` redoes the extraction and match in seconds.
+`make layout && signoff run signoff/mixer_core.toml` runs DRC (the kit's KLayout deck), LVS against `cells/mixer_core.spice`, the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair and its mirror image left open, which LVS must catch) and three rows: sp_cap, and pair_symmetry_pn and pair_symmetry_lo, which `layout/pair_symmetry.tcl` reads from signoff's extraction (every coupling kept). For each of the two symmetries it prints the largest difference |C(X, Z) - C(s(X), s(Z))| over the RF, LO, SP/SN, baseband, top and loop nets against every net, with VDD a net of its own and VSS, the trim lines and unnamed nodes lumped as ground.
 
-The figures below come from the `signoff run signoff/mixer_core.toml` that `bash .ci/run` made in a fresh clone of commit 722ed16, on the extracted layout (`build/signoff/mixer_core/report.json` and `spec/values.csv`). At the commit before the degeneration was cut to 24/0.5 and the compensation given its third unit, the same run read 157.1, 156.7 and 160.9 fF.
+The figures below come from `signoff run signoff/mixer_core.toml` on commit 9b780d6, on the extracted layout.
 
 | Figure | Value |
 |---|---|
-| Bounding box | 138,631 um2 |
-| Extracted wiring capacitance, all nets | 3285 fF |
-| SP capacitance at 100 MHz, tt | 157.8 fF |
-| SP capacitance at 100 MHz, ss_cold | 158.1 fF |
-| SP capacitance at 100 MHz, ff_hot | 158.4 fF |
+| Bounding box | 143,186 um2 (274.8 by 521.1 um) |
+| SP capacitance at 100 MHz, tt / ss_cold / ff_hot | 149.35 / 149.57 / 149.94 fF |
+| pair_symmetry_pn | 0.119 fF, C(TOPP, VDD) 13.606 against C(TOPN, VDD) 13.726 fF |
+| pair_symmetry_lo | 0.119 fF, the same pair |
 
-The sp_cap bench (`benches/sp_cap.sp`) holds every port at the whole circuit's DC levels, lets a free copy of the core settle SP, SN, PG and the baseband nodes, holds a second copy there and drives SP (then SN) with 1 V of AC at 100 MHz. The capacitance is the imaginary part of the current divided by the angular frequency.
+The first core read 157.8 to 158.4 fF of sp_cap and 10.98 fF on both symmetry rows (C(BBP, ground) 70.17 against C(BBN, ground) 59.19 fF). On the first redraw the worst pairs were C(TOPP, VDD) against C(TOPN, VDD), 0.21 fF, where the N side's half-unit gate was tied to VDD, and C(LOP, ground) 8.19 against C(LON, ground) 8.79 fF, where LON's tracks ran 1.2 um further to its column.
 
-Before the smaller park pair and PMOS pair, the same run read 196.7 fF at tt and 203.8 fF at ff_hot, of which 39.0 fF was drawn wiring (about half of it inside the generated devices, the drain stripes' Metal1 beside the source stripes and gates). The drawn wiring added 167 fF in the first version and 52.5 fF before the narrow bands and shortened contacts. `doc/notes/layout.md` gives the steps.
+## IIP2 on the extraction
+
+The two-tone after the logic's search (`signoff sim signoff/huenull.toml two_tone --corner tt --samples 0`, on the first redraw, commit 21b013c's layout) reads 73.5 dBm at tt without mismatch: 0.35 uV of product at 2 MHz for 10 mV tones, code 31, 17.37 dB of gain. The first core read 41.65 dBm (12.8 uV) in the same bench, and the schematic core 72.55 dBm. RUNS_AT_CORNERS
 
 ## Simulation netlist
 
-Magic's flat extraction, which sign-off matches against the schematic, keeps every interdigitated unit and dummy as a device of its own (415 MOS) and 1005 coupling capacitors. The whole-circuit benches simulate instead the netlist that `layout/extract.tcl` writes from the same cells (`build/layout/mixer_core.sim.spice`): parallel fingers merged, each merged MOS written as one device of M fingers so that it draws the mismatch of its whole area, and coupling under 0.2 fF dropped. It has 199 devices and 527 capacitors, and `signoff/huenull.toml` names it as mixer_core's `extracted` netlist, which sign-off matches against the schematic before it simulates it. The park bench at tt took 14 s on it against 50 s on Magic's full extraction, and read 211 ns against 204 ns of settling.
+Magic's flat extraction, which sign-off matches against the schematic, keeps every interdigitated unit and dummy as a device of its own and every coupling. The whole-circuit benches simulate instead the netlist that `layout/extract.tcl` writes from the same cells (`build/layout/mixer_core.sim.spice`): parallel fingers merged, each merged MOS written as one device of M fingers so that it draws the mismatch of its whole area, every coupling that touches a port or a labelled net of the core (SP, SN, PG, TOPP, TOPN, SDP, SDN, KP, KN, SENSE, XS, XR, CZ, TO, TP, TOA, TPA, PARKB) kept however small, and couplings under 0.2 fF between two other nets dropped. On commit 9b780d6 it has 249 devices and 1425 capacitors (1052 of Magic's 1222 couplings, 170 dropped). `signoff/huenull.toml` names it as mixer_core's `extracted` netlist, which sign-off matches against the schematic before it simulates it.
 
 ## Rendering
 

@@ -25,6 +25,12 @@ Failures met while drawing mixer_core with `layout/mixer_core.tcl`, with cause a
 | pSD.i (8), V2.c1 (4) and M2.b (8) at the park pair, drawn with one gate contact a unit (`botc 0` on the units gated from above, `topc 0` on the others) to take 1.3 fF off SP and SN | the open poly ends lack pSD, as at the trim inverters. The Metal2 rules fail where the gate's via2 meets the single bar, which was not analysed further | both gate contacts kept |
 | The cmfb bench's operating point hit a singular matrix on the extracted core and fell back to ngspice's transient start | Magic gives each rppd body a node of its own, joined to the rest by capacitance alone, so 122 nodes floated and their substrate capacitance was lost | `layout/extract.tcl` splits every capacitor at a body in halves to the resistor's two ends |
 | The extracted netlist differed from run to run in its net names and element order, though not in its devices or capacitances, so two builds of one commit could pivot and converge differently | Magic writes the coupling lines of the .ext in a varying order, and ext2spice orders its capacitors from a hash | `layout/extract.tcl` sorts the .ext coupling block before ext2spice and the capacitors on output; two builds now give the same file byte for byte |
+| The trim array's supply tracks of the redrawn core were painted across the axis from x = -110 to 110 um, and DRC found Metal3 gaps of 0.17 um at the inverters | the trim columns' N twins were given the mirrored x, and the supplies are their own twins, so VSS's column moved to the right side and the left track ran to the axis | a twin's column takes the same (left) x, since the mirror places it |
+| Metal3 of the inverters' supply track missing between neighbouring bulk stacks | two stacks 0.17 um apart, each a Metal2 pad painted over the other's via2 | one stack between two rings, joined to both rings on Metal1 |
+| LVS: XS on VSS in the redrawn core | the feed-forward cap stood over the load caps' Metal5 bottom-plate strap | the cap moved up, clear of the strap |
+| LVS: the load caps' top plates not on BBP | their TopMetal1 bus stopped short of BBP's via stack | the bus runs to BBP's column |
+| LVS: two devices reach VSS only through the substrate | the ground of the load, sense divider and trim array had no metal path to the core's VSS column | a VSS track from the trim array's column to the core's |
+| pair_symmetry 0.21 fF (C(TOPP, VDD) against C(TOPN, VDD)) and 0.60 fF (C(LOP, ground) against C(LON, ground)) on the first redraw | the N half unit's gate was tied to VDD where the P one is the CAL line; LON's tracks ran 1.2 um further, to its own column | the N half unit's gate on bit 0's gate line (high); both LO lines' tracks start at the outer column: 0.12 fF on both rows |
 
 ## The first core's product, coupling by coupling
 
