@@ -92,10 +92,11 @@ proc track {net x1 x2 y1 y2 {layer metal3}} {
 }
 
 # a vertical Metal4 column for a net at x, with a via on each of its tracks that it crosses
-proc column {net x {cw 0.6} {cl metal4}} {
+proc column {net x {cw 0.6} {cl metal4} {ylo -1e9} {yhi 1e9}} {
     set ys {}
     foreach t $::TR($net) {
         lassign $t x1 x2 y1 y2 layer
+        if {$y1 < $ylo || $y2 > $yhi} { continue }
         if {$x1 <= $x - $cw / 2 - 0.05 && $x2 >= $x + $cw / 2 + 0.05} {
             if {$cl eq "metal5"} {
                 if {$layer ne "metal5"} { error "column $net on metal5 meets a $layer track" }
@@ -460,7 +461,11 @@ set XL -999.0     ;# a track from XL starts at its net's column
 set X0 -46.0      ;# where a track of a net without a column starts
 set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
 set GAP 0.25      ;# between the tracks over the stripes of the rows on SP and SN
-set WIDE {PG SENSE TP IBCM PARKB XS VDD VSS}   ;# the error amplifier's nets that leave its block
+set WIDE {XS VDD VSS}  ;# nets whose tracks cross the amplifier's block to both columns
+# The amplifier's other nets that reach the core rows (PG, SENSE, TP, IBCM, PARKB) join their two
+# columns on a core row's track that crosses the axis, and their right columns stop at the block,
+# since a track across the block adds capacitance at PG and SENSE, the loop's poles.
+set BLOCK_EDGE -60.0
 
 # left columns; each has its mirror image on the right
 # core rows: SP nearest, then the pairs' own nets, then the amplifier's nets that reach them
@@ -1010,9 +1015,16 @@ foreach part {switch_quad transconductor cmfb_amp load trim_array} {
 # columns: the mirrored ones, then the block's own
 set MIR 1
 foreach {net x cw} {SP -30.0 0.3 SDP -31.8 0.6 KP -33.0 0.6 RFP -34.2 0.6
-                    PG -38.0 0.6 SENSE -39.2 0.6 TP -40.4 0.6 IBCM -41.6 0.6 PARKB -42.8 0.6
                     VDD -44.0 0.6 VSS -45.2 0.6 XS -70.0 0.6 LOP -8.3 0.6 LON -9.5 0.6 BBP -12.0 0.6} {
     column $net $x $cw
+}
+# the core part of the amplifier's columns on both sides, their block part on the left only
+foreach {net x} {PG -38.0 SENSE -39.2 TP -40.4 IBCM -41.6 PARKB -42.8} {
+    yext $net $BLOCK_EDGE $x
+    column $net $x 0.6 metal4 $BLOCK_EDGE
+    set MIR 0
+    column $net $x 0.6 metal4 -1e9 $BLOCK_EDGE
+    set MIR 1
 }
 foreach {net x} $TRIM_COLS { column $net $x }
 set MIR 0

@@ -74,7 +74,15 @@ The first core read 157.8 to 158.4 fF of sp_cap and 10.98 fF on both symmetry ro
 
 ## IIP2 on the extraction
 
-The two-tone after the logic's search (`signoff sim signoff/huenull.toml two_tone --corner tt --samples 0`, on the first redraw, commit 21b013c's layout) reads 73.5 dBm at tt without mismatch: 0.35 uV of product at 2 MHz for 10 mV tones, code 31, 17.37 dB of gain. The first core read 41.65 dBm (12.8 uV) in the same bench, and the schematic core 72.55 dBm. RUNS_AT_CORNERS
+The two-tone after the logic's search (`signoff sim signoff/huenull.toml two_tone --corner C --samples 0` on commit 9b780d6, extracted core, 10 mV tones 100 and 102 MHz above the LO, product at 2 MHz) reads without mismatch:
+
+| Corner | Code found | Gain (dB) | Product (uV) | Load common mode (uV) | IIP2 (dBm) |
+|---|---|---|---|---|---|
+| tt | 31 | 17.37 | 0.356 | 63.1 | 72.74, a lower bound |
+| ss_cold | 31 | 16.14 | 0.649 | 69.4 | 57.33, a lower bound |
+| ff_hot | 32 | 18.13 | 0.218 | 52.0 | 78.36 |
+
+A lower bound means that the product is within 10 dB of the floor at 4 MHz, so the true product may be smaller. The first core read 41.65 dBm (12.8 uV) at tt in the same bench, and the schematic core 72.55 dBm. With the code forced after the search (`--at code=0` and `--at code=63`, tt) the product is 21.95 and 9.44 uV (37.64 and 44.86 dBm): code 0 leaves R0 6.7 % high on the P side (2560 against 2400 ohm) and code 63 2.8 % low (2333 ohm), which converts the load common mode into a differential output (the model's L term). The two products stand in about the ratio of the two imbalances (2.3 against 2.4), so the N side's array, which matches the P side only at code 32, adds little that these runs can separate.
 
 ## Simulation netlist
 
