@@ -344,11 +344,15 @@ was done.
      - Held as planned, since the calibration ends near code 32 and the half unit is part of its
        rounding. The product at codes 0 and 63 was run once outside CI.
      - doc/layout.md, two-tone at forced codes; ``trim_code_product`` in ``signoff/pending``
-   * - 40. XS's two columns run the core's height and add capacitance at the loop's sense node.
+   * - 40. XS's two columns run the core's height and add capacitance at the loop's sense node;
+       the loop's single-net trees add capacitance at its nodes.
      - medium
-     - XS is loaded by the two 0.3 pF feed-forward caps already; the loop's attenuation and margin
-       rows run on the extraction.
-     - ``cmfb_attenuation`` and the cmfb bench's margin in CI
+     - XS is loaded by the two 0.3 pF feed-forward caps already, and its wiring grew by about 10 fF.
+       The case held for PG instead: with its tracks crossing the amplifier's block to both columns
+       it carried 59 fF more than in the first core, and the operating loop's margin fell to
+       49.81 deg at ff_hot. PG and the amplifier's other core nets now cross the axis on a core
+       row only (PG 144 fF, 50.88 deg at ff_hot without mismatch).
+     - ``cmfb_phase_margin`` and ``cmfb_attenuation`` in CI; doc/notes/layout.md
    * - 41. Mirror-placed pairs are not interdigitated, so a linear gradient adds g d of offset,
        which the mismatch samples do not model.
      - low

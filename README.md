@@ -22,9 +22,9 @@ The transconductor with its loop, the quad, the load and the trim array are draw
 
 ## Results
 
-IIP2, the specification's headline, is not met on transistors. The two-tone bench runs the whole circuit with the extracted core through the logic's own search and then takes two 10 mV tones 100 and 102 MHz above the LO. At tt it reads 41.65 dBm without mismatch and 28.88 and 29.44 dBm on mismatch samples 1 and 2 (project rows iip2_transistors and iip2_transistors_mismatch, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 2` on commit ecf0f50), against 60 dBm. With the tones at the transmitter's frequency, 190 MHz below the LO, it reads 33.47 dBm (commit ac3aac5). On the schematic core, after the same search, it reads 72.55 dBm without mismatch and 30.61 to 55.86 dBm over 8 mismatch samples (`--samples 8 --schematic`, commit a9cee0c, doc/two_tone.md). The model, on which the specification's iip2 row is judged, reads 79.58 dBm at its worst corner and sample and passes. Compared on one circuit, without mismatch at tt, the model reads 95.5 dBm against the transistors' 41.65 dBm (the model bench's samples and the two-tone's samples are different draws, because the two netlists differ in order, so samples are not compared). They disagree because the model holds only the common-mode path, the transconductor's a2 through the loop times the leftover load imbalance and the switches' DC offsets, while the transistors' product comes from two paths that it lacks. Without mismatch the drawn core's unequal couplings between the baseband and the loop's nodes make nearly all of the 12.8 uV of product, since the schematic core reads 0.46 uV at the same code. Under mismatch the switch pairs' offset makes 5 to 6 uV per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees. Three attempts on the plain blocks did not remove it, and the architecture change that it calls for is named in doc/two_tone.md and signoff/pending, not built.
+IIP2, the specification's headline, is met on transistors without mismatch and missed under mismatch. The two-tone bench runs the whole circuit with the extracted core through the logic's own search and then takes two 10 mV tones 100 and 102 MHz above the LO. At tt it reads 72.50 dBm without mismatch (row iip2_transistors) and 33.05 and 55.10 dBm on mismatch samples 1 and 2 (iip2_transistors_mismatch, pending), against 60 dBm, in the CI run of commit b6ea947. The core is drawn about one axis of mirror symmetry (doc/layout.md): the first drawn core, whose unequal couplings between the baseband and the loop's PG and XR made 12.8 uV of product, read 41.65 dBm in the same bench (doc/notes/layout.md finds the two couplings). Without mismatch at ss_cold and ff_hot the redrawn core reads 57.33 dBm, a lower bound because the product is within 10 dB of its floor, and 78.36 dBm (commit 9b780d6, outside CI). Under mismatch the switch pairs' offset makes 5 to 6 uV of product per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees; three attempts on the plain blocks did not remove it, and the architecture change that it calls for is named in doc/two_tone.md and signoff/pending, not built. The model, on which the specification's iip2 row is judged, reads 79.58 dBm at its worst corner and sample and passes; it has no term for the switching stage's own product (model_direct_term in signoff/pending).
 
-Every figure below comes from `bash .ci/run` of commit 34704da in a fresh clone, with an empty HOME and a read-only copy of the shared documents beside it: exit 0, 232 known-answer tests passed, SIGNOFF OPEN for huenull with output_conductance, iip2_transistors and iip2_transistors_mismatch missed and on the pending list, SIGNOFF PASS for mixer_core, 1306 s on 8 cores and 136.0 CPU-minutes. The figures other than the two IIP2 rows on transistors and the imbalance before trim equal those of the sign-off run of commit b39c93b, which made the datasheet's plots, within 0.01 dB. mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
+The IIP2, sp_cap and pair_symmetry figures come from `bash .ci/run` of commit b6ea947 in a fresh clone, with an empty HOME and a read-only copy of the shared documents beside it: exit 0, 258 known-answer tests passed, SIGNOFF OPEN for huenull with output_conductance and iip2_transistors_mismatch missed and on the pending list, SIGNOFF PASS for mixer_core, 1449 s on 8 cores and 147.9 CPU-minutes. The other rows of the table below are still those of the CI run of commit 34704da on the first drawn core; the b6ea947 run reran every row on the redrawn core (its values are in build/signoff/huenull/spec/values.csv of such a run, for example conversion gain 16.27 dB at ss_cold and loop phase margin 50.88 deg at ff_hot), and the table was not rewritten from it. mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below comes from `bash .ci/run` of commit 34704da in a fresh clone,
 | Power, comparator idle | at most 5 mW | 4.28 | | | extracted core |
 | Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.9 | 34.3 | 36.2 | extracted core, .noise estimate |
 | IIP2 after calibration, 8 samples (worst; stretch 70 dBm) | at least 60 dBm | 80.19 | 79.58 | 83.04 | model, parameters from the extracted core |
-| IIP2 on transistors after the logic's search, without mismatch and over 2 samples (project rows iip2_transistors and iip2_transistors_mismatch) | at least 60 dBm | 41.65, 28.88 (missed) | | | extracted core with the logic, `signoff sim` of ecf0f50 |
+| IIP2 on transistors after the logic's search, without mismatch and over 2 samples (project rows iip2_transistors and iip2_transistors_mismatch) | at least 60 dBm | 72.50, 33.05 (missed under mismatch) | | | extracted redrawn core with the logic, CI run of b6ea947 |
 | Model's gain less the transistors' | within 1 dB | 0.30 | 0.36 | 0.22 | model against the extracted core |
 | Calibration logic bench around the model, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus |
 | Routed logic: violations, setup slack, hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29, 0.122 | | | stock OpenROAD flow |
@@ -60,7 +60,7 @@ The project's own rows, from the same run:
 | Comparator offset, 8 samples | within 0.3 mV | -0.06 to 0.11 | -0.09 to 0.11 | -0.06 to 0.11 |
 | Bias cell current | at most 150 uA | 147.0 | | |
 
-The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two 50 mV tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB). The model reads the loads' a2 at small signal (10 mV tones, 25 MHz) and refers it to the drains, 93 to 124 mA/V2 at tt against the transconductor's own 41 to 43 (doc/model.md). The three planted faults of the whole circuit are caught: the error amplifier's inputs swapped (cmfb_attenuation), the PMOS pair's gates on VREFO in place of PG (cmfb_attenuation, 0 dB at tt, which opens the loop; it also takes the model's IIP2 to 18.2 to 30.7 dBm over all 24 samples, as the CI run of f2e4392 showed when the fault was aimed at iip2), and the comparator's decision inverted in the search (logic_bench). `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads 157.8 to 158.4 fF on SP and SN (row sp_cap, at most 160 fF). The corner crossings are in doc/crossings.md (third run), the simulation steps and bench times in doc/simulation.md.
+The rectification bench also prints, at tt, the transconductor's own a2 with its drains held at their closed-loop level (41.7 mA/V2), the a2 that the loads see with two 50 mV tones and the LO running (5.4 mA/V2), and |1 + T| at 10 MHz (19.6 dB). The model reads the loads' a2 at small signal (10 mV tones, 25 MHz) and refers it to the drains, 93 to 124 mA/V2 at tt against the transconductor's own 41 to 43 (doc/model.md). The three planted faults of the whole circuit are caught: the error amplifier's inputs swapped (cmfb_attenuation), the PMOS pair's gates on VREFO in place of PG (cmfb_attenuation, 0 dB at tt, which opens the loop; it also takes the model's IIP2 to 18.2 to 30.7 dBm over all 24 samples, as the CI run of f2e4392 showed when the fault was aimed at iip2), and the comparator's decision inverted in the search (logic_bench). `signoff run signoff/mixer_core.toml` passes DRC and LVS of the drawn core, catches the planted open finger, and reads 149.34 to 149.93 fF on SP and SN (row sp_cap, at most 160 fF) and 0.119 fF on both pair_symmetry rows (at most 0.2 fF), in the CI run of b6ea947. The corner crossings are in doc/crossings.md (third run), the simulation steps and bench times in doc/simulation.md.
 
 The iip2 row is judged on the model, as the specification sets it, and passes; the transistors do not confirm it (first paragraph of this section).
 
@@ -74,7 +74,7 @@ On a fresh machine these two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make main` | builds the logic and the drawn core, and runs the whole circuit at typical without mismatch: the calibration bench and the two-tone bench after the logic's search, side by side on two cores (about 10 minutes), showing their progress and then the conversion gain, the load imbalance and IIP2 on transistors; it exits non-zero while a row that it runs misses, as iip2_transistors does now |
+| `make main` | builds the logic and the drawn core, and runs the whole circuit at typical without mismatch: the calibration bench and the two-tone bench after the logic's search, side by side on two cores (about 10 minutes), showing their progress and then the conversion gain, the load imbalance and IIP2 on transistors; it exits non-zero if a row that it runs misses |
 | `make test` | the tests: known-answer tests of the benches' measurements, the logic benches, then `signoff run` on every configuration in signoff/ (the whole circuit, and the drawn core's DRC, LVS and extraction) |
 
 `bash .ci/run` installs what is missing (Debian packages tcl, iverilog, make, patch, ngspice, yosys, magic), calls `make test` and prints its CPU time, also in CPU-minutes (doc/simulation.md gives the budget). To run one bench at one corner while designing, use `signoff sim signoff/huenull.toml BENCH --corner tt`. These make targets run outside CI, and each records its results in doc/:

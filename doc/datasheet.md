@@ -39,7 +39,7 @@ The three corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, 
 
 | IIP2 after calibration, tt | Figure | Source |
 |---|---|---|
-| Transistors, without mismatch | 41.65 dBm (missed) | extracted core, two-tone bench after the logic's search, CI run of commit 34704da (the same in `signoff sim signoff/huenull.toml two_tone --corner tt --samples 2` on commit ecf0f50) |
+| Transistors, without mismatch | 72.50 dBm | extracted redrawn core, two-tone bench after the logic's search, CI run of commit b6ea947 (the first drawn core read 41.65 dBm) |
 | Transistors, mismatch samples 1 and 2 | 28.88, 29.44 dBm (missed) | the same run |
 | Transistors, tones at the transmitter's frequency (190 MHz below the LO) | 33.47 dBm | extracted core, commit ac3aac5 |
 | Transistors, schematic core, without mismatch and over 8 samples | 72.55 dBm, 30.61 to 55.86 dBm (missed) | schematic core, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 8 --schematic`, commit a9cee0c |

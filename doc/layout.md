@@ -20,7 +20,7 @@ The core is drawn about the vertical axis x = 0. Everything on the P side (RFP, 
 | cmfb_amp, sense divider | 14 to 137 | the 60 kohm units from BBP and BBN to XS and from XS to ground, and the two feed-forward caps, left and right of the load caps |
 | trim_array | 168 to 258 | inverters, bit switches, 63 shunt units and the half-unit pair a side |
 
-The error amplifier's single-net block touches no P or N net and stands more than 10 um below the park sources. Its nets that leave it (PG, SENSE, TP, IBCM, PARKB, XS and the supplies) cross the block on tracks that reach the columns on both sides, so each is a tree that is its own mirror image; the rest have columns on the left only. XS runs up both sides at x = 70 um to the sense divider beside the load caps, so the baseband lines stay clear of PG, XR and the reference divider.
+The error amplifier's single-net block touches no P or N net and stands more than 10 um below the park sources. Its nets that reach the core rows (PG, SENSE, TP, IBCM and PARKB) have a column on each side over the core rows, joined by the row track that crosses the axis there (the PMOS pair's gate line for PG), so each is a tree that is its own mirror image; below the block's edge only the left column goes on, since tracks across the block added 59 fF at PG and took the operating loop's margin under 50 deg at ff_hot. XS and the supplies cross the block on tracks that reach both columns, and the block's own nets have columns on the left only. XS runs up both sides at x = 70 um to the sense divider beside the load caps, so the baseband lines stay clear of PG, XR and the reference divider.
 
 SP's column stands 1.5 um left of the widest core row. The quad's SP tracks start instead at a 0.3 um Metal5 riser 10.7 um left of the axis, which runs up from the PMOS row's SP track. Over the pair rows, SP and SN run as 0.3 um Metal5 above stacked vias, in narrow bands over the stripes with the contacts cut to them, as in the first core.
 
@@ -61,12 +61,12 @@ LVS compares W and L after parallel devices are merged, so the drawn finger coun
 
 `make layout && signoff run signoff/mixer_core.toml` runs DRC (the kit's KLayout deck), LVS against `cells/mixer_core.spice`, the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair and its mirror image left open, which LVS must catch) and three rows: sp_cap, and pair_symmetry_pn and pair_symmetry_lo, which `layout/pair_symmetry.tcl` reads from signoff's extraction (every coupling kept). For each of the two symmetries it prints the largest difference |C(X, Z) - C(s(X), s(Z))| over the RF, LO, SP/SN, baseband, top and loop nets against every net, with VDD a net of its own and VSS, the trim lines and unnamed nodes lumped as ground.
 
-The figures below come from `signoff run signoff/mixer_core.toml` on commit 9b780d6, on the extracted layout.
+The figures below come from `signoff run signoff/mixer_core.toml` on commit b6ea947, on the extracted layout (the same on 9b780d6, before PG's tracks were shortened, within 0.01 fF).
 
 | Figure | Value |
 |---|---|
 | Bounding box | 143,186 um2 (274.8 by 521.1 um) |
-| SP capacitance at 100 MHz, tt / ss_cold / ff_hot | 149.35 / 149.57 / 149.94 fF |
+| SP capacitance at 100 MHz, tt | 149.34 fF (149.57 at ss_cold and 149.94 at ff_hot on 9b780d6) |
 | pair_symmetry_pn | 0.119 fF, C(TOPP, VDD) 13.606 against C(TOPN, VDD) 13.726 fF |
 | pair_symmetry_lo | 0.119 fF, the same pair |
 
@@ -74,7 +74,7 @@ The first core read 157.8 to 158.4 fF of sp_cap and 10.98 fF on both symmetry ro
 
 ## IIP2 on the extraction
 
-The two-tone after the logic's search (`signoff sim signoff/huenull.toml two_tone --corner C --samples 0` on commit 9b780d6, extracted core, 10 mV tones 100 and 102 MHz above the LO, product at 2 MHz) reads without mismatch:
+The two-tone after the logic's search (`signoff sim signoff/huenull.toml two_tone --corner C --samples 0` on commit 9b780d6, extracted core, 10 mV tones 100 and 102 MHz above the LO, product at 2 MHz) reads without mismatch (PG still carried the 173 fF of the earlier wiring in these runs; CI's run at tt on the final core is in the README):
 
 | Corner | Code found | Gain (dB) | Product (uV) | Load common mode (uV) | IIP2 (dBm) |
 |---|---|---|---|---|---|

@@ -67,36 +67,37 @@ The comparator change was also run at tt samples 1 to 4 (`--samples 4`). The off
 
 doc/scripts/bench_times.tcl writes the table below from sign-off run folders: `tclsh doc/scripts/bench_times.tcl -ci CI_LOG build/signoff/huenull build/signoff/mixer_core`. It takes each run's seconds from its deck to the end of its log, adds the runs of the planted faults, and with `-ci` adds the rest of CI (builds, tests, DRC, LVS, extraction and signoff's own work) as the CI log's CPU total less the runs. Each run is one single-threaded ngspice, or one command bench that runs its decks one after another, so on a machine with a core for each run its seconds are its CPU time.
 
-The table is that of `bash .ci/run` of commit 34704da in a fresh clone, with an empty HOME, on 8 cores: 1306 s elapsed, 8,097 s of user and 61 s of system CPU, 136.0 CPU-minutes in all, as .ci/run printed it. The table was written from that run's folders with `-ci` on its log. The two-tone bench's three runs at tt take 25.1 CPU-minutes of it, about 500 s each. Before that run we estimated this tree at 140 CPU-minutes from single-bench runs on the host of commit f2e4392; the host of commit be952d0, about 15 % slower, would read about 156.
+The table is that of `bash .ci/run` of commit b6ea947 in a fresh clone, with an empty HOME, on 8 cores: 1449 s elapsed, 8,817 s of user and 59 s of system CPU, 147.9 CPU-minutes in all, as .ci/run printed it. The table was written from that run's folders with `-ci` on its log. The two-tone bench's three runs at tt take 25.1 CPU-minutes of it, about 500 s each. Before that run we estimated this tree at 140 CPU-minutes from single-bench runs on the host of commit f2e4392; the host of commit be952d0, about 15 % slower, would read about 156.
 
 | Configuration or fault | Bench | Runs | Seconds at each corner | CPU-minutes |
 |---|---|---|---|---|
-| huenull | agreement | 3 | ff_hot 235, ss_cold 257, tt 236 | 12.1 |
-| huenull | bandwidth | 3 | ff_hot 1, ss_cold 3, tt 1 | 0.1 |
-| huenull | bias | 3 | ff_hot 0, ss_cold 1, tt 1 | 0.0 |
-| huenull | bias_startup | 3 | ff_hot 2, ss_cold 2, tt 3 | 0.1 |
-| huenull | calibration | 24 | ff_hot 329, ss_cold 381, tt 392 | 18.4 |
-| huenull | cmfb | 27 | ff_hot 41, ss_cold 40, tt 49 | 2.2 |
-| huenull | comparator | 27 | ff_hot 128, ss_cold 123, tt 122 | 6.2 |
-| huenull | cosim | 1 | tt 35 | 0.6 |
+| huenull | agreement | 3 | ff_hot 264, ss_cold 291, tt 260 | 13.6 |
+| huenull | bandwidth | 3 | ff_hot 1, ss_cold 4, tt 1 | 0.1 |
+| huenull | bias | 3 | ff_hot 1, ss_cold 0, tt 0 | 0.0 |
+| huenull | bias_startup | 3 | ff_hot 2, ss_cold 3, tt 2 | 0.1 |
+| huenull | calibration | 24 | ff_hot 355, ss_cold 367, tt 370 | 18.2 |
+| huenull | cmfb | 27 | ff_hot 46, ss_cold 44, tt 54 | 2.4 |
+| huenull | comparator | 27 | ff_hot 121, ss_cold 117, tt 119 | 6.0 |
+| huenull | cosim | 1 | tt 33 | 0.6 |
 | huenull | flow | 1 | tt 72 | 1.2 |
-| huenull | gain | 3 | ff_hot 354, ss_cold 369, tt 353 | 17.9 |
-| huenull | legs | 24 | ff_hot 2, ss_cold 3, tt 3 | 0.1 |
-| huenull | logic | 1 | tt 2 | 0.0 |
-| huenull | model | 24 | ff_hot 383, ss_cold 421, tt 414 | 20.3 |
-| huenull | noise | 3 | ff_hot 203, ss_cold 220, tt 204 | 10.4 |
-| huenull | op | 3 | ff_hot 55, ss_cold 77, tt 56 | 3.1 |
-| huenull | park | 3 | ff_hot 8, ss_cold 11, tt 7 | 0.4 |
-| huenull | power | 1 | tt 93 | 1.6 |
-| huenull | rectification | 3 | ff_hot 255, ss_cold 297, tt 261 | 13.6 |
-| huenull | startup | 3 | ff_hot 7, ss_cold 8, tt 8 | 0.4 |
-| huenull | trim | 3 | ff_hot 1, ss_cold 1, tt 2 | 0.1 |
-| huenull | two_tone | 3 | tt 1505 | 25.1 |
-| fault cmfb_inputs_swapped | cmfb | 3 | ff_hot 5, ss_cold 5, tt 5 | 0.2 |
+| huenull | gain | 3 | ff_hot 375, ss_cold 389, tt 375 | 19.0 |
+| huenull | legs | 24 | ff_hot 3, ss_cold 3, tt 2 | 0.1 |
+| huenull | logic | 1 | tt 1 | 0.0 |
+| huenull | model | 24 | ff_hot 448, ss_cold 515, tt 447 | 23.5 |
+| huenull | noise | 3 | ff_hot 223, ss_cold 246, tt 220 | 11.5 |
+| huenull | op | 3 | ff_hot 61, ss_cold 92, tt 65 | 3.6 |
+| huenull | park | 3 | ff_hot 9, ss_cold 12, tt 9 | 0.5 |
+| huenull | power | 1 | tt 108 | 1.8 |
+| huenull | rectification | 3 | ff_hot 299, ss_cold 329, tt 292 | 15.3 |
+| huenull | startup | 3 | ff_hot 9, ss_cold 9, tt 9 | 0.5 |
+| huenull | trim | 3 | ff_hot 2, ss_cold 1, tt 1 | 0.1 |
+| huenull | two_tone | 3 | tt 1669 | 27.8 |
+| fault cmfb_inputs_swapped | cmfb | 3 | ff_hot 5, ss_cold 5, tt 4 | 0.2 |
 | fault comparator_inverted | logic | 1 | tt 1 | 0.0 |
-| fault pmos_gates_fixed | cmfb | 3 | ff_hot 5, ss_cold 4, tt 5 | 0.2 |
-| mixer_core | sp_cap | 3 | ff_hot 9, ss_cold 10, tt 9 | 0.5 |
-| rest of CI | builds, tests, DRC, LVS, extraction, signoff itself | | | 1.0 |
-| all | | | | 136.0 |
+| fault pmos_gates_fixed | cmfb | 3 | ff_hot 4, ss_cold 4, tt 4 | 0.2 |
+| mixer_core | pair_symmetry | 3 | ff_hot 0, ss_cold 0, tt 0 | 0.0 |
+| mixer_core | sp_cap | 3 | ff_hot 13, ss_cold 22, tt 8 | 0.7 |
+| rest of CI | builds, tests, DRC, LVS, extraction, signoff itself | | | 0.9 |
+| all | | | | 147.9 |
 
 The rest of CI comes out at only 1 CPU-minute, which is too little for the builds, DRC and LVS, because a run's seconds are wall time and run a little ahead of its CPU time. The total is the CI log's own, so it holds even where the split does not.

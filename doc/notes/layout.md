@@ -31,6 +31,7 @@ Failures met while drawing mixer_core with `layout/mixer_core.tcl`, with cause a
 | LVS: the load caps' top plates not on BBP | their TopMetal1 bus stopped short of BBP's via stack | the bus runs to BBP's column |
 | LVS: two devices reach VSS only through the substrate | the ground of the load, sense divider and trim array had no metal path to the core's VSS column | a VSS track from the trim array's column to the core's |
 | pair_symmetry 0.21 fF (C(TOPP, VDD) against C(TOPN, VDD)) and 0.60 fF (C(LOP, ground) against C(LON, ground)) on the first redraw | the N half unit's gate was tied to VDD where the P one is the CAL line; LON's tracks ran 1.2 um further, to its own column | the N half unit's gate on bit 0's gate line (high); both LO lines' tracks start at the outer column: 0.12 fF on both rows |
+| cmfb_phase_margin 49.81 deg at ff_hot (static LO) in the CI run of commit 4f6d14d, against 50 (the first core read 52.34) | PG carried 173 fF of wiring against the first core's 114: its tracks in every row of the amplifier's block crossed to a column on the right, and both of its columns ran the block's height | PG, SENSE, TP, IBCM and PARKB join their two columns on the core row's track that crosses the axis, and only the left column goes down into the block: PG 144 fF, 50.88 deg at ff_hot without mismatch (`signoff sim signoff/huenull.toml cmfb --corner ff_hot --samples 0`, commit b6ea947) |
 
 ## The first core's product, coupling by coupling
 
