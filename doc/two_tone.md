@@ -1,6 +1,6 @@
 # Two-tone check of the IIP2 model
 
-The specification judges IIP2 after calibration on the real-number model (model bench), which computes the intercept from block simulations as A = 4 G A_L / (a2 R0 (eps + L)). The two-tone bench measures it on the whole circuit instead: huenull with the extracted mixer_core (bias, preamp and latch as schematics) first runs the calibration logic's own search, and then takes two RF tones with the LO running at the code that the search found. Two project rows hold it to the specification's 60 dBm at tt in CI, iip2_transistors without mismatch and iip2_transistors_mismatch over two mismatch samples (seeds 1 and 2, the fewest that signoff accepts for a sampled row). Both miss at present and stand in signoff/pending.
+The specification judges IIP2 after calibration on the real-number model (model bench), which computes the intercept from block simulations as A = 4 G A_L / (a2 R0 (eps + L)). The two-tone bench measures it on the whole circuit instead: huenull with the extracted mixer_core (bias, preamp and latch as schematics) first runs the calibration logic's own search, and then takes two RF tones with the LO running at the code that the search found. Two project rows hold it to the specification's 60 dBm at tt in CI, iip2_transistors without mismatch and iip2_transistors_mismatch over two mismatch samples (seeds 1 and 2, the fewest that signoff accepts for a sampled row). On the core redrawn about one axis, the row without mismatch is met (72.50 dBm, CI run of commit b6ea947) and the sampled row misses (33.05 and 55.10 dBm) and stands in signoff/pending. The runs below were made on the first drawn core.
 
 The earlier runs further down held the code fixed and compared the transistors with the model's equation, which is how the gap between the two was found.
 
