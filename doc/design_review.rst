@@ -343,7 +343,7 @@ was done.
      - medium
      - Held as planned, since the calibration ends near code 32 and the half unit is part of its
        rounding. The product at codes 0 and 63 was run once outside CI.
-     - doc/layout.md, two-tone at forced codes; ``trim_code_product`` in ``signoff/pending``
+     - doc/layout.md, two-tone at forced codes 0 and 63 (outside CI)
    * - 40. XS's two columns run the core's height and add capacitance at the loop's sense node;
        the loop's single-net trees add capacitance at its nodes.
      - medium
