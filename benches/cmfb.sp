@@ -1,15 +1,12 @@
-Huenull common-mode loop: loop gain and common-mode current attenuation on the drawn core, static LO and park
+Huenull common-mode loop: loop gain at the PMOS pair's gates, static LO and park
 
-* A common-mode current enters SP and SN. With the loop closed, the sensed node (the loads' common
-* mode with static LO, SP and SN at park) moves by 1/(1 + T) of what it moves with PG held at AC
-* ground. The hold is a source at PG's own closed-loop level through 1 mohm, so the operating point
-* stays the closed loop's; in the closed runs it hangs from 1e15 ohm. One instance takes all four
-* runs, so that a mismatch sample is the same core in each. With static LO the loads' response is
-* the current that reaches them; the held run sends all but the transconductor's own share of the
-* injected current there, so the static attenuation printed is a lower bound of the injected over
-* the arriving current.
+* benches/cmfb.tcl runs this deck on a copy of the netlist in which the gates of the PMOS pair at SP
+* and SN leave their net (PG) for BREAKG. VBREAK joins them again, and IBREAK drives PG beside it.
+* @BREAK@ is the path of the subcircuit that holds the pair. With VBREAK driven, vg is BREAKG's
+* voltage; with IBREAK driven, ig is the current that reaches the gates. One instance takes all four
+* runs, so that a mismatch sample is the same core in each.
 
-.param pgdc=0 rhold=1e15
+.param vbreak=0 ibreak=0
 VSUP VDD 0 {vdd}
 VRFD RFD 0 dc 0
 .include include/drive.sp
@@ -17,50 +14,51 @@ VRFD RFD 0 dc 0
 .include ../cells/huenull.spice
 XDUT VDD 0 RFP RFN LOP LON BBP BBN VBGM VBLO T0 T1 T2 T3 T4 T5 CAL TEST AZ STROBE PARK CMP huenull
 
-* the test current into SP and SN, and the hold on PG
-IINJP 0 xdut.xmix.sp dc 0 ac 1
-IINJN 0 xdut.xmix.sn dc 0 ac 1
-RHOLD xdut.xmix.pg PGH {rhold}
-VHOLD PGH 0 dc {pgdc}
-
 * Every node gets 1 Tohm to ground, because nodes that only capacitors hold left the
 * transient start of the later operating points stuck at ss_cold in some samples
 .options rshunt=1e12
 
 .control
 set num_threads=1
-* static LO: closed, then held
+
+* static LO
 op
-let pg_static_v = v(xdut.xmix.pg)
+let pg_static_v = v(@BREAK@.breakg)
 print pg_static_v
-ac dec 40 1e3 1e10
-let vc = (v(bbp) + v(bbn))/2
-alterparam pgdc = $&op1.pg_static_v
-alterparam rhold = 1m
+alterparam vbreak = 1
 reset
 ac dec 40 1e3 1e10
-let vd = (v(bbp) + v(bbn))/2
-* park, with the test legs and CAL on as in calibration: closed, then held
-alterparam rhold = 1e15
+let vg = v(@BREAK@.breakg)
+alterparam vbreak = 0
+alterparam ibreak = 1
+reset
+ac dec 40 1e3 1e10
+let ig = -v.@BREAK@.vbreak#branch
+
+* park, with the test legs and CAL on as in calibration
+alterparam ibreak = 0
 alterparam park = 1
 alterparam test = 1
 alterparam cal = 1
 reset
 op
-let pg_park_v = v(xdut.xmix.pg)
+let pg_park_v = v(@BREAK@.breakg)
 print pg_park_v
-ac dec 40 1e3 1e10
-let vc = (v(xdut.xmix.sp) + v(xdut.xmix.sn))/2
-alterparam pgdc = $&op2.pg_park_v
-alterparam rhold = 1m
+alterparam vbreak = 1
 reset
 ac dec 40 1e3 1e10
-let vd = (v(xdut.xmix.sp) + v(xdut.xmix.sn))/2
-let vc_static = ac1.vc
-let vd_static = ac2.vd
-let vc_park = ac3.vc
-let vd_park = vd
-.include include/clamp_ratio.sp
+let vg = v(@BREAK@.breakg)
+alterparam vbreak = 0
+alterparam ibreak = 1
+reset
+ac dec 40 1e3 1e10
+let ig = -v.@BREAK@.vbreak#branch
+
+let vg_static = ac1.vg
+let ig_static = ac2.ig
+let vg_park = ac3.vg
+let ig_park = ig
+.include include/loop_break.sp
 meas ac t0_static_db find vdb(t_static) at=1e3
 meas ac t0_park_db find vdb(t_park) at=1e3
 .include include/loop_margin.sp

@@ -50,8 +50,9 @@ proc inline {path} {
     return [join $lines \n]
 }
 
-# a deck of model/decks, or a bench deck whose title line is dropped
-proc simulate {name {values {}} {bench ""}} {
+# a deck of model/decks, or a bench deck whose title line is dropped, on the sign-off's netlist or
+# on another one
+proc simulate {name {values {}} {bench ""} {netlist ""}} {
     global root
     set dir [need SIGNOFF_DIR]
     if {$bench eq ""} {
@@ -61,9 +62,12 @@ proc simulate {name {values {}} {bench ""}} {
         set body [string range $body [expr {[string first \n $body] + 1}] end]
     }
     set channel [open [file join $dir $name.sp] w]
-    puts $channel "* Huenull model: $name"
+    puts $channel "* Huenull: $name"
     puts $channel ".include [need SIGNOFF_HEADER]"
-    puts $channel ".include [need SIGNOFF_NETLIST]"
+    if {$netlist eq ""} {
+        set netlist [need SIGNOFF_NETLIST]
+    }
+    puts $channel ".include $netlist"
     puts $channel $body
     close $channel
     set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]

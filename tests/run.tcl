@@ -40,19 +40,23 @@ proc near {found name expected tolerance} {
     return [list [expr {abs($value - $expected) <= $tolerance}] "$name = $value, expected $expected"]
 }
 
-# loop gain of the ideal two-pole loop: gm1 R1/(1 + s R1 C1) gm2 (Z2 || RL)
+# loop gain of the ideal two-pole loop broken at N1: gm1 Z1 gm2 (Z2 || RL), where the input side's RIN
+# and CIN load N1, so Z1 = (R1 || RIN)/(1 + s (R1 || RIN)(C1 + CIN))
 proc loop_gain {parameters frequency} {
     dict with parameters {}
     set w [expr {2 * acos(-1) * $frequency}]
-    set a1re [expr {$gm1 * $r1 / (1 + ($w * $r1 * $c1) ** 2)}]
-    set a1im [expr {-$gm1 * $r1 * $w * $r1 * $c1 / (1 + ($w * $r1 * $c1) ** 2)}]
+    set r [expr {$r1 * $rin / ($r1 + $rin)}]
+    set c [expr {$c1 + $cin}]
+    set a1re [expr {$gm1 * $r / (1 + ($w * $r * $c) ** 2)}]
+    set a1im [expr {-$gm1 * $r * $w * $r * $c / (1 + ($w * $r * $c) ** 2)}]
     set r [expr {$r2 * $rl / ($r2 + $rl)}]
     set a2re [expr {$gm2 * $r / (1 + ($w * $r * $c2) ** 2)}]
     set a2im [expr {-$gm2 * $r * $w * $r * $c2 / (1 + ($w * $r * $c2) ** 2)}]
     return [list [expr {$a1re * $a2re - $a1im * $a2im}] [expr {$a1re * $a2im + $a1im * $a2re}]]
 }
 
-proc margin {parameters} {
+# unity-gain frequency by bisection, and the margin there
+proc crossing {parameters} {
     set low 1e3
     set high 1e10
     for {set i 0} {$i < 200} {incr i} {
@@ -60,7 +64,11 @@ proc margin {parameters} {
         lassign [loop_gain $parameters $middle] re im
         if {hypot($re, $im) > 1} { set low $middle } else { set high $middle }
     }
-    lassign [loop_gain $parameters $low] re im
+    return $low
+}
+
+proc margin {parameters} {
+    lassign [loop_gain $parameters [crossing $parameters]] re im
     return [expr {180 + atan2($im, $re) * 180 / acos(-1)}]
 }
 
@@ -72,9 +80,9 @@ proc attenuation {parameters} {
 proc state_parameters {deck prefix} {
     set text [read [set channel [open $deck]]][close $channel]
     set parameters [dict create]
-    foreach key {gm1 r1 c1 gm2 r2 c2 rl} {
+    foreach key {gm1 r1 c1 rin cin gm2 r2 c2 rl} {
         regexp "${prefix}_$key=(\\S+)" $text -> value
-        set value [string map {m e-3 k e3 n e-9 p e-12} $value]
+        set value [string map {m e-3 u e-6 k e3 n e-9 p e-12} $value]
         dict set parameters $key [expr {$value}]
     }
     return $parameters
@@ -128,8 +136,9 @@ check final_code_known {*}[near $found final_code 21 0]
 lassign [simulate cycles_no_done.sp] status output
 check cycles_no_done_fails [expr {![dict exists [figures $output] cycles] || [regexp {(?i)error} $output]}] "cycles were given without DONE"
 
-# loop margin and attenuation from held and closed runs, with the worse state on either side
-foreach deck {clamp_static_better clamp_park_better} {
+# loop gain at a break, with the worse state on either side; one state without a margin, a weak and
+# a strong positive loop, and a missing run
+foreach deck {break_static_better break_park_better} {
     lassign [simulate $deck.sp] status output
     set found [figures $output]
     set static [state_parameters $deck.sp s]
@@ -138,13 +147,28 @@ foreach deck {clamp_static_better clamp_park_better} {
     set margin_park [margin $park]
     check ${deck}_pm_static {*}[near $found pm_static $margin_static 0.2]
     check ${deck}_pm_park {*}[near $found pm_park $margin_park 0.2]
+    check ${deck}_crossing_static {*}[near $found crossing_mhz_static [expr {[crossing $static] / 1e6}] \
+        [expr {0.01 * [crossing $static] / 1e6}]]
+    check ${deck}_crossing_park {*}[near $found crossing_mhz_park [expr {[crossing $park] / 1e6}] \
+        [expr {0.01 * [crossing $park] / 1e6}]]
     check ${deck}_worst {*}[near $found phase_margin_deg [expr {min($margin_static, $margin_park)}] 0.2]
     check ${deck}_attenuation {*}[near $found attenuation_db [expr {min([attenuation $static], [attenuation $park])}] 0.05]
 }
-lassign [simulate clamp_positive.sp] status output
-check clamp_positive_no_margin [expr {![dict exists [figures $output] phase_margin_deg] && [regexp {positive at low frequency} $output]}] "a positive loop was given a margin"
-lassign [simulate clamp_missing.sp] status output
-check clamp_missing_fails [regexp {Error: RHS "vd_park/vc_park - 1" invalid} $output] "a missing held run raised no error"
+foreach {deck message} {break_one_state {loop_park: never crosses unity} break_weak_positive {loop_static: positive at low frequency}} {
+    lassign [simulate $deck.sp] status output
+    set found [figures $output]
+    set static [state_parameters $deck.sp s]
+    set park [state_parameters $deck.sp p]
+    check ${deck}_no_margin [expr {![dict exists $found phase_margin_deg] && [string first $message $output] >= 0}] \
+        "a loop with one state unmargined was given a margin"
+    check ${deck}_attenuation {*}[near $found attenuation_db [expr {min([attenuation $static], [attenuation $park])}] 0.005]
+}
+lassign [simulate break_positive.sp] status output
+set found [figures $output]
+check break_positive_no_margin [expr {![dict exists $found phase_margin_deg] && ![dict exists $found attenuation_db] \
+    && [regexp {positive at low frequency} $output]}] "a positive loop was given a margin or an attenuation"
+lassign [simulate break_missing.sp] status output
+check break_missing_fails [regexp {Error: RHS "\(1 - ig_park\)/ig_park" invalid} $output] "a missing current run raised no error"
 
 # trim array: a linear one with the smallest drop at bit 0, then one with it at bit 5 and two codes
 # that fail to fall
@@ -334,6 +358,37 @@ proc fails {script pattern} {
     set status [catch {uplevel 1 $script} message]
     return [list [expr {$status == 1 && [regexp $pattern $message]}] "gave '$message'"]
 }
+
+# the loop's break in a copy of the netlist: flat and nested cores, the gates on a port, then a
+# pair with one side, two gate nets, a node missing or two instances
+source [file join $root benches break.tcl]
+
+proc case_text {name} {
+    global cases
+    set channel [open [file join $cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set top [case_text break_top.sp]
+lassign [break_loop [case_text break_flat.spice] $top] cut path
+check break_flat_path [expr {$path eq "xdut.xmix"}] "gave $path"
+check break_flat_gates [expr {[regexp -line {^X2 SN BREAKG SDN VDD sg13_lv_pmos w=64u} $cut] \
+    && [regexp -line {^X3 SDP BREAKG SP VDD sg13_lv_pmos w=64u l=0.25u ng=16$} $cut]}] "gave $cut"
+check break_flat_probe [string match "*\nVBREAK BREAKG PG dc 0 ac {vbreak}\nIBREAK 0 PG dc 0 ac {ibreak}\n.ends mixer_core*" $cut] "gave $cut"
+check break_flat_others [expr {[regexp -line {^X4 SP PARKB KP VDD} $cut] && [regexp -line {^X5 TP SN SENSE VDD} $cut] \
+    && [regexp -line {^X7 CZ PG VSS rppd} $cut] && [regexp -all {BREAKG} $cut] == 3}] "gave $cut"
+lassign [break_loop [case_text break_nested.spice] $top] cut path
+check break_nested_path [expr {$path eq "xdut.xmix.xgm"}] "gave $path"
+check break_nested_probe [expr {[string match "*XMPN SN BREAKG SDN VDD*VBREAK BREAKG PG dc 0 ac {vbreak}\nIBREAK 0 PG dc 0 ac {ibreak}\n.ends transconductor\n*" $cut] \
+    && [regexp -line {^XMPP SP PG SDP VDD} $cut] && [regexp -all {BREAKG} $cut] == 3}] "gave $cut"
+lassign [break_loop [case_text break_fixed.spice] $top] cut path
+check break_fixed_probe [string match "*\nVBREAK BREAKG VREFO dc 0 ac {vbreak}\nIBREAK 0 VREFO dc 0 ac {ibreak}\n.ends mixer_core*" $cut] "gave $cut"
+check break_one_side_fails {*}[fails {break_loop [case_text break_one_side.spice] $top} {no PMOS pair between SP, SN and SDP, SDN}]
+check break_split_fails {*}[fails {break_loop [case_text break_split.spice] $top} {gates are on 2 nets}]
+check break_garbled_fails {*}[fails {break_loop [case_text break_garbled.spice] $top} {x2 has 3 nodes}]
+check break_twice_fails {*}[fails {break_loop [case_text break_twice.spice] $top} {reached by 2 instance paths}]
 
 check model_log_figure {*}[near [dict create value [log_figure "a = 1\nc_dd = 5.5E-12\n" c_dd]] value 5.5e-12 1e-18]
 check model_log_figure_missing {*}[fails {log_figure "a = 1\n" c_dd} {found 0}]

@@ -24,7 +24,7 @@ The transconductor with its loop, the quad, the load and the trim array are draw
 
 IIP2, the specification's headline, is met on transistors without mismatch and missed under mismatch. The two-tone bench runs the whole circuit with the extracted core through the logic's own search and then takes two 10 mV tones 100 and 102 MHz above the LO. At tt it reads 72.50 dBm without mismatch (row iip2_transistors) and 33.05 and 55.10 dBm on mismatch samples 1 and 2 (iip2_transistors_mismatch, pending), against 60 dBm, in the CI run of commit b6ea947. The core is drawn about one axis of mirror symmetry (doc/layout.md): the first drawn core, whose unequal couplings between the baseband and the loop's PG and XR made 12.8 uV of product, read 41.65 dBm in the same bench (doc/notes/layout.md finds the two couplings). Without mismatch at ss_cold and ff_hot the redrawn core reads 57.33 dBm, a lower bound because the product is within 10 dB of its floor, and 78.36 dBm (commit 9b780d6, outside CI). Under mismatch the switch pairs' offset makes 5 to 6 uV of product per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees; three attempts on the plain blocks did not remove it, and the architecture change that it calls for is named in doc/two_tone.md and signoff/pending, not built. The model, on which the specification's iip2 row is judged, reads 79.58 dBm at its worst corner and sample and passes; it has no term for the switching stage's own product (model_direct_term in signoff/pending).
 
-The IIP2, sp_cap and pair_symmetry figures come from `bash .ci/run` of commit b6ea947 in a fresh clone, with an empty HOME and a read-only copy of the shared documents beside it: exit 0, 258 known-answer tests passed, SIGNOFF OPEN for huenull with output_conductance and iip2_transistors_mismatch missed and on the pending list, SIGNOFF PASS for mixer_core, 1449 s on 8 cores and 147.9 CPU-minutes. The other rows of the table below are still those of the CI run of commit 34704da on the first drawn core; the b6ea947 run reran every row on the redrawn core (its values are in build/signoff/huenull/spec/values.csv of such a run, for example conversion gain 16.27 dB at ss_cold and loop phase margin 50.88 deg at ff_hot), and the table was not rewritten from it. mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop on the extracted core by holding PG (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
+The IIP2, sp_cap and pair_symmetry figures come from `bash .ci/run` of commit b6ea947 in a fresh clone, with an empty HOME and a read-only copy of the shared documents beside it: exit 0, 258 known-answer tests passed, SIGNOFF OPEN for huenull with output_conductance and iip2_transistors_mismatch missed and on the pending list, SIGNOFF PASS for mixer_core, 1449 s on 8 cores and 147.9 CPU-minutes. The other rows of the table below are still those of the CI run of commit 34704da on the first drawn core; the b6ea947 run reran every row on the redrawn core (its values are in build/signoff/huenull/spec/values.csv of such a run, for example conversion gain 16.27 dB at ss_cold and loop phase margin 50.88 deg at ff_hot), and the table was not rewritten from it. mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop gain on the extracted core at a break at the PMOS pair's gates (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ On a fresh machine these two commands do all the set-up and the work:
 | tb/ | its Icarus testbenches and their runner |
 | model/ | the real-number model, its block decks (model/decks/) and the model and agreement benches |
 | flow/ | the stock OpenROAD flow's configuration, constraints and runner for the calibration logic |
-| benches/ | the ngspice benches, with shared drivers and measures in benches/include/, and the runner of `make main` |
+| benches/ | the ngspice benches, with shared drivers and measures in benches/include/, the common-mode loop's break (cmfb.tcl, break.tcl), and the runner of `make main` |
 | signoff/ | the sign-off configurations (huenull, mixer_core, and the crossings in signoff/crossings/), the locked limits and the pending list |
 | tests/ | known-answer cases of the measures (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | the datasheet and its plots (doc/plots/), the model, the design review, the calibration logic, the flow, the layout, the crossings, simulation times, and notes on design failures (doc/notes/) |

@@ -23,16 +23,11 @@ The calibration and comparator benches' steps are covered under CI's CPU budget 
 
 ## Loop gain of the common-mode loop
 
-The cmfb bench runs on the whole circuit with the extracted core, whose flat netlist leaves no place to break the loop at PG. A unit common-mode current is injected into SP and SN, and the sensed node (the loads' common mode with static LO, SP and SN at park) is read twice on the same instance: with the loop closed, and with PG held at AC ground by a source at PG's own closed-loop level through 1 mohm. The sensed node is the only way round the loop, so by Blackman's impedance formula the closed response is the held one over 1 + T, and T comes out with its phase. A latched loop gives T near zero and fails the attenuation row, which is how the planted cmfb_inputs_swapped fault is caught. With static LO the held run sends all but the transconductor's own share of the injected current into the switches, so the attenuation printed is a lower bound of the injected current over the current that reaches the loads.
+The cmfb bench (benches/cmfb.tcl around the deck benches/cmfb.sp) breaks the loop at the gates of the PMOS pair, the one point that both the static-LO loop and the park loop pass through. It copies the sign-off's netlist, finds every sg13_lv_pmos between SP or SN and SDP or SDN (the pair, in the extracted core or in the transconductor's schematic alike), and moves their gates from PG to a new node, BREAKG. A source VBREAK joins BREAKG to PG again, and a current source IBREAK drives PG. Two .ac runs give the loop gain with the loading of both sides, as in Middlebrook's double injection in Tian's two-run form: with VBREAK at 1, T_v = (1 - v_BREAKG)/v_BREAKG, and with IBREAK at 1, T_i = (1 - i_g)/i_g, where i_g is the current into the gates. Then T = (T_v T_i - 1)/(T_v + T_i + 2). The static-LO state and the park state each take these two runs on one instance, so a mismatch sample is the same core in all four. The attenuation is |1 + T| at 1 MHz, by which the loop reduces a common-mode current injected at SP and SN.
 
-The method was compared with the earlier Middlebrook double injection at PG, which needs the parts' schematics, at the three CI corners without mismatch (`signoff sim signoff/huenull.toml cmfb --schematic` for the held-and-closed deck, and the earlier deck as of commit ca3ab39 run beside it on the same tree). The two rigs differ in the baseband load (whole circuit with its preamp against two MIM caps).
+A planted fault that opens the loop reads 0 dB. With the pair's gates on VREFO (pmos_gates_fixed), the bench breaks the loop at VREFO, which returns nothing. With the amplifier's inputs swapped (cmfb_inputs_swapped), the static-LO loop latches and has no gain left. Neither prints a phase margin (`signoff sim signoff/huenull.toml cmfb --corner tt --samples 0` on copies of the tree that brought this bench, with each patch applied and `make layout` run).
 
-| Corner | Loop gain at 1 kHz, held / Middlebrook | Phase margin, static LO, held / Middlebrook | Phase margin, park | 1 + T at 1 MHz, static LO |
-|---|---|---|---|---|
-| tt | 43.05 / 43.05 dB | 58.5 / 56.3 deg | 99.8 / 95.2 deg | 39.1 / 39.0 dB |
-| ff_hot | 42.45 / 42.45 dB | 57.0 / 54.4 deg | 91.8 / 88.4 deg | 39.0 / 38.9 dB |
-
-At ss_cold the comparison run held PG with a 1 F capacitor, and the static-LO operating point there needed ngspice's transient fallback, in which the capacitor pinned PG near 0 V. That is why the hold is now a source at the closed-loop level. On the extracted core the bench reads 53.9, 53.8 and 52.1 degrees and 37.1, 38.2 and 35.8 dB at tt, ss_cold and ff_hot (no mismatch, same command without `--schematic`).
+The bench used to take T from two runs with a common-mode current injected at SP and SN, with PG held at AC ground and with the loop closed (Blackman's impedance formula at the sensed node). At commit 4bb2a8a without mismatch, that ratio read 52.98 degrees at tt and 50.88 at ff_hot, where the break reads 50.60 and 48.48.
 
 ## CI's CPU budget
 
