@@ -9,8 +9,9 @@ XIPK PARKB PARK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 * 10 uA from the bias cell, the unit of every tail and source below
 XMB IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
-* operating tail, 160 uA
-* sixteen units, steered to the load-sense pair while PARK is low
+* operating tail, 240 uA
+* twenty-four units, steered to the load-sense pair while PARK is low. The pair's gm has to grow
+* with the compensation capacitance to hold the loop gain at 1 and 2 MHz.
 XTO1 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XTO2 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XTO3 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
@@ -27,6 +28,14 @@ XTO13 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u p
 XTO14 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XTO15 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XTO16 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO17 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO18 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO19 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO20 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO21 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO22 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO23 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XTO24 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 * wide, so that the switch drops under 10 mV at ss_cold
 XSO TOA PARK TO VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=16.64u
 
@@ -47,17 +56,18 @@ XTP12 TPA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u p
 XSP TPA PARKB TP VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * load-sense pair
-* gates at the divided load common mode and divided VREFO, near 0.35 V; 60/0.5 stays near weak
-* inversion at 80 uA a side for gm
-XMOA SENSE XS TO VDD sg13_lv_pmos w=60u l=0.5u ng=12 ad=10.2p as=11.9p pd=70.1u ps=81.8u
-XMOB PG XR TO VDD sg13_lv_pmos w=60u l=0.5u ng=12 ad=10.2p as=11.9p pd=70.1u ps=81.8u
+* gates at the divided load common mode and divided VREFO, near 0.35 V; 80/0.5 stays near weak
+* inversion at 120 uA a side for gm
+XMOA SENSE XS TO VDD sg13_lv_pmos w=80u l=0.5u ng=16 ad=13.6p as=15.3p pd=93.47u ps=105.17u
+XMOB PG XR TO VDD sg13_lv_pmos w=80u l=0.5u ng=16 ad=13.6p as=15.3p pd=93.47u ps=105.17u
 
 * park pair
-* SP and SN each drive half of the sense side, which then sees their average. Short and small,
-* because their gates load SP/SN in operation too (20/0.5 cost 0.9 dB of gain at ss_cold); the
-* reference side is long for the output resistance at PG.
-XMIP SENSE SP TP VDD sg13_lv_pmos w=8u l=0.25u ng=4 ad=0.76p as=1.52p pd=5.52u ps=9.04u
-XMIN SENSE SN TP VDD sg13_lv_pmos w=8u l=0.25u ng=4 ad=0.76p as=1.52p pd=5.52u ps=9.04u
+* SP and SN each drive half of the sense side, which then sees their average. Small, because their
+* gates load SP/SN in operation too (20/0.5 cost 0.9 dB of gain at ss_cold), and at minimum length
+* for the gm that holds the park loop's attenuation against four compensation units at 85 C and
+* 1.08 V. The reference side is long for the output resistance at PG.
+XMIP SENSE SP TP VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=0.76p as=1.52p pd=5.52u ps=9.04u
+XMIN SENSE SN TP VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=0.76p as=1.52p pd=5.52u ps=9.04u
 XMIR PG VREFS TP VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=37.44u ps=46.8u
 
 * mirror load
@@ -84,14 +94,16 @@ XRR4 RM2 VSS VSS rppd w=0.5u l=115u b=0
 XCR XR VSS cap_cmim w=25u l=25u
 
 * compensation
-* three load-cap units (3.7 pF) set the dominant pole; 1.6 kohm puts a zero near the loop's crossing,
-* as far as the PG pole through it allows, and the sense caps give the lead at the load pole. Both
-* are rppd and cmim like R0 and CL, so they track. PARK shorts the resistor, since at park there
-* is no load pole.
+* Four load-cap units (4.9 pF) set the dominant pole, and 1.2 kohm puts the zero near 27 MHz, as
+* three units with 1.6 kohm did. Near the crossing PG sees the resistor, which with the PMOS pair's
+* gates makes the next pole, now a third higher. The sense caps give the lead at the load pole. Both
+* are rppd and cmim like R0 and CL, so they track. PARK shorts the resistor, since at park there is
+* no load pole.
 XCC1 VDD CZ cap_cmim w=28.8u l=28.8u
 XCC2 VDD CZ cap_cmim w=28.8u l=28.8u
 XCC3 VDD CZ cap_cmim w=28.8u l=28.8u
-XRZ CZ PG VSS rppd w=1u l=6u b=0
+XCC4 VDD CZ cap_cmim w=28.8u l=28.8u
+XRZ CZ PG VSS rppd w=1u l=4.5u b=0
 XSZ CZ PARK PG VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=11.52u ps=21.04u
 
 * park sources

@@ -600,19 +600,20 @@ save transconductor
 
 # ================================================================ cmfb_amp
 # MOS sizes: per-finger width, length and fingers of one unit
-set CM_PPW 2.0         ;# park pair 8/0.25 ng=4: two units of 2 x 2 a side
-set CM_PPL 0.25
+set CM_PPW 2.0         ;# park pair 8/0.13 ng=4: two units of 2 x 2 a side
+set CM_PPL 0.13
+set CM_PPBANDS {0.5 0.5}   ;# banded, because minimum-length stripes are too close for the default pads
 set CM_PPUNITS 2
 set CM_MRW 4.0         ;# reference device 32/0.5 ng=8: four units of 2 x 4
 set CM_MRL 0.5
 set CM_MRUNITS 4
-set CM_LSW 5.0         ;# load-sense pair 60/0.5 ng=12: three units of 4 x 5 a side
+set CM_LSW 5.0         ;# load-sense pair 80/0.5 ng=16: four units of 4 x 5 a side
 set CM_LSL 0.5
 set CM_LSNF 4
-set CM_LSUNITS 3
+set CM_LSUNITS 4
 set CM_TW 1.0          ;# bias mirror and tails 2/1 ng=1: 2 x 1
 set CM_TL 1.0
-set CM_TOS 16          ;# operating tail units
+set CM_TOS 24          ;# operating tail units: 16 beside the bias mirror, the rest in a row below
 set CM_TPS 12          ;# park tail units
 set CM_KW 5.0          ;# park sources 50/1 ng=10: five units of 2 x 5 a side
 set CM_KL 1.0
@@ -631,14 +632,14 @@ set CM_IPW 1.0
 set CM_IL 0.13
 set CM_RW 0.5          ;# divider units, rppd 0.5/115
 set CM_RL 115.0
-set CM_ZW 1.0          ;# zero resistor rppd 1/6
-set CM_ZL 6.0
+set CM_ZW 1.0          ;# zero resistor rppd 1/4.5
+set CM_ZL 4.5
 set CM_YPP -34.0       ;# park pair
 set CM_YPS -41.0       ;# park-source switches
 set CM_YK -49.0        ;# park sources
 set CM_TOP -66.0       ;# first row of the block, 10 um and more from every P or N net
 # MIM of the block: {width top bottom}, left of its columns
-set CM_CAPS {25.0 XR VSS 28.8 VDD CZ 28.8 VDD CZ 28.8 VDD CZ}
+set CM_CAPS {25.0 XR VSS 28.8 VDD CZ 28.8 VDD CZ 28.8 VDD CZ 28.8 VDD CZ}
 set CM_SENSECAP 14.0   ;# feed-forward caps, BBP and BBN to XS, beside the sense divider
 
 edit cmfb_amp
@@ -648,7 +649,7 @@ array unset sp
 unit sp A SP SENSE TP
 set sp(D) TP
 set pat [concat D [lrepeat $CM_PPUNITS A] D]
-mosrow sg13_lv_pmos $CM_PPW $CM_PPL 2 [leftrow [llength $pat] [mospitch 2 $CM_PPL]] $CM_YPP $pat [array get sp] {A} {SENSE TP} VDD $XL
+mosrow sg13_lv_pmos $CM_PPW $CM_PPL 2 [leftrow [llength $pat] [mospitch 2 $CM_PPL]] $CM_YPP $pat [array get sp] {A} {SENSE TP} VDD $XL $CM_PPBANDS $GAP
 array unset sp
 unit sp A PARKB SP KP
 set sp(D) VDD
@@ -704,9 +705,11 @@ array unset sp
 unit sp T IBCM TOA VDD
 unit sp B IBCM IBCM VDD
 set sp(D) VDD
-set half [lrepeat [expr {$CM_TOS / 2}] T]
+set half [lrepeat 8 T]
 set pat [concat D $half B $half D]
 mosrow sg13_lv_pmos $CM_TW $CM_TL 2 [centred 2 $CM_TL $pat] [nextrow $CM_TW] $pat [array get sp] {T B} {TOA VDD} VDD $XL
+set pat [concat D [lrepeat [expr {$CM_TOS - 16}] T] D]
+mosrow sg13_lv_pmos $CM_TW $CM_TL 2 [centred 2 $CM_TL $pat] [nextrow $CM_TW] $pat [array get sp] {T} {TOA VDD} VDD $XL
 array unset sp
 unit sp T IBCM TPA VDD
 set sp(D) VDD
