@@ -10,8 +10,8 @@ XIPK PARKB PARK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 XMB IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
 * operating tail, 240 uA
-* twenty-four units, steered to the load-sense pair while PARK is low. The pair's gm has to grow
-* with the compensation capacitance to hold the loop gain at 1 and 2 MHz.
+* twenty-four units, steered to the load-sense pair while PARK is low. The pair's gm over the
+* compensation capacitance sets the loop gain at 1 and 2 MHz.
 XTO1 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XTO2 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XTO3 TOA IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
@@ -71,9 +71,11 @@ XMIN SENSE SN TP VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=0.76p as=1.52p pd=5.52u p
 XMIR PG VREFS TP VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=37.44u ps=46.8u
 
 * mirror load
-* 12/1.5 for output resistance at PG, short enough that the mirror pole stays far above the crossing
-XMLD SENSE SENSE VSS VSS sg13_lv_nmos w=12u l=1.5u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
-XMLO PG SENSE VSS VSS sg13_lv_nmos w=12u l=1.5u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
+* The load-sense signal passes the mirror, so its pole is in the loop. 12/1 at 120 uA keeps the
+* overdrive low for PG's range at 85 C and 1.08 V (PG near 0.24 V), with the pole far above the
+* crossing.
+XMLD SENSE SENSE VSS VSS sg13_lv_nmos w=12u l=1u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
+XMLO PG SENSE VSS VSS sg13_lv_nmos w=12u l=1u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
 
 * load common-mode sense
 * 60 kohm from each load node (25 R0, 0.3 dB of gain) and 30 kohm to VSS halve the common mode; the
@@ -94,11 +96,11 @@ XRR4 RM2 VSS VSS rppd w=0.5u l=115u b=0
 XCR XR VSS cap_cmim w=25u l=25u
 
 * compensation
-* Four load-cap units (4.9 pF) set the dominant pole, and 1.2 kohm puts the zero near 27 MHz, as
-* three units with 1.6 kohm did. Near the crossing PG sees the resistor, which with the PMOS pair's
-* gates makes the next pole, now a third higher. The sense caps give the lead at the load pole. Both
-* are rppd and cmim like R0 and CL, so they track. PARK shorts the resistor, since at park there is
-* no load pole.
+* Four load-cap units (4.9 pF) set the dominant pole, and 1.2 kohm puts the zero near 27 MHz. Near
+* the crossing PG sees the resistor, which makes the next pole with the PMOS pair's gates, so it is
+* kept small and the capacitance large. The sense caps give the lead at the load pole. Both are
+* rppd and cmim like R0 and CL, so they track. PARK shorts the resistor, since at park there is no
+* load pole.
 XCC1 VDD CZ cap_cmim w=28.8u l=28.8u
 XCC2 VDD CZ cap_cmim w=28.8u l=28.8u
 XCC3 VDD CZ cap_cmim w=28.8u l=28.8u

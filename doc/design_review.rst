@@ -351,7 +351,7 @@ was done.
        The case held for PG instead: with its tracks crossing the amplifier's block to both columns
        it carried 59 fF more than in the first core, and the operating loop's margin fell to
        49.81 deg at ff_hot. PG and the amplifier's other core nets now cross the axis on a core
-       row only (PG 144 fF, 50.88 deg at ff_hot without mismatch).
+       row only (PG 144 fF).
      - ``cmfb_phase_margin`` and ``cmfb_attenuation`` in CI; doc/notes/layout.md
    * - 41. Mirror-placed pairs are not interdigitated, so a linear gradient adds g d of offset,
        which the mismatch samples do not model.
@@ -371,3 +371,8 @@ was done.
      - SP's tracks in the quad run from a Metal5 riser beside it, not from the core's SP column.
        sp_cap reads about 149.5 fF at the three corners, 8.5 fF lower than the first core.
      - ``sp_cap``
+   * - 44. The loop gain at a break at the PMOS pair's gates gives 46.8 deg at ff, 1.32 V, -40 C.
+     - high
+     - A fourth compensation unit, 1.2 kohm, a 240 uA tail into an 80/0.5 sense pair, an 8/0.13
+       park pair.
+     - ``cmfb_phase_margin_range``, ``cmfb_attenuation_range``

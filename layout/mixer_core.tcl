@@ -622,8 +622,8 @@ set CM_SW 4.0          ;# park source switches 8/0.13 ng=2 and XSO: 2 x 4
 set CM_SL 0.13
 set CM_SBANDS {0.36 0.36}
 set CM_SPW 4.0         ;# XSP 4/0.13: one finger
-set CM_LDW 3.0         ;# mirror load 12/1.5 ng=4: two units of 2 x 3 a side
-set CM_LDL 1.5
+set CM_LDW 3.0         ;# mirror load 12/1 ng=4: two units of 2 x 3 a side
+set CM_LDL 1.0
 set CM_LDUNITS 2
 set CM_ZSW 5.0         ;# XSZ 10/0.13 ng=2: 2 x 5
 set CM_ZSL 0.13

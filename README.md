@@ -107,7 +107,7 @@ On a fresh machine these two commands do all the set-up and the work:
 | Block | Ports | Contents |
 |---|---|---|
 | transconductor | VDD VSS RFP RFN SP SN PG | 72/0.2 NMOS pair, 64/0.25 PMOS pair on PG with about 15 ohm of source degeneration |
-| cmfb_amp | VDD VSS SP SN BBP BBN VREFS VREFO PG IBIAS PARK | PMOS-input error amplifier with two pairs on one mirror: the load-sense pair (60/0.5, 160 uA, divided load common mode against divided VREFO) and the park pair (8/0.25, 120 uA, SP/SN against VREFS), PARK steering the tail; 3.7 pF and 1.6 kohm on PG, the resistor shorted at park; PARK-enabled 250 uA sources into SP/SN |
+| cmfb_amp | VDD VSS SP SN BBP BBN VREFS VREFO PG IBIAS PARK | PMOS-input error amplifier with two pairs on one mirror: the load-sense pair (80/0.5, 240 uA, divided load common mode against divided VREFO) and the park pair (8/0.13, 120 uA, SP/SN against VREFS), PARK steering the tail; 4.9 pF and 1.2 kohm on PG, the resistor shorted at park; PARK-enabled 250 uA sources into SP/SN |
 | switch_quad | SP SN LOP LON BBP BBN VSS | four 16/0.13 NMOS switches |
 | load | VDD TOPP TOPN BBP BBN VSS | R0 = 2.4 kohm (400 ohm top segment, 2160 ohm lower), CL = 7.5 pF per side in six 28.8 um MIM units |
 | trim_array | VDD VSS TOPP TOPN T0..T5 CAL | six binary-weighted 19.2 kohm rppd shunts on the P top segment, a fixed 32-unit shunt on the N side, and half a unit on P while CAL is low |

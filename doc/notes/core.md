@@ -100,3 +100,31 @@ The two-tone transient at tt without mismatch (`make two-tone`, extracted core, 
 With mismatch the two-tone read 19 to 42 uV at code 32 on the devices alone, far above the 1.1 uV without mismatch. Scratch runs of the two-tone deck at tt (schematic core, 2 MHz product, doc/two_tone.md, section on the switching stage's product) showed that it is all the switches' mismatch: seed 1 falls from 45.2 to 0.48 uV when only the four switches are drawn without it, 1 mV on a transconductor or PMOS device moves nothing, and 3 mV on one switch makes 5 to 6 uV per mV of the output offset that it causes with the LO running. The coefficient does not depend on the switch size or on the SP/SN capacitance, but on the LO's shape: slower edges lower it and a sine LO reverses its sign.
 
 Three attempts are recorded there. Four times the switch area halves the offset (about 5 dB) but, by estimate, does not fit the 160 fF SP/SN budget; slower LO edges cut the product but take conv_gain at ss_cold to 14.5 dB at 90 ps and 12.8 dB at 150 ps; a sine LO with its crossing raised keeps 15.35 dB but lowers the product on seed 1 by 5 dB only and brings the parked switches nearer to conduction. None reaches 1.6 uV (60 dBm), so the circuit was left as it was. A trim of the switch pairs' offset, set by a second calibration search on the running-LO output offset, cut seed 1 by 13.6 dB in a scratch run, and is named as the architecture change, with the anchor's inductor and draining capacitor at SP/SN; neither is built.
+
+## Loop margin under 50 degrees at fast, cold corners
+
+With the loop gain read at a break at the PMOS pair's gates (cmfb bench, commit 669af47, extracted core, no mismatch), the static-LO loop had 48.48 deg at ff_hot and 46.81 deg at ff, 1.32 V, -40 C with bcs passives, and missed 50 deg at four of the twelve supply and temperature corners. The held-over-closed ratio that the bench used before read about 2.4 deg more. The attenuation held everywhere (33.49 dB at worst, park at ss, 1.08 V, 85 C).
+
+Cause: the loop gain at 1 MHz spreads from 35.3 dB (ss, 85 C, 1.08 V) to 40.0 dB (ff, -40 C, 1.32 V), and the crossover with it from 40 to 84 MHz, where the compensation leaves too little phase. At 80 MHz the stages of T_v at the fast, cold corner lag by 82 deg in the load pole, 27 deg at PG, 11 deg in the mirror (the sense signal passes its pole) and 3 deg in the PMOS pair. At PG the zero of the three units with 1.6 kohm sits at 27 MHz, and the resistor makes the next pole with the PMOS pair's gates and PG's wiring, by estimate near 170 MHz.
+
+Scratch runs of the break on copies of the commit's extracted netlist with devices edited in place, worst over the twelve corners and tt:
+
+| Change | Margin (deg) | Attenuation (dB) |
+|---|---|---|
+| none | 46.81 | 33.49 |
+| a fourth compensation unit | 50.62 | 31.87 |
+| 1.2 kohm, or 2.1 kohm | 46.29, 41.79 | 33.49 |
+| 4/0.5 mirror | 51.26 | 32.36 |
+| a fourth unit with 1.2 kohm | 53.08 | 31.87 |
+
+A lower resistor needs more capacitance to keep the zero, and more capacitance costs loop gain at 1 and 2 MHz. Three attempts were built and run, each drawn and extracted:
+
+| Attempt | Margin, attenuation (worst of the twelve corners and tt) | IIP2 on transistors at tt, samples 1 and 2 | Other rows | Kept |
+|---|---|---|---|---|
+| 1: a fourth unit, 1.2 kohm, 6/0.75 mirror, 8/0.13 park pair | 56.53 deg, 32.54 dB | 32.38 and 49.42 dBm (39.4 and 5.3 uV) | switch headroom 3.7 mV lower at ss_cold; op at tt_bcs and bandwidth at ss_cold_low_bcs did not converge | no |
+| 2: a fourth unit, 1.2 kohm, 24 tail units (240 uA) into an 80/0.5 sense pair, 8/0.13 park pair | 51.98 deg, 33.01 dB | 32.84 and 52.52 dBm (37.4 and 3.7 uV) | 30.62 dB at ss, 1.08 V, 85 C with bcs passives, where the 12/1.5 mirror at 120 uA left saturation with PG at 0.24 V; op at tt_bcs did not converge | no |
+| 3: as 2, with a 12/1 mirror | 54.25 deg, 32.83 dB | 32.57 and 51.11 dBm (38.5 and 4.4 uV) | every crossing converged (below) | yes |
+
+Without the change the same two samples read 33.05 and 55.10 dBm (36.0 and 2.7 uV). These IIP2 figures come from the two-tone bench's decks of commit 669af47 with the same edits made in place, so that each sample draws the same mismatch (a new layout orders the devices differently and draws other samples). The fourth unit alone lowered |1 + T| at 2 MHz by 1.4 dB, and the common mode at the loads rose from 61 to 63 uV to 72 to 74 uV in attempt 1. Attempts 2 and 3 scale the sense pair's gm with the capacitance, so the zero and the gain at 1 and 2 MHz stay, and the PG pole moves up by a third. Attempt 3's 12/1 mirror carries 1.5 times the current at the overdrive that 12/1.5 had at 80 uA, so PG's range at 85 C and 1.08 V holds, and its pole moves up about twice. The minimum-length park pair has the gm that the park loop needs against the fourth unit, with a little less capacitance on SP and SN.
+
+The corner crossings (the command of `make crossings` with -j 4, on the commit of attempt 3, no mismatch) read 55.46 deg and 32.92 dB at worst, and the switch headroom at ss_hot_low_bcs 76.6 mV against 78.3 mV before the change (commit 669af47, the same bench). The cmfb rows cmfb_phase_margin_range and cmfb_attenuation_range hold the twelve corners in CI.
