@@ -369,10 +369,10 @@ was done.
    * - 43. The SP capacitance budget has under 2.2 fF of margin.
      - medium
      - SP's tracks in the quad run from a Metal5 riser beside it, not from the core's SP column.
-       sp_cap reads about 149.5 fF at the three corners, 8.5 fF lower than the first core.
+       sp_cap reads 146.5 to 147.1 fF at the three corners, 11 fF lower than the first core.
      - ``sp_cap``
-   * - 44. The loop gain at a break at the PMOS pair's gates gives 46.8 deg at ff, 1.32 V, -40 C.
+   * - 44. Loop gain at a break at the PMOS pair's gates: 46.8 deg at ff, 1.32 V, -40 C.
      - high
-     - A fourth compensation unit, 1.2 kohm, a 240 uA tail into an 80/0.5 sense pair, an 8/0.13
-       park pair.
+     - A fourth compensation unit, 1.2 kohm, a 240 uA tail into an 80/0.5 sense pair, a 12/1
+       mirror, an 8/0.13 park pair.
      - ``cmfb_phase_margin_range``, ``cmfb_attenuation_range``

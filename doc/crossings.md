@@ -1,6 +1,6 @@
 # Corner crossings
 
-CI signs off at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings below, and each block's shortest bench runs there once, outside CI, through `make crossings` (configuration `signoff/crossings/huenull.toml`, which adds these corners to `signoff/huenull.toml`; no mismatch samples). The gain, bandwidth and cmfb benches simulate the extracted core, and the op bench the parts' schematics. Up to the second run the cmfb bench read the loop on the parts' schematics too.
+CI signs off at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings below, and each block's shortest bench runs there once, outside CI, through `make crossings` (configuration `signoff/crossings/huenull.toml`, which adds these corners to `signoff/huenull.toml`; no mismatch samples). The gain, bandwidth and cmfb benches simulate the extracted core, and the op bench the parts' schematics. Up to the second run the cmfb bench read the loop on the parts' schematics too. From the fourth run it reads the loop gain at a break at the PMOS pair's gates (doc/simulation.md).
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -134,3 +134,33 @@ The bandwidth fell by 8 to 10 % at every crossing. The two-stage preamp's 2 pF i
 The loop's phase margin fell by 0.9 to 3.1 degrees. The cmfb bench now reads the loop on the extracted core, and CI's figure at tt fell from 56.35 to 54.42 degrees with that move. With the preamp's input caps opened in the same way, the margin moved by -1.4 degrees at ff_cold_high and -0.3 at tt_bcs, so the preamp is not the cause.
 
 The comparator bench pulls its load nodes down with a fixed 100 uA through R0, while the bias bench puts 118 to 137 uA in each leg at ss_hot_low_bcs, ss_cold_low_bcs and tt_bcs. The comparator decks of those three crossings were run by hand with the step current set to the leg current there. The decisions stayed right, and the preamp gain and the latch delay moved by less than 1 %. The offset under mismatch with that step was not run.
+
+## Fourth run
+
+The core was redrawn about one axis after the third run, and the common-mode loop then got its present compensation (four cap_cmim units with 1.2 kohm, a 240 uA tail into an 80/0.5 sense pair, a 12/1 mirror and an 8/0.13 park pair; doc/notes/core.md). The fourth run took every bench of `make crossings` at commit 0ca7e44's circuit (the working tree just before that commit, which changed only comments and notes), after `make rtl layout`, with -j 4 in place of the default:
+
+```
+signoff sim signoff/crossings/huenull.toml op bandwidth cmfb gain bias bias_startup trim comparator --corner ss_hot_low_bcs,ff_hot_low,ff_cold_high,ss_cold_low_bcs,ff_hot_high_wcs,tt_wcs,tt_bcs --samples 0 -j 4 --out build/crossings
+```
+
+Every bench converged at every crossing. The cmfb rows cmfb_phase_margin_range and cmfb_attenuation_range also ran the cmfb bench at both supply ends and both temperature ends of each crossing's process and passives, and read 54.74 deg and 32.92 dB at worst there. Each cell gives the fourth run's figure with the third run's in parentheses.
+
+| Figure | Limit | ss_hot_low_bcs | ff_hot_low | ff_cold_high | ss_cold_low_bcs | ff_hot_high_wcs | tt_wcs | tt_bcs |
+|---|---|---|---|---|---|---|---|---|
+| gain (dB) | at least 15 | 16.07 (15.43) | 16.66 (16.00) | 18.92 (18.29) | 17.15 (16.48) | 17.88 (17.22) | 17.25 (16.51) | 17.83 (17.23) |
+| bandwidth (MHz) | at least 4.5 | 9.95 (9.82) | 8.35 (8.26) | 7.89 (7.81) | 9.61 (9.48) | 6.84 (6.77) | 6.73 (6.66) | 9.83 (9.71) |
+| loop attenuation (dB) | at least 30 | 32.9 (33.2) | 34.2 (33.8) | 38.1 (37.9) | 37.1 (38.8) | 34.9 (34.4) | 36.3 (36.7) | 37.4 (37.5) |
+| loop phase margin (deg) | at least 50 | 56.8 (54.5) | 57.6 (55.2) | 55.5 (52.6) | 55.7 (52.9) | 58.2 (55.4) | 58.5 (55.8) | 55.6 (52.7) |
+| PG with static LO (V) | | 0.240 (0.240) | 0.325 (0.325) | 0.621 (0.621) | 0.313 (0.313) | 0.561 (0.561) | 0.457 (0.457) | 0.407 (0.407) |
+| switch headroom (mV) | at least 150 | 77 fail (78) | 104 fail (106) | 339 (339) | 139 fail (141) | 283 (283) | 221 (221) | 195 (196) |
+| load drop (V) | | 0.419 (0.417) | 0.397 (0.396) | 0.434 (0.434) | 0.397 (0.396) | 0.448 (0.449) | 0.421 (0.420) | 0.431 (0.429) |
+| PMOS pair's share (%) | at least 60 | 89.0 (88.9) | 91.5 (91.4) | 88.1 (88.0) | 85.2 (85.2) | 91.6 (91.5) | 88.7 (88.6) | 89.0 (88.9) |
+| g_SP (mS) | at most 1.5 | 1.23 (1.23) | 1.38 (1.37) | 1.04 (1.04) | 0.93 (0.93) | 1.29 (1.29) | 1.02 (1.02) | 1.21 (1.21) |
+| parked switch current (uA) | | 2.0 (2.9) | 1.1 (5.2) | 0.4 (1.7) | 1.5 (0.9) | 0.6 (3.5) | 0.7 (2.1) | 0.9 (2.8) |
+
+The third run's loop figures were the held-over-closed ratio on the first drawn core. On the redrawn core before the loop's change that ratio read about 2.4 deg more than the break (doc/simulation.md), so the two columns differ in method as well as in circuit. The gain rose by 0.6 to 0.7 dB against the third run, which was on the first drawn core with its 158 fF on SP and SN. The comparator, bias, bias start-up and trim benches simulate blocks that did not change, and gave the third run's figures.
+
+### What fails
+
+The switch headroom still misses at the three 1.08 V crossings, with 77, 104 and 139 mV against 150 mV, for the cause given under the second run. Before the loop's change (commit 669af47, the op bench alone at these crossings) it read 78.3, 105.5 and 140.5 mV. The switch replica current at ff_cold_high (0.408 mA) and the bias cell's current at ss_hot_low_bcs and tt_bcs (167.5 and 167.1 uA) are the third run's, since the bias cell did not change.
+

@@ -58,8 +58,8 @@ Every figure below comes from `bash .ci/run` of commit 34704da in a fresh clone 
 | Load imbalance after calibration, 8 samples | at most -40 dB | -58.98 | -54.76 | -59.01 | extracted, with the logic |
 | Load imbalance before trim, 8 samples | printed | -50.79 | -52.22 | -50.45 | extracted |
 | Calibration time, 8 samples | at most 64 cycles | 60 | 60 | 60 | extracted, with the logic |
-| Common-mode loop attenuation at 1 MHz | at least 30 dB | 37.15 | 38.21 | 35.84 | extracted |
-| Common-mode loop phase margin | at least 50 deg | 54.42 | 56.25 | 52.34 | extracted |
+| Common-mode loop attenuation at 1 MHz | at least 30 dB | 36.88 | 36.32 | 36.48 | extracted, loop broken at the PMOS pair's gates, sign-off run of commit 0ca7e44 |
+| Common-mode loop phase margin | at least 50 deg | 57.23 | 59.01 | 55.27 | extracted, loop broken at the PMOS pair's gates, sign-off run of commit 0ca7e44 |
 | Start-up after a 1 us supply ramp | at most 10 us | 1.30 | 1.71 | 1.35 | extracted |
 | Power, comparator idle | at most 5 mW | 4.28 | | | extracted |
 | IIP2 after calibration, 8 samples | at least 60 dBm (stretch 70) | 80.19 | 79.58 | 83.04 | model |
@@ -102,7 +102,7 @@ The whole calibration takes 60 cycles (3 us) against the specification's 64. doc
 
 ## Curves
 
-The plots are drawn by `make plots LABEL="sign-off run of b39c93b"` (doc/scripts/plots.tcl with gnuplot) from the values and run folders of the same sign-off run, and each names it in its title. The layout picture is drawn by doc/scripts/render_layout.py from the GDS that sign-off wrote (doc/layout.md).
+The plots are drawn by `make plots` (doc/scripts/plots.tcl with gnuplot) from the values and run folders of one sign-off run, and each names it in its title: the loop plot the run of commit 0ca7e44 (`make plots RUN=... PLOTS=loop LABEL="sign-off run of 0ca7e44"`), the others the run of b39c93b. The layout picture is drawn by doc/scripts/render_layout.py from the GDS that sign-off wrote (doc/layout.md).
 
 Conversion gain over the corners (extracted):
 
@@ -112,7 +112,7 @@ Baseband response with static LO, normalised (extracted):
 
 ![baseband response](plots/baseband.png)
 
-Common-mode loop gain and phase with static LO (extracted, PG held against closed):
+Common-mode loop gain and phase with static LO (extracted, loop broken at the PMOS pair's gates, sign-off run of commit 0ca7e44):
 
 ![loop gain](plots/loop.png)
 

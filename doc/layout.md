@@ -12,7 +12,7 @@ The core is drawn about the vertical axis x = 0. Everything on the P side (RFP, 
 
 | Part | y (um) | Contents, from the bottom |
 |---|---|---|
-| cmfb_amp, single-net block | -263 to -60 | load-sense pair, mirror load, reference device, zero switch and resistor, operating and park tails, their switches, PARK inverter, then the reference divider's four 115 um units; its four MIM caps stand left of its columns |
+| cmfb_amp, single-net block | -266 to -60 | load-sense pair, mirror load, reference device, zero switch and resistor, operating tail in two rows and park tail, their switches, PARK inverter, then the reference divider's four 115 um units; its five MIM caps stand left of its columns |
 | cmfb_amp, park rows | -52 to -31 | park sources, park-source switches, park pair, mirrored |
 | transconductor | -28 to -7 | NMOS pair, PMOS pair, degeneration resistors, mirrored |
 | switch_quad | -3 to 9 | two rows of two units a side, crossing at the axis |
@@ -47,7 +47,7 @@ Each pair's units stand on their own side, next to the axis, between dummies; th
 | transconductor PMOS pair | 64/0.25, ng 16 a side | 4 units of 4 fingers of 4 um, a dummy at each end |
 | degeneration rppd | 24/0.5 a side | 4 parallel units of 6/0.5 |
 | switch pairs | 16/0.13, ng 4 each | one unit of 2 fingers of 4 um in each row |
-| park pair | 8/0.25, ng 4 a side | 2 units of 2 fingers of 2 um, a dummy at each end |
+| park pair | 8/0.13, ng 4 a side | 2 units of 2 fingers of 2 um, a dummy at each end |
 | park-source switches | 8/0.13, ng 2 a side | 1 unit of 2 fingers of 4 um between dummies |
 | park sources | 50/1, ng 10 a side | 5 units of 2 fingers of 5 um, a dummy at each end |
 | load segments | 4/5.9 and 4/33 a side | 2 parallel units of 2 um |
@@ -61,12 +61,12 @@ LVS compares W and L after parallel devices are merged, so the drawn finger coun
 
 `make layout && signoff run signoff/mixer_core.toml` runs DRC (the kit's KLayout deck), LVS against `cells/mixer_core.spice`, the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair and its mirror image left open, which LVS must catch) and three rows: sp_cap, and pair_symmetry_pn and pair_symmetry_lo, which `layout/pair_symmetry.tcl` reads from signoff's extraction (every coupling kept). For each of the two symmetries it prints the largest difference |C(X, Z) - C(s(X), s(Z))| over the RF, LO, SP/SN, baseband, top and loop nets against every net, with VDD a net of its own and VSS, the trim lines and unnamed nodes lumped as ground.
 
-The figures below come from `signoff run signoff/mixer_core.toml` on commit b6ea947, on the extracted layout (the same on 9b780d6, before PG's tracks were shortened, within 0.01 fF).
+The figures below come from `signoff run signoff/mixer_core.toml` on commit 0ca7e44, on the extracted layout.
 
 | Figure | Value |
 |---|---|
-| Bounding box | 143,186 um2 (274.8 by 521.1 um) |
-| SP capacitance at 100 MHz, tt | 149.34 fF (149.57 at ss_cold and 149.94 at ff_hot on 9b780d6) |
+| Bounding box | 144,038 um2 (274.8 by 524.2 um) |
+| SP capacitance at 100 MHz, tt | 146.52 fF (146.76 at ss_cold and 147.09 at ff_hot) |
 | pair_symmetry_pn | 0.119 fF, C(TOPP, VDD) 13.606 against C(TOPN, VDD) 13.726 fF |
 | pair_symmetry_lo | 0.119 fF, the same pair |
 
