@@ -31,6 +31,7 @@ The calibration logic (rtl/calibration.sv) takes clk (20 MHz), rst_n, start and 
 | Temperature | -40 to 85 C |
 | LO | 2.14 GHz, 0.30 V peak per side around VBLO, 40 ps edges (10 to 90 %), 50 ohm per side |
 | RF source | 50 ohm per side at VBGM |
+| Baseband load | capacitive, 0.5 pF per side as in the benches, no resistive load (output resistance R0 = 2.4 kohm per side) |
 | Calibration clock | 20 MHz |
 
 The three corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
@@ -39,35 +40,37 @@ The three corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, 
 
 | IIP2 after calibration, tt | Figure | Source |
 |---|---|---|
-| Transistors, without mismatch | 72.50 dBm | extracted redrawn core, two-tone bench after the logic's search, CI run of commit b6ea947 (the first drawn core read 41.65 dBm) |
-| Transistors, mismatch samples 1 and 2 | 28.88, 29.44 dBm (missed) | the same run |
-| Transistors, tones at the transmitter's frequency (190 MHz below the LO) | 33.47 dBm | extracted core, commit ac3aac5 |
-| Transistors, schematic core, without mismatch and over 8 samples | 72.55 dBm, 30.61 to 55.86 dBm (missed) | schematic core, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 8 --schematic`, commit a9cee0c |
-| Model, worst sample of each corner | 80.19 (tt), 79.58 (ss_cold), 83.04 (ff_hot) dBm | model, CI run of commit 34704da |
+| Transistors, without mismatch | 72.29 dBm | extracted core, two-tone bench after the logic's search, sign-off run of commit 0ca7e44 (the first drawn core read 41.65 dBm) |
+| Transistors, mismatch samples 1 and 2 | 48.52, 35.84 dBm (missed) | the same run |
+| Transistors, tones at the transmitter's frequency (190 MHz below the LO) | 33.47 dBm | first drawn core, extracted, commit ac3aac5 |
+| Transistors, schematic core, without mismatch and over 8 samples | 72.55 dBm, 30.61 to 55.86 dBm (missed) | schematic core before the loop's compensation change, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 8 --schematic`, commit a9cee0c |
+| Model, worst sample of each corner | 76.32 (tt), 74.70 (ss_cold), 79.30 (ff_hot) dBm | model, sign-off run of commit 0ca7e44 |
 
-The specification judges IIP2 on the model, whose row passes. The transistors do not reach 60 dBm, and the IP does not meet its headline as built. The model holds only the common-mode path (the transconductor's a2 through the loop, times the leftover load imbalance and the switches' DC offsets), and the transistors' product comes from two paths outside it. Without mismatch the drawn core's unequal couplings between the baseband and the loop's nodes make nearly all of it. Under mismatch the switch pairs' offset makes 5 to 6 uV of product per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees. The runs, the three attempts on the plain blocks and the architecture change that the mechanism calls for are in doc/two_tone.md.
+The specification judges IIP2 on the model, whose row passes. The transistors reach 60 dBm without mismatch but not under mismatch, so the IP does not meet its headline as built. The model holds only the common-mode path (the transconductor's a2 through the loop, times the leftover load imbalance and the switches' DC offsets), and the transistors' product under mismatch comes from a path outside it: the switch pairs' offset makes 5 to 6 uV of product per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees. The first drawn core's unequal couplings between the baseband and the loop's nodes made most of its product without mismatch, and the core is now drawn about one axis (doc/layout.md). The runs, the three attempts on the plain blocks and the architecture change that the mechanism calls for are in doc/two_tone.md.
 
 ## Results
 
-Every figure below comes from `bash .ci/run` of commit 34704da in a fresh clone (SIGNOFF OPEN, with output_conductance and the two IIP2 rows on transistors missed and on the pending list). Apart from those two rows and the imbalance before trim, whose measure now takes the window's mean off first, they equal the sign-off run of commit b39c93b that made the plots below, within 0.01 dB. "Extracted" means the drawn core's capacitance-only extraction with bias, preamp and latch as schematics with junction areas and estimated wire loads; "model" means the real-number model with its parameters from block simulations of that same netlist at the same corner and sample. Where a row has mismatch samples, the figure is the worst of the corner's 8.
+Every figure below comes from `signoff run signoff/huenull.toml` and `signoff run signoff/mixer_core.toml` of commit 0ca7e44, on the present core, in a fresh clone (SIGNOFF OPEN for huenull, with output_conductance and iip2_transistors_mismatch missed and on the pending list, and SIGNOFF PASS for mixer_core). "Extracted" means the drawn core's capacitance-only extraction with bias, preamp and latch as schematics with junction areas and estimated wire loads; "model" means the real-number model with its parameters from block simulations of that same netlist at the same corner and sample. Where a row has mismatch samples, the figure is the worst of the corner's 8.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain | at least 15 dB | 16.89 | 15.62 | 17.73 | extracted |
-| Baseband -3 dB bandwidth, static LO | at least 4.5 MHz | 7.97 | 6.49 | 9.87 | extracted |
-| Load imbalance after calibration, 8 samples | at most -40 dB | -58.98 | -54.76 | -59.01 | extracted, with the logic |
-| Load imbalance before trim, 8 samples | printed | -50.79 | -52.22 | -50.45 | extracted |
+| Conversion gain, against the tone at the RF pins | at least 15 dB | 17.56 | 16.42 | 18.26 | extracted |
+| Baseband -3 dB bandwidth, static LO | at least 4.5 MHz | 8.06 | 6.55 | 9.99 | extracted |
+| Load imbalance after calibration, 8 samples | at most -40 dB | -56.12 | -54.95 | -60.21 | extracted, with the logic |
+| Load imbalance before trim, 8 samples | printed | -53.83 | -51.57 | -52.90 | extracted |
 | Calibration time, 8 samples | at most 64 cycles | 60 | 60 | 60 | extracted, with the logic |
-| Common-mode loop attenuation at 1 MHz | at least 30 dB | 36.88 | 36.32 | 36.48 | extracted, loop broken at the PMOS pair's gates, sign-off run of commit 0ca7e44 |
-| Common-mode loop phase margin | at least 50 deg | 57.23 | 59.01 | 55.27 | extracted, loop broken at the PMOS pair's gates, sign-off run of commit 0ca7e44 |
+| Common-mode loop attenuation at 1 MHz | at least 30 dB | 36.88 | 36.32 | 36.48 | extracted, loop broken at the PMOS pair's gates |
+| Common-mode loop phase margin | at least 50 deg | 57.23 | 59.01 | 55.27 | extracted, loop broken at the PMOS pair's gates |
 | Start-up after a 1 us supply ramp | at most 10 us | 1.30 | 1.71 | 1.35 | extracted |
-| Power, comparator idle | at most 5 mW | 4.28 | | | extracted |
-| IIP2 after calibration, 8 samples | at least 60 dBm (stretch 70) | 80.19 | 79.58 | 83.04 | model |
-| Model gain less transistor gain | within 1 dB | 0.30 | 0.36 | 0.22 | model and extracted |
-| Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 34.9 | 34.3 | 36.2 | extracted, .noise estimate |
+| Power, comparator idle | at most 5 mW | 4.35 | | | extracted |
+| IIP2 after calibration, 8 samples | at least 60 dBm (stretch 70) | 76.32 | 74.70 | 79.30 | model |
+| Model gain less transistor gain | within 1 dB | 0.28 | 0.35 | 0.20 | model and extracted |
+| Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 32.3 | 31.2 | 34.0 | extracted, .noise estimate |
 | Calibration logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus, around the model |
 | Routed logic: violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29 ns, 0.122 ns | | | stock OpenROAD flow, routed |
-| Area of mixer_core | printed | 138,489 um2 | | | layout |
+| Area of mixer_core | printed | 144,038 um2 | | | layout |
+
+The loop's phase margin and attenuation also hold at both supply ends and both temperature ends of each corner's process and passives: 54.25 deg and 32.83 dB at worst (project rows cmfb_phase_margin_range and cmfb_attenuation_range, same run).
 
 IIP2 is judged on the model, as the specification sets it; the transistors read far lower (section IIP2 above).
 
@@ -77,12 +80,12 @@ The IIP2 model's parameters at the three corners (same run, range over the 8 sam
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| G, in-phase conversion gain (dB) | 16.18 to 17.62 | 14.42 to 16.63 | 17.31 to 18.21 |
-| A_L, \|1 + T\| at 1 MHz (dB) | 38.23 to 38.75 | 37.55 to 38.68 | 38.26 to 38.52 |
-| a2, seen through the loop (mA/V2) | 93.1 to 124.2 | 76.0 to 109.6 | 98.6 to 122.9 |
-| a2, the transconductor's own (mA/V2) | 41.1 to 42.9 | 45.1 to 48.4 | 33.9 to 35.0 |
-| eps + L at the final code (%) | -0.327 to 0.335 | -0.280 to 0.296 | -0.328 to 0.290 |
-| Final code | 28 to 34 | 29 to 33 | 28 to 34 |
+| G, in-phase conversion gain (dB) | 17.46 to 18.10 | 16.12 to 17.19 | 18.27 to 18.66 |
+| A_L, \|1 + T\| at 1 MHz (dB) | 37.32 to 37.91 | 36.80 to 37.74 | 37.35 to 37.79 |
+| a2, seen through the loop (mA/V2) | 95.1 to 121.7 | 80.6 to 105.8 | 97.9 to 123.0 |
+| a2, the transconductor's own (mA/V2) | 41.7 to 42.4 | 46.0 to 47.7 | 34.0 to 34.8 |
+| eps + L at the final code (%) | -0.140 to 0.496 | -0.109 to 0.494 | -0.161 to 0.454 |
+| Final code | 29 to 34 | 28 to 34 | 29 to 34 |
 
 ## Calibration sequence
 
@@ -102,7 +105,7 @@ The whole calibration takes 60 cycles (3 us) against the specification's 64. doc
 
 ## Curves
 
-The plots are drawn by `make plots` (doc/scripts/plots.tcl with gnuplot) from the values and run folders of one sign-off run, and each names it in its title: the loop plot the run of commit 0ca7e44 (`make plots RUN=... PLOTS=loop LABEL="sign-off run of 0ca7e44"`), the others the run of b39c93b. The layout picture is drawn by doc/scripts/render_layout.py from the GDS that sign-off wrote (doc/layout.md).
+The plots are drawn by `make plots LABEL="sign-off run of 0ca7e44"` (doc/scripts/plots.tcl with gnuplot, RUN set to that run's folder) from the values and run folders of the sign-off run of commit 0ca7e44, and each names it in its title. The layout picture is drawn by doc/scripts/render_layout.py from the GDS that sign-off wrote (doc/layout.md).
 
 Conversion gain over the corners (extracted):
 
@@ -112,7 +115,7 @@ Baseband response with static LO, normalised (extracted):
 
 ![baseband response](plots/baseband.png)
 
-Common-mode loop gain and phase with static LO (extracted, loop broken at the PMOS pair's gates, sign-off run of commit 0ca7e44):
+Common-mode loop gain and phase with static LO (extracted, loop broken at the PMOS pair's gates):
 
 ![loop gain](plots/loop.png)
 
