@@ -1,8 +1,9 @@
 # Break of the common-mode loop at the PMOS pair's gates, in a copy of a netlist
 
-# instance lines of a netlist: a list of {subcircuit name nodes model}, with "" as the top level's
-# subcircuit, continuation lines joined and .control blocks left out
-proc instances {text} {
+# each line of a netlist, continuation lines joined: {line fields first subcircuit control}, where
+# first is the lower-case first field, subcircuit the one that holds the line ("" at the top level)
+# and control 1 inside a .control block
+proc scan_lines {text} {
     set found {}
     set inside ""
     set control 0
@@ -10,19 +11,25 @@ proc instances {text} {
         set fields [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $fields 0]]
         if {$first eq ".control"} { set control 1 }
+        if {$first eq ".subckt"} { set inside [string tolower [lindex $fields 1]] }
+        lappend found [list $line $fields $first $inside $control]
         if {$first eq ".endc"} { set control 0 }
-        if {$control} continue
-        if {$first eq ".subckt"} {
-            set inside [string tolower [lindex $fields 1]]
-        } elseif {$first eq ".ends"} {
-            set inside ""
-        } elseif {[string match x* $first]} {
-            set plain [lmap field [lrange $fields 1 end] {if {[string first = $field] >= 0} break; set field}]
-            if {[llength $plain] < 2} {
-                error "unparsed instance line: $line"
-            }
-            lappend found [list $inside $first [lrange $plain 0 end-1] [string tolower [lindex $plain end]]]
+        if {$first eq ".ends"} { set inside "" }
+    }
+    return $found
+}
+
+# instance lines of a netlist: a list of {subcircuit name nodes model}, .control blocks left out
+proc instances {text} {
+    set found {}
+    foreach entry [scan_lines $text] {
+        lassign $entry line fields first inside control
+        if {$control || ![string match x* $first]} continue
+        set plain [lmap field [lrange $fields 1 end] {if {[string first = $field] >= 0} break; set field}]
+        if {[llength $plain] < 2} {
+            error "unparsed instance line: $line"
         }
+        lappend found [list $inside $first [lrange $plain 0 end-1] [string tolower [lindex $plain end]]]
     }
     return $found
 }
@@ -88,14 +95,10 @@ proc break_loop {netlist deck} {
     set names [lmap device $pair {lindex $device 1}]
 
     set lines {}
-    set inside ""
     set moved 0
-    foreach line [split [regsub -all {\n\+} $netlist " "] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt"} {
-            set inside [string tolower [lindex $fields 1]]
-        } elseif {$first eq ".ends" && $inside eq $cell} {
+    foreach entry [scan_lines $netlist] {
+        lassign $entry line fields first inside
+        if {$first eq ".ends" && $inside eq $cell} {
             lappend lines "VBREAK BREAKG $net dc 0 ac \{vbreak\}" "IBREAK 0 $net dc 0 ac \{ibreak\}"
         } elseif {$inside eq $cell && $first in $names} {
             if {"BREAKG" in [lmap field $fields {string toupper $field}]} {
