@@ -64,6 +64,8 @@ doc/scripts/bench_times.tcl writes the table below from sign-off run folders: `t
 
 The table is that of `bash .ci/run` of commit b6ea947 in a fresh clone, with an empty HOME, on 8 cores: 1449 s elapsed, 8,817 s of user and 59 s of system CPU, 147.9 CPU-minutes in all, as .ci/run printed it. The table was written from that run's folders with `-ci` on its log. The two-tone bench's three runs at tt take 25.1 CPU-minutes of it, about 500 s each. Before that run we estimated this tree at 140 CPU-minutes from single-bench runs on the host of commit f2e4392; the host of commit be952d0, about 15 % slower, would read about 156.
 
+`bash .ci/run` of commit 701575a (the loop's present compensation and the cmfb bench's break, with 39 cmfb runs in place of 27) read 1949 s elapsed and 202.6 CPU-minutes on 8 cores, over the 180 CPU-minute budget. Its host was slower: the power bench alone at tt took 142.8 s of user CPU there on commit 669af47, whose power deck and netlist equal b6ea947's, against 108 s in the table below, a factor of 1.32. Every bench of that run took 25 to 40 % longer than in the table, and 202.6 CPU-minutes over 1.32 gives about 153 on the host of the table. The budget is open in signoff/pending (ci_cpu_budget).
+
 | Configuration or fault | Bench | Runs | Seconds at each corner | CPU-minutes |
 |---|---|---|---|---|
 | huenull | agreement | 3 | ff_hot 264, ss_cold 291, tt 260 | 13.6 |
