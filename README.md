@@ -22,7 +22,7 @@ The transconductor with its loop, the quad, the load and the trim array are draw
 
 ## Results
 
-IIP2, the specification's headline, is met on transistors without mismatch and missed under mismatch. The two-tone bench runs the whole circuit with the extracted core through the logic's own search and then takes two 10 mV tones 100 and 102 MHz above the LO. At tt it reads 72.29 dBm without mismatch (row iip2_transistors) and 48.52 and 35.84 dBm on mismatch samples 1 and 2 (iip2_transistors_mismatch, pending), against 60 dBm. A mismatch sample draws per device in netlist order, so a layout that orders the devices differently draws other samples: the core before the loop's compensation change read 33.05 and 55.10 dBm there (CI run of commit b6ea947). The core is drawn about one axis of mirror symmetry (doc/layout.md): the first drawn core, whose unequal couplings between the baseband and the loop's PG and XR made 12.8 uV of product, read 41.65 dBm in the same bench (doc/notes/layout.md finds the two couplings). Without mismatch at ss_cold and ff_hot the redrawn core read 57.33 dBm, a lower bound because the product is within 10 dB of its floor, and 78.36 dBm (commit 9b780d6, before the loop's compensation change, outside CI). Under mismatch the switch pairs' offset makes 5 to 6 uV of product per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees; three attempts on the plain blocks did not remove it, and the architecture change that it calls for is named in doc/two_tone.md and signoff/pending, not built. The model, on which the specification's iip2 row is judged, reads 74.70 dBm at its worst corner and sample and passes; it has no term for the switching stage's own product (model_direct_term in signoff/pending).
+IIP2, the specification's headline, is met on transistors without mismatch and missed under mismatch. The two-tone bench runs the whole circuit with the extracted core through the logic's own search and then takes two 10 mV tones 100 and 102 MHz above the LO. At tt it reads at least 72.29 dBm without mismatch (row iip2_transistors), and at least 48.52 and 35.84 dBm on mismatch samples 1 and 2 (iip2_transistors_mismatch, pending), against 60 dBm. The two figures with "at least" are lower bounds, because their products (0.35 and 1.32 uV) lie within 10 dB of the floor at 4 MHz. A mismatch sample draws per device in netlist order, so a layout that orders the devices differently draws other samples: the core before the loop's compensation change read 33.05 and 55.10 dBm there (CI run of commit b6ea947). The core is drawn about one axis of mirror symmetry (doc/layout.md): the first drawn core, whose unequal couplings between the baseband and the loop's PG and XR made 12.8 uV of product, read 41.65 dBm in the same bench (doc/notes/layout.md finds the two couplings). Without mismatch at ss_cold and ff_hot the redrawn core read 57.33 dBm, a lower bound because the product is within 10 dB of its floor, and 78.36 dBm (commit 9b780d6, before the loop's compensation change, outside CI). Under mismatch the switch pairs' offset makes 5 to 6 uV of product per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees; three attempts on the plain blocks did not remove it, and the architecture change that it calls for is named in doc/two_tone.md and signoff/pending, not built. The model, on which the specification's iip2 row is judged, reads 74.70 dBm at its worst corner and sample and passes; it has no term for the switching stage's own product (model_direct_term in signoff/pending).
 
 Every figure in the tables below comes from `signoff run signoff/huenull.toml` and `signoff run signoff/mixer_core.toml` of commit 0ca7e44 in a fresh clone, with an empty HOME and a copy of the shared documents beside it: SIGNOFF OPEN for huenull, 40 of 42 rows met, with output_conductance and iip2_transistors_mismatch missed and on the pending list, the three planted faults caught, and SIGNOFF PASS for mixer_core. mixer_core is simulated as its extracted layout (the project's own capacitance-only extraction, parallel fingers merged) and bias, preamp and latch as schematics with junction areas and estimated wire loads. The op bench builds the core from its parts' schematics, because it probes devices by name; the extraction adds only capacitance, so its DC state is the same. The cmfb bench reads the loop gain on the extracted core at a break at the PMOS pair's gates (doc/simulation.md). Worst values are over the corner's 8 mismatch samples where a row has samples. The specification's limits are locked in signoff/huenull.limits.toml.
 
@@ -39,7 +39,7 @@ Every figure in the tables below comes from `signoff run signoff/huenull.toml` a
 | Power, comparator idle | at most 5 mW | 4.35 | | | extracted core |
 | Input-referred noise, 10 kHz to 1.92 MHz (stretch) | at most 8 nV/rtHz | 32.3 | 31.2 | 34.0 | extracted core, .noise estimate |
 | IIP2 after calibration, 8 samples (worst; stretch 70 dBm) | at least 60 dBm | 76.32 | 74.70 | 79.30 | model, parameters from the extracted core |
-| IIP2 on transistors after the logic's search, without mismatch and over 2 samples (project rows iip2_transistors and iip2_transistors_mismatch) | at least 60 dBm | 72.29, 35.84 (missed under mismatch) | | | extracted core with the logic |
+| IIP2 on transistors after the logic's search, without mismatch and over 2 samples (project rows iip2_transistors and iip2_transistors_mismatch) | at least 60 dBm | 72.29 (a lower bound), 35.84 (missed under mismatch) | | | extracted core with the logic |
 | Model's gain less the transistors' | within 1 dB | 0.28 | 0.35 | 0.20 | model against the extracted core |
 | Calibration logic bench around the model, reset test | 0 failures, 0 unknowns | 0, 0 | | | Icarus |
 | Routed logic: violations, setup slack, hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29, 0.122 | | | stock OpenROAD flow |

@@ -40,8 +40,8 @@ The three corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, 
 
 | IIP2 after calibration, tt | Figure | Source |
 |---|---|---|
-| Transistors, without mismatch | 72.29 dBm | extracted core, two-tone bench after the logic's search, sign-off run of commit 0ca7e44 (the first drawn core read 41.65 dBm) |
-| Transistors, mismatch samples 1 and 2 | 48.52, 35.84 dBm (missed) | the same run |
+| Transistors, without mismatch | 72.29 dBm, a lower bound (product within 10 dB of the floor) | extracted core, two-tone bench after the logic's search, sign-off run of commit 0ca7e44 (the first drawn core read 41.65 dBm) |
+| Transistors, mismatch samples 1 and 2 | 48.52 dBm (a lower bound), 35.84 dBm (missed) | the same run |
 | Transistors, tones at the transmitter's frequency (190 MHz below the LO) | 33.47 dBm | first drawn core, extracted, commit ac3aac5 |
 | Transistors, schematic core, without mismatch and over 8 samples | 72.55 dBm, 30.61 to 55.86 dBm (missed) | schematic core before the loop's compensation change, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 8 --schematic`, commit a9cee0c |
 | Model, worst sample of each corner | 76.32 (tt), 74.70 (ss_cold), 79.30 (ff_hot) dBm | model, sign-off run of commit 0ca7e44 |

@@ -127,4 +127,4 @@ A lower resistor needs more capacitance to keep the zero, and more capacitance c
 
 Without the change the same two samples read 33.05 and 55.10 dBm (36.0 and 2.7 uV). These IIP2 figures come from the two-tone bench's decks of commit 669af47 with the same edits made in place, so that each sample draws the same mismatch (a new layout orders the devices differently and draws other samples). In attempt 1, |1 + T| at 2 MHz fell by 1.6 dB at tt, and the common mode at the loads rose from 61 to 63 uV to 72 to 74 uV. Attempt 2 scales the sense pair's gm with the capacitance, which keeps the zero and the loop gain at 1 and 2 MHz within 0.1 dB at tt while the PG pole moves up by a third. Attempt 3's 12/1 mirror carries 1.5 times the current at the overdrive that 12/1.5 had at 80 uA, so PG's range at 85 C and 1.08 V holds, and by estimate its pole moves up about twice; it gives up 0.7 dB of loop gain at 1 MHz at tt. The minimum-length park pair has the gm that the park loop needs against the fourth unit, with a little less capacitance on SP and SN.
 
-The corner crossings (the command of `make crossings` with -j 4, on the commit of attempt 3, no mismatch) read 55.46 deg and 32.92 dB at worst (54.74 deg over the supply and temperature ends of each crossing's process and passives), and the switch headroom at ss_hot_low_bcs 76.6 mV against 78.3 mV before the change (commit 669af47, the same bench). In the sign-off run of commit 0ca7e44 every row that held before still holds. The load common mode now settles within 2 mV in 283 ns after PARK falls at tt and ss_cold, against 248 and 246 ns at commit 669af47 (park bench), under the row's 300 ns and the logic's 400 ns. On the core's own netlist order the two-tone's mismatch samples 1 and 2 read 48.52 and 35.84 dBm. The cmfb rows cmfb_phase_margin_range and cmfb_attenuation_range hold the twelve corners in CI.
+The corner crossings (the command of `make crossings` with -j 4, on the commit of attempt 3, no mismatch) read 55.46 deg and 32.92 dB at worst (54.74 deg over the supply and temperature ends of each crossing's process and passives), and the switch headroom at ss_hot_low_bcs 76.6 mV against 78.3 mV before the change (commit 669af47, the same bench). In the sign-off run of commit 0ca7e44 every row that held before still holds. The load common mode now settles within 2 mV in 283 ns after PARK falls at tt and ss_cold, against 248 and 246 ns at commit 669af47 (park bench), under the row's 300 ns and the logic's 400 ns. On the core's own netlist order the two-tone's mismatch samples 1 and 2 read 48.52 dBm (a lower bound, its product under the floor) and 35.84 dBm. The cmfb rows cmfb_phase_margin_range and cmfb_attenuation_range hold the twelve corners in CI.
