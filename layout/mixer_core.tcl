@@ -137,8 +137,11 @@ proc portlabel {net {n 0}} {
 # top side of the guard rings. Tracks start at xleft (the margin of columns).
 # bands: heights of the inner tracks, top first, gap apart. When given, the stripes' contacts are
 # cut to the middle of the fingers that the tracks need, and the pads at each via are widened.
+# gap: given with bands; without, 0.22 um between tracks under 0.39 um wide (Metal3's space is
+# 0.21 um) and 0.24 um between wider ones (the space beside a line wider than 0.39 um over a run of
+# more than 1 um, Mn.e).
 # bside: 1 for the bulk stacks and track above the row, -1 below.
-proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {gap 0.22} {bside 1}} {
+proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {gap {}} {bside 1}} {
     array set spec $specs
     set thintracks {}
     set p [expr {$l + 0.38}]
@@ -146,6 +149,8 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {
     set nt [llength $inner]
     if {[llength $bands] == 0} {
         set span [expr {$w / 2.0 - 0.19}]
+        set gap 0.22
+        if {($w - 0.38 - ($nt - 1) * $gap) / $nt >= 0.39} { set gap 0.24 }
         set t [expr {($w - 0.38 - ($nt - 1) * $gap) / $nt}]
         if {$t > 0.8} { set t 0.8 }
         if {$t < 0.2} { error "row of $type w $w: $nt tracks do not fit" }
@@ -153,6 +158,7 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {
         set def [gen $type w $w l $l nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0]
         set padmax [expr {$p / 2.0 - 0.21}]
     } else {
+        if {$gap eq ""} { error "row of $type w $w: bands without a gap" }
         set span [expr {round(([::tcl::mathop::+ {*}$bands] + ($nt - 1) * $gap) * 100) / 200.0}]
         set cov [expr {int(ceil(($span + 0.12) * 200.0 / ($w - 0.14)))}]
         if {$cov > 100} { error "row of $type w $w: bands $bands do not fit" }
@@ -922,7 +928,8 @@ set span [expr {$TR_SWW / 2.0 - 0.19}]
 set t 0.8
 set i 0
 foreach net $inner {
-    set ytop [expr {$TR_YS + $span - $i * ($t + 0.22)}]
+    # 0.24 um apart: Metal3's space beside a line wider than 0.39 um over a run of more than 1 um
+    set ytop [expr {$TR_YS + $span - $i * ($t + 0.24)}]
     set ty($net) [list [expr {$ytop - $t}] $ytop]
     track $net $XL $TR_XEND [expr {$ytop - $t}] $ytop
     incr i
