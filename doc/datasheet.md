@@ -40,27 +40,27 @@ The three corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, 
 
 | IIP2 after calibration, tt | Figure | Source |
 |---|---|---|
-| Transistors, without mismatch | 72.29 dBm, a lower bound (product within 10 dB of the floor) | extracted core, two-tone bench after the logic's search, sign-off run of commit 0ca7e44 (the first drawn core read 41.65 dBm) |
+| Transistors, without mismatch | 72.28 dBm, a lower bound (product within 10 dB of the floor) | extracted core, two-tone bench after the logic's search, sign-off run of commit aa87e89 (the first drawn core read 41.65 dBm) |
 | Transistors, mismatch samples 1 and 2 | 48.52 dBm (a lower bound), 35.84 dBm (missed) | the same run |
 | Transistors, tones at the transmitter's frequency (190 MHz below the LO) | 33.47 dBm | first drawn core, extracted, commit ac3aac5 |
 | Transistors, schematic core, without mismatch and over 8 samples | 72.55 dBm, 30.61 to 55.86 dBm (missed) | schematic core before the loop's compensation change, `signoff sim signoff/huenull.toml two_tone --corner tt --samples 8 --schematic`, commit a9cee0c |
-| Model, worst sample of each corner | 76.32 (tt), 74.70 (ss_cold), 79.30 (ff_hot) dBm | model, sign-off run of commit 0ca7e44 |
+| Model, worst sample of each corner | 76.32 (tt), 74.70 (ss_cold), 79.30 (ff_hot) dBm | model, sign-off run of commit aa87e89 |
 
 The specification judges IIP2 on the model, whose row passes. The transistors reach 60 dBm without mismatch but not under mismatch, so the IP does not meet its headline as built. The model holds only the common-mode path (the transconductor's a2 through the loop, times the leftover load imbalance and the switches' DC offsets), and the transistors' product under mismatch comes from a path outside it: the switch pairs' offset makes 5 to 6 uV of product per mV of the output offset that it causes with the LO running, which neither the loop nor the load trim sees. The first drawn core's unequal couplings between the baseband and the loop's nodes made most of its product without mismatch, and the core is now drawn about one axis (doc/layout.md). The runs, the three attempts on the plain blocks and the architecture change that the mechanism calls for are in doc/two_tone.md.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/huenull.toml` and `signoff run signoff/mixer_core.toml` of commit 0ca7e44, on the present core, in a fresh clone (SIGNOFF OPEN for huenull, with output_conductance and iip2_transistors_mismatch missed and on the pending list, and SIGNOFF PASS for mixer_core). "Extracted" means the drawn core's capacitance-only extraction with bias, preamp and latch as schematics with junction areas and estimated wire loads; "model" means the real-number model with its parameters from block simulations of that same netlist at the same corner and sample. Where a row has mismatch samples, the figure is the worst of the corner's 8.
+Every figure below comes from `signoff run signoff/huenull.toml` and `signoff run signoff/mixer_core.toml` of commit aa87e89, on the present core, in a fresh clone (SIGNOFF OPEN for huenull, with output_conductance and iip2_transistors_mismatch missed and on the pending list, and SIGNOFF PASS for mixer_core). "Extracted" means the drawn core's capacitance-only extraction with bias, preamp and latch as schematics with junction areas and estimated wire loads; "model" means the real-number model with its parameters from block simulations of that same netlist at the same corner and sample. Where a row has mismatch samples, the figure is the worst of the corner's 8.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Conversion gain, against the tone at the RF pins | at least 15 dB | 17.56 | 16.42 | 18.26 | extracted |
-| Baseband -3 dB bandwidth, static LO | at least 4.5 MHz | 8.06 | 6.55 | 9.99 | extracted |
+| Baseband -3 dB bandwidth, static LO | at least 4.5 MHz | 8.06 | 6.55 | 10.00 | extracted |
 | Load imbalance after calibration, 8 samples | at most -40 dB | -56.12 | -54.95 | -60.21 | extracted, with the logic |
-| Load imbalance before trim, 8 samples | printed | -53.83 | -51.57 | -52.90 | extracted |
+| Load imbalance before trim, 8 samples | printed | -53.83 | -51.58 | -52.90 | extracted |
 | Calibration time, 8 samples | at most 64 cycles | 60 | 60 | 60 | extracted, with the logic |
-| Common-mode loop attenuation at 1 MHz | at least 30 dB | 36.88 | 36.32 | 36.48 | extracted, loop broken at the PMOS pair's gates |
-| Common-mode loop phase margin | at least 50 deg | 57.23 | 59.01 | 55.27 | extracted, loop broken at the PMOS pair's gates |
+| Common-mode loop attenuation at 1 MHz | at least 30 dB | 36.89 | 36.33 | 36.48 | extracted, loop broken at the PMOS pair's gates |
+| Common-mode loop phase margin | at least 50 deg | 57.31 | 59.10 | 55.35 | extracted, loop broken at the PMOS pair's gates |
 | Start-up after a 1 us supply ramp | at most 10 us | 1.30 | 1.71 | 1.35 | extracted |
 | Power, comparator idle | at most 5 mW | 4.35 | | | extracted |
 | IIP2 after calibration, 8 samples | at least 60 dBm (stretch 70) | 76.32 | 74.70 | 79.30 | model |
@@ -70,7 +70,7 @@ Every figure below comes from `signoff run signoff/huenull.toml` and `signoff ru
 | Routed logic: violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 38.29 ns, 0.122 ns | | | stock OpenROAD flow, routed |
 | Area of mixer_core | printed | 144,038 um2 | | | layout |
 
-The loop's phase margin and attenuation also hold at both supply ends and both temperature ends of each corner's process and passives: 54.25 deg and 32.83 dB at worst (project rows cmfb_phase_margin_range and cmfb_attenuation_range, same run).
+The loop's phase margin and attenuation also hold at both supply ends and both temperature ends of each corner's process and passives: 54.34 deg and 32.83 dB at worst (project rows cmfb_phase_margin_range and cmfb_attenuation_range, same run).
 
 IIP2 is judged on the model, as the specification sets it; the transistors read far lower (section IIP2 above).
 
@@ -89,7 +89,7 @@ The IIP2 model's parameters at the three corners (same run, range over the 8 sam
 
 ## Calibration sequence
 
-At start the logic raises CAL and PARK. The LO holds all four switch gates at VBLO, so the switches are off and the loads carry only the test current, and the preamplifier auto-zeroes. Each of the six bits from the MSB then takes 8 cycles of the 20 MHz clock: the trial code is applied and AZ held for 4 cycles (8 for the MSB, while the preamplifier's reference settles), then AZ falls and TEST turns the two 100 uA legs on, and STROBE fires the latch in the fourth cycle. CMP high means that BBP fell further than BBN, so the P load is the larger and the bit stays set, which adds shunt conductance to the P side. After the LSB, PARK, CAL and TEST fall, and half a trim unit is added on the P side, so that operation sits halfway into the step where the search ended. DONE rises 8 cycles later, once the operating loop has settled (within 2 mV in about 230 ns).
+At start the logic raises CAL and PARK. The LO holds all four switch gates at VBLO, so the switches are off and the loads carry only the test current, and the preamplifier auto-zeroes. Each of the six bits from the MSB then takes 8 cycles of the 20 MHz clock: the trial code is applied and AZ held for 4 cycles (8 for the MSB, while the preamplifier's reference settles), then AZ falls and TEST turns the two 100 uA legs on, and STROBE fires the latch in the fourth cycle. CMP high means that BBP fell further than BBN, so the P load is the larger and the bit stays set, which adds shunt conductance to the P side. After the LSB, PARK, CAL and TEST fall, and half a trim unit is added on the P side, so that operation sits halfway into the step where the search ended. DONE rises 8 cycles later, once the operating loop has settled (within 2 mV in 260 to 282 ns over the three corners, row park_settle, same run).
 
 | Edge of the 20 MHz clock | Action |
 |---|---|
@@ -105,7 +105,7 @@ The whole calibration takes 60 cycles (3 us) against the specification's 64. doc
 
 ## Curves
 
-The plots are drawn by `make plots LABEL="sign-off run of 0ca7e44"` (doc/scripts/plots.tcl with gnuplot, RUN set to that run's folder) from the values and run folders of the sign-off run of commit 0ca7e44, and each names it in its title. The layout picture is drawn by doc/scripts/render_layout.py from the GDS that sign-off wrote (doc/layout.md).
+The plots are drawn by `make plots LABEL="sign-off run of aa87e89"` (doc/scripts/plots.tcl with gnuplot, RUN set to that run's folder) from the values and run folders of the sign-off run of commit aa87e89, and each names it in its title. The layout picture is drawn by doc/scripts/render_layout.py from the GDS that sign-off wrote (doc/layout.md).
 
 Conversion gain over the corners (extracted):
 

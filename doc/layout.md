@@ -59,16 +59,18 @@ LVS compares W and L after parallel devices are merged, so the drawn finger coun
 
 ## Sign-off
 
-`make layout && signoff run signoff/mixer_core.toml` runs DRC (the kit's KLayout deck), LVS against `cells/mixer_core.spice`, the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair and its mirror image left open, which LVS must catch) and three rows: sp_cap, and pair_symmetry_pn and pair_symmetry_lo, which `layout/pair_symmetry.tcl` reads from signoff's extraction (every coupling kept). For each of the two symmetries it prints the largest difference |C(X, Z) - C(s(X), s(Z))| over the RF, LO, SP/SN, baseband, top and loop nets against every net, with VDD a net of its own and VSS, the trim lines and unnamed nodes lumped as ground.
+`make layout && signoff run signoff/mixer_core.toml` runs DRC (the kit's KLayout decks ihp-sg13g2.drc and sg13g2_maximal.drc), LVS against `cells/mixer_core.spice`, the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair and its mirror image left open, which LVS must catch) and three rows: sp_cap, and pair_symmetry_pn and pair_symmetry_lo, which `layout/pair_symmetry.tcl` reads from signoff's extraction (every coupling kept). For each of the two symmetries it prints the largest difference |C(X, Z) - C(s(X), s(Z))| over the RF, LO, SP/SN, baseband, top and loop nets against every net, with VDD a net of its own and VSS, the trim lines and unnamed nodes lumped as ground.
 
-The figures below come from `signoff run signoff/mixer_core.toml` on commit 0ca7e44, on the extracted layout.
+Neither of those DRC decks has the Metal space rule Mn.e (0.24 um beside a line wider than 0.39 um over a parallel run of more than 1 um), and the kit's run_drc.py, which runs it in its metaln table, passed tracks 0.22 um apart beside 0.8 um lines. The script therefore keeps it by construction: `mosrow` spaces the tracks over the stripes 0.24 um apart wherever they come out 0.39 um wide or more (0.22 um between narrower ones), and the trim switch row's 0.8 um tracks are 1.04 um apart. On the GDS that Magic writes of commit aa87e89, a KLayout check of Mn.e as the rule table states it (pairs of facing edges under 0.24 um apart over more than 1 um, one of them on a line that survives opening by 0.195 um) found none on Metal1 to Metal5, and the kit's run_drc.py with every table but density passed. That check is not part of CI.
+
+The figures below come from `signoff run signoff/mixer_core.toml` on commit aa87e89, on the extracted layout.
 
 | Figure | Value |
 |---|---|
 | Bounding box | 144,038 um2 (274.8 by 524.2 um) |
 | SP capacitance at 100 MHz, tt | 146.52 fF (146.76 at ss_cold and 147.09 at ff_hot) |
-| pair_symmetry_pn | 0.119 fF, C(TOPP, VDD) 13.606 against C(TOPN, VDD) 13.726 fF |
-| pair_symmetry_lo | 0.119 fF, the same pair |
+| pair_symmetry_pn | 0.1195 fF, C(TOPP, VDD) 13.600 against C(TOPN, VDD) 13.719 fF |
+| pair_symmetry_lo | 0.1195 fF, the same pair |
 
 The first core read 157.8 to 158.4 fF of sp_cap and 10.98 fF on both symmetry rows (C(BBP, ground) 70.17 against C(BBN, ground) 59.19 fF). On the first redraw the worst pairs were C(TOPP, VDD) against C(TOPN, VDD), 0.21 fF, where the N side's half-unit gate was tied to VDD, and C(LOP, ground) 8.19 against C(LON, ground) 8.79 fF, where LON's tracks ran 1.2 um further to its column.
 
