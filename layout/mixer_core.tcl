@@ -138,8 +138,7 @@ proc portlabel {net {n 0}} {
 # bands: heights of the inner tracks, top first, gap apart. When given, the stripes' contacts are
 # cut to the middle of the fingers that the tracks need, and the pads at each via are widened.
 # gap: given with bands; without, 0.22 um between tracks under 0.39 um wide (Metal3's space is
-# 0.21 um) and 0.24 um between wider ones (the space beside a line wider than 0.39 um over a run of
-# more than 1 um, Mn.e).
+# 0.21 um) and WIDE_GAP between wider ones.
 # bside: 1 for the bulk stacks and track above the row, -1 below.
 proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {gap {}} {bside 1}} {
     array set spec $specs
@@ -150,7 +149,7 @@ proc mosrow {type w l nf x0 yc pattern specs gates inner bulk xleft {bands {}} {
     if {[llength $bands] == 0} {
         set span [expr {$w / 2.0 - 0.19}]
         set gap 0.22
-        if {($w - 0.38 - ($nt - 1) * $gap) / $nt >= 0.39} { set gap 0.24 }
+        if {($w - 0.38 - ($nt - 1) * $gap) / $nt >= 0.39} { set gap $::WIDE_GAP }
         set t [expr {($w - 0.38 - ($nt - 1) * $gap) / $nt}]
         if {$t > 0.8} { set t 0.8 }
         if {$t < 0.2} { error "row of $type w $w: $nt tracks do not fit" }
@@ -467,6 +466,7 @@ set XL -999.0     ;# a track from XL starts at its net's column
 set X0 -46.0      ;# where a track of a net without a column starts
 set THIN {SP SN}  ;# nets whose tracks over the stripes are kept narrow
 set GAP 0.25      ;# between the tracks over the stripes of the rows on SP and SN
+set WIDE_GAP 0.24 ;# Metal3's space beside a line wider than 0.39 um over a run of more than 1 um (Mn.e)
 set WIDE {XS VDD VSS}  ;# nets whose tracks cross the amplifier's block to both columns
 # The amplifier's other nets that reach the core rows (PG, SENSE, TP, IBCM, PARKB) join their two
 # columns on a core row's track that crosses the axis, and their right columns stop at the block,
@@ -928,8 +928,7 @@ set span [expr {$TR_SWW / 2.0 - 0.19}]
 set t 0.8
 set i 0
 foreach net $inner {
-    # 0.24 um apart: Metal3's space beside a line wider than 0.39 um over a run of more than 1 um
-    set ytop [expr {$TR_YS + $span - $i * ($t + 0.24)}]
+    set ytop [expr {$TR_YS + $span - $i * ($t + $WIDE_GAP)}]
     set ty($net) [list [expr {$ytop - $t}] $ytop]
     track $net $XL $TR_XEND [expr {$ytop - $t}] $ytop
     incr i
