@@ -61,7 +61,7 @@ LVS compares W and L after parallel devices are merged, so the drawn finger coun
 
 `make layout && signoff run signoff/mixer_core.toml` runs DRC (the kit's KLayout decks ihp-sg13g2.drc and sg13g2_maximal.drc), LVS against `cells/mixer_core.spice`, the planted fault (`tests/faults/layout_finger_open.patch`, one drain stripe of the transconductor's NMOS pair and its mirror image left open, which LVS must catch) and three rows: sp_cap, and pair_symmetry_pn and pair_symmetry_lo, which `layout/pair_symmetry.tcl` reads from signoff's extraction (every coupling kept). For each of the two symmetries it prints the largest difference |C(X, Z) - C(s(X), s(Z))| over the RF, LO, SP/SN, baseband, top and loop nets against every net, with VDD a net of its own and VSS, the trim lines and unnamed nodes lumped as ground.
 
-Neither of those DRC decks has the Metal space rule Mn.e (0.24 um beside a line wider than 0.39 um over a parallel run of more than 1 um), and the kit's run_drc.py, which runs it in its metaln table, passed tracks 0.22 um apart beside 0.8 um lines. The script therefore keeps it by construction: `mosrow` spaces the tracks over the stripes 0.24 um apart wherever they come out 0.39 um wide or more (0.22 um between narrower ones), and the trim switch row's 0.8 um tracks are 1.04 um apart. On the GDS that Magic writes of commit aa87e89, a KLayout check of Mn.e as the rule table states it (pairs of facing edges under 0.24 um apart over more than 1 um, one of them on a line that survives opening by 0.195 um) found none on Metal1 to Metal5, and the kit's run_drc.py with every table but density passed. That check is not part of CI.
+Neither of those DRC decks has the Metal space rule Mn.e (0.24 um beside a line wider than 0.39 um over a parallel run of more than 1 um), and the kit's run_drc.py, which runs it in its metaln table, passed tracks 0.22 um apart beside 0.8 um lines. The script therefore keeps it by construction: `mosrow` spaces the tracks over the stripes `WIDE_GAP` (0.24 um) apart wherever they come out 0.39 um wide or more (0.22 um between narrower ones), and the trim switch row's 0.8 um tracks are 1.04 um apart. On the GDS that Magic writes of commit aa87e89, a KLayout check of Mn.e as the rule table states it (pairs of facing edges under 0.24 um apart over more than 1 um, one of them on a line that survives opening by 0.195 um) found none on Metal1 to Metal5, and the kit's run_drc.py with every table but density passed. That check is not part of CI.
 
 The figures below come from `signoff run signoff/mixer_core.toml` on commit aa87e89, on the extracted layout.
 

@@ -1,6 +1,6 @@
 # Layout notes
 
-Failures met while drawing mixer_core with `layout/mixer_core.tcl`, with cause and fix. DRC is signoff's KLayout deck, except for the M3.e row, which a KLayout check of that rule outside signoff found; LVS is signoff's compare of Magic's extraction.
+Failures met while drawing mixer_core with `layout/mixer_core.tcl`, with cause and fix. DRC is signoff's KLayout decks, except for the M3.e row, which a KLayout check of that rule outside signoff found; LVS is signoff's compare of Magic's extraction.
 
 | Case | Cause | Fix |
 |---|---|---|
@@ -28,7 +28,7 @@ Failures met while drawing mixer_core with `layout/mixer_core.tcl`, with cause a
 | The trim array's supply tracks of the redrawn core were painted across the axis from x = -110 to 110 um, and DRC found Metal3 gaps of 0.17 um at the inverters | the trim columns' N twins were given the mirrored x, and the supplies are their own twins, so VSS's column moved to the right side and the left track ran to the axis | a twin's column takes the same (left) x, since the mirror places it |
 | Metal3 of the inverters' supply track missing between neighbouring bulk stacks | two stacks 0.17 um apart, each a Metal2 pad painted over the other's via2 | one stack between two rings, joined to both rings on Metal1 |
 | LVS: XS on VSS in the redrawn core | the feed-forward cap stood over the load caps' Metal5 bottom-plate strap | the cap moved up, clear of the strap |
-| M3.e, 23 places: the 0.8 um Metal3 tracks of the trim switch row, and the tracks of 0.39 um or wider over the stripes of seven rows of the common-mode amplifier (park sources, load-sense pair, mirror load, reference device, zero switch, XSO and XSP), 0.22 um apart over runs of 33 to 124 um | the script spaced every track over the stripes 0.22 um apart, just over Metal3's minimum space of 0.21 um, but beside a line wider than 0.39 um over a parallel run of more than 1 um the space is 0.24 um. Neither of signoff's DRC decks (ihp-sg13g2.drc, sg13g2_maximal.drc) has that rule, and the kit's run_drc.py runs it (metaln table) without flagging these tracks | `mosrow` spaces its tracks 0.24 um apart where they come out 0.39 um wide or more, and the trim switch row's tracks are 1.04 um apart. The layout of commit aa87e89 passes a KLayout check of Mn.e as the rule table states it on every metal (none found; the same check found the 23 on the earlier layout), and signoff's DRC |
+| M3.e, 23 places: the 0.8 um Metal3 tracks of the trim switch row, and the tracks of 0.39 um or wider over the stripes of seven rows of the common-mode amplifier (park sources, load-sense pair, mirror load, reference device, zero switch, XSO and XSP), 0.22 um apart over runs of 33 to 124 um | the script spaced every track over the stripes 0.22 um apart, just over Metal3's minimum space of 0.21 um, but beside a line wider than 0.39 um over a parallel run of more than 1 um the space is 0.24 um. Neither of signoff's DRC decks (ihp-sg13g2.drc, sg13g2_maximal.drc) has that rule, and the kit's run_drc.py runs it (metaln table) without flagging these tracks | `mosrow` spaces its tracks 0.24 um apart where they come out 0.39 um wide or more, and the trim switch row's tracks are 1.04 um apart. On the layout of commit aa87e89 a KLayout check of Mn.e as the rule table states it finds none on Metal1 to Metal5 (the same check found the 23 on the earlier layout), and signoff's DRC passes |
 | LVS: the load caps' top plates not on BBP | their TopMetal1 bus stopped short of BBP's via stack | the bus runs to BBP's column |
 | LVS: two devices reach VSS only through the substrate | the ground of the load, sense divider and trim array had no metal path to the core's VSS column | a VSS track from the trim array's column to the core's |
 | pair_symmetry 0.21 fF (C(TOPP, VDD) against C(TOPN, VDD)) and 0.60 fF (C(LOP, ground) against C(LON, ground)) on the first redraw | the N half unit's gate was tied to VDD where the P one is the CAL line; LON's tracks ran 1.2 um further, to its own column | the N half unit's gate on bit 0's gate line (high); both LO lines' tracks start at the outer column: 0.12 fF on both rows |
